@@ -1,0 +1,392 @@
+"""Rows of sg13_lv_nmos or sg13_lv_pmos fingers on shared diffusion, drawn with klayout.db."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .kit import KitError
+
+DUMMY = "d"
+
+
+class RowError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    index: int
+    device: str
+    gate: str
+    left: str
+    right: str
+    x: int
+
+    @property
+    def dummy(self):
+        return self.device == DUMMY
+
+
+@dataclass(frozen=True)
+class Device:
+    gate: str
+    source: str
+    drain: str
+
+
+class Pitches:
+    """Pitches and fixed sizes of a row, all in nm, from the kit's rules."""
+
+    def __init__(self, kit, length_nm):
+        self.contact = kit.nm("Cnt_a")
+        self.contact_space = kit.nm("Cnt_b")
+        self.active_contact = kit.nm("Cnt_c")
+        self.poly_contact = kit.nm("Cnt_d")
+        self.gate_contact_active = kit.nm("Cnt_e")
+        self.contact_gate = kit.nm("Cnt_f")
+        self.endcap = kit.nm("Gat_c")
+        self.poly_active = kit.nm("Gat_d")
+        self.poly_space = kit.nm("Gat_b")
+        self.active_space = kit.nm("Act_b")
+        self.metal1_space = kit.nm("M1_b")
+        self.metal1_endcap = kit.nm("M1_c1")
+        self.metal1_area = kit.rule("M1_d")
+        self.via = kit.nm("V1_a")
+        self.via_side = kit.nm("V1_c")
+        self.via_endcap = kit.nm("V1_c1")
+        self.metal2_width = max(kit.nm("Mn_a"), self.via + 2 * kit.nm("Mn_c"))
+        self.metal2_space = kit.nm("Mn_b")
+        self.track = self.metal2_width + self.metal2_space
+        self.strap = max(self.contact, self.via + 2 * self.via_side)
+        self.finger = length_nm + 2 * self.contact_gate + self.contact
+        self.poly_pitch = kit.nm("Gat_a") + 2 * self.contact_gate + self.contact
+        self.min_width = max(kit.nm("Act_a"), self.contact + 2 * self.active_contact)
+        self.min_length = kit.nm("Gat_a")
+        self.pad = self.contact + 2 * self.poly_contact
+        self.well_enclosure = kit.nm("NW_c")
+        self.psd_enclosure_gate = kit.nm("pSD_i")
+        self.psd_enclosure_active = kit.nm("pSD_c")
+
+
+def _half_up(value):
+    return int(math.ceil(value / 2))
+
+
+class Row:
+    """One row of fingers.
+
+    `pattern` gives one letter a finger, left to right: a device letter of
+    `devices` or "d" for a dummy. Diffusions between neighbours are shared, so
+    two neighbouring fingers of different devices must share a source or drain
+    net. Dummy gates sit on `off_net` and their diffusions take the net of the
+    nearest device diffusion.
+    """
+
+    def __init__(self, kit, kind, width, length, pattern, devices, off_net,
+                 end_dummies=2, max_fingers=None, body=None):
+        self.kit = kit
+        self.kind = kind
+        self.model = kit.device(kind)
+        self.width_um = width
+        self.length_um = length
+        self.width = kit.to_nm(width, "finger width")
+        self.length = kit.to_nm(length, "gate length")
+        self.pitches = Pitches(kit, self.length)
+        self.off_net = off_net
+        self.body = body if body is not None else off_net
+        self.pattern = pattern
+        self.devices = {letter: Device(*nets) for letter, nets in devices.items()}
+        self.end_dummies = end_dummies
+        self._check(max_fingers)
+        self.fingers = self._resolve()
+
+    # parameter checks
+    def _check(self, max_fingers):
+        p = self.pitches
+        if self.width < p.min_width:
+            raise RowError(f"finger width {self.width_um} um is below the kit minimum of "
+                           f"{p.min_width / 1000:.3f} um for a contacted finger")
+        if self.length < p.min_length:
+            raise RowError(f"gate length {self.length_um} um is below the kit minimum of "
+                           f"{p.min_length / 1000:.3f} um")
+        if not self.pattern:
+            raise RowError("the finger pattern is empty; a row needs at least one finger")
+        if DUMMY in self.devices:
+            raise RowError(f"'{DUMMY}' is reserved for dummy fingers and cannot name a device")
+        unknown = sorted(set(self.pattern) - set(self.devices) - {DUMMY})
+        if unknown:
+            raise RowError(f"pattern {self.pattern!r} uses letters {unknown} that name no device")
+        active = [letter for letter in self.pattern if letter != DUMMY]
+        if not active:
+            raise RowError(f"pattern {self.pattern!r} has no device finger")
+        left = len(self.pattern) - len(self.pattern.lstrip(DUMMY))
+        right = len(self.pattern) - len(self.pattern.rstrip(DUMMY))
+        if min(left, right) < self.end_dummies:
+            raise RowError(f"pattern {self.pattern!r} has no room for its dummies: "
+                           f"{self.end_dummies} are needed at each end, found {left} and {right}")
+        if max_fingers is not None and len(self.pattern) > max_fingers:
+            raise RowError(f"pattern {self.pattern!r} needs {len(self.pattern)} fingers with its "
+                           f"dummies, but the row holds {max_fingers}; dummies are never dropped")
+
+    # diffusion nets
+    def _resolve(self):
+        letters = self.pattern
+        active = [i for i, letter in enumerate(letters) if letter != DUMMY]
+        first = active[0]
+
+        for start_with_source in (True, False):
+            nets = self._walk(letters, active, start_with_source)
+            if nets is not None:
+                break
+        else:
+            i = self._conflict
+            raise RowError(f"fingers {i} and {i + 1} of {letters!r} share no source or drain net, "
+                           "so they cannot share a diffusion")
+
+        # dummies take the net of the nearest device diffusion
+        diffusions = [None] * (len(letters) + 1)
+        for i, (left, right) in nets.items():
+            diffusions[i], diffusions[i + 1] = left, right
+        for i in range(first, -1, -1):
+            if diffusions[i] is None:
+                diffusions[i] = diffusions[i + 1]
+        for i in range(len(diffusions)):
+            if diffusions[i] is None:
+                diffusions[i] = diffusions[i - 1]
+
+        fingers = []
+        for i, letter in enumerate(letters):
+            gate = self.off_net if letter == DUMMY else self.devices[letter].gate
+            fingers.append(Finger(i, letter, gate, diffusions[i], diffusions[i + 1], self._gate_x(i)))
+        return fingers
+
+    def _walk(self, letters, active, start_with_source):
+        nets = {}
+        previous = None
+        for position, i in enumerate(active):
+            device = self.devices[letters[i]]
+            pair = (device.source, device.drain)
+            if previous is None:
+                left, right = pair if start_with_source else pair[::-1]
+            else:
+                j, shared = previous
+                if j != i - 1:
+                    left = pair[0] if start_with_source else pair[1]
+                    right = pair[1] if left == pair[0] else pair[0]
+                elif shared in pair:
+                    left = shared
+                    right = pair[1] if shared == pair[0] else pair[0]
+                else:
+                    self._conflict = j
+                    return None
+            nets[i] = (left, right)
+            previous = (i, right)
+        return nets
+
+    # geometry
+    @property
+    def finger_count(self):
+        return len(self.pattern)
+
+    def fingers_of(self, letter):
+        return [f for f in self.fingers if f.device == letter]
+
+    @property
+    def dummies(self):
+        return [f for f in self.fingers if f.dummy]
+
+    def _active_half(self):
+        p = self.pitches
+        return p.contact // 2 + p.active_contact
+
+    @property
+    def active_length(self):
+        return self.finger_count * self.pitches.finger + 2 * self._active_half()
+
+    @property
+    def cell_width(self):
+        p = self.pitches
+        needed = self.active_length + 2 * max(_half_up(p.active_space), p.well_enclosure
+                                              if self.kind == "pmos" else 0)
+        return int(math.ceil(needed / p.poly_pitch)) * p.poly_pitch
+
+    def _first_diffusion_x(self):
+        offset = (self.cell_width - self.active_length) // 2
+        grid = round(self.kit.grid_um / self.kit.dbu)
+        offset -= offset % grid
+        return offset + self._active_half()
+
+    def _gate_x(self, i):
+        return self._first_diffusion_x() + i * self.pitches.finger + self.pitches.finger // 2
+
+    def diffusion_x(self, i):
+        return self._first_diffusion_x() + i * self.pitches.finger
+
+    def diffusion_nets(self):
+        return [self.fingers[0].left] + [f.right for f in self.fingers]
+
+    def source_drain_nets(self):
+        order = []
+        for net in self.diffusion_nets():
+            if net not in order:
+                order.append(net)
+        return order
+
+    def gate_nets(self):
+        order = []
+        for finger in self.fingers:
+            if finger.gate not in order:
+                order.append(finger.gate)
+        return order
+
+    def track_y(self, index):
+        return (2 * index + 1) * self.pitches.track // 2
+
+    def _vertical_plan(self):
+        p = self.pitches
+        active_bottom = self.kit.snap_up(p.endcap + _half_up(p.poly_space))
+        if self.kind == "pmos":
+            active_bottom = max(active_bottom, self.kit.snap_up(p.psd_enclosure_gate + _half_up(p.active_space)))
+        active_top = active_bottom + self.width
+
+        sd_nets = self.source_drain_nets()
+        centre = (active_bottom + active_top) / 2
+        first = round(centre / p.track - 0.5 - (len(sd_nets) - 1) / 2)
+        via_reach = p.via // 2 + p.via_endcap
+        while self.track_y(first) - via_reach < _half_up(p.metal1_space):
+            first += 1
+        sd_tracks = {net: first + k for k, net in enumerate(sd_nets)}
+        strap_bottom = min(active_bottom, self.track_y(first) - via_reach)
+        strap_top = max(active_top, self.track_y(first + len(sd_nets) - 1) + via_reach)
+
+        contact_bottom = max(active_top + p.gate_contact_active,
+                             strap_top + p.metal1_space + p.metal1_endcap)
+        contact_bottom = self.kit.snap_up(contact_bottom)
+        lowest = max(self.track_y(first + len(sd_nets)), contact_bottom + p.contact // 2)
+        gate_first = first + len(sd_nets)
+        while self.track_y(gate_first) < lowest:
+            gate_first += 1
+        gate_tracks = {net: gate_first + k for k, net in enumerate(self.gate_nets())}
+        top_index = gate_first + len(gate_tracks)
+        height = (top_index + 1) * p.track
+        return {
+            "active": (active_bottom, active_top),
+            "strap": (strap_bottom, strap_top),
+            "contact_bottom": contact_bottom,
+            "sd_tracks": sd_tracks,
+            "gate_tracks": gate_tracks,
+            "height": height,
+        }
+
+    def draw(self, layout, name):
+        """Draw the row into a new cell of `layout` and return it."""
+        p = self.pitches
+        kit = self.kit
+        cell = layout.create_cell(name)
+        plan = self._vertical_plan()
+        self.plan = plan
+
+        def shape(layer, box):
+            cell.shapes(layout.layer(*kit.layer(layer))).insert(box)
+
+        active_bottom, active_top = plan["active"]
+        strap_bottom, strap_top = plan["strap"]
+        left = self.diffusion_x(0) - self._active_half()
+        right = self.diffusion_x(self.finger_count) + self._active_half()
+        shape("Activ", db.Box(left, active_bottom, right, active_top))
+
+        # source and drain straps
+        rows = (self.width - 2 * p.active_contact + p.contact_space) // (p.contact + p.contact_space)
+        stack = rows * p.contact + (rows - 1) * p.contact_space
+        contact_start = active_bottom + (self.width - stack) // 2
+        contact_start -= contact_start % 5
+        half_strap = p.strap // 2
+        self.straps = []
+        for i, net in enumerate(self.diffusion_nets()):
+            x = self.diffusion_x(i)
+            for r in range(rows):
+                y = contact_start + r * (p.contact + p.contact_space)
+                shape("Cont", db.Box(x - p.contact // 2, y, x + p.contact // 2, y + p.contact))
+            box = db.Box(x - half_strap, strap_bottom, x + half_strap, strap_top)
+            shape("Metal1", box)
+            self.straps.append((net, box))
+            shape("Via1", self._via(x, self.track_y(plan["sd_tracks"][net])))
+
+        # gates, contacts and stubs
+        contact_bottom = plan["contact_bottom"]
+        contact_top = contact_bottom + p.contact
+        pad_half = max(self.length, p.pad) // 2
+        stub_min = int(math.ceil(p.metal1_area / (p.strap / 1000.0) * 1000 / 5.0)) * 5
+        self.stubs = []
+        for finger in self.fingers:
+            x = finger.x
+            half = self.length // 2
+            shape("GatPoly", db.Box(x - half, active_bottom - p.endcap, x + half, contact_top + p.poly_contact))
+            shape("GatPoly", db.Box(x - pad_half, contact_bottom - p.poly_contact,
+                                    x + pad_half, contact_top + p.poly_contact))
+            shape("Cont", db.Box(x - p.contact // 2, contact_bottom, x + p.contact // 2, contact_top))
+            via_y = self.track_y(plan["gate_tracks"][finger.gate])
+            stub_bottom = contact_bottom - p.metal1_endcap
+            stub_top = max(via_y + p.via // 2 + p.via_endcap, stub_bottom + stub_min)
+            box = db.Box(x - half_strap, stub_bottom, x + half_strap, stub_top)
+            shape("Metal1", box)
+            self.stubs.append((finger.gate, box))
+            shape("Via1", self._via(x, via_y))
+
+        # horizontal tracks
+        margin = _half_up(p.metal2_space)
+        self.tracks = {}
+        for net, index in list(plan["sd_tracks"].items()) + list(plan["gate_tracks"].items()):
+            y = self.track_y(index)
+            box = db.Box(margin, y - p.metal2_width // 2, self.cell_width - margin, y + p.metal2_width // 2)
+            shape("Metal2", box)
+            self.tracks.setdefault(net, []).append(box)
+
+        # implant and well
+        if self.kind == "pmos":
+            gate_bottom = active_bottom - p.endcap
+            shape("pSD", db.Box(left - p.psd_enclosure_active, active_bottom - p.psd_enclosure_gate,
+                                right + p.psd_enclosure_active, active_top + p.psd_enclosure_gate))
+            shape("NWell", db.Box(left - p.well_enclosure, min(gate_bottom, active_bottom - p.well_enclosure),
+                                  right + p.well_enclosure, active_top + p.well_enclosure))
+
+        self.bbox = db.Box(0, 0, self.cell_width, plan["height"])
+        self.cell = cell
+        return cell
+
+    def _via(self, x, y):
+        half = self.pitches.via // 2
+        return db.Box(x - half, y - half, x + half, y + half)
+
+    # summaries
+    def centroid(self, letter):
+        xs = [f.x for f in self.fingers_of(letter)]
+        if not xs:
+            raise RowError(f"device {letter} has no finger in {self.pattern!r}")
+        return sum(xs) / len(xs)
+
+    def instances(self):
+        """Schematic devices of the row: each device with its total width, and the dummies by net."""
+        found = []
+        for letter, device in self.devices.items():
+            count = len(self.fingers_of(letter))
+            if count:
+                found.append({"name": letter, "drain": device.drain, "gate": device.gate,
+                              "source": device.source, "body": self.body, "fingers": count})
+        groups = {}
+        for finger in self.dummies:
+            key = tuple(sorted((finger.left, finger.right)))
+            groups[key] = groups.get(key, 0) + 1
+        for k, ((a, b), count) in enumerate(sorted(groups.items())):
+            found.append({"name": f"dummy{k}", "drain": a, "gate": self.off_net, "source": b,
+                          "body": self.body, "fingers": count})
+        for entry in found:
+            entry.update(model=self.model, width=entry["fingers"] * self.width_um,
+                         length=self.length_um)
+        return found
+
+
+def check_kind(kind):
+    if kind not in ("nmos", "pmos"):
+        raise KitError(f"device kind '{kind}' is not nmos or pmos")

@@ -1,0 +1,22 @@
+"""Schematic netlists of generated cells, filled from the same parameters as their layout."""
+
+from pathlib import Path
+
+import jinja2
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("duclay", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def render(name, title, ports, devices, template="cell.spice.j2"):
+    return _environment.get_template(template).render(name=name, title=title, ports=ports, devices=devices)
+
+
+def write(folder, name, text):
+    path = Path(folder) / "netlist" / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,229 @@
+"""2D common-centroid input pair: ABBA over BAAB with a shared source and end dummies."""
+
+import klayout.db as db
+import numpy as np
+
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
+from ..mos import Row, RowError
+from .ring import keepout, ring_inner, ring_lines, substrate_ring
+
+PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
+SWAP = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
+
+
+class PairError(ValueError):
+    pass
+
+
+def row_pattern(fingers, end_dummies):
+    """Top row of a pair with `fingers` per device: ABBA repeated, dummies at both ends."""
+    core = ("ABBA" * (fingers // 4 + 1))[:fingers]
+    return "d" * end_dummies + core + "d" * end_dummies
+
+
+def _grid_point(grid, x, y):
+    mn = grid.mn[np.array([x, y])]
+    if mn[0] is None or mn[1] is None:
+        raise LayoutError(f"point ({x}, {y}) is off the {grid.name} grid")
+    return [int(mn[0]), int(mn[1])]
+
+
+class CommonCentroidPair:
+    """Two nmos rows, the top ABBA and the bottom its copy turned by 180 degrees with A and B swapped."""
+
+    kind = "common_centroid"
+
+    def __init__(self, kit, name, width, length, fingers, end_dummies=2):
+        if int(fingers) != fingers or fingers < 2 or fingers % 2:
+            raise PairError(f"{name}: fingers per device must be an even number of at least 2, not {fingers}")
+        if end_dummies < 1:
+            raise PairError(f"{name}: a pair needs at least one dummy finger at each row end")
+        self.kit = kit
+        self.name = name
+        self.width = width
+        self.length = length
+        self.fingers = int(fingers)
+        self.pattern = row_pattern(self.fingers, end_dummies)
+        devices = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
+        try:
+            self.row = Row(kit, "nmos", width, length, self.pattern, devices, off_net="VSS",
+                           end_dummies=end_dummies)
+        except RowError as error:
+            raise PairError(f"{name}: {error}") from None
+
+    @property
+    def bottom_pattern(self):
+        return self.pattern.translate(str.maketrans("AB", "BA"))
+
+    def build(self, layout):
+        kit = self.kit
+        row = self.row
+        row_cell = row.draw(layout, f"{self.name}_row")
+        width, height = row.bbox.width(), row.bbox.height()
+        axis = (width // 2, height)
+        if width % 2:
+            raise LayoutError(f"{self.name}: row width {width} nm has no axis on the grid")
+
+        cell = Assembly(kit, layout, self.name, origin=axis)
+        grids = cell.grids
+        template = CellTemplate(row_cell, row.bbox, row.tracks)
+        pitch_x, pitch_y = grids.poly_pitch, grids.row_pitch
+        bottom = cell.place(template, "row_bottom", [width // pitch_x, height // pitch_y], "R180", SWAP,
+                            "bottom row, the top row turned by 180 degrees with A and B swapped")
+        top = cell.place(template, "row_top", [0, height // pitch_y], "R0", None, "top row")
+
+        def track(instance, net):
+            pins = [p for p in instance.pins.values() if p.netname == net]
+            return [int(round(p.center[1])) for p in pins]
+
+        # connectors over the row ends, on Metal3, mirrored through the axis point
+        metal2 = grids.metal["Metal2"]
+        metal3 = grids.metal["Metal3"]
+        first = row.tracks[row.off_net][0].left + metal2.reach
+        m3 = grids.routing["m3m2"]
+        slots = []
+        x = axis[0] - metal3.pitch // 2
+        while x >= first:
+            slots.append(x)
+            x -= metal3.pitch
+        slots = sorted(slots)
+        if len(slots) < 3:
+            raise LayoutError(f"{self.name}: the row ends leave no room for three Metal3 connectors")
+        left = {"GA": slots[0], "DA": slots[1], "S": slots[2]}
+        right = {SWAP.get(net, net): 2 * axis[0] - x for net, x in left.items()}
+        connectors = {}
+        for side in (left, right):
+            for net, x in side.items():
+                ys = sorted(track(top, net) + track(bottom, net))
+                points = [_grid_point(m3, x, y) for y in ys]
+                cell.route("m3m2", [points[0], points[-1]])
+                for point in points:
+                    cell.via("m3m2", point)
+                connectors.setdefault(net, []).append(db.Box(x - metal3.width // 2, ys[0], x + metal3.width // 2, ys[-1]))
+        cell.note("Metal3 connectors", LAYGO2, "routed on the Metal3/Metal2 grid, mirrored through the axis point")
+
+        # source strap on the axis line
+        m4 = grids.routing["m3m4"]
+        y_axis = axis[1]
+        ends = [_grid_point(m4, left["S"], y_axis), _grid_point(m4, right["S"], y_axis)]
+        cell.route("m3m4", ends)
+        for point in ends:
+            cell.via("m3m4", point)
+        cell.note("source strap", LAYGO2, "Metal4 on the horizontal axis, so both sides see the same path")
+
+        # substrate ring, its sides on routing tracks
+        metal1 = grids.metal["Metal1"]
+        m12 = grids.routing["m1m2"]
+        cell.flush()
+        keep = keepout(kit, layout, cell.cell)
+        lines = ring_lines(kit, keep, metal1.pitch, metal2.pitch, axis=axis)
+        ring_x = lines[0]
+        inner = ring_inner(kit, lines)
+        ring = substrate_ring(kit, layout, cell.cell, inner)
+        cell.note("substrate ring", KLAYOUT, "a closed loop is not a laygo2 object")
+
+        # dummy gates to the ring
+        track_end = row.tracks[row.off_net][0].left
+        steps = -(-(track_end - ring_x) // metal1.pitch)
+        for instance in (top, bottom):
+            for y in track(instance, row.off_net):
+                for x, step in ((ring_x, steps), (2 * axis[0] - ring_x, -steps)):
+                    start = _grid_point(m12, x, y)
+                    cell.route("m1m2", [start, [start[0] + step, start[1]]])
+                    cell.via("m1m2", start)
+        cell.note("dummy gate straps", LAYGO2, "Metal2 from the dummy gate tracks to the ring on the Metal1/Metal2 grid")
+
+        # ports
+        pin = metal3.width // 2
+        for net in ("GA", "DA", "GB", "DB"):
+            box = connectors[net][0]
+            centre = box.center()
+            cell.label(net, "Metal3", db.Box(centre.x - pin, centre.y - pin, centre.x + pin, centre.y + pin))
+        source = db.Point(axis[0], axis[1])
+        cell.label("S", "Metal4", db.Box(source.x - pin, source.y - pin, source.x + pin, source.y + pin))
+        side = ring["sides"][2]
+        centre = side.center()
+        cell.label("VSS", "Metal1", db.Box(side.left, centre.y - pin, side.right, centre.y + pin))
+
+        self.axis = axis
+        self.ring = ring
+        self.assembly = cell
+        self.top, self.bottom = top, bottom
+        return cell
+
+    # finger positions in the cell, with the rows as placed
+    def finger_positions(self):
+        width, height = self.row.bbox.width(), self.row.bbox.height()
+        plan = self.row.plan
+        active_mid = sum(plan["active"]) / 2
+        placed = []
+        for finger in self.row.fingers:
+            placed.append({"row": "top", "index": finger.index, "device": finger.device,
+                           "x": finger.x, "y": height + active_mid})
+        swap = {"A": "B", "B": "A"}
+        for finger in self.row.fingers:
+            placed.append({"row": "bottom", "index": len(self.row.fingers) - 1 - finger.index,
+                           "device": swap.get(finger.device, finger.device),
+                           "x": width - finger.x, "y": height - active_mid})
+        return placed
+
+    def centroids(self):
+        result = {}
+        for device in ("A", "B"):
+            points = [(p["x"], p["y"]) for p in self.finger_positions() if p["device"] == device]
+            result[device] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+        return result
+
+    def intent(self):
+        width, height = self.row.bbox.width(), self.row.bbox.height()
+        um = lambda v: round(v / 1000.0, 4)
+        dummies = [{"row": p["row"], "index": p["index"], "x_um": um(p["x"]), "gate": self.row.off_net}
+                   for p in self.finger_positions() if p["device"] == "d"]
+        rows = [
+            {"name": "top", "pattern": self.pattern, "transform": "R0",
+             "fingers_x_um": sorted(um(f.x) for f in self.row.fingers), "y_um": um(height)},
+            {"name": "bottom", "pattern": self.bottom_pattern, "transform": "R180",
+             "fingers_x_um": sorted(um(width - f.x) for f in self.row.fingers), "y_um": um(0)},
+        ]
+        ring = self.ring
+        return {
+            "cell": self.name,
+            "axis_um": [um(self.axis[0]), um(self.axis[1])],
+            "pairs": [{"name": "input_pair", "kind": self.kind, "devices": {"A": "DA", "B": "DB"},
+                       "rows": rows}],
+            "dummies": dummies,
+            "rings": [{"kind": "substrate", "net": "VSS",
+                       "outer_um": [um(v) for v in (ring["outer"].left, ring["outer"].bottom,
+                                                    ring["outer"].right, ring["outer"].top)],
+                       "inner_um": [um(v) for v in (ring["inner"].left, ring["inner"].bottom,
+                                                    ring["inner"].right, ring["inner"].top)]}],
+        }
+
+    def symmetry(self):
+        c = self.centroids()
+        return {"input_pair": {
+            "A centroid (um)": f"{c['A'][0] / 1000:.4f}, {c['A'][1] / 1000:.4f}",
+            "B centroid (um)": f"{c['B'][0] / 1000:.4f}, {c['B'][1] / 1000:.4f}",
+            "centroid offset (nm)": f"{abs(c['A'][0] - c['B'][0]):.1f}, {abs(c['A'][1] - c['B'][1]):.1f}",
+        }}
+
+    def devices(self):
+        """Schematic devices: both rows merged, the bottom row with A and B swapped."""
+        merged = {}
+        for rename in ({}, SWAP):
+            for entry in self.row.instances():
+                nets = tuple(rename.get(entry[key], entry[key]) for key in ("drain", "gate", "source", "body"))
+                key = nets
+                if key in merged:
+                    merged[key]["fingers"] += entry["fingers"]
+                else:
+                    merged[key] = dict(entry, drain=nets[0], gate=nets[1], source=nets[2], body=nets[3])
+        result = []
+        for k, entry in enumerate(merged.values()):
+            entry["name"] = entry["name"] if not entry["name"].startswith("dummy") else f"dummy{k}"
+            entry["width"] = round(entry["fingers"] * self.width, 6)
+            result.append(entry)
+        names = [e["name"] for e in result]
+        if len(set(names)) != len(names):
+            raise PairError(f"{self.name}: device names {names} collide")
+        return result
