@@ -1,0 +1,27 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from duclay import kit as kitdata
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return kitdata.load("ihp-sg13g2")
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    """A scratch copy of the three kit files duclay reads, for damaging."""
+    real = kitdata.pdk_root() / "ihp-sg13g2"
+    for relative in ("map", "layer_properties", "rules"):
+        source = real / kitdata.KITS["ihp-sg13g2"][relative]
+        target = tmp_path / kitdata.KITS["ihp-sg13g2"][relative]
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, target)
+    return tmp_path
+
+
+def kit_file(root, key):
+    return Path(root) / kitdata.KITS["ihp-sg13g2"][key]

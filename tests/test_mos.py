@@ -1,0 +1,102 @@
+import klayout.db as db
+import pytest
+
+from duclay.mos import Row, RowError
+
+PAIR = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
+
+
+def pair_row(kit, pattern="ddABBAdd", width=1.0, length=0.13, **options):
+    return Row(kit, "nmos", width, length, pattern, PAIR, off_net="VSS", **options)
+
+
+def test_finger_and_dummy_counts(kit):
+    row = pair_row(kit)
+    assert row.finger_count == 8
+    assert len(row.dummies) == 4
+    assert len(row.fingers_of("A")) == 2
+    assert len(row.fingers_of("B")) == 2
+    assert all(f.gate == "VSS" for f in row.dummies)
+
+
+def test_shared_source_between_a_and_b(kit):
+    row = pair_row(kit)
+    # A and B meet on the source; each device's drains are its own
+    assert row.diffusion_nets() == ["DA", "DA", "DA", "S", "DB", "S", "DA", "DA", "DA"]
+
+
+def test_drawn_fingers_match_the_pattern(kit):
+    row = pair_row(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = row.draw(layout, "row")
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & \
+        db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
+    centres = sorted(box.bbox().center().x for box in gates.each())
+    # 8 fingers on the 0.51 um pitch, centred in a 4.59 um row
+    assert centres == [510 * (i + 1) for i in range(8)]
+    assert row.cell_width == 4590
+
+
+def test_width_below_kit_minimum(kit):
+    with pytest.raises(RowError, match="below the kit minimum"):
+        pair_row(kit, width=0.295)
+    pair_row(kit, width=0.3)
+
+
+def test_length_below_kit_minimum(kit):
+    with pytest.raises(RowError, match="gate length"):
+        pair_row(kit, length=0.125)
+
+
+def test_empty_pattern(kit):
+    with pytest.raises(RowError, match="at least one finger"):
+        pair_row(kit, pattern="")
+
+
+def test_pattern_of_dummies_only(kit):
+    with pytest.raises(RowError, match="no device finger"):
+        pair_row(kit, pattern="dddd")
+
+
+def test_pattern_without_room_for_dummies(kit):
+    with pytest.raises(RowError, match="no room for its dummies"):
+        pair_row(kit, pattern="dABBAdd")
+    with pytest.raises(RowError, match="no room for its dummies"):
+        pair_row(kit, pattern="ABBA", end_dummies=1)
+
+
+def test_row_too_short_for_its_dummies(kit):
+    with pytest.raises(RowError, match="dummies are never dropped"):
+        pair_row(kit, max_fingers=7)
+    assert pair_row(kit, max_fingers=8).finger_count == 8
+
+
+def test_unknown_letter(kit):
+    with pytest.raises(RowError, match="name no device"):
+        pair_row(kit, pattern="ddACdd")
+
+
+def test_neighbours_without_a_shared_net(kit):
+    devices = {"A": ("GA", "SA", "DA"), "B": ("GB", "SB", "DB")}
+    with pytest.raises(RowError, match="share no source or drain net"):
+        Row(kit, "nmos", 1.0, 0.13, "dABd", devices, off_net="VSS", end_dummies=1)
+
+
+def test_schematic_devices(kit):
+    found = {entry["name"]: entry for entry in pair_row(kit).instances()}
+    assert found["A"]["fingers"] == 2 and found["A"]["width"] == pytest.approx(2.0)
+    assert found["A"]["model"] == "sg13_lv_nmos"
+    dummies = [entry for name, entry in found.items() if name.startswith("dummy")]
+    assert sum(entry["fingers"] for entry in dummies) == 4
+    assert all(entry["gate"] == "VSS" and entry["drain"] == entry["source"] == "DA" for entry in dummies)
+
+
+def test_pmos_row_draws_well_and_implant(kit):
+    row = Row(kit, "pmos", 1.0, 0.13, "dAAd", {"A": ("G", "S", "D")}, off_net="VDD", end_dummies=1)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = row.draw(layout, "prow")
+    for name in ("NWell", "pSD"):
+        assert not db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).is_empty()
+    assert row.model == "sg13_lv_pmos"

@@ -1,0 +1,85 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from duclay import build
+from duclay.primitives.pair import CommonCentroidPair, PairError, row_pattern
+
+
+def built_pair(kit, tmp_path, fingers=4, width=1.0, length=0.13):
+    entry = {"cell": "pair", "kind": "pair", "width": width, "length": length, "fingers": fingers}
+    build.build_pair(kit, entry, tmp_path)
+    return tmp_path
+
+
+def test_row_patterns():
+    assert row_pattern(2, 2) == "ddABdd"
+    assert row_pattern(4, 2) == "ddABBAdd"
+    assert row_pattern(8, 2) == "ddABBAABBAdd"
+
+
+def test_centroids_match_hand_calculation(kit):
+    pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, 4)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pair.build(layout)
+    # Fingers sit on a 510 nm pitch (130 nm gate, two 110 nm gaps, 160 nm contact) in a
+    # 9-pitch row, so finger i of the top row is at 510 (i + 1). The bottom row is turned
+    # about x = 4590 with A and B swapped.
+    top_a, top_b = [1530, 3060], [2040, 2550]
+    bottom_a = [4590 - x for x in top_b]
+    bottom_b = [4590 - x for x in top_a]
+    expected_x = sum(top_a + bottom_a) / 4
+    assert expected_x == sum(top_b + bottom_b) / 4 == 2295
+    centroids = pair.centroids()
+    height = pair.row.bbox.height()
+    assert centroids["A"] == pytest.approx((expected_x, height), abs=0.01)
+    assert centroids["B"] == pytest.approx((expected_x, height), abs=0.01)
+    placed = {(p["row"], p["device"]): sorted(q["x"] for q in pair.finger_positions()
+                                              if q["row"] == p["row"] and q["device"] == p["device"])
+              for p in pair.finger_positions()}
+    assert placed[("top", "A")] == top_a and placed[("bottom", "A")] == sorted(bottom_a)
+
+
+def test_gds_fingers_are_where_the_intent_says(kit, tmp_path):
+    out = built_pair(kit, tmp_path)
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "pair.gds"))
+    top = layout.top_cell()
+    gates = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) & db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    xs = sorted(round(box.bbox().center().x / 1000.0, 4) for box in gates.each())
+    intent = json.loads((out / "intent" / "pair.json").read_text())
+    declared = sorted(x for row in intent["pairs"][0]["rows"] for x in row["fingers_x_um"])
+    assert xs == declared
+    assert len(intent["dummies"]) == 8
+    assert intent["rings"][0]["kind"] == "substrate"
+
+
+def test_report_names_the_placers(kit, tmp_path):
+    out = built_pair(kit, tmp_path)
+    report = json.loads((out / "reports" / "pair.json").read_text())
+    placers = {entry["placer"] for entry in report["primitives"]}
+    assert any(p.startswith("laygo2 0.") for p in placers)
+    assert "klayout.db" in placers
+    assert {port["net"] for port in report["ports"]} == {"DA", "DB", "GA", "GB", "S", "VSS"}
+    assert "| Primitive | Placer | Why |" in (out / "reports" / "pair.md").read_text()
+
+
+def test_schematic_matches_parameters(kit, tmp_path):
+    out = built_pair(kit, tmp_path, fingers=8, width=2.0, length=0.3)
+    lines = (out / "netlist" / "pair.spice").read_text().splitlines()
+    assert ".subckt pair DA DB GA GB S VSS" in lines
+    assert "XMA DA GA S VSS sg13_lv_nmos w=16u l=0.3u ng=8" in lines
+    assert "XMB DB GB S VSS sg13_lv_nmos w=16u l=0.3u ng=8" in lines
+
+
+@pytest.mark.parametrize("fingers", [0, 3, -2])
+def test_bad_finger_counts(kit, fingers):
+    with pytest.raises(PairError, match="even number"):
+        CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
+
+
+def test_narrow_fingers(kit):
+    with pytest.raises(PairError, match="below the kit minimum"):
+        CommonCentroidPair(kit, "pair", 0.2, 0.13, 4)

@@ -1,0 +1,51 @@
+# duclay
+
+duclay draws matched analog primitives in IHP SG13G2 from the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, and builds blocks from them. A pair is drawn as one centroid with its dummies, so the matching we size for in the schematic survives layout. The first block is a StrongARM sense amplifier with an SR latch and a 5-bit signed offset trim, the latch of a zero-crossing sampler in a dual-slope quantizer.
+
+Sizing and layout are Python. laygo2 places device rows on a grid built from the kit's rule values and routes between them, and klayout.db draws what laygo2 can't express (shared-diffusion fingers, closed guard rings). Every cell writes a report that names the placer of each primitive.
+
+## Setting up and testing
+
+On a fresh machine these two commands do everything:
+
+```
+make
+make test
+```
+
+`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest and then the whole sign-off on every configuration, and prints the open items of `signoff/pending`.
+
+## Tools
+
+The project needs these on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | layers, rule values and device models, read at run time |
+| Python 3.10 or newer | the library; `make` installs laygo2, klayout, numpy, scipy, jinja2, PyYAML, matplotlib (laygo2 imports it) and pytest into `.venv` |
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, and nothing is released while that list holds a row.
+
+## Cells
+
+| Cell | What it is |
+|---|---|
+| `ccpair_w1f4` | common-centroid nmos pair, 4 fingers of 1 um by 0.13 um per device, inside a substrate ring |
+| `ccpair_w2f8` | the same with 8 fingers of 2 um by 0.3 um |
+| `taprow_p` | substrate tap row under the nmos row whose body it ties |
+| `taprow_n` | n-well tap row under the pmos row whose body it ties |
+| `subring` | substrate guard ring around an nmos row |
+
+The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
+
+## Sign-off configurations
+
+| File | Holds |
+|---|---|
+| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction and the systematic offset of each extracted pair |
+| `signoff/strongarm.toml` | the block, with the locked specification; its layout is not drawn yet |
+| `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
+
+More on the design is in `doc/`.
