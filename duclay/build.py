@@ -66,10 +66,12 @@ def build_taprow(kit, entry, out):
     row = _test_row(kit, entry, kind, entry["net"])
     row_cell = row.draw(layout, f"{entry['cell']}_devices")
     assembly = Assembly(kit, layout, entry["cell"])
+    assembly.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
     grids = assembly.grids
     pitches = row.cell_width // grids.poly_pitch + 2
     taps = TapRow(kit, entry["tap"], pitches, entry["net"])
     taps.draw(layout, f"{entry['cell']}_strip", grids.poly_pitch, grids.row_pitch)
+    assembly.note(taps.cell.name, KLAYOUT, "tap diffusion, implant and contacts drawn as one strip")
     assembly.place(taps.template, "strip", [0, 0], reason="tap strip on the placement grid")
     devices = CellTemplate(row_cell, row.bbox, row.tracks)
     placed = assembly.place(devices, "devices", [0, taps.bbox.height() // grids.row_pitch],
@@ -115,6 +117,7 @@ def build_ring(kit, entry, out):
     row = _test_row(kit, entry, "nmos", entry["net"])
     row_cell = row.draw(layout, f"{entry['cell']}_devices")
     assembly = Assembly(kit, layout, entry["cell"])
+    assembly.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
     grids = assembly.grids
     devices = CellTemplate(row_cell, row.bbox, row.tracks)
     placed = assembly.place(devices, "devices", [0, 0], reason="device row inside the ring")

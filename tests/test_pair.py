@@ -13,10 +13,20 @@ def built_pair(kit, tmp_path, fingers=4, width=1.0, length=0.13):
     return tmp_path
 
 
-def test_row_patterns():
-    assert row_pattern(2, 2) == "ddABdd"
+def test_row_patterns(kit):
     assert row_pattern(4, 2) == "ddABBAdd"
-    assert row_pattern(8, 2) == "ddABBAABBAdd"
+    assert row_pattern(8, 1) == "dABBAABBAd"
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).bottom_pattern == "ddBAABBAABdd"
+
+
+@pytest.mark.parametrize("fingers", [4, 8, 12])
+def test_one_centroid_at_every_size(kit, fingers):
+    pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pair.build(layout)
+    centroids = pair.centroids()
+    assert centroids["A"] == pytest.approx(centroids["B"], abs=0.01)
 
 
 def test_centroids_match_hand_calculation(kit):
@@ -74,9 +84,9 @@ def test_schematic_matches_parameters(kit, tmp_path):
     assert "XMB DB GB S VSS sg13_lv_nmos w=16u l=0.3u ng=8" in lines
 
 
-@pytest.mark.parametrize("fingers", [0, 3, -2])
+@pytest.mark.parametrize("fingers", [0, 2, 6, -4, 4.5])
 def test_bad_finger_counts(kit, fingers):
-    with pytest.raises(PairError, match="even number"):
+    with pytest.raises(PairError, match="multiple of 4"):
         CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
 
 

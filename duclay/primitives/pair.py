@@ -17,8 +17,7 @@ class PairError(ValueError):
 
 def row_pattern(fingers, end_dummies):
     """Top row of a pair with `fingers` per device: ABBA repeated, dummies at both ends."""
-    core = ("ABBA" * (fingers // 4 + 1))[:fingers]
-    return "d" * end_dummies + core + "d" * end_dummies
+    return "d" * end_dummies + "ABBA" * (fingers // 4) + "d" * end_dummies
 
 
 def _grid_point(grid, x, y):
@@ -34,8 +33,11 @@ class CommonCentroidPair:
     kind = "common_centroid"
 
     def __init__(self, kit, name, width, length, fingers, end_dummies=2):
-        if int(fingers) != fingers or fingers < 2 or fingers % 2:
-            raise PairError(f"{name}: fingers per device must be an even number of at least 2, not {fingers}")
+        # the bottom row is the top row turned by 180 degrees, which keeps one centroid
+        # only for rows that read the same both ways, so whole ABBA units
+        if int(fingers) != fingers or fingers < 4 or fingers % 4:
+            raise PairError(f"{name}: fingers per device must be a multiple of 4 (ABBA over BAAB), "
+                            f"not {fingers}")
         if end_dummies < 1:
             raise PairError(f"{name}: a pair needs at least one dummy finger at each row end")
         self.kit = kit
@@ -53,7 +55,7 @@ class CommonCentroidPair:
 
     @property
     def bottom_pattern(self):
-        return self.pattern.translate(str.maketrans("AB", "BA"))
+        return self.pattern[::-1].translate(str.maketrans("AB", "BA"))
 
     def build(self, layout):
         kit = self.kit
@@ -65,6 +67,7 @@ class CommonCentroidPair:
             raise LayoutError(f"{self.name}: row width {width} nm has no axis on the grid")
 
         cell = Assembly(kit, layout, self.name, origin=axis)
+        cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         grids = cell.grids
         template = CellTemplate(row_cell, row.bbox, row.tracks)
         pitch_x, pitch_y = grids.poly_pitch, grids.row_pitch
