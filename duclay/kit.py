@@ -91,6 +91,8 @@ class Kit:
         self.mismatch_path = self.root / files["mismatch"]
 
         self._layers = _parse_map(self.map_path)
+
+        # the stream map holds metals and vias only, so front-end layers come from the layer properties
         properties = _parse_layer_properties(self.properties_path)
         for layer in FRONT_END_LAYERS:
             key = f"{layer}.drawing"

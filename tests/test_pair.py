@@ -93,3 +93,17 @@ def test_bad_finger_counts(kit, fingers):
 def test_narrow_fingers(kit):
     with pytest.raises(PairError, match="below the kit minimum"):
         CommonCentroidPair(kit, "pair", 0.2, 0.13, 4)
+
+
+def test_same_number_of_fingers_next_to_a_dummy(kit):
+    # top row ddABBAdd puts both A fingers against a dummy, the bottom row ddBAABdd both B fingers
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 4).next_to_dummy() == {"A": 2, "B": 2}
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).next_to_dummy() == {"A": 2, "B": 2}
+
+
+def test_dummies_tie_to_their_own_drain(kit):
+    devices = CommonCentroidPair(kit, "pair", 1.0, 0.13, 4).devices()
+    dummies = [d for d in devices if d["name"].startswith("dummy")]
+    assert [d["name"] for d in dummies] == ["dummy0", "dummy1"]
+    assert {(d["drain"], d["source"], d["gate"], d["fingers"]) for d in dummies} == {
+        ("DA", "DA", "VSS", 4), ("DB", "DB", "VSS", 4)}

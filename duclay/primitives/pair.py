@@ -202,12 +202,23 @@ class CommonCentroidPair:
                                                     ring["inner"].right, ring["inner"].top)]}],
         }
 
+    def next_to_dummy(self):
+        """Fingers of each device with a dummy neighbour, over both rows."""
+        counts = {"A": 0, "B": 0}
+        for row in (self.pattern, self.bottom_pattern):
+            for i, letter in enumerate(row):
+                if letter in counts and "d" in row[max(i - 1, 0):i] + row[i + 1:i + 2]:
+                    counts[letter] += 1
+        return counts
+
     def symmetry(self):
         c = self.centroids()
+        edge = self.next_to_dummy()
         return {"input_pair": {
             "A centroid (um)": f"{c['A'][0] / 1000:.4f}, {c['A'][1] / 1000:.4f}",
             "B centroid (um)": f"{c['B'][0] / 1000:.4f}, {c['B'][1] / 1000:.4f}",
             "centroid offset (nm)": f"{abs(c['A'][0] - c['B'][0]):.1f}, {abs(c['A'][1] - c['B'][1]):.1f}",
+            "fingers next to a dummy (A, B)": f"{edge['A']}, {edge['B']}",
         }}
 
     def devices(self):
@@ -222,8 +233,11 @@ class CommonCentroidPair:
                 else:
                     merged[key] = dict(entry, drain=nets[0], gate=nets[1], source=nets[2], body=nets[3])
         result = []
-        for k, entry in enumerate(merged.values()):
-            entry["name"] = entry["name"] if not entry["name"].startswith("dummy") else f"dummy{k}"
+        dummies = 0
+        for entry in merged.values():
+            if entry["name"].startswith("dummy"):
+                entry["name"] = f"dummy{dummies}"
+                dummies += 1
             entry["width"] = round(entry["fingers"] * self.width, 6)
             result.append(entry)
         names = [e["name"] for e in result]

@@ -1,0 +1,156 @@
+Primitives
+==========
+
+The primitives are built from rows of ``sg13_lv_nmos`` or ``sg13_lv_pmos``
+fingers. A row is drawn with klayout.db by ``duclay.mos``, and laygo2 places the
+rows on a grid and routes between them. Every dimension comes from the rule
+table of the PDK's KLayout deck, read by rule name when the cell is built, so a
+change of rule values in the kit moves the layout with it.
+
+Device rows
+-----------
+
+A row takes a finger pattern with one letter per finger, for example
+``ddABBAdd``. ``A`` and ``B`` name devices with their gate, source and drain
+nets, and ``d`` is a dummy. Neighbouring fingers share their diffusion, so two
+neighbours of different devices must have a net in common. In the input pair
+that net is the shared source. Walking the pattern from left to right, the row
+orients each finger so that the shared diffusion is on the common net, and it
+stops with an error when two neighbours have none. Dummy gates sit on the off
+rail, and dummy diffusions take the net of the nearest device diffusion, so a
+dummy never connects two nets at a row end.
+
+Each diffusion gets a column of contacts and a Metal1 strap. Each net of the row
+gets one horizontal Metal2 track, the source and drain nets over the active area
+and the gate nets above the gate contacts. A strap or gate stub drops a Via1 on
+its own net's track only. Tracks sit half a Metal2 pitch off the row origin,
+so a row placed on the placement grid, turned or not, has its tracks on the
+routing grid.
+
+.. list-table:: Row geometry for a 0.13 um gate
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - From the rules
+   * - finger pitch
+     - 0.51 um
+     - ``Gat_a`` + 2 ``Cnt_f`` + ``Cnt_a``
+   * - smallest contacted finger width
+     - 0.30 um
+     - ``Cnt_a`` + 2 ``Cnt_c``
+   * - Metal2 track pitch
+     - 0.41 um
+     - ``Mn_a``, ``Mn_b``
+   * - strap and stub width
+     - 0.21 um
+     - ``V1_a`` + 2 ``V1_c``
+   * - poly end cap below the active area
+     - 0.18 um
+     - ``Gat_c``
+
+A row is never shortened by dropping dummies. A pattern with fewer dummies at an
+end than the row asks for, or more fingers than the space it is given, is
+refused with an error that names the pattern.
+
+Grids
+-----
+
+The placement grid is the 0.51 um poly pitch in x and the 0.41 um Metal2 pitch
+in y, and a row is a whole number of each. The routing grids pair Metal1 and
+Metal3 (vertical) with Metal2 and Metal4 (horizontal) at their minimum pitch.
+A cell can put the origin of its routing grids on its symmetry axis, so that
+tracks come in mirrored pairs about it and a Metal4 track runs on the axis line.
+
+Common-centroid pair
+--------------------
+
+The input pair has two nmos rows. The top row holds ``ddABBAdd`` (or more ABBA
+units for more fingers), and the bottom row is the same drawn row turned by 180
+degrees about the cell centre with the A and B nets swapped, which reads
+``ddBAABdd``. Both devices therefore have one centroid, at the cell centre, and
+each has two fingers next to a dummy. Because the bottom row is a turned copy,
+every wire of A has an equal wire of B at the point mirrored through the centre.
+A pattern that is not the same read both ways would lose the common centroid
+under that turn, so the number of fingers per device must be a multiple of 4.
+
+Three Metal3 connectors over each row end tie the rows together, GA, DA and S on
+the left and their mirror images GB, DB and S on the right. A Metal4 strap on
+the horizontal axis joins the two source connectors, and the source port sits
+at its centre so the tail current splits evenly. The dummy gate tracks run out
+on Metal2 to a substrate ring, whose sides lie on routing tracks.
+
+.. list-table:: Ports of the pair
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - GA, GB
+     - Metal3
+     - gates of A and B
+   * - DA, DB
+     - Metal3
+     - drains of A and B
+   * - S
+     - Metal4
+     - shared source
+   * - VSS
+     - Metal1
+     - substrate ring and dummy gates
+
+The catalogue builds two sizes, ``ccpair_w1f4`` (4 fingers of 1 um by 0.13 um
+per device) and ``ccpair_w2f8`` (8 fingers of 2 um by 0.3 um). Each cell report
+lists both centroids and the number of fingers next to a dummy.
+
+Tap rows and the substrate ring
+-------------------------------
+
+A tap row is a continuous strip of diffusion with contacts on the 0.39 um
+Metal1 pitch and Metal1 over its length, in pSD for a substrate tap and in an
+n-well for a well tap. Its height is an odd number of row pitches, which puts
+the strip on a Metal2 track and keeps the implant or well 0.31 um (``NW_d``)
+inside the row edge. The substrate ring is a closed loop of pSD diffusion with
+contacts all round and Metal1 over it. It keeps out of the box that the pSD
+rules (``pSD_j``, ``pSD_d``) and the active, poly and Metal1 spacings set
+around the devices inside.
+
+Sign-off checks LVS only on cells that hold a device, so the tap rows and the
+ring are signed off with the device they tie. ``taprow_p`` is a substrate tap
+row under an nmos row, ``taprow_n`` an n-well tap row under a pmos row in one
+well, and ``subring`` a ring around an nmos row. In each, the devices' body
+reaches the port only through the tap, so LVS sees the tie.
+
+Sign-off
+--------
+
+``signoff/primitives.toml`` runs DRC, LVS and extraction on all five cells and
+holds each pair to the project's own row: the systematic input offset of the
+extracted pair, with wire resistance, at most 0.2 mV at every corner. The bench
+(``benches/pair_offset.sp``) biases each pair with a 100 uA or 200 uA tail
+current into equal 4 kOhm or 2 kOhm loads and sweeps the differential input
+over +/-2 mV to find where the drains balance. A DC sweep sees only the
+resistance of the extraction, so the row catches an asymmetric source or drain
+strap but not a capacitance difference. Mismatch is not simulated here.
+
+.. list-table:: Systematic offset of the extracted pairs (run of ``signoff run signoff/primitives.toml``, 2026-12-20)
+   :header-rows: 1
+
+   * - Cell
+     - Least
+     - Greatest
+     - Worst corner
+   * - ``ccpair_w1f4``
+     - 14 nV
+     - 22 nV
+     - ss_hot
+   * - ``ccpair_w2f8``
+     - 27 nV
+     - 44 nV
+     - ss_hot
+
+The offsets are four orders below the limit, which is what a point-symmetric
+layout should give. The bench's sense and scale are checked in
+``tests/test_offset_bench.py``, where 0.5 mV placed in series with one gate of the
+schematic must read back as a trip point of +0.5 mV (or -0.5 mV on the other
+gate), and 5 mV, beyond the sweep, must leave the figure unprinted.
