@@ -9,7 +9,7 @@ from duclay.primitives.pair import CommonCentroidPair, PairError, row_pattern
 
 def built_pair(kit, tmp_path, fingers=4, width=1.0, length=0.13):
     entry = {"cell": "pair", "kind": "pair", "width": width, "length": length, "fingers": fingers}
-    build.build_pair(kit, entry, tmp_path)
+    build.build_cell(kit, entry, tmp_path)
     return tmp_path
 
 

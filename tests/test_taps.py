@@ -61,3 +61,9 @@ def test_every_catalogued_cell_builds(kit, tmp_path):
 def test_build_with_unknown_kit(tmp_path, capsys):
     assert build.main([str(tmp_path), "--kit", "nokit"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_build_of_an_unknown_cell(tmp_path, capsys):
+    assert build.main([str(tmp_path), "--cell", "ccpair_w9f9"]) == 2
+    assert "no catalogued cell ccpair_w9f9" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()

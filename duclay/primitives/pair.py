@@ -5,7 +5,7 @@ import numpy as np
 
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
 from ..mos import Row, RowError
-from .ring import keepout, ring_inner, ring_lines, substrate_ring
+from .ring import guard, strap_to_ring
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 SWAP = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
@@ -42,6 +42,9 @@ class CommonCentroidPair:
             raise PairError(f"{name}: a pair needs at least one dummy finger at each row end")
         self.kit = kit
         self.name = name
+        self.ports = PORTS
+        self.title = (f"common-centroid nmos pair, {fingers} fingers of {width} um by {length} um "
+                      "per device")
         self.width = width
         self.length = length
         self.fingers = int(fingers)
@@ -114,26 +117,11 @@ class CommonCentroidPair:
             cell.via("m3m4", point)
         cell.note("source strap", LAYGO2, "Metal4 on the horizontal axis, so both sides see the same path")
 
-        # substrate ring, its sides on routing tracks
-        metal1 = grids.metal["Metal1"]
-        m12 = grids.routing["m1m2"]
-        cell.flush()
-        keep = keepout(kit, layout, cell.cell)
-        lines = ring_lines(kit, keep, metal1.pitch, metal2.pitch, axis=axis)
-        ring_x = lines[0]
-        inner = ring_inner(kit, lines)
-        ring = substrate_ring(kit, layout, cell.cell, inner)
-        cell.note("substrate ring", KLAYOUT, "a closed loop is not a laygo2 object")
-
-        # dummy gates to the ring
-        track_end = row.tracks[row.off_net][0].left
-        steps = -(-(track_end - ring_x) // metal1.pitch)
+        # substrate ring and the dummy gates out to it
+        ring = guard(cell, axis)
         for instance in (top, bottom):
             for y in track(instance, row.off_net):
-                for x, step in ((ring_x, steps), (2 * axis[0] - ring_x, -steps)):
-                    start = _grid_point(m12, x, y)
-                    cell.route("m1m2", [start, [start[0] + step, start[1]]])
-                    cell.via("m1m2", start)
+                strap_to_ring(cell, ring, y, row.tracks[row.off_net][0])
         cell.note("dummy gate straps", LAYGO2, "Metal2 from the dummy gate tracks to the ring on the Metal1/Metal2 grid")
 
         # ports

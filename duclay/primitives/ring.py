@@ -3,8 +3,9 @@
 import math
 
 import klayout.db as db
+import numpy as np
 
-from ..layout import CellTemplate
+from ..layout import KLAYOUT, CellTemplate, LayoutError
 
 
 class TapError(ValueError):
@@ -140,6 +141,39 @@ def ring_inner(kit, lines):
     half = TapRules(kit).width // 2
     left, bottom, right, top = lines
     return db.Box(left + half, bottom + half, right - half, top - half)
+
+
+def guard(assembly, axis=None):
+    """Draw a substrate ring around all that `assembly` holds so far, its vertical sides on Metal1 tracks."""
+    kit, grids = assembly.kit, assembly.grids
+    m12 = grids.routing["m1m2"]
+    assembly.flush()
+    keep = keepout(kit, assembly.layout, assembly.cell)
+    lines = ring_lines(kit, keep, grids.metal["Metal1"].pitch, grids.row_pitch, axis=axis,
+                       x_origin=int(m12[[0, 0]][0]))
+    ring = substrate_ring(kit, assembly.layout, assembly.cell, ring_inner(kit, lines))
+    ring["lines"] = lines
+    assembly.note("substrate ring", KLAYOUT, "a closed loop is not a laygo2 object")
+    return ring
+
+
+def strap_to_ring(assembly, ring, y, track, sides=("left", "right")):
+    """Metal2 from the ends of a horizontal track at height y out to the ring, with a Via1 onto it."""
+    m12 = assembly.grids.routing["m1m2"]
+    pitch = assembly.grids.metal["Metal1"].pitch
+    left, _, right, _ = ring["lines"]
+    for side in sides:
+        x = left if side == "left" else right
+        start = m12.mn[np.array([x, y])]
+        if start[0] is None or start[1] is None:
+            raise LayoutError(f"{assembly.name}: the ring side at ({x}, {y}) is off the Metal1/Metal2 grid")
+        start = [int(start[0]), int(start[1])]
+        if side == "left":
+            steps = -(-(track.left - x) // pitch)
+        else:
+            steps = -(-(x - track.right) // pitch)
+        assembly.route("m1m2", [start, [start[0] + (steps if side == "left" else -steps), start[1]]])
+        assembly.via("m1m2", start)
 
 
 class TapRow:

@@ -1,0 +1,137 @@
+"""Tap rows and the substrate ring with the devices they tie, so that LVS sees each tie."""
+
+import klayout.db as db
+import numpy as np
+
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
+from ..mos import Row
+from .ring import TapRow, guard, strap_to_ring
+
+DEVICE_PORTS = ["D", "G", "S"]
+
+
+def device_row(kit, kind, width, length, off_net):
+    """One device of two fingers between single dummies."""
+    return Row(kit, kind, width, length, "dAAd", {"A": ("G", "S", "D")}, off_net=off_net, end_dummies=1)
+
+
+def track_index(grid, y, cell):
+    n = grid.mn[np.array([int(grid[[0, 0]][0]), y])][1]
+    if n is None:
+        raise LayoutError(f"{cell}: y = {y} nm is off the {grid.name} grid")
+    return int(n)
+
+
+def label_tracks(assembly, instance, nets):
+    """A port at the left end of the first track of each net."""
+    for net in nets:
+        pins = [p for p in instance.pins.values() if p.netname == net]
+        if not pins:
+            raise LayoutError(f"{assembly.name}: no track carries {net}")
+        (x0, y0), (x1, y1) = pins[0].bbox.tolist()
+        assembly.label(net, "Metal2", db.Box(x0, y0, x0 + (y1 - y0), y1))
+
+
+class _Tied:
+    def __init__(self, kit, name, kind, net, width=1.0, length=0.13):
+        self.kit = kit
+        self.name = name
+        self.kind = kind
+        self.net = net
+        self.row = device_row(kit, kind, width, length, net)
+        self.ports = DEVICE_PORTS + [net]
+
+    def devices(self):
+        return self.row.instances()
+
+    def symmetry(self):
+        return {}
+
+    def _dummies(self):
+        return [{"row": "devices", "index": f.index, "x_um": f.x / 1000.0, "gate": self.net}
+                for f in self.row.dummies]
+
+
+class TappedRow(_Tied):
+    """A tap row under the device row whose body it ties."""
+
+    def __init__(self, kit, name, tap, net, width=1.0, length=0.13):
+        super().__init__(kit, name, "nmos" if tap == "ptap" else "pmos", net, width, length)
+        self.tap = tap
+        self.title = f"{tap} tap row with the {self.kind} row it ties"
+
+    def build(self, layout):
+        kit, row = self.kit, self.row
+        row_cell = row.draw(layout, f"{self.name}_devices")
+        cell = Assembly(kit, layout, self.name)
+        cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
+        grids = cell.grids
+        taps = TapRow(kit, self.tap, row.cell_width // grids.poly_pitch + 2, self.net)
+        taps.draw(layout, f"{self.name}_strip", grids.poly_pitch, grids.row_pitch)
+        cell.note(taps.cell.name, KLAYOUT, "tap diffusion, implant and contacts drawn as one strip")
+        cell.place(taps.template, "strip", [0, 0], reason="tap strip on the placement grid")
+        placed = cell.place(CellTemplate(row_cell, row.bbox, row.tracks), "devices",
+                            [0, taps.bbox.height() // grids.row_pitch], reason="device row above the tap strip")
+
+        # dummy gates down to the strip, right of the device row
+        m12 = grids.routing["m1m2"]
+        metal1 = grids.metal["Metal1"]
+        x = max(box.right for _, box in row.straps + row.stubs) + metal1.space + metal1.width // 2
+        origin = int(m12[[0, 0]][0])
+        column = -(-(x - origin) // metal1.pitch)
+        off = [p for p in placed.pins.values() if p.netname == self.net][0]
+        off_row = track_index(m12, int(off.center[1]), self.name)
+        tap_row = track_index(m12, taps.active.center().y, self.name)
+        cell.route("m1m2", [[column, tap_row], [column, off_row]])
+        cell.via("m1m2", [column, off_row])
+        track_end = int(off.bbox.tolist()[1][0])
+        cell.route("m1m2", [[(track_end - origin) // metal1.pitch, off_row], [column, off_row]])
+        cell.note("dummy gate strap", LAYGO2, "Metal1 and Metal2 on the Metal1/Metal2 grid")
+
+        if self.kind == "pmos":
+            cell.shape("NWell", db.Box(0, taps.active.center().y, taps.bbox.width(),
+                                       taps.bbox.height() + row.plan["active"][1] + kit.nm("NW_c")))
+            cell.note("n-well fill", KLAYOUT, "one well under the strip and the device row")
+
+        active = taps.active
+        cell.label(self.net, "Metal1", db.Box(active.left, active.bottom, active.left + active.height(), active.top))
+        label_tracks(cell, placed, DEVICE_PORTS)
+        self.strip = taps
+        return cell
+
+    def intent(self):
+        return {"cell": self.name, "taps": [{"kind": self.tap, "net": self.net}], "dummies": self._dummies()}
+
+
+class RingedRow(_Tied):
+    """A substrate ring around an nmos row whose body it ties."""
+
+    def __init__(self, kit, name, net, width=1.0, length=0.13):
+        super().__init__(kit, name, "nmos", net, width, length)
+        self.title = "substrate ring with the nmos row it ties"
+
+    def build(self, layout):
+        row = self.row
+        row_cell = row.draw(layout, f"{self.name}_devices")
+        cell = Assembly(self.kit, layout, self.name)
+        cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
+        placed = cell.place(CellTemplate(row_cell, row.bbox, row.tracks), "devices", [0, 0],
+                            reason="device row inside the ring")
+        self.ring = guard(cell)
+        off = [p for p in placed.pins.values() if p.netname == self.net][0]
+        (x0, y0), (x1, y1) = off.bbox.tolist()
+        strap_to_ring(cell, self.ring, int(off.center[1]), db.Box(int(x0), int(y0), int(x1), int(y1)), ("left",))
+        cell.note("dummy gate strap", LAYGO2, "Metal2 from the dummy gate track to the ring")
+
+        side = self.ring["sides"][2]
+        centre = side.center()
+        cell.label(self.net, "Metal1", db.Box(side.left, centre.y - 150, side.right, centre.y + 150))
+        label_tracks(cell, placed, DEVICE_PORTS)
+        return cell
+
+    def intent(self):
+        um = lambda box: [round(v / 1000.0, 4) for v in (box.left, box.bottom, box.right, box.top)]
+        return {"cell": self.name,
+                "rings": [{"kind": "substrate", "net": self.net,
+                           "outer_um": um(self.ring["outer"]), "inner_um": um(self.ring["inner"])}],
+                "dummies": self._dummies()}
