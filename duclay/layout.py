@@ -152,11 +152,10 @@ class Assembly:
         build = Path(build)
         gds = build / "gds" / f"{self.name}.gds"
         gds.parent.mkdir(parents=True, exist_ok=True)
-        saved = self.layout
         options = db.SaveLayoutOptions()
         options.add_cell(self.cell.cell_index())
         options.write_context_info = False
-        saved.write(str(gds), options)
+        self.layout.write(str(gds), options)
 
         box = self.cell.dbbox()
         report = {

@@ -5,8 +5,6 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kit import KitError
-
 DUMMY = "d"
 
 
@@ -299,8 +297,9 @@ class Row:
         # source and drain straps
         rows = (self.width - 2 * p.active_contact + p.contact_space) // (p.contact + p.contact_space)
         stack = rows * p.contact + (rows - 1) * p.contact_space
+        grid = round(kit.grid_um / kit.dbu)
         contact_start = active_bottom + (self.width - stack) // 2
-        contact_start -= contact_start % 5
+        contact_start -= contact_start % grid
         half_strap = p.strap // 2
         self.straps = []
         for i, net in enumerate(self.diffusion_nets()):
@@ -317,7 +316,7 @@ class Row:
         contact_bottom = plan["contact_bottom"]
         contact_top = contact_bottom + p.contact
         pad_half = max(self.length, p.pad) // 2
-        stub_min = int(math.ceil(p.metal1_area / (p.strap / 1000.0) * 1000 / 5.0)) * 5
+        stub_min = kit.snap_up(math.ceil(p.metal1_area * 1e6 / p.strap))
         self.stubs = []
         for finger in self.fingers:
             x = finger.x
@@ -386,7 +385,3 @@ class Row:
                          length=self.length_um)
         return found
 
-
-def check_kind(kind):
-    if kind not in ("nmos", "pmos"):
-        raise KitError(f"device kind '{kind}' is not nmos or pmos")
