@@ -100,8 +100,13 @@ on Metal2 to a substrate ring, whose sides lie on routing tracks.
      - substrate ring and dummy gates
 
 The catalogue builds two sizes, ``ccpair_w1f4`` (4 fingers of 1 um by 0.13 um
-per device) and ``ccpair_w2f8`` (8 fingers of 2 um by 0.3 um). Each cell report
-lists both centroids and the number of fingers next to a dummy.
+per device) and ``ccpair_w2f8`` (8 fingers of 2 um by 0.3 um), which the offset
+bench measures. Four more sizes at the edges of the generator go through DRC,
+LVS and extraction in the same configuration: the narrowest contacted finger
+(0.3 um), a width and a length off the 10 nm grid (0.995 um by 0.135 um, where
+the gate centre falls between grid points), a 1 um gate and 16 fingers of
+5 um. Each cell report lists both centroids and the number of fingers next to a
+dummy.
 
 Tap rows and the substrate ring
 -------------------------------

@@ -23,10 +23,11 @@ def primitive(kit, entry):
     kind = entry["kind"]
     if kind == "pair":
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
+    size = {key: entry[key] for key in ("width", "length") if key in entry}
     if kind == "taprow":
-        return TappedRow(kit, entry["cell"], entry["tap"], entry["net"])
+        return TappedRow(kit, entry["cell"], entry["tap"], entry["net"], **size)
     if kind == "ring":
-        return RingedRow(kit, entry["cell"], entry["net"])
+        return RingedRow(kit, entry["cell"], entry["net"], **size)
     raise BuildError(f"{entry['cell']}: no primitive of kind '{kind}'")
 
 

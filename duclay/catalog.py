@@ -3,7 +3,14 @@
 PRIMITIVES = [
     {"cell": "ccpair_w1f4", "kind": "pair", "width": 1.0, "length": 0.13, "fingers": 4},
     {"cell": "ccpair_w2f8", "kind": "pair", "width": 2.0, "length": 0.3, "fingers": 8},
-    {"cell": "taprow_p", "kind": "taprow", "tap": "ptap", "pitches": 8, "net": "VSS"},
-    {"cell": "taprow_n", "kind": "taprow", "tap": "ntap", "pitches": 8, "net": "VDD"},
+    {"cell": "taprow_p", "kind": "taprow", "tap": "ptap", "net": "VSS"},
+    {"cell": "taprow_n", "kind": "taprow", "tap": "ntap", "net": "VDD"},
     {"cell": "subring", "kind": "ring", "net": "VSS"},
+
+    # sizes at the edges of the generators, for DRC and LVS only
+    {"cell": "ccpair_w0p3f4", "kind": "pair", "width": 0.3, "length": 0.13, "fingers": 4},
+    {"cell": "ccpair_w0p995f4", "kind": "pair", "width": 0.995, "length": 0.135, "fingers": 4},
+    {"cell": "ccpair_w2l1f4", "kind": "pair", "width": 2.0, "length": 1.0, "fingers": 4},
+    {"cell": "ccpair_w5f16", "kind": "pair", "width": 5.0, "length": 0.13, "fingers": 16},
+    {"cell": "taprow_n_w0p995", "kind": "taprow", "tap": "ntap", "net": "VDD", "width": 0.995, "length": 0.135},
 ]

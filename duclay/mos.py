@@ -215,8 +215,17 @@ class Row:
         offset -= offset % grid
         return offset + self._active_half()
 
+    def gate_left(self, i):
+        p = self.pitches
+        return self.diffusion_x(i) + p.contact // 2 + p.contact_gate
+
     def _gate_x(self, i):
-        return self._first_diffusion_x() + i * self.pitches.finger + self.pitches.finger // 2
+        return self.gate_left(i) + self.length / 2
+
+    def _gate_anchor(self, i):
+        """A grid point on the gate, for its contact, stub and via (the centre may fall between grid points)."""
+        grid = round(self.kit.grid_um / self.kit.dbu)
+        return self.gate_left(i) + (self.length // 2) // grid * grid
 
     def diffusion_x(self, i):
         return self._first_diffusion_x() + i * self.pitches.finger
@@ -315,15 +324,15 @@ class Row:
         # gates, contacts and stubs
         contact_bottom = plan["contact_bottom"]
         contact_top = contact_bottom + p.contact
-        pad_half = max(self.length, p.pad) // 2
+        pad_side = kit.snap_up(max(p.pad - self.length, 0) / 2)
         stub_min = kit.snap_up(math.ceil(p.metal1_area * 1e6 / p.strap))
         self.stubs = []
         for finger in self.fingers:
-            x = finger.x
-            half = self.length // 2
-            shape("GatPoly", db.Box(x - half, active_bottom - p.endcap, x + half, contact_top + p.poly_contact))
-            shape("GatPoly", db.Box(x - pad_half, contact_bottom - p.poly_contact,
-                                    x + pad_half, contact_top + p.poly_contact))
+            edge = self.gate_left(finger.index)
+            x = self._gate_anchor(finger.index)
+            shape("GatPoly", db.Box(edge, active_bottom - p.endcap, edge + self.length, contact_top + p.poly_contact))
+            shape("GatPoly", db.Box(edge - pad_side, contact_bottom - p.poly_contact,
+                                    edge + self.length + pad_side, contact_top + p.poly_contact))
             shape("Cont", db.Box(x - p.contact // 2, contact_bottom, x + p.contact // 2, contact_top))
             via_y = self.track_y(plan["gate_tracks"][finger.gate])
             stub_bottom = contact_bottom - p.metal1_endcap

@@ -3,7 +3,7 @@ import json
 import klayout.db as db
 import pytest
 
-from duclay import build
+from duclay import build, catalog
 from duclay.primitives.ring import TapError, TapRow, substrate_ring
 
 
@@ -51,7 +51,7 @@ def test_tap_row_too_short(kit):
 
 def test_every_catalogued_cell_builds(kit, tmp_path):
     assert build.main([str(tmp_path)]) == 0
-    for name in ("ccpair_w1f4", "ccpair_w2f8", "taprow_p", "taprow_n", "subring"):
+    for name in (entry["cell"] for entry in catalog.PRIMITIVES):
         for folder, suffix in (("gds", "gds"), ("netlist", "spice"), ("reports", "json"), ("intent", "json")):
             assert (tmp_path / folder / f"{name}.{suffix}").is_file()
     ring = json.loads((tmp_path / "intent" / "subring.json").read_text())

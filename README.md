@@ -37,6 +37,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `taprow_p` | substrate tap row under the nmos row whose body it ties |
 | `taprow_n` | n-well tap row under the pmos row whose body it ties |
 | `subring` | substrate guard ring around an nmos row |
+| `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers), signed off for DRC, LVS and extraction |
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
 
