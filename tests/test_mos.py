@@ -100,3 +100,19 @@ def test_pmos_row_draws_well_and_implant(kit):
     for name in ("NWell", "pSD"):
         assert not db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name)))).is_empty()
     assert row.model == "sg13_lv_pmos"
+
+
+def test_every_shape_on_the_grid_for_an_odd_length(kit):
+    # 0.135 um puts the gate centre between 5 nm grid points, so the gate is placed by its edge
+    row = pair_row(kit, width=0.995, length=0.135)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = row.draw(layout, "row")
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            assert all(v % 5 == 0 for v in (box.left, box.bottom, box.right, box.top)), layout.get_info(index)
+    gates = db.Region(cell.shapes(layout.layer(*kit.layer("GatPoly")))) & \
+        db.Region(cell.shapes(layout.layer(*kit.layer("Activ"))))
+    assert {box.bbox().width() for box in gates.each()} == {135}
+    assert row.fingers[2].x == row.gate_left(2) + 67.5
