@@ -140,15 +140,21 @@ class Kit:
         """A rule value in database units, rounded up to the manufacturing grid."""
         return self.snap_up(round(self.rule(name) / self.dbu))
 
+    @property
+    def grid(self):
+        """The manufacturing grid in database units."""
+        return round(self.grid_um / self.dbu)
+
     def snap_up(self, value_nm):
-        grid = round(self.grid_um / self.dbu)
-        return int(math.ceil(value_nm / grid - 1e-9) * grid)
+        return int(math.ceil(value_nm / self.grid - 1e-9) * self.grid)
+
+    def snap_down(self, value_nm):
+        return int(math.floor(value_nm / self.grid + 1e-9) * self.grid)
 
     def to_nm(self, value_um, what="value"):
         """Convert a length in um to database units and refuse it off the manufacturing grid."""
-        grid = round(self.grid_um / self.dbu)
         value = value_um / self.dbu
-        if abs(value - round(value / grid) * grid) > 1e-6:
+        if abs(value - round(value / self.grid) * self.grid) > 1e-6:
             raise KitError(f"{what} {value_um} um is not on the {self.grid_um} um grid")
         return int(round(value))
 

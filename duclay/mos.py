@@ -210,9 +210,7 @@ class Row:
         return int(math.ceil(needed / p.poly_pitch)) * p.poly_pitch
 
     def _first_diffusion_x(self):
-        offset = (self.cell_width - self.active_length) // 2
-        grid = round(self.kit.grid_um / self.kit.dbu)
-        offset -= offset % grid
+        offset = self.kit.snap_down((self.cell_width - self.active_length) // 2)
         return offset + self._active_half()
 
     def gate_left(self, i):
@@ -224,8 +222,7 @@ class Row:
 
     def _gate_anchor(self, i):
         """A grid point on the gate, for its contact, stub and via (the centre may fall between grid points)."""
-        grid = round(self.kit.grid_um / self.kit.dbu)
-        return self.gate_left(i) + (self.length // 2) // grid * grid
+        return self.gate_left(i) + self.kit.snap_down(self.length // 2)
 
     def diffusion_x(self, i):
         return self._first_diffusion_x() + i * self.pitches.finger
@@ -306,9 +303,7 @@ class Row:
         # source and drain straps
         rows = (self.width - 2 * p.active_contact + p.contact_space) // (p.contact + p.contact_space)
         stack = rows * p.contact + (rows - 1) * p.contact_space
-        grid = round(kit.grid_um / kit.dbu)
-        contact_start = active_bottom + (self.width - stack) // 2
-        contact_start -= contact_start % grid
+        contact_start = kit.snap_down(active_bottom + (self.width - stack) // 2)
         half_strap = p.strap // 2
         self.straps = []
         for i, net in enumerate(self.diffusion_nets()):

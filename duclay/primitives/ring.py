@@ -31,7 +31,7 @@ class TapRules:
         self.metal1_pitch = max(kit.nm("M1_a"), kit.nm("V1_a") + 2 * kit.nm("V1_c")) + kit.nm("M1_b")
 
 
-def _spread(start, stop, pitch, grid=5):
+def _spread(start, stop, pitch, grid):
     """Contact centres from start to stop, at least `pitch` apart and symmetric about the middle."""
     span = stop - start
     if span < 0:
@@ -81,9 +81,9 @@ def substrate_ring(kit, layout, cell, inner, kind="ptap"):
     centre_left = outer.left + w // 2
     centre_right = outer.right - w // 2
     contacts = []
-    for x in _spread(centre_left, centre_right, rules.pitch):
+    for x in _spread(centre_left, centre_right, rules.pitch, kit.grid):
         contacts += [(x, centre_bottom), (x, centre_top)]
-    for y in _spread(centre_bottom + rules.pitch, centre_top - rules.pitch, rules.pitch):
+    for y in _spread(centre_bottom + rules.pitch, centre_top - rules.pitch, rules.pitch, kit.grid):
         contacts += [(centre_left, y), (centre_right, y)]
     for x, y in contacts:
         put("Cont", db.Box(x - half, y - half, x + half, y + half))
@@ -132,7 +132,7 @@ def ring_lines(kit, keep, x_pitch, y_pitch, axis=None, x_origin=0):
         return left, bottom, 2 * axis[0] - left, 2 * axis[1] - bottom
     left = x_origin + math.floor((keep.left - half - x_origin) / x_pitch) * x_pitch
     right = x_origin + math.ceil((keep.right + half - x_origin) / x_pitch) * x_pitch
-    bottom = (keep.bottom - half) // 5 * 5
+    bottom = kit.snap_down(keep.bottom - half)
     top = kit.snap_up(keep.top + half)
     return left, bottom, right, top
 
@@ -202,7 +202,7 @@ class TapRow:
         if width < 2 * (grow + rules.keepout) + rules.contact + 2 * rules.enclosure:
             raise TapError(f"a tap row of {self.pitches} pitches is too short to hold one contact")
         bottom = (height - rules.width) // 2
-        bottom -= bottom % 5
+        bottom = self.kit.snap_down(bottom)
         active = db.Box(grow + rules.keepout, bottom, width - grow - rules.keepout, bottom + rules.width)
 
         def put(layer, box):
@@ -217,7 +217,7 @@ class TapRow:
         half = rules.contact // 2
         y = active.center().y
         for x in _spread(active.left + rules.width // 2, active.right - rules.width // 2,
-                         rules.metal1_pitch):
+                         rules.metal1_pitch, self.kit.grid):
             put("Cont", db.Box(x - half, y - half, x + half, y + half))
         self.cell = cell
         self.active = active
