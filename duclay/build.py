@@ -37,8 +37,9 @@ def build_cell(kit, entry, out):
     layout.dbu = 0.001
     assembly = cell.build(layout)
     extra = {"parameters": entry}
-    if cell.symmetry():
-        extra["symmetry"] = cell.symmetry()
+    symmetry = cell.symmetry()
+    if symmetry:
+        extra["symmetry"] = symmetry
     assembly.write(out, intent=cell.intent(), extra=extra)
     netlist.write(out, entry["cell"], netlist.render(entry["cell"], cell.title, cell.ports, cell.devices()))
 

@@ -26,6 +26,14 @@ class LayoutError(ValueError):
     pass
 
 
+def grid_point(grid, x, y):
+    """Abstract [m, n] of a physical point, which must lie on the grid's tracks."""
+    mn = grid.mn[np.array([x, y])]
+    if mn[0] is None or mn[1] is None:
+        raise LayoutError(f"point ({x}, {y}) is off the {grid.name} grid")
+    return [int(mn[0]), int(mn[1])]
+
+
 def _xy(box):
     return [[box.left, box.bottom], [box.right, box.top]]
 

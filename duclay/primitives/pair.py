@@ -1,9 +1,8 @@
 """2D common-centroid input pair: ABBA over BAAB with a shared source and end dummies."""
 
 import klayout.db as db
-import numpy as np
 
-from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
 from .ring import guard, strap_to_ring
 
@@ -18,13 +17,6 @@ class PairError(ValueError):
 def row_pattern(fingers, end_dummies):
     """Top row of a pair with `fingers` per device: ABBA repeated, dummies at both ends."""
     return "d" * end_dummies + "ABBA" * (fingers // 4) + "d" * end_dummies
-
-
-def _grid_point(grid, x, y):
-    mn = grid.mn[np.array([x, y])]
-    if mn[0] is None or mn[1] is None:
-        raise LayoutError(f"point ({x}, {y}) is off the {grid.name} grid")
-    return [int(mn[0]), int(mn[1])]
 
 
 class CommonCentroidPair:
@@ -101,7 +93,7 @@ class CommonCentroidPair:
         for side in (left, right):
             for net, x in side.items():
                 ys = sorted(track(top, net) + track(bottom, net))
-                points = [_grid_point(m3, x, y) for y in ys]
+                points = [grid_point(m3, x, y) for y in ys]
                 cell.route("m3m2", [points[0], points[-1]])
                 for point in points:
                     cell.via("m3m2", point)
@@ -111,7 +103,7 @@ class CommonCentroidPair:
         # source strap on the axis line
         m4 = grids.routing["m3m4"]
         y_axis = axis[1]
-        ends = [_grid_point(m4, left["S"], y_axis), _grid_point(m4, right["S"], y_axis)]
+        ends = [grid_point(m4, left["S"], y_axis), grid_point(m4, right["S"], y_axis)]
         cell.route("m3m4", ends)
         for point in ends:
             cell.via("m3m4", point)

@@ -3,9 +3,8 @@
 import math
 
 import klayout.db as db
-import numpy as np
 
-from ..layout import KLAYOUT, CellTemplate, LayoutError
+from ..layout import KLAYOUT, CellTemplate, grid_point
 
 
 class TapError(ValueError):
@@ -163,16 +162,10 @@ def strap_to_ring(assembly, ring, y, track, sides=("left", "right")):
     pitch = assembly.grids.metal["Metal1"].pitch
     left, _, right, _ = ring["lines"]
     for side in sides:
-        x = left if side == "left" else right
-        start = m12.mn[np.array([x, y])]
-        if start[0] is None or start[1] is None:
-            raise LayoutError(f"{assembly.name}: the ring side at ({x}, {y}) is off the Metal1/Metal2 grid")
-        start = [int(start[0]), int(start[1])]
-        if side == "left":
-            steps = -(-(track.left - x) // pitch)
-        else:
-            steps = -(-(x - track.right) // pitch)
-        assembly.route("m1m2", [start, [start[0] + (steps if side == "left" else -steps), start[1]]])
+        x, gap, sense = (left, track.left - left, 1) if side == "left" else (right, right - track.right, -1)
+        start = grid_point(m12, x, y)
+        steps = -(-gap // pitch)
+        assembly.route("m1m2", [start, [start[0] + sense * steps, start[1]]])
         assembly.via("m1m2", start)
 
 

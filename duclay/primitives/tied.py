@@ -1,9 +1,8 @@
 """Tap rows and the substrate ring with the devices they tie, so that LVS sees each tie."""
 
 import klayout.db as db
-import numpy as np
 
-from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row
 from .ring import TapRow, guard, strap_to_ring
 
@@ -13,13 +12,6 @@ DEVICE_PORTS = ["D", "G", "S"]
 def device_row(kit, kind, width, length, off_net):
     """One device of two fingers between single dummies."""
     return Row(kit, kind, width, length, "dAAd", {"A": ("G", "S", "D")}, off_net=off_net, end_dummies=1)
-
-
-def track_index(grid, y, cell):
-    n = grid.mn[np.array([int(grid[[0, 0]][0]), y])][1]
-    if n is None:
-        raise LayoutError(f"{cell}: y = {y} nm is off the {grid.name} grid")
-    return int(n)
 
 
 def label_tracks(assembly, instance, nets):
@@ -80,8 +72,8 @@ class TappedRow(_Tied):
         origin = int(m12[[0, 0]][0])
         column = -(-(x - origin) // metal1.pitch)
         off = [p for p in placed.pins.values() if p.netname == self.net][0]
-        off_row = track_index(m12, int(off.center[1]), self.name)
-        tap_row = track_index(m12, taps.active.center().y, self.name)
+        off_row = grid_point(m12, origin, int(off.center[1]))[1]
+        tap_row = grid_point(m12, origin, taps.active.center().y)[1]
         cell.route("m1m2", [[column, tap_row], [column, off_row]])
         cell.via("m1m2", [column, off_row])
         track_end = int(off.bbox.tolist()[1][0])
