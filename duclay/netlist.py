@@ -15,6 +15,14 @@ def render(name, title, ports, devices, template="cell.spice.j2"):
     return _environment.get_template(template).render(name=name, title=title, ports=ports, devices=devices)
 
 
+BLOCK_PORTS = ("CLK", "INP", "INN", "Q", "QB", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMH", "VDD", "VSS")
+
+
+def render_block(name, sizing, bits=5):
+    template = _environment.get_template("strongarm.spice.j2")
+    return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits)
+
+
 def write(folder, name, text):
     path = Path(folder) / "netlist" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
