@@ -6,13 +6,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import catalog, netlist
+from . import catalog, netlist, sizing
 from .kit import KitError, load
 from .layout import LayoutError
 from .mos import RowError
 from .primitives.pair import CommonCentroidPair, PairError
 from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
+from .sizing import SizingError
 
 
 class BuildError(ValueError):
@@ -44,6 +45,11 @@ def build_cell(kit, entry, out):
     netlist.write(out, entry["cell"], netlist.render(entry["cell"], cell.title, cell.ports, cell.devices()))
 
 
+def build_block(kit, out):
+    chosen = sizing.size(kit)
+    netlist.write(out, "strongarm", netlist.render_block("strongarm", chosen))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path, help="build folder")
@@ -52,7 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
-        known = [entry["cell"] for entry in catalog.PRIMITIVES]
+        known = [entry["cell"] for entry in catalog.PRIMITIVES] + ["strongarm"]
         unknown = sorted(set(args.cell or []) - set(known))
         if unknown:
             raise BuildError(f"no catalogued cell {', '.join(unknown)}; the catalogue holds {', '.join(known)}")
@@ -61,7 +67,10 @@ def main(argv=None):
                 continue
             build_cell(kit, entry, args.out)
             print(f"built {entry['cell']}")
-    except (KitError, RowError, PairError, TapError, LayoutError, BuildError) as error:
+        if not args.cell or "strongarm" in args.cell:
+            build_block(kit, args.out)
+            print("built strongarm (schematic only)")
+    except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Trip points of the offset and trim benches, from the search lines in run.log."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+CODES = {"offset": (0,), "trim": (0, 15, -16)}
+STEPS = 10
+# the search narrows a 32 mV window ten times, to 0.03125 mV
+TOLERANCE_MV = 0.04
+# Q is read a fixed time after the edge and must sit near a rail by then
+RAIL_FRACTION = 0.1
+
+
+class SearchError(ValueError):
+    pass
+
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SearchError(f"cannot read {text!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise SearchError(f"{text!r} is not a finite number in {line!r}")
+    return value
+
+
+def parse(text):
+    """{code: {"estimate": (est, low, high), "trials": [(vid, decision, q)], "trip": (low, high), "plates": {name: swing}}}"""
+    searches = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("estimate", "plate", "trial", "trip"):
+            continue
+        kind = words[0]
+        expected = {"estimate": 5, "plate": 4, "trial": 5, "trip": 4}[kind]
+        if len(words) != expected:
+            raise SearchError(f"garbled {kind} line {line!r}")
+        try:
+            code = int(words[1])
+        except ValueError:
+            raise SearchError(f"garbled code in {line!r}") from None
+        search = searches.setdefault(code, {"estimate": None, "trials": [], "trip": None, "plates": {}})
+        if kind == "estimate":
+            search["estimate"] = tuple(number(word, line) for word in words[2:])
+        elif kind == "plate":
+            search["plates"][words[2]] = number(words[3], line)
+        elif kind == "trial":
+            decision = words[3]
+            if decision not in ("0", "1"):
+                raise SearchError(f"garbled decision in {line!r}")
+            search["trials"].append((number(words[2], line), int(decision), number(words[4], line)))
+        else:
+            search["trip"] = (number(words[2], line), number(words[3], line))
+    return searches
+
+
+def trip_mv(search, code, supply):
+    """Midpoint of the final bracket, after checking that the search really closed on a crossing."""
+    if search["estimate"] is None or search["trip"] is None:
+        raise SearchError(f"TRIM = {code}: the search did not finish")
+    trials = search["trials"]
+    if len(trials) != STEPS:
+        raise SearchError(f"TRIM = {code}: {len(trials)} trials, not {STEPS}")
+    for vid, decision, q in trials:
+        if RAIL_FRACTION * supply < q < (1 - RAIL_FRACTION) * supply:
+            raise SearchError(f"TRIM = {code}: Q was {q:.3g} V at {vid * 1e3:.4f} mV, not yet at a rail")
+    decisions = {decision for _, decision, _ in trials}
+    if decisions != {0, 1}:
+        side = "above" if decisions == {0} else "below"
+        raise SearchError(f"TRIM = {code}: every trial decided the same, so the trip point lies {side} the window")
+    low, high = search["trip"]
+    lows = [vid for vid, decision, _ in trials if decision == 0]
+    highs = [vid for vid, decision, _ in trials if decision == 1]
+    if not (max(lows) == low and min(highs) == high and low < high):
+        raise SearchError(f"TRIM = {code}: the final bracket {low:g} to {high:g} V does not follow from the trials")
+    if (high - low) * 1e3 > TOLERANCE_MV:
+        raise SearchError(f"TRIM = {code}: the bracket is {(high - low) * 1e3:.4f} mV wide, over {TOLERANCE_MV} mV")
+    return (low + high) / 2 * 1e3
+
+
+def figures(mode, text, supply):
+    searches = parse(text)
+    missing = [code for code in CODES[mode] if code not in searches]
+    if missing:
+        raise SearchError(f"no search for TRIM = {', '.join(map(str, missing))} in the log")
+    trips = {code: trip_mv(searches[code], code, supply) for code in CODES[mode]}
+    if mode == "offset":
+        return {"offset_mv": trips[0]}
+
+    untrimmed, top, bottom = trips[0], trips[15], trips[-16]
+    result = {
+        "trip_untrimmed_mv": untrimmed,
+        "trip_top_mv": top,
+        "trip_bottom_mv": bottom,
+        "shift_up_mv": top - untrimmed,
+        "shift_down_mv": untrimmed - bottom,
+        "trim_range_mv": min(top - untrimmed, untrimmed - bottom),
+        "step_mv": (top - bottom) / 31,
+    }
+    plates = {}
+    for code in CODES[mode]:
+        if not searches[code]["plates"]:
+            raise SearchError(f"TRIM = {code}: no plate line was measured")
+        for name, swing in searches[code]["plates"].items():
+            plates[name] = max(plates.get(name, 0.0), swing * 1e3)
+    for name in sorted(plates):
+        result[f"excursion_{name}_mv"] = plates[name]
+    result["plate_excursion_mv"] = max(plates.values())
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=sorted(CODES))
+    parser.add_argument("--log", type=Path, help="default: $SIGNOFF_DIR/run.log")
+    parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
+    args = parser.parse_args(argv)
+    try:
+        log = args.log or Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+        supply = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        text = log.read_text(errors="replace")
+        result = figures(args.mode, text, supply)
+    except KeyError as error:
+        print(f"trip: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (OSError, ValueError) as error:
+        print(f"trip: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
