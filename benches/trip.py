@@ -11,7 +11,8 @@ CODES = {"offset": (0,), "trim": (0, 15, -16)}
 STEPS = 10
 # the search narrows a 32 mV window ten times, to 0.03125 mV
 TOLERANCE_MV = 0.04
-# Q is read a fixed time after the edge and must sit near a rail by then
+# Q is read a fixed time after the edge. It may still be on its way only on a
+# trial within the tolerance of the trip point, where the latch is near metastable.
 RAIL_FRACTION = 0.1
 
 
@@ -66,9 +67,6 @@ def trip_mv(search, code, supply):
     trials = search["trials"]
     if len(trials) != STEPS:
         raise SearchError(f"TRIM = {code}: {len(trials)} trials, not {STEPS}")
-    for vid, decision, q in trials:
-        if RAIL_FRACTION * supply < q < (1 - RAIL_FRACTION) * supply:
-            raise SearchError(f"TRIM = {code}: Q was {q:.3g} V at {vid * 1e3:.4f} mV, not yet at a rail")
     decisions = {decision for _, decision, _ in trials}
     if decisions != {0, 1}:
         side = "above" if decisions == {0} else "below"
@@ -80,7 +78,12 @@ def trip_mv(search, code, supply):
         raise SearchError(f"TRIM = {code}: the final bracket {low:g} to {high:g} V does not follow from the trials")
     if (high - low) * 1e3 > TOLERANCE_MV:
         raise SearchError(f"TRIM = {code}: the bracket is {(high - low) * 1e3:.4f} mV wide, over {TOLERANCE_MV} mV")
-    return (low + high) / 2 * 1e3
+    middle = (low + high) / 2
+    for vid, decision, q in trials:
+        if RAIL_FRACTION * supply < q < (1 - RAIL_FRACTION) * supply and abs(vid - middle) * 1e3 > TOLERANCE_MV:
+            raise SearchError(f"TRIM = {code}: Q was {q:.3g} V at {vid * 1e3:.4f} mV, "
+                              f"not yet at a rail although {abs(vid - middle) * 1e3:.4f} mV from the trip point")
+    return middle * 1e3
 
 
 def figures(mode, text, supply):

@@ -31,7 +31,7 @@ foreach code $codes
     let shifted = $base + $probe
     alterparam vid = $&shifted
     reset
-    tran 10p 4.8n
+    tran 10p 4.98n
     let supply = v(vdd)[0]
     let level = supply - 0.3
     let middle = (v(xdut.intp) + v(xdut.intq)) / 2
@@ -67,8 +67,8 @@ foreach code $codes
     destroy all
     alterparam vid = $trial
     reset
-    tran 10p 4.8n
-    meas tran q_read find v(q) at = 4.75n
+    tran 10p 4.98n
+    meas tran q_read find v(q) at = 4.95n
     if q_read gt $half
       set high = $trial
       echo "trial $code $trial 1 $&q_read"

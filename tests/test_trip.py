@@ -1,0 +1,139 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trip  # noqa: E402
+
+VDD = 1.2
+
+
+def search(code, trip_volts, window=16e-3, steps=10, estimate=None, plates=True):
+    """Log lines of one search as benches/trip_search.inc writes them, around a known trip point."""
+    estimate = trip_volts if estimate is None else estimate
+    low, high = estimate - window, estimate + window
+    lines = [f"estimate {code} {estimate!r} {low!r} {high!r}"]
+    if plates:
+        lines += [f"plate {code} plp0 0.02", f"plate {code} plq4 0.03"]
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if middle > trip_volts:
+            high = middle
+            lines.append(f"trial {code} {middle!r} 1 {VDD}")
+        else:
+            low = middle
+            lines.append(f"trial {code} {middle!r} 0 6.7e-08")
+    lines.append(f"trip {code} {low!r} {high!r}")
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_from_a_search():
+    result = trip.figures("offset", search(0, 3.2e-3), VDD)
+    assert result["offset_mv"] == pytest.approx(3.2, abs=0.02)
+
+
+def test_trim_run_at_tt():
+    text = (ROOT / "tests/cases/trim_tt_search.txt").read_text()
+    result = trip.figures("trim", text, VDD)
+    # the three trips of that run, read off its trip lines
+    assert result["trip_untrimmed_mv"] == pytest.approx(2.446, abs=0.001)
+    assert result["trip_top_mv"] == pytest.approx(78.270, abs=0.001)
+    assert result["trip_bottom_mv"] == pytest.approx(-78.310, abs=0.001)
+    assert result["trim_range_mv"] == pytest.approx(78.270 - 2.446, abs=0.002)
+    assert result["step_mv"] == pytest.approx((78.270 + 78.310) / 31, abs=0.001)
+    assert result["plate_excursion_mv"] == pytest.approx(max(result[name] for name in result if name.startswith("excursion_")))
+
+
+@pytest.mark.parametrize("top, bottom, smaller", [(0.050, -0.045, "down"), (0.045, -0.050, "up")])
+def test_range_is_the_smaller_shift(top, bottom, smaller):
+    text = search(0, 0.0) + search(15, top, estimate=top + 3e-3) + search(-16, bottom, estimate=bottom - 3e-3)
+    result = trip.figures("trim", text, VDD)
+    assert result["trim_range_mv"] == pytest.approx(45.0, abs=0.05)
+    assert result[f"shift_{smaller}_mv"] == pytest.approx(45.0, abs=0.05)
+    assert result["step_mv"] == pytest.approx(95.0 / 31, abs=0.005)
+
+
+def test_reversed_trim_sense_gives_a_negative_range():
+    text = search(0, 0.0) + search(15, -0.05) + search(-16, 0.05)
+    assert trip.figures("trim", text, VDD)["trim_range_mv"] < 0
+
+
+def test_bracket_just_inside_and_just_past_the_tolerance():
+    # ten halvings of a window 2 w wide leave 2 w / 1024
+    inside = 0.039e-3 * 1024 / 2
+    past = 0.041e-3 * 1024 / 2
+    assert "offset_mv" in trip.figures("offset", search(0, 1e-3, window=inside), VDD)
+    with pytest.raises(trip.SearchError, match="wide"):
+        trip.figures("offset", search(0, 1e-3, window=past), VDD)
+
+
+@pytest.mark.parametrize("trip_volts, side", [(40e-3, "above"), (-40e-3, "below")])
+def test_search_that_never_crosses(trip_volts, side):
+    with pytest.raises(trip.SearchError, match=f"lies {side} the window"):
+        trip.figures("offset", search(0, trip_volts, estimate=0.0), VDD)
+
+
+def test_undecided_read_away_from_the_trip_fails():
+    # the first trial sits on the estimate, 2 mV above the trip point
+    text = search(0, 1e-3, estimate=3e-3).replace(f" 1 {VDD}", " 1 0.6", 1)
+    with pytest.raises(trip.SearchError, match="not yet at a rail"):
+        trip.figures("offset", text, VDD)
+
+
+def test_undecided_read_at_the_trip_is_taken():
+    lines = search(0, 1e-3).splitlines()
+    last_trial = [k for k, line in enumerate(lines) if line.startswith("trial")][-1]
+    words = lines[last_trial].split()
+    lines[last_trial] = " ".join(words[:4] + ["0.5"])
+    assert trip.figures("offset", "\n".join(lines), VDD)["offset_mv"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_short_search_fails():
+    with pytest.raises(trip.SearchError, match="9 trials"):
+        trip.figures("offset", search(0, 1e-3, steps=9), VDD)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("trial 0 ", "trial 0 x", 1), "cannot read"),
+    (lambda text: text.replace(" 1 1.2", " 2 1.2", 1), "garbled decision"),
+    (lambda text: text.replace("trip 0", "trip zero"), "garbled code"),
+    (lambda text: text.replace("estimate 0 ", "estimate 0 1 ", 1), "garbled estimate"),
+    (lambda text: text.rsplit("trip", 1)[0], "did not finish"),
+    (lambda text: "", "no search"),
+])
+def test_garbled_log_fails(damage, message):
+    with pytest.raises(trip.SearchError, match=message):
+        trip.figures("offset", damage(search(0, 1e-3)), VDD)
+
+
+def test_bracket_that_does_not_follow_from_the_trials():
+    text = search(0, 1e-3)
+    last = text.strip().splitlines()[-1]
+    _, code, low, high = last.split()
+    text = text.replace(last, f"trip {code} {float(low) - 1e-5!r} {high}")
+    with pytest.raises(trip.SearchError, match="does not follow"):
+        trip.figures("offset", text, VDD)
+
+
+def test_trim_without_plate_lines_fails():
+    text = search(0, 0.0) + search(15, 0.05, plates=False) + search(-16, -0.05)
+    with pytest.raises(trip.SearchError, match="no plate line"):
+        trip.figures("trim", text, VDD)
+
+
+def test_missing_log_and_unset_supply_exit_non_zero(tmp_path):
+    script = str(ROOT / "benches/trip.py")
+    missing = subprocess.run([sys.executable, script, "offset", "--log", str(tmp_path / "run.log"), "--vdd", "1.2"],
+                             capture_output=True, text=True)
+    assert missing.returncode != 0 and "run.log" in missing.stderr
+    (tmp_path / "run.log").write_text(search(0, 1e-3))
+    unset = subprocess.run([sys.executable, script, "offset", "--log", str(tmp_path / "run.log")],
+                           capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert unset.returncode != 0 and "SIGNOFF_VDD" in unset.stderr
+    done = subprocess.run([sys.executable, script, "offset", "--log", str(tmp_path / "run.log"), "--vdd", "1.2"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.startswith("offset_mv = ")

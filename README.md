@@ -24,7 +24,7 @@ The project needs these on the machine:
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners |
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 | IHP SG13G2 under `$PDK_ROOT` | layers, rule values and device models, read at run time |
-| Python 3.10 or newer | the library; `make` installs laygo2, klayout, numpy, scipy, jinja2, PyYAML, matplotlib (laygo2 imports it) and pytest into `.venv` |
+| Python 3.11 or newer | the library; `make` installs laygo2, klayout, numpy, scipy, jinja2, PyYAML, matplotlib (laygo2 imports it) and pytest into `.venv` |
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending`, and nothing is released while that list holds a row.
 
