@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlist test pytest signoff pending clean
+.PHONY: all gds netlist test pytest signoff offset-check pending clean
 
 all: gds
 
@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 gds netlist: $(VENV)/installed
 	$(PY) -m duclay.build $(BUILD)
 
-test: pytest signoff pending
+test: pytest signoff offset-check pending
 
 pytest: $(VENV)/installed gds
 	$(PY) -m pytest -q
@@ -28,6 +28,10 @@ pytest: $(VENV)/installed gds
 signoff: gds
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/strongarm.toml
+
+# the Pelgrom estimate against the Monte Carlo that sign-off has just run
+offset-check: $(VENV)/installed
+	$(PY) -m duclay.offset_check $(BUILD)/signoff/strongarm/report.json
 
 pending:
 	@echo "Open items (signoff/pending):"

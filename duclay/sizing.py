@@ -31,8 +31,9 @@ class Device:
 @dataclass(frozen=True)
 class Target:
     offset_sigma_mv: float = 6.5
-    # placeholder until it is fitted against the 40-sample Monte Carlo of the offset bench
-    latch_factor: float = 1.15
+    # fitted once: the 40-sample Monte Carlo of the offset bench at tt gave 5.59 mV
+    # against 5.48 mV from the pair term (signoff run signoff/strongarm.toml, 2026-12-20)
+    latch_factor: float = 1.02
     pair_length: float = 0.13
     pair_finger_width: float = 1.0
     pair_id_over_gm: float = 0.1

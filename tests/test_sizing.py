@@ -39,7 +39,7 @@ def test_offset_sigma_is_the_pair_term_times_the_latch_factor(kit, block):
     # the current-factor term adds sqrt(2) x 0.5 % / sqrt(1.04) x Id/gm, about 0.9 mV at Id/gm = 0.13 V
     id_over_gm = sizing.start_bias(block, sizing.device_table(kit)["tt"])["id_over_gm"]
     pair = math.hypot(5.408, math.sqrt(2) * 0.005 / math.sqrt(1.04) * id_over_gm * 1e3)
-    assert sizing.offset_sigma_mv(kit, block) == pytest.approx(pair * 1.15, rel=1e-3)
+    assert sizing.offset_sigma_mv(kit, block) == pytest.approx(pair * block.target.latch_factor, rel=1e-3)
 
 
 def test_noise_terms_against_a_hand_calculation(kit, block):
