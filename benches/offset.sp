@@ -4,6 +4,7 @@ Offset of the StrongARM block: untrimmed trip point by bisection
 .include strongarm_bench.inc
 .control
 set codes = ( 0 )
+set repeats = ( )
 .endc
 .include trip_search.inc
 .end

@@ -4,6 +4,7 @@ Trim range of the StrongARM block: trip points at three TRIM codes
 .include strongarm_bench.inc
 .control
 set codes = ( 0 15 -16 )
+set repeats = ( 0 )
 .endc
 .include trip_search.inc
 .end

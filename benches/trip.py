@@ -7,10 +7,14 @@ import os
 import sys
 from pathlib import Path
 
-CODES = {"offset": (0,), "trim": (0, 15, -16)}
+# (TRIM, side): side 0 follows a decision for Q low, side 1 one for Q high
+SEARCHES = {"offset": ((0, 0),), "trim": ((0, 0), (15, 0), (-16, 0), (0, 1))}
 STEPS = 10
 # the search narrows a 32 mV window ten times, to 0.03125 mV
 TOLERANCE_MV = 0.04
+# The trips are searched after a decision for Q low. A comparator whose trip point
+# moves by more than this with its last decision has no single trip point to report.
+HYSTERESIS_MV = 0.2
 # Q is read a fixed time after the edge. It may still be on its way only on a
 # trial within the tolerance of the trip point, where the latch is near metastable.
 RAIL_FRACTION = 0.1
@@ -31,37 +35,40 @@ def number(text, line):
 
 
 def parse(text):
-    """{code: {"estimate": (est, low, high), "trials": [(vid, decision, q)], "trip": (low, high), "plates": {name: swing}}}"""
+    """{(code, side): {"estimate": (est, low, high), "trials": [(vid, decision, q)], "trip": (low, high), "plates": {name: swing}}}"""
     searches = {}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] not in ("estimate", "plate", "trial", "trip"):
             continue
         kind = words[0]
-        expected = {"estimate": 5, "plate": 4, "trial": 5, "trip": 4}[kind]
+        expected = {"estimate": 6, "plate": 5, "trial": 6, "trip": 5}[kind]
         if len(words) != expected:
             raise SearchError(f"garbled {kind} line {line!r}")
         try:
-            code = int(words[1])
+            key = (int(words[1]), int(words[2]))
         except ValueError:
-            raise SearchError(f"garbled code in {line!r}") from None
-        search = searches.setdefault(code, {"estimate": None, "trials": [], "trip": None, "plates": {}})
+            raise SearchError(f"garbled code or side in {line!r}") from None
+        if key[1] not in (0, 1):
+            raise SearchError(f"garbled code or side in {line!r}")
+        search = searches.setdefault(key, {"estimate": None, "trials": [], "trip": None, "plates": {}})
+        values = words[3:]
         if kind == "estimate":
-            search["estimate"] = tuple(number(word, line) for word in words[2:])
+            search["estimate"] = tuple(number(word, line) for word in values)
         elif kind == "plate":
-            search["plates"][words[2]] = number(words[3], line)
+            search["plates"][values[0]] = number(values[1], line)
         elif kind == "trial":
-            decision = words[3]
-            if decision not in ("0", "1"):
+            if values[1] not in ("0", "1"):
                 raise SearchError(f"garbled decision in {line!r}")
-            search["trials"].append((number(words[2], line), int(decision), number(words[4], line)))
+            search["trials"].append((number(values[0], line), int(values[1]), number(values[2], line)))
         else:
-            search["trip"] = (number(words[2], line), number(words[3], line))
+            search["trip"] = (number(values[0], line), number(values[1], line))
     return searches
 
 
-def trip_mv(search, code, supply):
+def trip_mv(search, key, supply):
     """Midpoint of the final bracket, after checking that the search really closed on a crossing."""
+    code = f"{key[0]}" + " after Q high" * key[1]
     if search["estimate"] is None or search["trip"] is None:
         raise SearchError(f"TRIM = {code}: the search did not finish")
     trials = search["trials"]
@@ -88,14 +95,18 @@ def trip_mv(search, code, supply):
 
 def figures(mode, text, supply):
     searches = parse(text)
-    missing = [code for code in CODES[mode] if code not in searches]
+    missing = [key for key in SEARCHES[mode] if key not in searches]
     if missing:
-        raise SearchError(f"no search for TRIM = {', '.join(map(str, missing))} in the log")
-    trips = {code: trip_mv(searches[code], code, supply) for code in CODES[mode]}
+        raise SearchError(f"no search for TRIM = {', '.join(f'{code}' + ' after Q high' * side for code, side in missing)} in the log")
+    trips = {key: trip_mv(searches[key], key, supply) for key in SEARCHES[mode]}
     if mode == "offset":
-        return {"offset_mv": trips[0]}
+        return {"offset_mv": trips[0, 0]}
 
-    untrimmed, top, bottom = trips[0], trips[15], trips[-16]
+    untrimmed, top, bottom = trips[0, 0], trips[15, 0], trips[-16, 0]
+    hysteresis = abs(trips[0, 1] - untrimmed)
+    if hysteresis > HYSTERESIS_MV:
+        raise SearchError(f"the untrimmed trip point is {untrimmed:.3f} mV after a decision for Q low and "
+                          f"{trips[0, 1]:.3f} mV after one for Q high, more than {HYSTERESIS_MV} mV apart")
     result = {
         "trip_untrimmed_mv": untrimmed,
         "trip_top_mv": top,
@@ -104,12 +115,13 @@ def figures(mode, text, supply):
         "shift_down_mv": untrimmed - bottom,
         "trim_range_mv": min(top - untrimmed, untrimmed - bottom),
         "step_mv": (top - bottom) / 31,
+        "hysteresis_mv": hysteresis,
     }
     plates = {}
-    for code in CODES[mode]:
-        if not searches[code]["plates"]:
-            raise SearchError(f"TRIM = {code}: no plate line was measured")
-        for name, swing in searches[code]["plates"].items():
+    for key in SEARCHES[mode]:
+        if not searches[key]["plates"]:
+            raise SearchError(f"TRIM = {key[0]}: no plate line was measured")
+        for name, swing in searches[key]["plates"].items():
             plates[name] = max(plates.get(name, 0.0), swing * 1e3)
     for name in sorted(plates):
         result[f"excursion_{name}_mv"] = plates[name]
@@ -119,7 +131,7 @@ def figures(mode, text, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=sorted(CODES))
+    parser.add_argument("mode", choices=sorted(SEARCHES))
     parser.add_argument("--log", type=Path, help="default: $SIGNOFF_DIR/run.log")
     parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
     args = parser.parse_args(argv)

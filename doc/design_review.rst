@@ -1,10 +1,13 @@
 Design review
 =============
 
-This table keeps the eight findings of "Design review of the first plan".
-Each was worked against the plan and the locked specification, and the
-architecture was fixed for every one of them before design work began. No
-limit was changed.
+This table keeps the findings of "Design review of the first plan": the
+eight of the first reading, and findings 9 and 10 of the second reading,
+which a later review of the plan raised again as its two cases. Each was
+worked against the plan and the locked specification, and the architecture
+was fixed for every one of them before design work began. No limit was
+changed. Findings that came out of our own simulations follow in a second
+table.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +35,11 @@ limit was changed.
        bits alone then meet the row, TRIMH is held at a fixed value. VCM
        is fixed by the specification and is not used as a lever. The fix
        is in the architecture, section Trim array and calibration.
-     - Trim bench with the step at every corner, the sizing study report
-       and the residual row. Not built yet.
+     - The trim bench runs at all seven corners in CI and gives the step at
+       each, with the trim_range row judged on the schematic. The trim
+       study (``doc/trim_study.rst``) gives the step at every corner, the
+       residual with five bits and with TRIMH, and the off-plate attempt.
+       TRIMH is in the schematic. The residual row is not built yet.
      - open
    * - 2
      - Calibration noise from trnoise does not repeat, so the codes found
@@ -68,8 +74,11 @@ limit was changed.
        S-curve levels placed from .noise and one size per primitive in CI.
        Rows and corners are never cut. The fix is in the architecture,
        section Run time.
-     - Period timing run on the extracted block at tt and ss_cold, and the
-       CI duration of each check from the sign-off report. Not built yet.
+     - The trim study gives the CPU time of one period and of one ngspice
+       start on the schematic at tt and ss_cold, single-threaded, and the
+       CI cost of the offset and trim rows. The offset bench seeds its
+       bisection window from a noiseless first estimate. The timing of the
+       extracted block waits for the layout.
      - open
    * - 4
      - The NAND SR latch comes out of the operating point balanced (Q = QB
@@ -84,8 +93,10 @@ limit was changed.
        searches read the outputs a fixed time after the edge. The energy
        figure drops the first cycle, and the Verilog model powers up with Q
        unknown. The fix is in the architecture, section Benches.
-     - Post scripts of the decision, energy and calibration benches, with
-       their tests. Not built yet.
+     - The offset and trim benches condition every trial with a decision
+       well below the search window and read Q a fixed time after the
+       edge (``benches/trip_search.inc``). The decision, energy and
+       calibration benches are not built yet.
      - open
    * - 5
      - In the static noise case with the precharge devices held on, they
@@ -115,7 +126,12 @@ limit was changed.
        noise bench prints the fit's standard error, and the row keeps the
        specification's limit of 1.0 mV. The fix is in the architecture,
        section Sizing.
-     - The noise, energy and decision_time rows. Not built yet.
+     - ``duclay.sizing`` computes the integrating capacitance for 0.8 mV
+       at every corner with the latch term, and carries it into the energy
+       estimate at ff_cold and the decision-time estimate at ss_cold
+       (``tests/test_sizing.py``). The node already carries more than the
+       target needs, because of the trim arrays. The noise, energy and
+       decision_time rows are not built yet.
      - open
    * - 7
      - A centroid tolerance of one grid step passes AAAA over BBBB
@@ -147,6 +163,73 @@ limit was changed.
      - The ``dummy_deleted`` and ``ring_opened`` fault entries, run on a
        clean copy. Not built yet.
      - open
+   * - 9
+     - With shorted inputs a vote gives only the sign of the offset, so the
+       search ends on the level just below the trip point. A sample whose
+       trip point is -1.6 mV at level k and +0.15 mV at level k+1 keeps k,
+       because both neighbour checks agree, and ends 1.6 mV off. The
+       deterministic residual is then a whole level, not the quarter step
+       budgeted. The schematic makes this worse than the case assumed,
+       because the step at tt is 5.05 mV, so with TRIMH the levels are
+       2.5 mV apart.
+     - high
+     - After the search the routine votes at both levels that bracket the
+       trip point and keeps the level whose count is nearer to half. Where
+       both counts saturate on one side the bracket moves one level. The
+       fix is in the architecture, section Trim array and calibration.
+     - The case is written into the pending row of the calibration routine,
+       which is not built yet. Its tests will place a behavioural
+       comparator at -1.6 mV and +0.15 mV.
+     - open
+   * - 10
+     - The Monte Carlo rows run at tt only, and the step was budgeted at tt
+       and ss_cold only. The step follows I/gm, which at fixed VCM rises at
+       the fast corners, so every row can pass at tt while calibrated parts
+       miss at ff_hot.
+     - high
+     - The step is measured at all seven corners, and the offset is also
+       held with 40 samples at the corner with the largest step. The
+       residual row must hold there too once it is built.
+     - The trim bench at all seven corners gives the largest step at ff_hot
+       (7.42 mV) and the smallest at ss_cold (3.07 mV), a spread of 2.4. The
+       own row offset_sigma_ff_hot holds the untrimmed offset at ff_hot in
+       CI (5.90 mV against 5.59 mV at tt). The residual at ff_hot stands in
+       the pending row of the residual row.
+     - open
+
+Findings from our own runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 7 32 17 7
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - A NAND SR latch driven directly by OUTP and OUTN loads the two
+       outputs by its state. The input transistor whose NAND output is low
+       is on and shows its full gate capacitance, the other one does not.
+       The trip point of the first schematic at tt was +5.37 mV after a
+       decision for Q low and -0.55 mV after a decision for Q high, so the
+       comparator had 5.9 mV of hysteresis. With the outputs on the bottom
+       transistor of each NAND it was still 0.7 mV.
+     - high
+     - OUTP and OUTN each drive one inverter, and the inverters set and
+       reset a NOR latch with output inverters. Both inverters are in the
+       same state during evaluation, so the load no longer depends on the
+       last decision. The trip point after either decision then agreed to
+       within the 0.03 mV resolution of the search.
+     - The trim bench searches the untrimmed trip point once more after a
+       decision for Q high, and ``benches/trip.py`` refuses the trim
+       figures when the two differ by more than 0.2 mV. The test
+       ``tests/test_hysteresis.py`` runs the NAND latch, which must show
+       more than 2 mV.
+     - closed
 
 A row is closed when the test or run it names exists in the repository and
 runs in CI. Until then its status stays open and the matching item stands on

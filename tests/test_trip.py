@@ -12,23 +12,30 @@ import trip  # noqa: E402
 VDD = 1.2
 
 
-def search(code, trip_volts, window=16e-3, steps=10, estimate=None, plates=True):
+def search(code, trip_volts, window=16e-3, steps=10, estimate=None, plates=True, side=0):
     """Log lines of one search as benches/trip_search.inc writes them, around a known trip point."""
     estimate = trip_volts if estimate is None else estimate
     low, high = estimate - window, estimate + window
-    lines = [f"estimate {code} {estimate!r} {low!r} {high!r}"]
+    head = f"{code} {side}"
+    lines = [f"estimate {head} {estimate!r} {low!r} {high!r}"]
     if plates:
-        lines += [f"plate {code} plp0 0.02", f"plate {code} plq4 0.03"]
+        lines += [f"plate {head} plp0 0.02", f"plate {head} plq4 0.03"]
     for _ in range(steps):
         middle = (low + high) / 2
         if middle > trip_volts:
             high = middle
-            lines.append(f"trial {code} {middle!r} 1 {VDD}")
+            lines.append(f"trial {head} {middle!r} 1 {VDD}")
         else:
             low = middle
-            lines.append(f"trial {code} {middle!r} 0 6.7e-08")
-    lines.append(f"trip {code} {low!r} {high!r}")
+            lines.append(f"trial {head} {middle!r} 0 6.7e-08")
+    lines.append(f"trip {head} {low!r} {high!r}")
     return "\n".join(lines) + "\n"
+
+
+def trim_log(untrimmed, top, bottom, again=None, **options):
+    again = untrimmed if again is None else again
+    return (search(0, untrimmed) + search(15, top, estimate=top + 3e-3, **options)
+            + search(-16, bottom, estimate=bottom - 3e-3) + search(0, again, side=1))
 
 
 def test_offset_from_a_search():
@@ -50,16 +57,32 @@ def test_trim_run_at_tt():
 
 @pytest.mark.parametrize("top, bottom, smaller", [(0.050, -0.045, "down"), (0.045, -0.050, "up")])
 def test_range_is_the_smaller_shift(top, bottom, smaller):
-    text = search(0, 0.0) + search(15, top, estimate=top + 3e-3) + search(-16, bottom, estimate=bottom - 3e-3)
-    result = trip.figures("trim", text, VDD)
+    result = trip.figures("trim", trim_log(0.0, top, bottom), VDD)
     assert result["trim_range_mv"] == pytest.approx(45.0, abs=0.05)
     assert result[f"shift_{smaller}_mv"] == pytest.approx(45.0, abs=0.05)
     assert result["step_mv"] == pytest.approx(95.0 / 31, abs=0.005)
 
 
 def test_reversed_trim_sense_gives_a_negative_range():
-    text = search(0, 0.0) + search(15, -0.05) + search(-16, 0.05)
-    assert trip.figures("trim", text, VDD)["trim_range_mv"] < 0
+    assert trip.figures("trim", trim_log(0.0, -0.05, 0.05), VDD)["trim_range_mv"] < 0
+
+
+@pytest.mark.parametrize("again", [0.65e-3, 0.35e-3])
+def test_hysteresis_either_way(again):
+    result = trip.figures("trim", trim_log(0.5e-3, 0.05, -0.05, again=again), VDD)
+    assert result["hysteresis_mv"] == pytest.approx(0.15, abs=0.04)
+
+
+@pytest.mark.parametrize("again", [0.75e-3, 0.25e-3])
+def test_hysteresis_just_past_its_bound_fails(again):
+    with pytest.raises(trip.SearchError, match="after one for Q high"):
+        trip.figures("trim", trim_log(0.5e-3, 0.05, -0.05, again=again), VDD)
+
+
+def test_trim_without_the_second_side_fails():
+    text = search(0, 0.0) + search(15, 0.05) + search(-16, -0.05)
+    with pytest.raises(trip.SearchError, match="0 after Q high"):
+        trip.figures("trim", text, VDD)
 
 
 def test_bracket_just_inside_and_just_past_the_tolerance():
@@ -88,7 +111,7 @@ def test_undecided_read_at_the_trip_is_taken():
     lines = search(0, 1e-3).splitlines()
     last_trial = [k for k, line in enumerate(lines) if line.startswith("trial")][-1]
     words = lines[last_trial].split()
-    lines[last_trial] = " ".join(words[:4] + ["0.5"])
+    lines[last_trial] = " ".join(words[:5] + ["0.5"])
     assert trip.figures("offset", "\n".join(lines), VDD)["offset_mv"] == pytest.approx(1.0, abs=0.02)
 
 
@@ -98,10 +121,11 @@ def test_short_search_fails():
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("trial 0 ", "trial 0 x", 1), "cannot read"),
+    (lambda text: text.replace("trial 0 0 ", "trial 0 0 x", 1), "cannot read"),
     (lambda text: text.replace(" 1 1.2", " 2 1.2", 1), "garbled decision"),
-    (lambda text: text.replace("trip 0", "trip zero"), "garbled code"),
-    (lambda text: text.replace("estimate 0 ", "estimate 0 1 ", 1), "garbled estimate"),
+    (lambda text: text.replace("trip 0", "trip zero"), "garbled code or side"),
+    (lambda text: text.replace("trip 0 0", "trip 0 2"), "garbled code or side"),
+    (lambda text: text.replace("estimate 0 0 ", "estimate 0 0 1 ", 1), "garbled estimate"),
     (lambda text: text.rsplit("trip", 1)[0], "did not finish"),
     (lambda text: "", "no search"),
 ])
@@ -113,14 +137,14 @@ def test_garbled_log_fails(damage, message):
 def test_bracket_that_does_not_follow_from_the_trials():
     text = search(0, 1e-3)
     last = text.strip().splitlines()[-1]
-    _, code, low, high = last.split()
-    text = text.replace(last, f"trip {code} {float(low) - 1e-5!r} {high}")
+    _, code, side, low, high = last.split()
+    text = text.replace(last, f"trip {code} {side} {float(low) - 1e-5!r} {high}")
     with pytest.raises(trip.SearchError, match="does not follow"):
         trip.figures("offset", text, VDD)
 
 
 def test_trim_without_plate_lines_fails():
-    text = search(0, 0.0) + search(15, 0.05, plates=False) + search(-16, -0.05)
+    text = trim_log(0.0, 0.05, -0.05, plates=False)
     with pytest.raises(trip.SearchError, match="no plate line"):
         trip.figures("trim", text, VDD)
 

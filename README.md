@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest and then the whole sign-off on every configuration, and prints the open items of `signoff/pending`.
+`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the whole sign-off on every configuration, then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
 ## Tools
 
@@ -41,12 +41,27 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
 
+## The StrongARM block
+
+`strongarm` is the sense amplifier with its SR latch and offset trim. Its schematic is generated from `duclay/templates/strongarm.spice.j2` with the sizes from `duclay.sizing`, and written to `build/netlist/strongarm.spice`. The layout is not drawn yet, so sign-off judges the block on this schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | evaluate while high, reset while low |
+| INP, INN | input | differential input, common mode 0.7 V |
+| Q, QB | output | decision, Q high when INP > INN after trim |
+| TRIM4 to TRIM0 | input | two's complement trim code TRIM[4:0], static during operation |
+| TRIMH | input | half-step trim bit, kept at the value the calibration finds |
+| VDD, VSS | supply | 1.2 V nominal |
+
+The outputs of the StrongARM core drive the SR latch through two inverters, so that the latch state does not load one output more than the other. `doc/trim_study.rst` gives the trim step over the corners.
+
 ## Sign-off configurations
 
 | File | Holds |
 |---|---|
 | `signoff/primitives.toml` | the cells above with DRC, LVS, extraction and the systematic offset of each extracted pair |
-| `signoff/strongarm.toml` | the block, with the locked specification; its layout is not drawn yet |
+| `signoff/strongarm.toml` | the block with the locked specification, judged on its schematic until the layout is drawn; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
 More on the design is in `doc/`.
