@@ -129,7 +129,7 @@ reaches the port only through the tap, so LVS sees the tie.
 Sign-off
 --------
 
-``signoff/primitives.toml`` runs DRC, LVS and extraction on all five cells and
+``signoff/primitives.toml`` runs DRC, LVS and extraction on all ten cells and
 holds each pair to the project's own row: the systematic input offset of the
 extracted pair, with wire resistance, at most 0.2 mV at every corner. The bench
 (``benches/pair_offset.sp``) biases each pair with a 100 uA or 200 uA tail
