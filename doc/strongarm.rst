@@ -1,0 +1,163 @@
+StrongARM block
+===============
+
+``strongarm`` is a StrongARM sense amplifier with an SR latch and a 5-bit
+signed offset trim on its integrating nodes. While CLK is low the four inner
+nodes are precharged to VDD. When CLK rises, the input pair discharges INTP
+and INTQ at rates set by INP and INN, the NMOS cross-coupled pair joins in once
+the nodes are about one threshold down, and the PMOS pair completes the
+regeneration of OUTP and OUTN. The output that falls sets or resets the latch,
+which holds Q for the rest of the period. Q is high when INP is above INN after
+trim.
+
+The schematic is ``duclay/templates/strongarm.spice.j2``, filled from
+``duclay.sizing``, and ``make`` writes it to ``build/netlist/strongarm.spice``.
+The layout is not drawn yet.
+
+Devices
+-------
+
+The sizes below are those that ``duclay.sizing`` gives at this commit. All
+transistors are 1.2 V devices with a 0.13 um gate unless the table says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Net names
+     - Size
+   * - M0a, M0b (tail halves)
+     - TAIL, CLK
+     - nmos, 8 um each
+   * - M1, M2 (input pair)
+     - INTP, INTQ
+     - nmos, 8 um in 8 fingers
+   * - M3, M4 (NMOS cross-coupled pair)
+     - OUTN over INTP, OUTP over INTQ
+     - nmos, 2 um
+   * - M5, M6 (PMOS cross-coupled pair)
+     - OUTN, OUTP
+     - pmos, 2 um
+   * - M7 to M10 (precharge)
+     - OUTN, OUTP, INTP, INTQ
+     - pmos, 1 um
+   * - trim units
+     - gate on INTP or INTQ, source and drain on a plate line
+     - nmos, 0.3 um by 0.3 um
+   * - plate drivers
+     - PLP0 to PLP4, PLPH, PLQ0 to PLQ4
+     - 0.3 um nmos and pmos for each unit they drive
+   * - latch inverters, NOR latch, output buffers
+     - SET, RESET, LQ, LQB, Q, QB
+     - nmos 0.5, 1 and 1 um, pmos 1, 2 and 2 um
+
+The pair width comes from the Pelgrom term. ``duclay.sizing`` reads the
+threshold and current-factor mismatch of ``sg13_lv_nmos`` from the PDK's MOS
+mismatch library, takes Id/gm of the pair at the start of integration from
+its device table, and rounds the width up to whole ABBA units of 1 um
+fingers. The latch factor of 1.02, which covers M3 to M6, is fitted to the
+40-sample Monte Carlo of the offset bench.
+
+Trim
+----
+
+Each integrating node carries 32 units. On INTP they are the binary groups of
+1, 2, 4, 8 and 16 units and the TRIMH unit, and on INTQ the same groups and a
+twin of the TRIMH unit whose plate is tied to VDD. A unit whose plate is low is
+in inversion and adds its gate capacitance, and a unit whose plate is high adds
+only its overlap and depletion capacitance. With the offset-binary code
+u = TRIM + 16, bit i of u puts the 2^i units of INTP on and the 2^i units of
+INTQ off, or the reverse. Every code therefore has 31 binary units on, and the
+difference between the nodes is 2u - 31 units, so one TRIM step is two units.
+At TRIM = 0 INTP carries one on unit more than INTQ, which puts the untrimmed
+trip point about half a step positive (2.45 mV at tt). Two dummy units close
+each row end.
+
+Each bit has two inverters in a chain. The first drives one plate line from the
+TRIM pin and the second drives the other plate line from the first, so both
+plate lines of a bit are driven on chip with the same strength. The inverters
+are scaled with the group they drive, because the channel charge of the on
+units flows through the driver every cycle. With one fixed 1 um driver for
+every group, the 16-unit group lagged the small groups and the first estimate
+of the untrimmed trip point changed sign. TRIMH drives its unit's plate through
+one inverter.
+
+``doc/trim_study.rst`` gives the step over the corners and the choice of
+trim mode.
+
+SR latch
+--------
+
+OUTP and OUTN each drive one inverter, and the inverters set and reset a NOR
+latch, which drives Q and QB through output inverters. Both inverters are in
+the same state while the core evaluates, so the load on OUTP and OUTN does not
+depend on what the latch holds. A NAND latch driven straight from OUTP and OUTN
+gave the trip point 5.9 mV of hysteresis at tt, because the NAND input whose
+output is low shows its full gate capacitance. The design review table keeps
+this as finding A1.
+
+Benches
+-------
+
+The offset and trim benches (``benches/offset.sp``, ``benches/trim.sp``) share
+the testbench circuit in ``benches/strongarm_bench.inc`` and the search in
+``benches/trip_search.inc``. The clock is a 400 MHz square wave with 30 ps
+edges, the inputs sit at VCM = 0.7 V, Q and QB drive 5 fF each, and the trim
+pins are static sources. A trial is two clock periods. The first period is a
+conditioning decision more than 10 mV outside the search window, and the
+second is the trial input. Q is read 1.2 ns after the second rising edge.
+
+The search first estimates the trip point from the imbalance of INTP and INTQ
+while they are still integrating, at the inputs 0 and 4 mV, and refines the
+estimate once about its own result. It then bisects a window of 16 mV either
+side of the estimate ten times, to 0.03 mV. ``benches/trip.py`` reads the search
+from the ngspice log and refuses it when every trial decided the same (the
+trip point lies outside the window), when the final bracket is wider than
+0.04 mV or does not follow from the trials, or when Q is still between the
+rails at a trial more than 0.04 mV from the trip point. Near the trip point a
+slow decision is expected, because the latch is close to metastable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+   * - offset
+     - ``offset_mv``, the untrimmed trip point INP - INN
+   * - trim
+     - the trip points at TRIM = 0, +15 and -16, ``shift_up_mv``,
+       ``shift_down_mv``, ``trim_range_mv`` (the smaller shift),
+       ``step_mv`` (the span over 31 steps), ``hysteresis_mv`` and the
+       excursion of every plate line
+
+The trim bench also searches the untrimmed trip point after a decision for Q
+high, and ``benches/trip.py`` refuses the trim figures when it differs from the
+one after Q low by more than 0.2 mV.
+
+Results
+-------
+
+Figures from ``signoff run signoff/strongarm.toml`` on the schematic,
+2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - offset_sigma (tt, 40 samples)
+     - 5.59 mV
+     - at most 10 mV
+   * - offset_sigma_ff_hot (own row, 40 samples)
+     - 5.90 mV
+     - at most 10 mV
+   * - trim_range, worst corner (ss_cold)
+     - 46.1 mV
+     - at least 40 mV
+
+The estimates of ``duclay.sizing`` put the decision time at 818 ps at ss_cold
+and the energy at 264 fJ at ff_cold, both over the specification's limits of
+500 ps and 200 fJ. The benches for those rows are not built yet, and the core
+and unit are sized again together with the trim in the trim closure.
