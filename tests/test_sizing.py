@@ -216,6 +216,14 @@ def run_deck(folder, name, body):
     return result.stdout
 
 
+def measured(folder, name, body, wanted):
+    """The 'name = value' lines of a deck's run; every wanted name must be there."""
+    output = run_deck(folder, name, body)
+    figures = {key: float(value) for key, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
+    assert set(wanted) <= figures.keys(), output[-2000:]
+    return figures
+
+
 def header(code=0, vdd=1.2):
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -284,9 +292,7 @@ meas tran rise_qb trig v(clk) val=0.6 rise=3 targ v(qb) val=0.6 td=6.25n rise=1
 meas tran q_before find v(q) at=3.7n
 meas tran qb_before find v(qb) at=6.2n
 .endc"""
-    output = run_deck(bench, "decision", body)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
-    assert {"rise_q", "rise_qb", "q_before", "qb_before"} <= figures.keys(), output[-2000:]
+    figures = measured(bench, "decision", body, ("rise_q", "rise_qb", "q_before", "qb_before"))
     assert figures["q_before"] < 0.1 and figures["qb_before"] < 0.1
     simulated = (figures["rise_q"] + figures["rise_qb"]) / 2 * 1e12
     estimated = sizing.decision_time(kit, block, "tt")["total_ps"]
@@ -309,9 +315,7 @@ meas tran drawn_c integ drawn from=3.7n to=42.5n
 meas tran q_last find v(q) at=42.4n
 meas tran q_before_last find v(q) at=39.9n
 .endc"""
-    output = run_deck(bench, "energy", body)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+0-9.eE]+)", output, re.M)}
-    assert {"supply_j", "drawn_c", "q_last", "q_before_last"} <= figures.keys(), output[-2000:]
+    figures = measured(bench, "energy", body, ("supply_j", "drawn_c", "q_last", "q_before_last"))
     assert abs(figures["q_last"] - figures["q_before_last"]) > 1.0, "the decisions did not alternate"
     estimate = sizing.energy(kit, block, "tt")
     supply = figures["supply_j"] / 16 * 1e15

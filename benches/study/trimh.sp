@@ -20,6 +20,7 @@ Cqb qb 0 5f
 
 .control
 set codes = ( 0 1 -1 )
+set repeats = ( )
 .endc
 .include ../trip_search.inc
 .end

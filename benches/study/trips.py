@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trip point of every TRIM code searched in run.log, and the trim figures where the three end codes were searched."""
+"""Trip point of every search in run.log, and the trim figures where the trim bench's searches are all there."""
 
 import argparse
 import os
@@ -20,15 +20,15 @@ def main(argv=None):
 
     try:
         searches = trip.parse(text)
-        trips = {code: trip.trip_mv(search, code, supply) for code, search in searches.items()}
-        figures = trip.figures("trim", text, supply) if set(trip.CODES["trim"]) <= set(trips) else {}
+        trips = {key: trip.trip_mv(search, key, supply) for key, search in searches.items()}
+        figures = trip.figures("trim", text, supply) if set(trip.SEARCHES["trim"]) <= set(trips) else {}
     except ValueError as error:
         print(f"trips: {error}", file=sys.stderr)
         return 1
 
-    for code in sorted(trips):
-        name = f"minus{-code}" if code < 0 else f"{code}"
-        print(f"trip_{name}_mv = {trips[code]:.6g}")
+    for (code, side), value in sorted(trips.items()):
+        name = (f"minus{-code}" if code < 0 else f"{code}") + "_after_high" * side
+        print(f"trip_{name}_mv = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

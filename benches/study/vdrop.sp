@@ -21,6 +21,10 @@ Cqb qb 0 5f
 
 .control
 set codes = ( 0 15 -16 )
+set repeats = ( 0 )
+* wide window, because the first estimate misses by up to 50 mV once the plates bounce
+set window = 128m
+set steps = 13
 .endc
 .include trip_search_wide.inc
 .end
