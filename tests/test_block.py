@@ -1,0 +1,80 @@
+import json
+import re
+
+import pytest
+
+from duclay import build, netlist, sizing
+
+
+@pytest.fixture(scope="module")
+def block(kit):
+    return netlist.render_block("strongarm", sizing.size(kit))
+
+
+def devices(text):
+    """(name, drain, gate, source, body, model, multiplier) of every device line."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            multiplier = re.search(r"\bm=(\d+)", line)
+            found.append((*words[:6], int(multiplier.group(1)) if multiplier else 1))
+    return found
+
+
+def plate_levels(text, trim, trimh):
+    """Logic level of every net that the plate drivers set, for one TRIM code and TRIMH."""
+    bits = trim & 31
+    levels = {f"TRIM{bit}": (bits >> bit) & 1 for bit in range(5)} | {"TRIMH": trimh, "VDD": 1, "VSS": 0}
+    inverters = {}
+    for name, drain, gate, source, body, model, _ in devices(text):
+        if name.startswith("XID"):
+            inverters.setdefault(drain, set()).add(gate)
+    while any(output not in levels for output in inverters):
+        for output, inputs in inverters.items():
+            (source,) = inputs
+            if source in levels:
+                levels[output] = 1 - levels[source]
+    return levels
+
+
+def units_on(text, node, levels):
+    """Units with the gate on the node whose plate is low."""
+    return sum(multiplier for _, drain, gate, source, _, _, multiplier in devices(text)
+               if gate == node and drain == source and levels[drain] == 0)
+
+
+@pytest.mark.parametrize("trim", [-16, -9, -1, 0, 1, 7, 15])
+def test_every_code_moves_two_units_a_step(block, trim):
+    levels = plate_levels(block, trim, 0)
+    on_p, on_q = units_on(block, "INTP", levels), units_on(block, "INTQ", levels)
+    # offset binary u = TRIM + 16: u units on INTP and 31 - u on INTQ
+    assert on_p - on_q == 2 * (trim + 16) - 31
+    assert on_p + on_q == 31
+
+
+def test_trimh_adds_one_unit_on_intp(block):
+    assert units_on(block, "INTP", plate_levels(block, 0, 1)) == units_on(block, "INTP", plate_levels(block, 0, 0)) + 1
+    assert units_on(block, "INTQ", plate_levels(block, 0, 1)) == units_on(block, "INTQ", plate_levels(block, 0, 0))
+
+
+def test_both_nodes_carry_32_units_and_the_dummies(block):
+    units = [entry for entry in devices(block) if entry[0].startswith("XC")]
+    for node in ("INTP", "INTQ"):
+        assert sum(entry[6] for entry in units if entry[2] == node) == 32
+    dummies = [entry for entry in units if entry[0].startswith("XCD")]
+    assert all(set(entry[1:5]) == {"VSS"} for entry in dummies)
+    assert sum(entry[6] for entry in dummies) == 4 * sizing.Target().dummies
+
+
+def test_ports_in_the_order_of_the_port_table(block):
+    header = next(line for line in block.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == list(netlist.BLOCK_PORTS)
+
+
+def test_build_writes_netlist_and_sizing_report(tmp_path):
+    assert build.main([str(tmp_path), "--cell", "strongarm"]) == 0
+    assert (tmp_path / "netlist/strongarm.spice").read_text().startswith("* strongarm")
+    report = json.loads((tmp_path / "reports/strongarm_sizing.json").read_text())
+    assert report["devices"]["pair"]["width"] == pytest.approx(8.0)
+    assert "offset_sigma_mv" in report["estimates"]
