@@ -5,6 +5,7 @@ Offset of the StrongARM block: untrimmed trip point by bisection
 .control
 set codes = ( 0 )
 set repeats = ( )
+set delays = 0
 .endc
 .include trip_search.inc
 .end

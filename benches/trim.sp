@@ -5,6 +5,7 @@ Trim range of the StrongARM block: trip points at three TRIM codes
 .control
 set codes = ( 0 15 -16 )
 set repeats = ( 0 )
+set delays = 0
 .endc
 .include trip_search.inc
 .end

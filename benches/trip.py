@@ -8,10 +8,10 @@ import sys
 from pathlib import Path
 
 # (TRIM, side): side 0 follows a decision for Q low, side 1 one for Q high
-SEARCHES = {"offset": ((0, 0),), "trim": ((0, 0), (15, 0), (-16, 0), (0, 1))}
+SEARCHES = {"offset": ((0, 0),), "trim": ((0, 0), (15, 0), (-16, 0), (0, 1)), "decision": ((0, 0), (15, 0), (-16, 0))}
 STEPS = 10
-# the search narrows a 32 mV window ten times, to 0.03125 mV
-TOLERANCE_MV = 0.04
+# the search halves a 48 mV window ten times, to 0.047 mV
+TOLERANCE_MV = 0.05
 # The trips are searched after a decision for Q low. A comparator whose trip point
 # moves by more than this with its last decision has no single trip point to report.
 HYSTERESIS_MV = 0.2
@@ -39,10 +39,10 @@ def parse(text):
     searches = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("estimate", "plate", "trial", "trip"):
+        if not words or words[0] not in ("estimate", "plate", "trial", "trip", "delay"):
             continue
         kind = words[0]
-        expected = {"estimate": 6, "plate": 5, "trial": 6, "trip": 5}[kind]
+        expected = {"estimate": 6, "plate": 5, "trial": 6, "trip": 5, "delay": 6}[kind]
         if len(words) != expected:
             raise SearchError(f"garbled {kind} line {line!r}")
         try:
@@ -51,12 +51,16 @@ def parse(text):
             raise SearchError(f"garbled code or side in {line!r}") from None
         if key[1] not in (0, 1):
             raise SearchError(f"garbled code or side in {line!r}")
-        search = searches.setdefault(key, {"estimate": None, "trials": [], "trip": None, "plates": {}})
+        search = searches.setdefault(key, {"estimate": None, "trials": [], "trip": None, "plates": {}, "delays": {}})
         values = words[3:]
         if kind == "estimate":
             search["estimate"] = tuple(number(word, line) for word in values)
         elif kind == "plate":
             search["plates"][values[0]] = number(values[1], line)
+        elif kind == "delay":
+            if values[0] not in ("1", "-1"):
+                raise SearchError(f"garbled sense in {line!r}")
+            search["delays"][int(values[0])] = (number(values[1], line), number(values[2], line))
         elif kind == "trial":
             if values[1] not in ("0", "1"):
                 raise SearchError(f"garbled decision in {line!r}")
@@ -101,6 +105,8 @@ def figures(mode, text, supply):
     trips = {key: trip_mv(searches[key], key, supply) for key in SEARCHES[mode]}
     if mode == "offset":
         return {"offset_mv": trips[0, 0]}
+    if mode == "decision":
+        return delays(searches, supply)
 
     untrimmed, top, bottom = trips[0, 0], trips[15, 0], trips[-16, 0]
     hysteresis = abs(trips[0, 1] - untrimmed)
@@ -126,6 +132,25 @@ def figures(mode, text, supply):
     for name in sorted(plates):
         result[f"excursion_{name}_mv"] = plates[name]
     result["plate_excursion_mv"] = max(plates.values())
+    return result
+
+
+def delays(searches, supply):
+    """Decision time at 1 mV either side of each trip point, in ps, and the worst of them."""
+    result = {}
+    for key in SEARCHES["decision"]:
+        found = searches[key]["delays"]
+        for sense, word in ((1, "rise"), (-1, "fall")):
+            if sense not in found:
+                raise SearchError(f"TRIM = {key[0]}: no decision time for Q{'B' * (sense < 0)} rising")
+            delay, start = found[sense]
+            if start > RAIL_FRACTION * supply:
+                raise SearchError(f"TRIM = {key[0]}: Q{'B' * (sense < 0)} started at {start:.3g} V, "
+                                  "not at the opposite rail, so the conditioning decision failed")
+            if not 0 < delay < 1.25e-9:
+                raise SearchError(f"TRIM = {key[0]}: a decision time of {delay:g} s is outside the clock's high phase")
+            result[f"tdec_{word}_{key[0]}_ps".replace("-", "m")] = delay * 1e12
+    result["tdec_ps"] = max(result.values())
     return result
 
 

@@ -3,8 +3,9 @@
 * before this block. Each trial is two clock periods: a conditioning decision
 * well outside the window, below it on side 0 so Q starts low and above it on
 * side 1, then the trial decision, read on Q a fixed time after its clock edge.
+* With delays set to 1 the decision time is measured at every trip point found.
 .control
-set window = 16m
+set window = 24m
 set probe = 4m
 foreach side 0 1
   if $side = 0
@@ -88,6 +89,32 @@ foreach side 0 1
       end
     end
     echo "trip $code $side $low $high"
+
+    * decision time 1 mV either side of the trip point, each after a
+    * conditioning decision 10 mV the other way
+    if $delays = 1
+      foreach sense 1 -1
+        let trip_point = ($low + $high) / 2
+        let bound = trip_point - $sense * 10m
+        alterparam vcond = $&bound
+        let bound = trip_point + $sense * 1m
+        alterparam vid = $&bound
+        destroy all
+        reset
+        tran 5p 4.98n
+        meas tran t_clock when v(clk) = $half rise = 2
+        if $sense = 1
+          meas tran q_start find v(q) at = 3.7n
+          meas tran t_out when v(q) = $half rise = 1 td = 3.7n
+        else
+          meas tran q_start find v(qb) at = 3.7n
+          meas tran t_out when v(qb) = $half rise = 1 td = 3.7n
+        end
+        let delay = t_out - t_clock
+        echo "delay $code $side $sense $&delay $&q_start"
+      end
+      alterparam vcond = $condition
+    end
     destroy all
   end
 end

@@ -93,10 +93,12 @@ table.
        searches read the outputs a fixed time after the edge. The energy
        figure drops the first cycle, and the Verilog model powers up with Q
        unknown. The fix is in the architecture, section Benches.
-     - The offset and trim benches condition every trial with a decision
-       well below the search window and read Q a fixed time after the
-       edge (``benches/trip_search.inc``). The decision, energy and
-       calibration benches are not built yet.
+     - The offset, trim and decision benches condition every trial with a
+       decision well outside the search window and read Q a fixed time
+       after the edge (``benches/trip_search.inc``). The decision bench
+       rejects a delay unless the output starts at the opposite rail, and
+       the energy bench starts its window after the conditioning decision.
+       The calibration bench and the Verilog model are not built yet.
      - open
    * - 5
      - In the static noise case with the precharge devices held on, they

@@ -110,12 +110,14 @@ second is the trial input. Q is read 1.2 ns after the second rising edge.
 
 The search first estimates the trip point from the imbalance of INTP and INTQ
 while they are still integrating, at the inputs 0 and 4 mV, and refines the
-estimate once about its own result. It then bisects a window of 16 mV either
-side of the estimate ten times, to 0.03 mV. ``benches/trip.py`` reads the search
+estimate once about its own result. It then bisects a window of 24 mV either
+side of the estimate ten times, to 0.047 mV. The estimate misses the trip point
+by up to 13 mV at the ends of the trim range, so the window leaves room for
+that and for the offset of M3 to M6, which the estimate does not see. ``benches/trip.py`` reads the search
 from the ngspice log and refuses it when every trial decided the same (the
 trip point lies outside the window), when the final bracket is wider than
-0.04 mV or does not follow from the trials, or when Q is still between the
-rails at a trial more than 0.04 mV from the trip point. Near the trip point a
+0.05 mV or does not follow from the trials, or when Q is still between the
+rails at a trial more than 0.05 mV from the trip point. Near the trip point a
 slow decision is expected, because the latch is close to metastable.
 
 .. list-table::
@@ -123,6 +125,14 @@ slow decision is expected, because the latch is close to metastable.
 
    * - Bench
      - Prints
+   * - decision
+     - the trip points at TRIM = 0, +15 and -16 and, 1 mV beyond each in
+       both directions, the time from CLK rising to Q or QB rising, with the
+       worst as ``tdec_ps``
+   * - energy
+     - ``energy_fj``, the energy drawn from VDD and the clock source over 16
+       decisions alternating between -10 mV and +10 mV, after one
+       conditioning decision, divided by 16
    * - offset
      - ``offset_mv``, the untrimmed trip point INP - INN
    * - trim
@@ -157,7 +167,41 @@ Figures from ``signoff run signoff/strongarm.toml`` on the schematic,
      - 46.1 mV
      - at least 40 mV
 
-The estimates of ``duclay.sizing`` put the decision time at 818 ps at ss_cold
-and the energy at 264 fJ at ff_cold, both over the specification's limits of
-500 ps and 200 fJ. The benches for those rows are not built yet, and the core
-and unit are sized again together with the trim in the trim closure.
+Figures from ``signoff sim signoff/strongarm.toml decision --schematic`` and
+``signoff sim signoff/strongarm.toml energy --schematic``, 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time
+     - Energy
+   * - tt
+     - 362 ps
+     - 184 fJ
+   * - ss_hot
+     - 524 ps
+     - 148 fJ
+   * - ss_cold
+     - 759 ps
+     - 141 fJ
+   * - ff_hot
+     - 235 ps
+     - 244 fJ
+   * - ff_cold
+     - 256 ps
+     - 230 fJ
+   * - sf_cold
+     - 531 ps
+     - 145 fJ
+   * - fs_cold
+     - 476 ps
+     - 150 fJ
+
+Both rows miss the specification's limits (at most 500 ps and 200 fJ) at
+three and two corners. At ss_cold most of the decision time goes into
+regeneration. After the integrating nodes have run down, OUTP and OUTN sit
+together near 0.55 V for about 250 ps, where the cross-coupled devices at
+1.08 V and -40 C are barely on, before one of them wins. The estimates of
+``duclay.sizing`` agree (818 ps at ss_cold, 264 fJ at ff_cold). The core and
+unit are sized again together with the trim in the trim closure.

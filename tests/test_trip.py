@@ -12,7 +12,7 @@ import trip  # noqa: E402
 VDD = 1.2
 
 
-def search(code, trip_volts, window=16e-3, steps=10, estimate=None, plates=True, side=0):
+def search(code, trip_volts, window=24e-3, steps=trip.STEPS, estimate=None, plates=True, side=0):
     """Log lines of one search as benches/trip_search.inc writes them, around a known trip point."""
     estimate = trip_volts if estimate is None else estimate
     low, high = estimate - window, estimate + window
@@ -40,7 +40,8 @@ def trim_log(untrimmed, top, bottom, again=None, **options):
 
 def test_offset_from_a_search():
     result = trip.figures("offset", search(0, 3.2e-3), VDD)
-    assert result["offset_mv"] == pytest.approx(3.2, abs=0.02)
+    # the trip point is known to half the final bracket
+    assert result["offset_mv"] == pytest.approx(3.2, abs=0.025)
 
 
 def test_trim_run_at_tt():
@@ -67,13 +68,14 @@ def test_reversed_trim_sense_gives_a_negative_range():
     assert trip.figures("trim", trim_log(0.0, -0.05, 0.05), VDD)["trim_range_mv"] < 0
 
 
-@pytest.mark.parametrize("again", [0.65e-3, 0.35e-3])
+# each trip point is known to half a 0.047 mV bracket, so a difference to 0.047 mV
+@pytest.mark.parametrize("again", [0.64e-3, 0.36e-3])
 def test_hysteresis_either_way(again):
     result = trip.figures("trim", trim_log(0.5e-3, 0.05, -0.05, again=again), VDD)
-    assert result["hysteresis_mv"] == pytest.approx(0.15, abs=0.04)
+    assert result["hysteresis_mv"] == pytest.approx(0.14, abs=0.047)
 
 
-@pytest.mark.parametrize("again", [0.75e-3, 0.25e-3])
+@pytest.mark.parametrize("again", [0.76e-3, 0.24e-3])
 def test_hysteresis_just_past_its_bound_fails(again):
     with pytest.raises(trip.SearchError, match="after one for Q high"):
         trip.figures("trim", trim_log(0.5e-3, 0.05, -0.05, again=again), VDD)
@@ -86,9 +88,9 @@ def test_trim_without_the_second_side_fails():
 
 
 def test_bracket_just_inside_and_just_past_the_tolerance():
-    # ten halvings of a window 2 w wide leave 2 w / 1024
-    inside = 0.039e-3 * 1024 / 2
-    past = 0.041e-3 * 1024 / 2
+    # ten halvings of a window 2 w wide leave 2 w / 1024, against a tolerance of 0.05 mV
+    inside = 0.049e-3 * 1024 / 2
+    past = 0.051e-3 * 1024 / 2
     assert "offset_mv" in trip.figures("offset", search(0, 1e-3, window=inside), VDD)
     with pytest.raises(trip.SearchError, match="wide"):
         trip.figures("offset", search(0, 1e-3, window=past), VDD)
@@ -112,7 +114,7 @@ def test_undecided_read_at_the_trip_is_taken():
     last_trial = [k for k, line in enumerate(lines) if line.startswith("trial")][-1]
     words = lines[last_trial].split()
     lines[last_trial] = " ".join(words[:5] + ["0.5"])
-    assert trip.figures("offset", "\n".join(lines), VDD)["offset_mv"] == pytest.approx(1.0, abs=0.02)
+    assert trip.figures("offset", "\n".join(lines), VDD)["offset_mv"] == pytest.approx(1.0, abs=0.025)
 
 
 def test_short_search_fails():
@@ -161,3 +163,37 @@ def test_missing_log_and_unset_supply_exit_non_zero(tmp_path):
     done = subprocess.run([sys.executable, script, "offset", "--log", str(tmp_path / "run.log"), "--vdd", "1.2"],
                           capture_output=True, text=True)
     assert done.returncode == 0 and done.stdout.startswith("offset_mv = ")
+
+
+def decision_log(times, start=1e-9):
+    """Searches at the three codes with a delay line for each sense; times maps (code, sense) to seconds."""
+    text = ""
+    for code, trip_volts in ((0, 2e-3), (15, 0.06), (-16, -0.06)):
+        text += search(code, trip_volts)
+        for sense in (1, -1):
+            text += f"delay {code} 0 {sense} {times.get((code, sense), 400e-12)!r} {start!r}\n"
+    return text
+
+
+@pytest.mark.parametrize("slowest", [(0, 1), (-16, -1)])
+def test_decision_time_is_the_slowest(slowest):
+    result = trip.figures("decision", decision_log({slowest: 480e-12, (15, 1): 450e-12}), VDD)
+    assert result["tdec_ps"] == pytest.approx(480.0)
+    assert result["tdec_rise_15_ps"] == pytest.approx(450.0)
+
+
+def test_decision_without_one_sense_fails():
+    text = "\n".join(line for line in decision_log({}).splitlines() if not line.startswith("delay 15 0 -1"))
+    with pytest.raises(trip.SearchError, match="no decision time for QB rising"):
+        trip.figures("decision", text, VDD)
+
+
+def test_decision_from_the_wrong_rail_fails():
+    with pytest.raises(trip.SearchError, match="not at the opposite rail"):
+        trip.figures("decision", decision_log({}, start=0.2), VDD)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.3e-9])
+def test_decision_time_outside_the_high_phase_fails(delay):
+    with pytest.raises(trip.SearchError, match="outside the clock's high phase"):
+        trip.figures("decision", decision_log({(0, 1): delay}), VDD)

@@ -1,6 +1,4 @@
-Trim study: trip points at TRIM = 0, +1 and -1 with TRIMH set by th
-* Copy of the trim testbench with TRIMH driven from the parameter th (0 or 1),
-* to measure the half-step element against the local step.
+Trim study: trim testbench with TRIMH set by th (0 or 1), trip points at TRIM = 0, +1 and -1
 .param vid=0 vcond=0 t4=0 t3=0 t2=0 t1=0 t0=0 th=0
 
 Vdd vdd 0 {vdd}
@@ -21,6 +19,7 @@ Cqb qb 0 5f
 .control
 set codes = ( 0 1 -1 )
 set repeats = ( )
+set delays = 0
 .endc
 .include ../trip_search.inc
 .end

@@ -1,6 +1,4 @@
-* Trim study copy of benches/trip_search.inc whose deck also sets window (half the
-* width) and steps, for variants whose first estimate misses the trip point by
-* more than 16 mV.
+* Trim study copy of benches/trip_search.inc, with window (half width) and steps set by the deck
 .control
 set probe = 4m
 foreach side 0 1

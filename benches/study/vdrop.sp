@@ -1,6 +1,4 @@
-Trim study: trim range with the trim plates off at VDD - vdrop
-* Copy of the trim testbench for the variant schematic from vdrop_netlist.py. The
-* plate drivers pull up to VPL, fed here from an ideal source vdrop below VDD.
+Trim study: trim testbench on the vdrop_netlist.py variant, off plates at VPL = VDD - vdrop
 .param vid=0 vcond=0 t4=0 t3=0 t2=0 t1=0 t0=0 vdrop=0
 
 Vdd vdd 0 {vdd}
