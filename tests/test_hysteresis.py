@@ -17,8 +17,8 @@ def trips_both_sides(folder, block):
     """Trip point at TRIM = 0 after a decision for Q low and after one for Q high, at tt, in mV."""
     kit = pdk_root() / "ihp-sg13g2"
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    for name in ("strongarm_bench.inc", "trip_search.inc"):
-        shutil.copy(ROOT / "benches" / name, folder / name)
+    for include in (ROOT / "benches").glob("*.inc"):
+        shutil.copy(include, folder / include.name)
     deck = ["hysteresis of the trip point", f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
             block, ".param vdd=1.2 vcm=0.7", ".temp 27", ".include strongarm_bench.inc",
             ".control", "set num_threads=1", "set codes = ( 0 )", "set repeats = ( 0 )", ".endc",
