@@ -1,6 +1,6 @@
 * Block under test with its supply, clock, static trim pins and output loads.
-* t4..t0 are the TRIM pins (0 or 1).
-.param t4=0 t3=0 t2=0 t1=0 t0=0
+* t4..t0 are the TRIM pins, th and tq TRIMH and TRIMQ (0 or 1).
+.param t4=0 t3=0 t2=0 t1=0 t0=0 th=0 tq=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -10,7 +10,8 @@ Vt3 trim3 0 {t3 * vdd}
 Vt2 trim2 0 {t2 * vdd}
 Vt1 trim1 0 {t1 * vdd}
 Vt0 trim0 0 {t0 * vdd}
-Vth trimh 0 0
-Xdut clk inp inn q qb trim4 trim3 trim2 trim1 trim0 trimh vdd vss strongarm
+Vth trimh 0 {th * vdd}
+Vtq trimq 0 {tq * vdd}
+Xdut clk inp inn q qb trim4 trim3 trim2 trim1 trim0 trimh trimq vdd vss strongarm
 Cq q 0 5f
 Cqb qb 0 5f

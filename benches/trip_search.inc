@@ -65,7 +65,7 @@ foreach side 0 1
     echo "estimate $code $side $&estimate $low $high"
 
     * plate lines at this code, over both decisions
-    foreach plate plp0 plp1 plp2 plp3 plp4 plph plq0 plq1 plq2 plq3 plq4
+    foreach plate plp0 plp1 plp2 plp3 plp4 plph plpq plq0 plq1 plq2 plq3 plq4
       let swing = vecmax(abs(v(xdut.$plate) - v(xdut.$plate)[0]))
       echo "plate $code $side $plate $&swing"
     end

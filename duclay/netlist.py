@@ -15,7 +15,7 @@ def render(name, title, ports, devices, template="cell.spice.j2"):
     return _environment.get_template(template).render(name=name, title=title, ports=ports, devices=devices)
 
 
-BLOCK_PORTS = ("CLK", "INP", "INN", "Q", "QB", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMH", "VDD", "VSS")
+BLOCK_PORTS = ("CLK", "INP", "INN", "Q", "QB", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMH", "TRIMQ", "VDD", "VSS")
 
 
 def render_block(name, sizing, bits=5):

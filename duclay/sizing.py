@@ -40,6 +40,14 @@ class Target:
     tail_width: float = 16.0
     unit_width: float = 0.3
     unit_length: float = 0.3
+    # TRIMQ element: the unit's width at about half its channel area
+    fine_length: float = 0.19
+    latch_n_width: float = 2.0
+    latch_p_width: float = 2.0
+    precharge_out_width: float = 1.0
+    precharge_int_width: float = 1.0
+    # plate drivers, per unit they drive
+    driver_width: float = 0.3
     dummies: int = 2
     pair_max_width: float = 64.0
     unit_max_length: float = 2.0
@@ -61,6 +69,7 @@ class Sizing:
     precharge_out: Device
     precharge_int: Device
     unit: Device
+    fine: Device
     driver_n: Device
     driver_p: Device
     isolate_n: Device
@@ -293,6 +302,7 @@ def node_capacitance(kit, sizing, data, low=None, high=None, unit=None):
         "precharge drain": _terminal(kit, data, sizing.precharge_int, "drain", low, high),
         "trim units on": on * _gate(data, "nmos", "gate_on", unit, low, high),
         "trim units off": (units - on) * _gate(data, "nmos", "gate_off", unit, low, high),
+        "fine element off": _gate(data, "nmos", "gate_off", sizing.fine, low, high),
     }
 
 
@@ -621,16 +631,20 @@ def size(kit, target=Target(), table=None):
     def device(model, width, count=1, device_length=0.13):
         return Device(model, width, device_length, count)
 
+    def fingers_of(width):
+        return max(1, math.ceil(width - 1e-9))
+
     sizing = Sizing(
         tail=device(nmos, target.tail_width / 2, 8),
         pair=pair,
-        latch_n=device(nmos, 2.0, 2),
-        latch_p=device(pmos, 2.0, 2),
-        precharge_out=device(pmos, 1.0, 1),
-        precharge_int=device(pmos, 1.0, 1),
+        latch_n=device(nmos, target.latch_n_width, fingers_of(target.latch_n_width)),
+        latch_p=device(pmos, target.latch_p_width, fingers_of(target.latch_p_width)),
+        precharge_out=device(pmos, target.precharge_out_width, fingers_of(target.precharge_out_width)),
+        precharge_int=device(pmos, target.precharge_int_width, fingers_of(target.precharge_int_width)),
         unit=Device(nmos, target.unit_width, target.unit_length, 1),
-        driver_n=device(nmos, 0.3, 1),
-        driver_p=device(pmos, 0.3, 1),
+        fine=Device(nmos, target.unit_width, target.fine_length, 1),
+        driver_n=device(nmos, target.driver_width, 1),
+        driver_p=device(pmos, target.driver_width, 1),
         isolate_n=device(nmos, 0.5, 1),
         isolate_p=device(pmos, 1.0, 1),
         nor_n=device(nmos, 1.0, 1),

@@ -6,6 +6,9 @@ import pytest
 from duclay import build, netlist, sizing
 
 
+FINE = ("XCPQ", "XCQQ")
+
+
 @pytest.fixture(scope="module")
 def block(kit):
     return netlist.render_block("strongarm", sizing.size(kit))
@@ -22,26 +25,28 @@ def devices(text):
     return found
 
 
-def plate_levels(text, trim, trimh):
-    """Logic level of every net that the plate drivers set, for one TRIM code and TRIMH."""
+def plate_levels(text, trim, trimh, trimq=0):
+    """Logic level of every net that the plate drivers set, for one TRIM code, TRIMH and TRIMQ."""
     bits = trim & 31
-    levels = {f"TRIM{bit}": (bits >> bit) & 1 for bit in range(5)} | {"TRIMH": trimh, "VDD": 1, "VSS": 0}
+    levels = {f"TRIM{bit}": (bits >> bit) & 1 for bit in range(5)} | {"TRIMH": trimh, "TRIMQ": trimq, "VDD": 1, "VSS": 0}
     inverters = {}
     for name, drain, gate, source, body, model, _ in devices(text):
         if name.startswith("XID"):
             inverters.setdefault(drain, set()).add(gate)
-    while any(output not in levels for output in inverters):
+    for _ in inverters:
         for output, inputs in inverters.items():
             (source,) = inputs
             if source in levels:
                 levels[output] = 1 - levels[source]
+    unset = sorted(output for output in inverters if output not in levels)
+    assert not unset, f"plate lines with no driven level: {unset}"
     return levels
 
 
-def units_on(text, node, levels):
-    """Units with the gate on the node whose plate is low."""
-    return sum(multiplier for _, drain, gate, source, _, _, multiplier in devices(text)
-               if gate == node and drain == source and levels[drain] == 0)
+def units_on(text, node, levels, fine=False):
+    """Whole units (or, with fine, TRIMQ elements) with the gate on the node whose plate is low."""
+    return sum(multiplier for name, drain, gate, source, _, _, multiplier in devices(text)
+               if gate == node and drain == source and levels[drain] == 0 and (name in FINE) == fine)
 
 
 @pytest.mark.parametrize("trim", [-16, -9, -1, 0, 1, 7, 15])
@@ -58,10 +63,19 @@ def test_trimh_adds_one_unit_on_intp(block):
     assert units_on(block, "INTQ", plate_levels(block, 0, 1)) == units_on(block, "INTQ", plate_levels(block, 0, 0))
 
 
+def test_trimq_turns_on_its_element_on_intp_only(block):
+    assert units_on(block, "INTP", plate_levels(block, 0, 0, 0), fine=True) == 0
+    assert units_on(block, "INTP", plate_levels(block, 0, 0, 1), fine=True) == 1
+    assert units_on(block, "INTQ", plate_levels(block, 0, 0, 1), fine=True) == 0
+    assert units_on(block, "INTP", plate_levels(block, 0, 0, 1)) == units_on(block, "INTP", plate_levels(block, 0, 0, 0))
+
+
 def test_both_nodes_carry_32_units_and_the_dummies(block):
-    units = [entry for entry in devices(block) if entry[0].startswith("XC")]
+    units = [entry for entry in devices(block) if entry[0].startswith("XC") and entry[0] not in FINE]
+    fine = [entry for entry in devices(block) if entry[0] in FINE]
     for node in ("INTP", "INTQ"):
         assert sum(entry[6] for entry in units if entry[2] == node) == 32
+        assert sum(entry[6] for entry in fine if entry[2] == node) == 1
     dummies = [entry for entry in units if entry[0].startswith("XCD")]
     assert all(set(entry[1:5]) == {"VSS"} for entry in dummies)
     assert sum(entry[6] for entry in dummies) == 4 * sizing.Target().dummies
