@@ -2,8 +2,9 @@ Design review
 =============
 
 This table keeps the findings of "Design review of the first plan": the
-eight of the first reading, and findings 9 and 10 of the second reading,
-which a later review of the plan raised again as its two cases. Each was
+eight of the first reading, findings 9 and 10 of the second reading, which a
+later review of the plan raised again as its two cases, and findings 11 to 15
+of the review of the trim closure. Each was
 worked against the plan and the locked specification, and the architecture
 was fixed for every one of them before design work began. No limit was
 changed. Findings that came out of our own simulations follow in a second
@@ -197,6 +198,65 @@ table.
        own row offset_sigma_ff_hot holds the untrimmed offset at ff_hot in
        CI (5.90 mV against 5.59 mV at tt). The residual at ff_hot stands in
        the pending row of the residual row.
+     - open
+   * - 11
+     - The unit was chosen from one unit on a bare node. With both full
+       arrays in place the units the draft favoured gave a step that
+       changed sign between ss_cold and ff_hot, and the plain 0.5 um by
+       0.13 um nmos unit gave only 16.4 mV of range at ss_cold.
+     - high
+     - Every candidate is measured inside both full arrays, at untrimmed
+       and both ends of TRIM, at all seven corners, with range, decision
+       time and energy in one table. The block uses a narrow nmos unit
+       longer than minimum (0.3 um by 0.3 um).
+     - The trim closure table of ``doc/trim_study.rst``, and the trim bench
+       at all seven corners in CI.
+     - closed
+   * - 12
+     - Keeping the lower level when both bracket counts saturate fails,
+       and with the step spread of 2.5, TRIMH alone leaves up to 1.7 mV at
+       ff_hot even with the right choice. On the schematic the step spread
+       is 2.4 and TRIMH alone leaves up to 1.85 mV at ff_hot.
+     - high
+     - A quarter-step element TRIMQ is added and kept in operation, so the
+       levels are about a quarter step apart. When both counts saturate on
+       one side the bracket moves one level.
+     - TRIMQ is in the schematic, and the residual budget of
+       ``doc/trim_study.rst`` gives its fraction of a step at every corner.
+       The calibration routine and its tests are not built yet.
+     - open
+   * - 13
+     - The plate lines are not static. The channel charge of the on units
+       flows through the plate driver every cycle, and a weak driver lets
+       an nmos plate go below VSS, which forward-biases its diffusion.
+     - medium
+     - The plate drivers are scaled with the group they drive, 0.4 um of
+       nmos and pmos per unit, and the trim bench prints the excursion of
+       every plate line.
+     - The own row trim_range_plate_excursion holds the largest excursion
+       to 50 mV at every corner (39.9 mV at ff_hot, ``signoff sim
+       signoff/strongarm.toml trim --schematic``, 2026-12-20).
+     - closed on the schematic
+   * - 14
+     - One n-well per plate line for a pmos unit needs 1.8 um between wells
+       on different nets, about 337 um2 for 20 wells and 64 units, over the
+       250 um2 area row before any other device.
+     - medium
+     - The unit is an nmos MOS capacitor in the shared substrate, with no
+       well of its own.
+     - The schematic uses nmos units only. The area row waits for the
+       layout.
+     - open
+   * - 15
+     - The calibration in CI takes about 80 periods a sample, about 48 CPU
+       minutes for 40 samples at 0.9 s a period, and twice that once a
+       second corner is added.
+     - medium
+     - Bracket votes are sequential and stop once a level is clearly
+       nearer. The bench is budgeted from the timing of one extracted
+       period before the locked rows add a corner.
+     - The trim study gives 0.36 CPU s a period on the schematic at tt. The
+       calibration bench is not built yet.
      - open
 
 Findings from our own runs

@@ -45,9 +45,12 @@ otherwise.
    * - trim units
      - gate on INTP or INTQ, source and drain on a plate line
      - nmos, 0.3 um by 0.3 um
+   * - TRIMQ element and its twin
+     - gate on INTP or INTQ, plate PLPQ or VDD
+     - nmos, 0.3 um by 0.19 um
    * - plate drivers
-     - PLP0 to PLP4, PLPH, PLQ0 to PLQ4
-     - 0.3 um nmos and pmos for each unit they drive
+     - PLP0 to PLP4, PLPH, PLPQ, PLQ0 to PLQ4
+     - 0.4 um nmos and pmos for each unit they drive
    * - latch inverters, NOR latch, output buffers
      - SET, RESET, LQ, LQB, Q, QB
      - nmos 0.5, 1 and 1 um, pmos 1, 2 and 2 um
@@ -62,9 +65,10 @@ fingers. The latch factor of 1.02, which covers M3 to M6, is fitted to the
 Trim
 ----
 
-Each integrating node carries 32 units. On INTP they are the binary groups of
-1, 2, 4, 8 and 16 units and the TRIMH unit, and on INTQ the same groups and a
-twin of the TRIMH unit whose plate is tied to VDD. A unit whose plate is low is
+Each integrating node carries 32 units and one shorter element. On INTP they
+are the binary groups of 1, 2, 4, 8 and 16 units, the TRIMH unit and the TRIMQ
+element, and on INTQ the same groups and twins of the TRIMH unit and the TRIMQ
+element whose plates are tied to VDD. A unit whose plate is low is
 in inversion and adds its gate capacitance, and a unit whose plate is high adds
 only its overlap and depletion capacitance. With the offset-binary code
 u = TRIM + 16, bit i of u puts the 2^i units of INTP on and the 2^i units of
@@ -81,7 +85,10 @@ are scaled with the group they drive, because the channel charge of the on
 units flows through the driver every cycle. With one fixed 1 um driver for
 every group, the 16-unit group lagged the small groups and the first estimate
 of the untrimmed trip point changed sign. TRIMH drives its unit's plate through
-one inverter.
+one inverter, and so does TRIMQ. The TRIMQ element is as wide as a unit and
+0.19 um long, so its channel is about two thirds of a unit's. Its effect is
+smaller than that, because the overlap and fringe parts, which do not switch,
+are the same as a unit's, and it moves the trip point by about a quarter step.
 
 ``doc/trim_study.rst`` gives the step over the corners and the choice of
 trim mode.

@@ -47,7 +47,7 @@ class Target:
     precharge_out_width: float = 1.0
     precharge_int_width: float = 1.0
     # plate drivers, per unit they drive
-    driver_width: float = 0.3
+    driver_width: float = 0.4
     dummies: int = 2
     pair_max_width: float = 64.0
     unit_max_length: float = 2.0

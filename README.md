@@ -52,6 +52,7 @@ The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and t
 | Q, QB | output | decision, Q high when INP > INN after trim |
 | TRIM4 to TRIM0 | input | two's complement trim code TRIM[4:0], static during operation |
 | TRIMH | input | half-step trim bit, kept at the value the calibration finds |
+| TRIMQ | input | quarter-step trim bit, kept at the value the calibration finds |
 | VDD, VSS | supply | 1.2 V nominal |
 
 The outputs of the StrongARM core drive the SR latch through two inverters, so that the latch state does not load one output more than the other. `doc/trim_study.rst` gives the trim step over the corners.
