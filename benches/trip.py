@@ -39,10 +39,10 @@ def parse(text):
     searches = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("estimate", "plate", "trial", "trip", "delay"):
+        if not words or words[0] not in ("estimate", "window", "plate", "trial", "trip", "delay"):
             continue
         kind = words[0]
-        expected = {"estimate": 6, "plate": 5, "trial": 6, "trip": 5, "delay": 6}[kind]
+        expected = {"estimate": 6, "window": 5, "plate": 5, "trial": 6, "trip": 5, "delay": 6}[kind]
         if len(words) != expected:
             raise SearchError(f"garbled {kind} line {line!r}")
         try:
@@ -51,10 +51,12 @@ def parse(text):
             raise SearchError(f"garbled code or side in {line!r}") from None
         if key[1] not in (0, 1):
             raise SearchError(f"garbled code or side in {line!r}")
-        search = searches.setdefault(key, {"estimate": None, "trials": [], "trip": None, "plates": {}, "delays": {}})
+        search = searches.setdefault(key, {"estimate": None, "windows": [], "trials": [], "trip": None, "plates": {}, "delays": {}})
         values = words[3:]
         if kind == "estimate":
             search["estimate"] = tuple(number(word, line) for word in values)
+        elif kind == "window":
+            search["windows"].append((number(values[0], line), number(values[1], line)))
         elif kind == "plate":
             search["plates"][values[0]] = number(values[1], line)
         elif kind == "delay":
@@ -75,9 +77,18 @@ def trip_mv(search, key, supply):
     code = f"{key[0]}" + " after Q high" * key[1]
     if search["estimate"] is None or search["trip"] is None:
         raise SearchError(f"TRIM = {code}: the search did not finish")
-    trials = search["trials"]
-    if len(trials) != STEPS:
-        raise SearchError(f"TRIM = {code}: {len(trials)} trials, not {STEPS}")
+    rounds = max(1, len(search["windows"]))
+    if len(search["trials"]) != STEPS * rounds:
+        raise SearchError(f"TRIM = {code}: {len(search['trials'])} trials, not {STEPS} in each of {rounds} windows")
+    for index in range(rounds - 1):
+        moved = {decision for _, decision, _ in search["trials"][index * STEPS:(index + 1) * STEPS]}
+        if len(moved) != 1:
+            raise SearchError(f"TRIM = {code}: the window moved after a round that crossed the trip point")
+        (before_low, before_high), (after_low, after_high) = search["windows"][index:index + 2]
+        upward = moved == {0}
+        if (upward and after_low < before_high - 1e-12) or (not upward and after_high > before_low + 1e-12):
+            raise SearchError(f"TRIM = {code}: the window moved away from the side every trial pointed to")
+    trials = search["trials"][-STEPS:]
     decisions = {decision for _, decision, _ in trials}
     if decisions != {0, 1}:
         side = "above" if decisions == {0} else "below"

@@ -49,7 +49,21 @@ foreach side 0 1
       meas tran dv_first find imbalance at = t_first
       meas tran dv_second find imbalance at = t_second
       let estimate = $base - dv_first / (dv_second - dv_first) * $probe
+      if $pass = 1
+        if abs(estimate) gt 150m
+          let estimate = 0
+        end
+        set first = $&estimate
+      end
       set base = $&estimate
+    end
+
+    * Both passes divide by a small difference where the nodes respond weakly.
+    * A first estimate beyond 150 mV is replaced by zero and a second one far
+    * from the first is dropped, and the window moves below do the rest.
+    let change = abs(estimate - $first)
+    if change gt $window
+      let estimate = $first
     end
     let bound = estimate - $window
     set low = $&bound
@@ -70,23 +84,50 @@ foreach side 0 1
       echo "plate $code $side $plate $&swing"
     end
 
-    * bisection
+    * bisection; while every trial of a round falls on one side, the window
+    * moves by its own width that way, at most three times
     alterparam vcond = $condition
-    repeat 10
-      let middle_vid = ($low + $high) / 2
-      set trial = $&middle_vid
-      destroy all
-      alterparam vid = $trial
-      reset
-      tran 10p 4.98n
-      meas tran q_read find v(q) at = 4.95n
-      if q_read gt $half
-        set high = $trial
-        echo "trial $code $side $trial 1 $&q_read"
-      else
-        set low = $trial
-        echo "trial $code $side $trial 0 $&q_read"
+    repeat 4
+      set start_low = $low
+      set start_high = $high
+      echo "window $code $side $low $high"
+      repeat 10
+        let middle_vid = ($low + $high) / 2
+        set trial = $&middle_vid
+        destroy all
+        alterparam vid = $trial
+        reset
+        tran 10p 4.98n
+        meas tran q_read find v(q) at = 4.95n
+        if q_read gt $half
+          set high = $trial
+          echo "trial $code $side $trial 1 $&q_read"
+        else
+          set low = $trial
+          echo "trial $code $side $trial 0 $&q_read"
+        end
       end
+      let above = abs($high - $start_high) lt 1e-12
+      let below = abs($low - $start_low) lt 1e-12
+      if above
+        set low = $start_high
+        let bound = $start_high + 2 * $window
+        set high = $&bound
+      else
+        if below
+          set high = $start_low
+          let bound = $start_low - 2 * $window
+          set low = $&bound
+        else
+          break
+        end
+      end
+      let bound = $low - 10m
+      if $side = 1
+        let bound = $high + 10m
+      end
+      set condition = $&bound
+      alterparam vcond = $condition
     end
     echo "trip $code $side $low $high"
 

@@ -37,15 +37,16 @@ class Target:
     pair_length: float = 0.13
     pair_finger_width: float = 1.0
     pair_id_over_gm: float = 0.1
-    tail_width: float = 16.0
-    unit_width: float = 0.3
-    unit_length: float = 0.3
-    # TRIMQ element: the unit's width at about half its channel area
-    fine_length: float = 0.19
-    latch_n_width: float = 2.0
-    latch_p_width: float = 2.0
-    precharge_out_width: float = 1.0
-    precharge_int_width: float = 1.0
+    tail_width: float = 8.0
+    # narrow units: overlap and fringe, which never switch, scale with the width
+    unit_width: float = 0.15
+    unit_length: float = 0.4
+    # TRIMQ element: as wide as a unit and shorter, for about half a unit's effect
+    fine_length: float = 0.24
+    latch_n_width: float = 1.5
+    latch_p_width: float = 1.5
+    precharge_out_width: float = 0.5
+    precharge_int_width: float = 0.5
     # plate drivers, per unit they drive
     driver_width: float = 0.4
     dummies: int = 2

@@ -26,6 +26,14 @@ def block(kit):
     return sizing.size(kit)
 
 
+@pytest.fixture(scope="module")
+def wide_unit_block(kit):
+    """The sizing the hand calculations below were worked for: tail 16 um, unit 0.3 um by 0.3 um."""
+    return sizing.size(kit, sizing.Target(tail_width=16.0, unit_width=0.3, unit_length=0.3, fine_length=0.19,
+                                          latch_n_width=2.0, latch_p_width=2.0, precharge_out_width=1.0,
+                                          precharge_int_width=1.0))
+
+
 # Hand calculations
 
 def test_pelgrom_term_against_a_hand_calculation(kit):
@@ -42,12 +50,12 @@ def test_offset_sigma_is_the_pair_term_times_the_latch_factor(kit, block):
     assert sizing.offset_sigma_mv(kit, block) == pytest.approx(pair * block.target.latch_factor, rel=1e-3)
 
 
-def test_noise_terms_against_a_hand_calculation(kit, block):
+def test_noise_terms_against_a_hand_calculation(kit, wide_unit_block):
     # tt, 300.15 K: kT = 4.144e-21 J. The table gives C = 34.8 fF on each node over the first
     # threshold, Id/gm = 0.1286 V and a swing of 0.522 V.
     # integration: 4 kT (Id/gm) / (C dV) = 4 x 4.144e-21 x 0.1286 / (34.8e-15 x 0.522) = 1.174e-7 V2, 0.343 mV
     # reset: 2 kT / C x ((Id/gm) / dV)^2 = 2.382e-7 x 0.0607 = 1.446e-8 V2, 0.120 mV
-    terms = sizing.noise(kit, block, "tt")
+    terms = sizing.noise(kit, wide_unit_block, "tt")
     assert terms["integration"] == pytest.approx(0.343, rel=0.03)
     assert terms["reset"] == pytest.approx(0.120, rel=0.03)
     assert terms["total"] == pytest.approx(math.sqrt(0.343 ** 2 + 0.120 ** 2 + terms["latch"] ** 2), rel=0.03)

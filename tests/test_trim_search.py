@@ -67,19 +67,19 @@ def test_plate_excursion_against_a_hand_calculation(kit, block, searches, tmp_pa
     # Hand calculation for PLQ3 at TRIM = 0, where its 8 units are on. When CLK
     # rises, INTQ falls from VDD to VSS and the channel and overlap charge of
     # those units leaves through the plate and the nmos of the second driver of
-    # bit 3 (8 x 0.4 um at this sizing). At tt:
+    # bit 3 (8 x 0.4 um). At tt, with the 0.15 um by 0.4 um units:
     #
-    #   charge through the plate, 8 units, gate VDD to 0   Q = 9.1 fC
-    #   INTQ fall, 90 % to 10 % of VDD                     t = 118 ps
-    #   mean current                                       I = Q / t = 77 uA
+    #   charge through the plate, 8 units, gate VDD to 0   Q = 6.2 fC
+    #   INTQ fall, 90 % to 10 % of VDD                     t = 101 ps
+    #   mean current                                       I = Q / t = 61 uA
     #   driver nmos, gate at VDD, drain 10 mV below VSS    R = 230 Ohm
-    #   excursion                                          I x R = 17.8 mV
+    #   excursion                                          I x R = 14.1 mV
     #
     # The plate itself holds only the junctions of the 16 unit diffusions and
-    # of the driver's drains, about 4.6 fF, so Q alone would move it by some 2 V
-    # and R C is about 1 ps. The driver is what limits the swing. The search
-    # read 22.8 mV, a little over the estimate, because the current peaks in
-    # the first steep part of the fall.
+    # of the driver's drains, about 3.6 fF, so Q alone would move it by well
+    # over a volt and R C is about 1 ps. The driver is what limits the swing.
+    # The search read 18.3 mV, a little over the estimate, because the current
+    # peaks in the first steep part of the fall.
     driver, unit = block.driver_n, block.unit
     lines = [
         netlist.render_block("strongarm", block),

@@ -12,7 +12,7 @@ import trip  # noqa: E402
 VDD = 1.2
 
 
-def search(code, trip_volts, window=24e-3, steps=trip.STEPS, estimate=None, plates=True, side=0):
+def search(code, trip_volts, window=24e-3, steps=trip.STEPS, estimate=None, plates=True, side=0, rounds=4):
     """Log lines of one search as benches/trip_search.inc writes them, around a known trip point."""
     estimate = trip_volts if estimate is None else estimate
     low, high = estimate - window, estimate + window
@@ -20,14 +20,23 @@ def search(code, trip_volts, window=24e-3, steps=trip.STEPS, estimate=None, plat
     lines = [f"estimate {head} {estimate!r} {low!r} {high!r}"]
     if plates:
         lines += [f"plate {head} plp0 0.02", f"plate {head} plq4 0.03"]
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if middle > trip_volts:
-            high = middle
-            lines.append(f"trial {head} {middle!r} 1 {VDD}")
+    for _ in range(rounds):
+        start_low, start_high = low, high
+        lines.append(f"window {head} {low!r} {high!r}")
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if middle > trip_volts:
+                high = middle
+                lines.append(f"trial {head} {middle!r} 1 {VDD}")
+            else:
+                low = middle
+                lines.append(f"trial {head} {middle!r} 0 6.7e-08")
+        if high == start_high:
+            low, high = start_high, start_high + 2 * window
+        elif low == start_low:
+            low, high = start_low - 2 * window, start_low
         else:
-            low = middle
-            lines.append(f"trial {head} {middle!r} 0 6.7e-08")
+            break
     lines.append(f"trip {head} {low!r} {high!r}")
     return "\n".join(lines) + "\n"
 
@@ -99,7 +108,39 @@ def test_bracket_just_inside_and_just_past_the_tolerance():
 @pytest.mark.parametrize("trip_volts, side", [(40e-3, "above"), (-40e-3, "below")])
 def test_search_that_never_crosses(trip_volts, side):
     with pytest.raises(trip.SearchError, match=f"lies {side} the window"):
-        trip.figures("offset", search(0, trip_volts, estimate=0.0), VDD)
+        trip.figures("offset", search(0, trip_volts, estimate=0.0, rounds=1), VDD)
+
+
+@pytest.mark.parametrize("trip_volts", [0.13, -0.13])
+def test_window_moves_to_a_far_trip_point(trip_volts):
+    # 130 mV from the estimate is in the fourth window of 48 mV: -24 to 24, 24 to 72, 72 to 120, 120 to 168
+    text = search(0, trip_volts, estimate=0.0)
+    assert text.count("window") == 4
+    assert trip.figures("offset", text, VDD)["offset_mv"] == pytest.approx(trip_volts * 1e3, abs=0.025)
+
+
+def test_trip_point_beyond_the_last_window_fails():
+    with pytest.raises(trip.SearchError, match="lies above the window"):
+        trip.figures("offset", search(0, 0.2, estimate=0.0), VDD)
+
+
+def test_window_moved_after_a_crossing_fails():
+    text = search(0, 0.05, estimate=0.0)
+    lines = text.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith("trial"))
+    words = lines[first].split()
+    lines[first] = " ".join(words[:4] + ["1", words[5]])
+    with pytest.raises(trip.SearchError, match="crossed the trip point"):
+        trip.figures("offset", "\n".join(lines), VDD)
+
+
+def test_window_moved_the_wrong_way_fails():
+    text = search(0, 0.05, estimate=0.0)
+    second = [line for line in text.splitlines() if line.startswith("window")][1]
+    _, code, side, low, high = second.split()
+    moved = f"window {code} {side} {float(low) - 0.096!r} {float(high) - 0.096!r}"
+    with pytest.raises(trip.SearchError, match="moved away"):
+        trip.figures("offset", text.replace(second, moved), VDD)
 
 
 def test_undecided_read_away_from_the_trip_fails():

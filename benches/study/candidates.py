@@ -10,15 +10,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from duclay import netlist, sizing  # noqa: E402
 from duclay.kit import load  # noqa: E402
 
+# The sizing the study started from, written out so that the candidates keep their
+# sizes when the defaults of duclay.sizing move.
+STARTING = dict(tail_width=16.0, offset_sigma_mv=6.5, unit_width=0.3, unit_length=0.3, fine_length=0.19,
+                latch_n_width=2.0, latch_p_width=2.0, precharge_out_width=1.0, precharge_int_width=1.0,
+                driver_width=0.4)
+
+
+def candidate(**changes):
+    return sizing.Target(**(STARTING | changes))
+
+
 # the three sizings probed for the architecture, then our own
 CANDIDATES = {
-    "probe_tail4": sizing.Target(tail_width=4.0, unit_width=0.5, unit_length=0.13, fine_length=0.13),
-    "probe_tail8": sizing.Target(tail_width=8.0),
-    "probe_tail16": sizing.Target(tail_width=16.0),
-    "pair16": sizing.Target(tail_width=16.0, offset_sigma_mv=4.0),
-    "pair16_tail8": sizing.Target(tail_width=8.0, offset_sigma_mv=4.0),
-    "small_unit": sizing.Target(tail_width=8.0, unit_length=0.25, latch_n_width=1.0, latch_p_width=1.0,
-                                precharge_out_width=0.5),
+    "probe_tail4": candidate(tail_width=4.0, unit_width=0.5, unit_length=0.13, fine_length=0.13),
+    "probe_tail8": candidate(tail_width=8.0),
+    "probe_tail16": candidate(),
+    "pair16": candidate(offset_sigma_mv=4.0),
+    "pair16_tail8": candidate(tail_width=8.0, offset_sigma_mv=4.0),
+    "small_unit": candidate(tail_width=8.0, unit_length=0.25, latch_n_width=1.0, latch_p_width=1.0,
+                            precharge_out_width=0.5),
+
+    # Units at the kit's smallest width of 0.15 um. Overlap and fringe, which never switch,
+    # scale with the width, so the contrast rises for the same channel area.
+    "narrow_unit": candidate(unit_width=0.15, unit_length=0.45, fine_length=0.26),
+    "narrow_unit_tail8": candidate(tail_width=8.0, unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                   precharge_out_width=0.5, precharge_int_width=0.5),
+    "narrow_unit_lean": candidate(tail_width=8.0, unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                  latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=0.5,
+                                  precharge_int_width=0.5),
+    "narrow_unit_pair16": candidate(offset_sigma_mv=4.0, unit_width=0.15, unit_length=0.6, fine_length=0.33,
+                                    latch_n_width=4.0, latch_p_width=4.0, precharge_out_width=0.5),
 }
 
 

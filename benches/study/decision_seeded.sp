@@ -1,0 +1,11 @@
+Trim closure: decision bench with the search seeded from an expected step
+.include ../strongarm_bench.inc
+.param guess=5m
+Vguess guess 0 {guess}
+.control
+set codes = ( 0 15 -16 )
+set repeats = ( )
+set delays = 1
+.endc
+.include trip_search_seeded.inc
+.end
