@@ -221,9 +221,10 @@ table.
      - A quarter-step element TRIMQ is added and kept in operation, so the
        levels are about a quarter step apart. When both counts saturate on
        one side the bracket moves one level.
-     - TRIMQ is in the schematic, and the residual budget of
-       ``doc/trim_study.rst`` gives its fraction of a step at every corner.
-       The calibration routine and its tests are not built yet.
+     - TRIMQ is in the schematic at 0.23 to 0.25 of a step at every corner,
+       and the residual budget of ``doc/trim_study.rst`` puts the nearer
+       level within 1.03 mV at ff_hot. The calibration routine and its tests
+       are not built yet.
      - open
    * - 13
      - The plate lines are not static. The channel charge of the on units
@@ -292,6 +293,22 @@ Findings from our own runs
        ``tests/test_hysteresis.py`` runs the NAND latch, which must show
        more than 2 mV.
      - closed
+   * - A2
+     - The decision times of the architecture's probes (329 to 471 ps at
+       ss_cold) fall 2 to 6 % below the time from CLK to the falling output
+       at half the supply. OUTP and OUTN fall together through the
+       common-mode phase, so that point comes before the outputs have split.
+       To Q the same cores take 738 to 873 ps, and no sizing of the core
+       and unit tried in the trim closure came under 669 ps at ss_cold,
+       where VDD (1.08 V) is barely above Vtn plus |Vtp| (0.53 V each).
+     - high
+     - The decision bench measures from CLK to Q or QB, as the specification
+       asks. The trim closure records ten candidates against the row. A
+       faster regeneration at ss_cold needs a change of the core beyond its
+       sizing, which is not made here.
+     - The decision_time row, missed on the schematic and on the pending
+       list with its figure, and the trim closure of ``doc/trim_study.rst``.
+     - open
 
 A row is closed when the test or run it names exists in the repository and
 runs in CI. Until then its status stays open and the matching item stands on

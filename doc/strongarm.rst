@@ -29,25 +29,25 @@ otherwise.
      - Size
    * - M0a, M0b (tail halves)
      - TAIL, CLK
-     - nmos, 8 um each
+     - nmos, 4 um each
    * - M1, M2 (input pair)
      - INTP, INTQ
      - nmos, 8 um in 8 fingers
    * - M3, M4 (NMOS cross-coupled pair)
      - OUTN over INTP, OUTP over INTQ
-     - nmos, 2 um
+     - nmos, 1.5 um
    * - M5, M6 (PMOS cross-coupled pair)
      - OUTN, OUTP
-     - pmos, 2 um
+     - pmos, 1.5 um
    * - M7 to M10 (precharge)
      - OUTN, OUTP, INTP, INTQ
-     - pmos, 1 um
+     - pmos, 0.5 um
    * - trim units
      - gate on INTP or INTQ, source and drain on a plate line
-     - nmos, 0.3 um by 0.3 um
+     - nmos, 0.15 um by 0.4 um
    * - TRIMQ element and its twin
      - gate on INTP or INTQ, plate PLPQ or VDD
-     - nmos, 0.3 um by 0.19 um
+     - nmos, 0.15 um by 0.24 um
    * - plate drivers
      - PLP0 to PLP4, PLPH, PLPQ, PLQ0 to PLQ4
      - 0.4 um nmos and pmos for each unit they drive
@@ -59,7 +59,7 @@ The pair width comes from the Pelgrom term. ``duclay.sizing`` reads the
 threshold and current-factor mismatch of ``sg13_lv_nmos`` from the PDK's MOS
 mismatch library, takes Id/gm of the pair at the start of integration from
 its device table, and rounds the width up to whole ABBA units of 1 um
-fingers. The latch factor of 1.02, which covers M3 to M6, is fitted to the
+fingers. The latch factor of 1.045, which covers M3 to M6, is fitted to the
 40-sample Monte Carlo of the offset bench.
 
 Trim
@@ -86,9 +86,15 @@ units flows through the driver every cycle. With one fixed 1 um driver for
 every group, the 16-unit group lagged the small groups and the first estimate
 of the untrimmed trip point changed sign. TRIMH drives its unit's plate through
 one inverter, and so does TRIMQ. The TRIMQ element is as wide as a unit and
-0.19 um long, so its channel is about two thirds of a unit's. Its effect is
-smaller than that, because the overlap and fringe parts, which do not switch,
-are the same as a unit's, and it moves the trip point by about a quarter step.
+0.24 um long, so its channel is 0.6 of a unit's. Its effect is smaller than
+that, because the overlap and fringe parts, which do not switch, are the same
+as a unit's, and it moves the trip point by about a quarter step.
+
+The units are 0.15 um wide, the smallest width of the PDK. The overlap and
+fringe capacitance scales with the width and the channel with the area, so a
+narrow unit longer than minimum switches more of its capacitance than a wide
+one. A 0.15 um diffusion is narrower than a contact with its enclosure, so the
+trim array row will need contacts on widened diffusion at each end of a unit.
 
 ``doc/trim_study.rst`` gives the step over the corners and the choice of
 trim mode.
@@ -155,8 +161,9 @@ one after Q low by more than 0.2 mV.
 Results
 -------
 
-Figures from ``signoff run signoff/strongarm.toml`` on the schematic,
-2026-12-20.
+Figures from ``signoff run signoff/strongarm.toml`` on the schematic of the
+narrow-unit sizing, 2026-12-20. The layout is not drawn, so every row is met or
+missed on the schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -165,50 +172,80 @@ Figures from ``signoff run signoff/strongarm.toml`` on the schematic,
      - Figure
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 5.59 mV
+     - 5.73 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 5.90 mV
+     - 6.19 mV
      - at most 10 mV
    * - trim_range, worst corner (ss_cold)
-     - 46.1 mV
+     - 45.9 mV
      - at least 40 mV
+   * - decision_time, worst corner (ss_cold)
+     - 769 ps
+     - at most 500 ps
+   * - energy, worst corner (ff_hot)
+     - 194.1 fJ
+     - at most 200 fJ
+   * - trim_range_plate_excursion (own row), worst corner (ff_hot)
+     - 30.9 mV
+     - at most 50 mV
 
-Figures from ``signoff sim signoff/strongarm.toml decision --schematic`` and
-``signoff sim signoff/strongarm.toml energy --schematic``, 2026-12-20.
-
-.. list-table::
+.. list-table:: Per corner, same run
    :header-rows: 1
 
    * - Corner
+     - Step
+     - Range
      - Decision time
      - Energy
+     - Plate excursion
    * - tt
-     - 362 ps
-     - 184 fJ
+     - 5.10 mV
+     - 76.5 mV
+     - 348 ps
+     - 144.8 fJ
+     - 19.4 mV
    * - ss_hot
-     - 524 ps
-     - 148 fJ
+     - 4.69 mV
+     - 70.3 mV
+     - 528 ps
+     - 115.6 fJ
+     - 20.7 mV
    * - ss_cold
-     - 759 ps
-     - 141 fJ
+     - 3.06 mV
+     - 45.9 mV
+     - 769 ps
+     - 109.8 fJ
+     - 13.0 mV
    * - ff_hot
+     - 7.33 mV
+     - 110.0 mV
      - 235 ps
-     - 244 fJ
+     - 194.1 fJ
+     - 30.9 mV
    * - ff_cold
-     - 256 ps
-     - 230 fJ
+     - 5.70 mV
+     - 85.6 mV
+     - 248 ps
+     - 181.0 fJ
+     - 18.8 mV
    * - sf_cold
-     - 531 ps
-     - 145 fJ
+     - 3.60 mV
+     - 54.0 mV
+     - 524 ps
+     - 113.6 fJ
+     - 14.8 mV
    * - fs_cold
-     - 476 ps
-     - 150 fJ
+     - 4.65 mV
+     - 69.8 mV
+     - 487 ps
+     - 117.6 fJ
+     - 21.3 mV
 
-Both rows miss the specification's limits (at most 500 ps and 200 fJ) at
-three and two corners. At ss_cold most of the decision time goes into
-regeneration. After the integrating nodes have run down, OUTP and OUTN sit
-together near 0.55 V for about 250 ps, where the cross-coupled devices at
-1.08 V and -40 C are barely on, before one of them wins. The estimates of
-``duclay.sizing`` agree (818 ps at ss_cold, 264 fJ at ff_cold). The core and
-unit are sized again together with the trim in the trim closure.
+The decision time misses the specification's limit at ss_cold, ss_hot and
+sf_cold. At ss_cold most of it goes into regeneration. After the integrating
+nodes have run down, OUTP and OUTN sit together near 0.55 V, where the
+cross-coupled devices at 1.08 V and -40 C are barely on, before one of them
+wins. Ten sizings of the core and unit were tried in the trim closure
+(``doc/trim_study.rst``) and none came under 669 ps there, so the row stays
+open on the pending list with its figure.

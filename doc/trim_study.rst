@@ -615,7 +615,7 @@ period, so these figures are a lower bound until the layout can be timed.
 Trim mode in operation
 ----------------------
 
-The block runs with TRIM[4:0] and TRIMH. The calibration searches TRIMH
+At the time of run A the block ran with TRIM[4:0] and TRIMH. The calibration searches TRIMH
 after TRIM[0] as a sixth, half-weight bit and leaves it at its found value in
 operation. Five bits alone would leave up to half a step, which is more than
 1.5 mV at every corner (1.54 mV at ss_cold, 3.71 mV at ff_hot), and with the
@@ -629,6 +629,598 @@ needs levels a quarter step apart, as the quarter-step element TRIMQ of the
 architecture gives, which would bring the worst nearer level to 0.93 mV at
 ff_hot. The other way is a step of at most 6.0 mV at ff_hot while ss_cold
 keeps at least 2.67 mV, a spread of at most 2.25 against the 2.41 measured.
-Neither TRIMQ nor such a spread is in the schematic yet, so the residual row
-stays open, and the trim closure sizes the unit, the core and the fine
-elements together with these figures.
+Neither TRIMQ nor such a spread was in the schematic of run A. The trim
+closure below adds TRIMQ and sizes the unit, the core and the fine elements
+together, and with TRIMQ the block runs with TRIM[4:0], TRIMH and TRIMQ, the
+two fine bits searched after TRIM[0] and kept in operation.
+
+Trim closure
+------------
+
+With TRIMQ the calibration levels are a quarter step apart, so the residual
+no longer decides the unit. What is left is a core and a unit that hold the
+trim range, the decision time and the energy together, and these have to be
+sized with both full arrays in place, because the arrays are a large part of
+the load on INTP and INTQ and of the charge switched every cycle (duclay
+architecture, section Trim array and calibration). Each candidate is a set of
+``duclay.sizing`` targets in ``benches/study/candidates.py``, which writes the
+whole block schematic for it: both arrays of 32 units, the TRIMH unit and the
+TRIMQ element with their twins on INTQ, plate drivers of 0.4 um nmos and pmos
+per unit, and the SR latch with its buffers, all as ``duclay.sizing`` gives
+them at commit d42e718. Run F puts every candidate through the product's trim,
+decision and energy benches at all seven corners.
+
+We started from the three sizings probed for the architecture, of which
+probe_tail16 is the current sizing. A wider input pair leaves more difference
+on INTP and INTQ when regeneration starts, so pair16 and pair16_tail8 double
+it to 16 um. small_unit shortens the unit to 0.25 um and halves the tail, the
+cross-coupled pairs and the output precharge to save energy. The other four
+use units at the kit's smallest width of 0.15 um. The overlap and fringe
+capacitance, which does not switch, scales with the width, and the channel,
+which does, scales with the area, so a narrow unit gives the same step for
+less capacitance on the integrating nodes. narrow_unit keeps the current core.
+narrow_unit_tail8 halves the tail and all four precharge devices for energy,
+and narrow_unit_lean also narrows the cross-coupled pairs to 1.5 um.
+narrow_unit_pair16 goes for the decision time with a 16 um pair, 4 um cross-
+coupled pairs and a 0.5 um output precharge. For the narrow units we set the
+length of the TRIMQ element for half a unit's contrast from the device table
+of ``duclay.sizing``.
+
+.. list-table:: Runs of the trim closure
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Run
+     - Command
+     - Date (UTC)
+   * - F
+     - ``signoff sim benches/study/candidate.toml BENCH --schematic -D candidate=NAME -j 1``
+       for BENCH trim, decision and energy and each candidate, started by
+       ``.venv/bin/python benches/study/closure.py run NAME ...`` after
+       ``.venv/bin/python benches/study/candidates.py``
+     - 2026-12-20 22:55 to 23:37
+   * - G
+     - ``.venv/bin/python benches/study/outputs.py NAME CORNER ...``, on the
+       decision decks of run F
+     - 2026-12-20 23:35
+   * - H
+     - ``signoff sim benches/study/seeded.toml BENCH --schematic -D candidate=NAME --corner CORNER --at guess=STEP -j 1``
+     - 2026-12-20 23:28 to 23:34
+   * - I
+     - ``signoff sim benches/study/candidate.toml fine --schematic -D candidate=narrow_unit_lean --corner ss_cold,ff_hot --at tq=0,1 -j 2``
+     - 2026-12-20 23:29
+
+Each of the 30 signoff sim runs of run F ran its seven corners one after the
+other. A trim run took 4.9 to 6.4 minutes, a decision run 4.9 to 6.5 and an
+energy run 0.7 to 1.1, so a candidate took 11 to 14 minutes, with up to six
+runs at a time on a shared machine. ``benches/study/closure.py table NAME ...``
+reads the figures back from the runs.
+
+.. list-table:: Candidates with both full arrays, run F (signoff sim benches/study/candidate.toml, 2026-12-20)
+   :header-rows: 1
+
+   * - Candidate
+     - Pair (um)
+     - Tail (um)
+     - Unit (um)
+     - Step at ss_cold (mV)
+     - Step at ff_hot (mV)
+     - Smallest range (mV)
+     - Decision time, worst (ps)
+     - Decision time at ss_cold (ps)
+     - Energy at ff_hot (fJ)
+     - Energy at ff_cold (fJ)
+     - Largest plate excursion (mV)
+   * - probe_tail4
+     - 8
+     - 2 x 2
+     - 0.5 x 0.13
+     - +1.07
+     - +2.75
+     - 16.1 (ss_cold)
+     - 873 (ss_cold)
+     - 873
+     - 225.9
+     - 215.7
+     - 23.2 (ff_hot)
+   * - probe_tail8
+     - 8
+     - 2 x 4
+     - 0.3 x 0.3
+     - +2.88
+     - +6.77
+     - 43.2 (ss_cold)
+     - 799 (ss_cold)
+     - 799
+     - 234.3
+     - 220.9
+     - 31.7 (ff_hot)
+   * - probe_tail16 (current)
+     - 8
+     - 2 x 8
+     - 0.3 x 0.3
+     - +3.03
+     - +7.38
+     - 45.6 (ss_cold)
+     - 764 (ss_cold)
+     - 764
+     - 245.7
+     - 230.9
+     - 39.9 (ff_hot)
+   * - pair16
+     - 16
+     - 2 x 8
+     - 0.3 x 0.3
+     - +2.47
+     - +5.85
+     - 37.0 (ss_cold)
+     - 669 (ss_cold)
+     - 669
+     - 275.6
+     - 257.8
+     - 53.9 (ff_hot)
+   * - pair16_tail8
+     - 16
+     - 2 x 4
+     - 0.3 x 0.3
+     - +2.28
+     - +5.24
+     - 34.2 (ss_cold)
+     - 704 (ss_cold)
+     - 704
+     - 262.9
+     - 247.3
+     - 39.9 (ff_hot)
+   * - small_unit
+     - 8
+     - 2 x 4
+     - 0.3 x 0.25
+     - +2.46
+     - +6.01
+     - 36.9 (ss_cold)
+     - 819 (ss_cold)
+     - 819
+     - 213.5
+     - 201.6
+     - 30.2 (ff_hot)
+   * - narrow_unit
+     - 8
+     - 2 x 8
+     - 0.15 x 0.45
+     - +3.43
+     - +8.19
+     - 51.4 (ss_cold)
+     - 738 (ss_cold)
+     - 738
+     - 221.5
+     - 206.0
+     - 38.4 (ff_hot)
+   * - narrow_unit_tail8
+     - 8
+     - 2 x 4
+     - 0.15 x 0.4
+     - +2.96
+     - +7.16
+     - 44.4 (ss_cold)
+     - 769 (ss_cold)
+     - 769
+     - 200.1
+     - 185.9
+     - 30.6 (ff_hot)
+   * - narrow_unit_lean
+     - 8
+     - 2 x 4
+     - 0.15 x 0.4
+     - +3.06
+     - +7.33
+     - 45.9 (ss_cold)
+     - 764 (ss_cold)
+     - 764
+     - 194.1
+     - 181.0
+     - 30.9 (ff_hot)
+   * - narrow_unit_pair16
+     - 16
+     - 2 x 8
+     - 0.15 x 0.6
+     - +3.15
+     - +7.43
+     - 47.3 (ss_cold)
+     - 708 (ss_cold)
+     - 708
+     - 286.7
+     - 264.0
+     - 55.5 (ff_hot)
+
+The step is signed, positive where a positive TRIM moves the trip point up,
+and it is positive at every corner for every candidate. The range and the
+decision time are the worst over untrimmed and both ends of TRIM. For every
+candidate the smallest step, the smallest range and the slowest decision are
+at ss_cold, and the largest step, the largest energy and the largest plate
+excursion are at ff_hot. The step at ff_hot is 2.30 to 2.56 times the step
+at ss_cold, so no sizing here changes the spread.
+
+The current sizing reads a little differently from run A and the product's
+decision and energy runs, because it now carries the TRIMQ element and 0.4 um
+drivers. Its range at ss_cold is 45.6 mV (46.1 mV in run A), its decision time
+at ss_cold is 764 ps against 759 ps, its energy at ff_hot is 245.7 fJ against
+244 fJ (``signoff sim signoff/strongarm.toml decision --schematic`` and
+``energy --schematic``, 2026-12-20), and its largest plate excursion has come
+down from 51.9 to 39.9 mV.
+
+Margins
+~~~~~~~
+
+Each margin is the distance from the worst corner to the limit, negative
+where the limit is missed. The plate excursion is held to the 50 mV that the
+drivers are sized for.
+
+.. list-table:: Margins against the limits, run F (signoff sim benches/study/candidate.toml, 2026-12-20)
+   :header-rows: 1
+
+   * - Candidate
+     - Range, at least 40 mV
+     - Decision time, at most 500 ps
+     - Energy, at most 200 fJ
+     - Plate excursion, at most 50 mV
+   * - probe_tail4
+     - -23.9 mV
+     - -373 ps
+     - -25.9 fJ
+     - +26.8 mV
+   * - probe_tail8
+     - +3.2 mV
+     - -299 ps
+     - -34.3 fJ
+     - +18.3 mV
+   * - probe_tail16 (current)
+     - +5.6 mV
+     - -264 ps
+     - -45.7 fJ
+     - +10.1 mV
+   * - pair16
+     - -3.0 mV
+     - -169 ps
+     - -75.6 fJ
+     - -3.9 mV
+   * - pair16_tail8
+     - -5.8 mV
+     - -204 ps
+     - -62.9 fJ
+     - +10.1 mV
+   * - small_unit
+     - -3.1 mV
+     - -319 ps
+     - -13.5 fJ
+     - +19.8 mV
+   * - narrow_unit
+     - +11.4 mV
+     - -238 ps
+     - -21.5 fJ
+     - +11.6 mV
+   * - narrow_unit_tail8
+     - +4.4 mV
+     - -269 ps
+     - -0.1 fJ
+     - +19.4 mV
+   * - narrow_unit_lean
+     - +5.9 mV
+     - -264 ps
+     - +5.9 fJ
+     - +19.1 mV
+   * - narrow_unit_pair16
+     - +7.3 mV
+     - -208 ps
+     - -86.7 fJ
+     - -5.5 mV
+
+Choice
+~~~~~~
+
+No candidate holds the decision time, so no candidate holds range, decision
+time and energy together. The best figure of each row comes from a different
+candidate: 51.4 mV of range from narrow_unit, 669 ps from pair16 and 194.1 fJ
+from narrow_unit_lean. The fastest candidate misses 500 ps by 169 ps and
+misses the range and the energy as well.
+
+narrow_unit_lean comes nearest. It holds the range by 5.9 mV and the energy by
+5.9 fJ, keeps its plates 19.1 mV inside 50 mV, and takes 764 ps at ss_cold,
+the same as the current sizing and 264 ps over the limit. Compared with the
+current sizing it saves 51.6 fJ at ff_hot for the same range. The block now
+uses it: the defaults of ``duclay.sizing`` are its targets, and the
+decision-time row stays open on the pending list with its figure. Its
+cross-coupled pairs are narrower than those the latch factor was first fitted
+on, so the offset was run again on it (``signoff sim signoff/strongarm.toml
+offset --schematic --samples 40``, 2026-12-20). It gave 5.73 mV at tt and
+6.19 mV at ff_hot against 5.59 and 5.90 mV before, and the latch factor is now
+1.045. Noise was not run.
+
+Beyond the current sizing the table holds nine recorded attempts, and none of
+them holds the decision time. The records are run F for each candidate and
+run H for the ss_hot and tt corners named below. Sizing the
+core and the unit alone does not close the decision time.
+
+Residual budget of the chosen sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With TRIMH and TRIMQ each step holds four levels, at 0, q, h and h + q (q the
+TRIMQ shift, h the TRIMH shift), so the gaps are q, h - q, q and s - h - q.
+The nearer of the two levels that bracket the trip point is at most half the
+widest gap away, and the farther one at most the widest gap.
+``duclay.trim_budget`` takes the step from the trim bench and the two shifts
+at TRIM = 0 from run J.
+
+.. list-table:: Runs of the budget
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - Run
+     - Command
+     - Date (UTC)
+   * - J
+     - ``signoff sim benches/study/candidate.toml fine --schematic -D candidate=narrow_unit_lean --at th=0,1 --at tq=0,1 -j 4 --out build/study/narrow_unit_lean/fine``
+     - 2026-12-20 23:50
+   * - K
+     - ``signoff run signoff/strongarm.toml`` on the block with the
+       narrow-unit sizing, then ``.venv/bin/python -m duclay.trim_budget
+       build/signoff/strongarm build/study/narrow_unit_lean/fine``
+     - 2026-12-20 23:56
+
+.. list-table:: Budget in mV, runs J and K (duclay.trim_budget, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - TRIMH
+     - TRIMQ
+     - TRIMH / step
+     - TRIMQ / step
+     - Widest gap
+     - Nearer level
+     - Farther level
+   * - tt
+     - 5.10
+     - 2.40
+     - 1.22
+     - 0.470
+     - 0.239
+     - 1.48
+     - 0.74
+     - 1.48
+   * - ss_hot
+     - 4.69
+     - 2.25
+     - 1.09
+     - 0.479
+     - 0.232
+     - 1.36
+     - 0.68
+     - 1.36
+   * - ss_cold
+     - 3.06
+     - 1.49
+     - 0.72
+     - 0.486
+     - 0.236
+     - 0.85
+     - 0.43
+     - 0.85
+   * - ff_hot
+     - 7.33
+     - 3.43
+     - 1.82
+     - 0.469
+     - 0.249
+     - 2.07
+     - 1.03
+     - 2.07
+   * - ff_cold
+     - 5.70
+     - 2.68
+     - 1.41
+     - 0.470
+     - 0.248
+     - 1.60
+     - 0.80
+     - 1.60
+   * - sf_cold
+     - 3.60
+     - 1.71
+     - 0.82
+     - 0.475
+     - 0.227
+     - 1.07
+     - 0.54
+     - 1.07
+   * - fs_cold
+     - 4.65
+     - 2.18
+     - 1.10
+     - 0.470
+     - 0.237
+     - 1.36
+     - 0.68
+     - 1.36
+
+TRIMQ is 0.23 to 0.25 of a step at every corner, inside the 0.2 to 0.3 it is
+sized for. The largest step is at ff_hot, and there the nearer level is at
+most 1.03 mV away, just over the 1.0 mV we aimed for and inside the residual
+row's 1.5 mV. The farther level can be 2.07 mV away at ff_hot and 1.60 mV at
+ff_cold, so the calibration must keep the nearer level at those two corners.
+The widest gap is the last one, s - h - q, because TRIMH moves the trip point
+by only 0.47 of a step. A TRIMH element a little longer than a unit would even
+the gaps and bring the nearer level at ff_hot to about 0.92 mV. That was not
+tried here.
+
+Where the decision time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run G repeats decision decks of run F with two more measures after each
+delay: the time from the clock edge to the falling output (OUTN for Q rising,
+OUTP for QB rising) at half the supply, and to SET or RESET at half the
+supply. The delays to Q and QB are the same as in run F. Each range is over
+the six measured decisions.
+
+.. list-table:: Decision time split in ps, run G (benches/study/outputs.py on the decks of run F, 2026-12-20)
+   :header-rows: 1
+
+   * - Candidate and corner
+     - CLK to falling output
+     - CLK to SET or RESET
+     - CLK to Q or QB
+     - Architecture's probe
+   * - probe_tail16, ss_cold
+     - 336 to 343
+     - 603 to 629
+     - 738 to 764
+     - 329
+   * - probe_tail8, ss_cold
+     - 383 to 390
+     - 637 to 664
+     - 773 to 799
+     - 369
+   * - probe_tail4, ss_cold
+     - 479 to 487
+     - 714 to 737
+     - 849 to 873
+     - 471
+   * - narrow_unit_lean, ss_cold
+     - 309 to 314
+     - 605 to 628
+     - 741 to 764
+     -
+   * - probe_tail16, tt
+     - 172 to 180
+     - 264 to 279
+     - 350 to 363
+     -
+   * - probe_tail4, tt
+     - 259 to 260
+     - 345
+     - 430 to 431
+     -
+
+The decision times of the architecture's probes (duclay architecture, section
+Trim array and calibration) are 2 to 6 % below the time to the falling output
+at half the supply, and about 400 ps short of the time to Q. We take them to
+have been measured to OUTP or OUTN at half VDD. OUTP and OUTN fall
+together through the common-mode phase, so the falling output reaches half
+the supply before the outputs have split by much, and the decision is not made
+there. At ss_cold the regeneration from that point to SET or RESET takes
+another 260 to 290 ps, because the outputs sit near 0.55 V, where the
+cross-coupled devices are barely on at 1.08 V and -40 C. The NOR latch and the
+output buffer then take about 135 ps. Even before the NOR latch, the current
+core and its input inverters reach SET after 603 to 629 ps, well over 500 ps. narrow_unit_lean reaches half
+the supply about 28 ps sooner than the current sizing, but its narrower latch
+regenerates more slowly and it reaches SET at the same time.
+
+Searches seeded from the step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On three candidates the first estimate of the search, as the product's benches
+had it then, missed the trip point at TRIM = -16 by more than the 24 mV half
+window, at ss_hot for
+narrow_unit_tail8, narrow_unit_lean and narrow_unit_pair16 and at tt for
+narrow_unit_pair16, so ``benches/trip.py`` refused the trim figures and the
+decision time there. ``benches/study/seeded.toml`` runs the same benches with
+the window centred on guess x (TRIM + 1/2), where guess is the expected step
+(``benches/study/trip_search_seeded.inc``), with the same window, ten steps
+and checks. On the current sizing at ss_hot it gives a range of 71.02 mV and a
+decision time of 525.8 ps against 71.06 mV and 525.7 ps from run F. Run H
+gives these corners of the three candidates with guesses of 4.7 to 5.2 mV.
+None of them is the worst corner of any column. The product's search has since
+been changed so that such a miss no longer stops it. A first estimate beyond
+150 mV is dropped, a refined estimate more than the half window from the first
+is dropped, and while every trial of a round of ten falls on one side the
+window moves by its own width that way, up to three times. On narrow_unit_lean
+at ss_hot the search then found the trip point at TRIM = -16 in its third
+window and gave a range of 70.3 mV, as run H did (``signoff sim
+benches/study/candidate.toml trim --schematic -D candidate=narrow_unit_lean
+--corner ss_hot``, 2026-12-20).
+
+.. list-table:: Corners from run H (signoff sim benches/study/seeded.toml, 2026-12-20)
+   :header-rows: 1
+
+   * - Candidate and corner
+     - Step (mV)
+     - Range (mV)
+     - Decision time (ps)
+     - Largest plate excursion (mV)
+   * - narrow_unit_tail8, ss_hot
+     - +4.56
+     - 68.3
+     - 525
+     - 20.4
+   * - narrow_unit_lean, ss_hot
+     - +4.69
+     - 70.3
+     - 529
+     - 20.7
+   * - narrow_unit_pair16, tt
+     - +5.22
+     - 78.4
+     - 314
+     - 34.1
+   * - narrow_unit_pair16, ss_hot
+     - +4.88
+     - 73.3
+     - 477
+     - 38.2
+
+At ss_cold the bench refused the trim figures of probe_tail4 and small_unit
+because of the search after a decision for Q high. On probe_tail4 Q was still
+between the rails at a trial 0.07 mV from the trip point, and on small_unit
+the trip point after Q high was 0.28 mV below the one after Q low, over the
+0.2 mV the bench allows. For these two the range, step and plate excursion at
+ss_cold come from the three searches after Q low in the same run, which
+closed normally. small_unit's hysteresis would rule it out even if its range
+were met.
+
+TRIMQ on a narrow unit
+~~~~~~~~~~~~~~~~~~~~~~
+
+Run I searches the trip points at TRIM = -1, 0 and +1 on narrow_unit_lean
+with TRIMQ clear and set.
+
+.. list-table:: Trip points in mV on narrow_unit_lean, run I (signoff sim benches/study/candidate.toml fine, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - TRIMQ
+     - TRIM = -1
+     - TRIM = 0
+     - TRIM = +1
+   * - ss_cold
+     - 0
+     - -1.479
+     - 1.530
+     - 4.537
+   * - ss_cold
+     - 1
+     - -0.733
+     - 2.252
+     - 5.235
+   * - ff_hot
+     - 0
+     - -3.560
+     - 3.535
+     - 10.588
+   * - ff_hot
+     - 1
+     - -1.704
+     - 5.359
+     - 12.375
+
+TRIMQ moves the trip point by 0.70 to 0.75 mV at ss_cold, where the local
+step is 3.01 mV, and by 1.79 to 1.86 mV at ff_hot, where it is 7.07 mV. That
+is 0.23 to 0.26 of a step, so the 0.15 um by 0.24 um element works as a
+quarter step. With levels a quarter of the largest step (7.33 mV at ff_hot)
+apart, the nearer level would be within about 0.9 mV. TRIMH was not searched
+on this candidate.
+
+Not run
+~~~~~~~
+
+Every figure of the trim closure is from the schematic. The offset, noise,
+residual and kickback rows were not run on any candidate. No layout of a 0.15 um unit row has been drawn,
+so its area and the wiring it adds to INTP and INTQ are not known.

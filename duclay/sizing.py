@@ -31,9 +31,10 @@ class Device:
 @dataclass(frozen=True)
 class Target:
     offset_sigma_mv: float = 6.5
-    # fitted once: the 40-sample Monte Carlo of the offset bench at tt gave 5.59 mV
-    # against 5.48 mV from the pair term (signoff run signoff/strongarm.toml, 2026-12-20)
-    latch_factor: float = 1.02
+    # fitted to the 40-sample Monte Carlo of the offset bench at tt, 5.73 mV against
+    # 5.48 mV from the pair term (signoff sim signoff/strongarm.toml offset --schematic
+    # --samples 40, 2026-12-20, 1.5 um cross-coupled pairs)
+    latch_factor: float = 1.045
     pair_length: float = 0.13
     pair_finger_width: float = 1.0
     pair_id_over_gm: float = 0.1

@@ -54,6 +54,6 @@ def test_missing_or_garbled_report_fails(tmp_path):
 
 
 def test_estimate_against_a_report(tmp_path):
-    # the fitted latch factor puts the estimate on the 40-sample figure it came from
-    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 5.59}))]) == 0
+    # the fitted latch factor puts the estimate on the 40-sample figure it came from, 5.73 mV
+    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 5.73}))]) == 0
     assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 11.2}))]) == 1
