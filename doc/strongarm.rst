@@ -126,9 +126,13 @@ while they are still integrating, at the inputs 0 and 4 mV, and refines the
 estimate once about its own result. It then bisects a window of 24 mV either
 side of the estimate ten times, to 0.047 mV. The estimate misses the trip point
 by up to 13 mV at the ends of the trim range, so the window leaves room for
-that and for the offset of M3 to M6, which the estimate does not see. ``benches/trip.py`` reads the search
-from the ngspice log and refuses it when every trial decided the same (the
-trip point lies outside the window), when the final bracket is wider than
+that and for the offset of M3 to M6, which the estimate does not see. Where
+the nodes respond weakly the estimate can be far off, so a first estimate
+beyond 150 mV is dropped for zero, and while every trial of a round of ten
+falls on one side the window moves by its own width that way, up to three
+times. ``benches/trip.py`` reads the search
+from the ngspice log and refuses it when every trial of the last window decided
+the same (the trip point lies outside it), when the final bracket is wider than
 0.05 mV or does not follow from the trials, or when Q is still between the
 rails at a trial more than 0.05 mV from the trip point. Near the trip point a
 slow decision is expected, because the latch is close to metastable.
