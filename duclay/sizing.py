@@ -32,7 +32,7 @@ class Device:
 class Target:
     offset_sigma_mv: float = 6.5
     # fitted to the 40-sample Monte Carlo of the offset bench at tt, 5.73 mV against
-    # 5.48 mV from the pair term (signoff sim signoff/strongarm.toml offset --schematic
+    # 5.47 mV from the pair term (signoff sim signoff/strongarm.toml offset --schematic
     # --samples 40, 2026-12-20, 1.5 um cross-coupled pairs)
     latch_factor: float = 1.045
     pair_length: float = 0.13
@@ -544,11 +544,15 @@ def noise_extra_ff(kit, sizing, noise_mv, gamma=1.0, table=None):
     return corner, max(0.0, excess)
 
 
+def pair_sigma_mv(kit, sizing, table=None):
+    """The pair's Pelgrom term at tt, with Id/gm at the start of integration."""
+    bias = start_bias(sizing, _corner(kit, TYPICAL, table))
+    return pair_offset_sigma_mv(kit, sizing.pair.width, sizing.pair.length, bias["id_over_gm"])
+
+
 def offset_sigma_mv(kit, sizing, table=None):
     """Offset sigma of the block at tt: the pair's Pelgrom term times the latch factor."""
-    bias = start_bias(sizing, _corner(kit, TYPICAL, table))
-    pair = pair_offset_sigma_mv(kit, sizing.pair.width, sizing.pair.length, bias["id_over_gm"])
-    return pair * sizing.target.latch_factor
+    return pair_sigma_mv(kit, sizing, table) * sizing.target.latch_factor
 
 
 def decision_extra_ff(kit, sizing, limit_ps, corner=DECISION_CORNER, overdrive_mv=1.0, load_ff=5.0, table=None):
@@ -569,7 +573,7 @@ def estimates(kit, sizing, table=None):
     target = sizing.target
     table = device_table(kit) if table is None else table
     notes = {
-        "pair_sigma_mv": pair_offset_sigma_mv(kit, sizing.pair.width, sizing.pair.length, target.pair_id_over_gm),
+        "pair_sigma_mv": pair_sigma_mv(kit, sizing, table),
         "offset_sigma_mv": offset_sigma_mv(kit, sizing, table),
         "step_mv": steps(kit, sizing, table=table),
         "unit_length_um": sizing.unit.length,
