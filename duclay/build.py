@@ -15,6 +15,7 @@ from .mos import RowError
 from .primitives.pair import CommonCentroidPair, PairError
 from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
+from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
 from .sizing import SizingError
 
 
@@ -26,11 +27,13 @@ def primitive(kit, entry):
     kind = entry["kind"]
     if kind == "pair":
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
+    if kind == "xcpair":
+        return CrossCoupledPair(kit, entry["cell"], entry["device"], entry["width"], entry["length"], entry["fingers"])
     size = {key: entry[key] for key in ("width", "length") if key in entry}
     if kind == "taprow":
         return TappedRow(kit, entry["cell"], entry["tap"], entry["net"], **size)
     if kind == "ring":
-        return RingedRow(kit, entry["cell"], entry["net"], **size)
+        return RingedRow(kit, entry["cell"], entry["net"], tap=entry.get("tap", "ptap"), **size)
     raise BuildError(f"{entry['cell']}: no primitive of kind '{kind}'")
 
 
@@ -98,7 +101,8 @@ def main(argv=None):
         if not args.cell or "strongarm" in args.cell:
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
-    except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError) as error:
+    except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError,
+            CrossCoupledError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

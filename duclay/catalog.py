@@ -6,11 +6,16 @@ PRIMITIVES = [
     {"cell": "taprow_p", "kind": "taprow", "tap": "ptap", "net": "VSS"},
     {"cell": "taprow_n", "kind": "taprow", "tap": "ntap", "net": "VDD"},
     {"cell": "subring", "kind": "ring", "net": "VSS"},
+    {"cell": "nwring", "kind": "ring", "tap": "ntap", "net": "VDD"},
+    {"cell": "xcpair_n", "kind": "xcpair", "device": "nmos", "width": 0.75, "length": 0.13, "fingers": 2},
+    {"cell": "xcpair_p", "kind": "xcpair", "device": "pmos", "width": 0.75, "length": 0.13, "fingers": 2},
 
     # sizes at the edges of the generators, for DRC and LVS only
     {"cell": "ccpair_w0p3f4", "kind": "pair", "width": 0.3, "length": 0.13, "fingers": 4},
     {"cell": "ccpair_w0p995f4", "kind": "pair", "width": 0.995, "length": 0.135, "fingers": 4},
     {"cell": "ccpair_w2l1f4", "kind": "pair", "width": 2.0, "length": 1.0, "fingers": 4},
     {"cell": "ccpair_w5f16", "kind": "pair", "width": 5.0, "length": 0.13, "fingers": 16},
+    {"cell": "xcpair_n_w2f4", "kind": "xcpair", "device": "nmos", "width": 2.0, "length": 0.13, "fingers": 4},
+    {"cell": "xcpair_p_w0p5l0p3f1", "kind": "xcpair", "device": "pmos", "width": 0.5, "length": 0.3, "fingers": 1},
     {"cell": "taprow_n_w0p995", "kind": "taprow", "tap": "ntap", "net": "VDD", "width": 0.995, "length": 0.135},
 ]

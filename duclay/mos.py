@@ -82,7 +82,7 @@ class Row:
     """
 
     def __init__(self, kit, kind, width, length, pattern, devices, off_net,
-                 end_dummies=2, max_fingers=None, body=None):
+                 end_dummies=2, max_fingers=None, body=None, pitch_multiple=1):
         self.kit = kit
         self.kind = kind
         self.model = kit.device(kind)
@@ -96,6 +96,9 @@ class Row:
         self.pattern = pattern
         self.devices = {letter: Device(*nets) for letter, nets in devices.items()}
         self.end_dummies = end_dummies
+        if pitch_multiple < 1 or int(pitch_multiple) != pitch_multiple:
+            raise RowError(f"a row spans a whole multiple of placement pitches, not {pitch_multiple}")
+        self.pitch_multiple = int(pitch_multiple)
         self._check(max_fingers)
         self.fingers = self._resolve()
 
@@ -207,7 +210,8 @@ class Row:
         p = self.pitches
         needed = self.active_length + 2 * max(_half_up(p.active_space), p.well_enclosure
                                               if self.kind == "pmos" else 0)
-        return int(math.ceil(needed / p.poly_pitch)) * p.poly_pitch
+        step = p.poly_pitch * self.pitch_multiple
+        return int(math.ceil(needed / step)) * step
 
     def _first_diffusion_x(self):
         offset = self.kit.snap_down((self.cell_width - self.active_length) // 2)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
-from .ring import guard, strap_to_ring
+from .ring import guard, ring_intent, strap_to_ring, um
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 SWAP = {"GA": "GB", "GB": "GA", "DA": "DB", "DB": "DA"}
@@ -24,7 +24,7 @@ class CommonCentroidPair:
 
     kind = "common_centroid"
 
-    def __init__(self, kit, name, width, length, fingers, end_dummies=2):
+    def __init__(self, kit, name, width, length, fingers, end_dummies=2, pitch_multiple=1):
         # the bottom row is the top row turned by 180 degrees, which keeps one centroid
         # only for rows that read the same both ways, so whole ABBA units
         if int(fingers) != fingers or fingers < 4 or fingers % 4:
@@ -44,7 +44,7 @@ class CommonCentroidPair:
         devices = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
         try:
             self.row = Row(kit, "nmos", width, length, self.pattern, devices, off_net="VSS",
-                           end_dummies=end_dummies)
+                           end_dummies=end_dummies, pitch_multiple=pitch_multiple)
         except RowError as error:
             raise PairError(f"{name}: {error}") from None
 
@@ -53,22 +53,53 @@ class CommonCentroidPair:
         return self.pattern[::-1].translate(str.maketrans("AB", "BA"))
 
     def build(self, layout):
-        kit = self.kit
-        row = self.row
-        row_cell = row.draw(layout, f"{self.name}_row")
-        width, height = row.bbox.width(), row.bbox.height()
-        axis = (width // 2, height)
+        row_cell = self.row.draw(layout, f"{self.name}_row")
+        width, height = self.row.bbox.width(), self.row.bbox.height()
         if width % 2:
             raise LayoutError(f"{self.name}: row width {width} nm has no axis on the grid")
+        axis = (width // 2, height)
+        cell = Assembly(self.kit, layout, self.name, origin=axis)
+        placed = self.place(cell, row_cell, 0, 0)
 
-        cell = Assembly(kit, layout, self.name, origin=axis)
+        # substrate ring and the dummy gates out to it
+        ring = guard(cell, axis)
+        for y in placed["off"]:
+            strap_to_ring(cell, ring, y, placed["off_track"])
+        cell.note("dummy gate straps", LAYGO2, "Metal2 from the dummy gate tracks to the ring on the Metal1/Metal2 grid")
+
+        # ports
+        metal3 = cell.grids.metal["Metal3"]
+        pin = metal3.width // 2
+        for net in ("GA", "DA", "GB", "DB"):
+            box = placed["connectors"][net][0]
+            centre = box.center()
+            cell.label(net, "Metal3", db.Box(centre.x - pin, centre.y - pin, centre.x + pin, centre.y + pin))
+        source = db.Point(axis[0], axis[1])
+        cell.label("S", "Metal4", db.Box(source.x - pin, source.y - pin, source.x + pin, source.y + pin))
+        side = ring["sides"][2]
+        centre = side.center()
+        cell.label("VSS", "Metal1", db.Box(side.left, centre.y - pin, side.right, centre.y + pin))
+        self.ring = ring
+        return cell
+
+    def place(self, cell, row_cell, x0, y0):
+        """Both rows with the lower-left corner at (x0, y0) of `cell`, their connectors and the source strap.
+
+        The cell's grids must have their origin on the pair's axis point.
+        """
+        row = self.row
+        width, height = row.bbox.width(), row.bbox.height()
+        axis = (x0 + width // 2, y0 + height)
         cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         grids = cell.grids
         template = CellTemplate(row_cell, row.bbox, row.tracks)
         pitch_x, pitch_y = grids.poly_pitch, grids.row_pitch
-        bottom = cell.place(template, "row_bottom", [width // pitch_x, height // pitch_y], "R180", SWAP,
-                            "bottom row, the top row turned by 180 degrees with A and B swapped")
-        top = cell.place(template, "row_top", [0, height // pitch_y], "R0", None, "top row")
+        if x0 % pitch_x or y0 % pitch_y:
+            raise LayoutError(f"{self.name}: ({x0}, {y0}) is off the placement grid")
+        bottom = cell.place(template, f"{self.name}_bottom", [(x0 + width) // pitch_x, (y0 + height) // pitch_y],
+                            "R180", SWAP, "bottom row, the top row turned by 180 degrees with A and B swapped")
+        top = cell.place(template, f"{self.name}_top", [x0 // pitch_x, (y0 + height) // pitch_y], "R0", None,
+                         "top row")
 
         def track(instance, net):
             pins = [p for p in instance.pins.values() if p.netname == net]
@@ -77,7 +108,7 @@ class CommonCentroidPair:
         # connectors over the row ends, on Metal3, mirrored through the axis point
         metal2 = grids.metal["Metal2"]
         metal3 = grids.metal["Metal3"]
-        first = row.tracks[row.off_net][0].left + metal2.reach
+        first = x0 + row.tracks[row.off_net][0].left + metal2.reach
         m3 = grids.routing["m3m2"]
         slots = []
         x = axis[0] - metal3.pitch // 2
@@ -102,52 +133,43 @@ class CommonCentroidPair:
 
         # source strap on the axis line
         m4 = grids.routing["m3m4"]
-        y_axis = axis[1]
-        ends = [grid_point(m4, left["S"], y_axis), grid_point(m4, right["S"], y_axis)]
+        ends = [grid_point(m4, left["S"], axis[1]), grid_point(m4, right["S"], axis[1])]
         cell.route("m3m4", ends)
         for point in ends:
             cell.via("m3m4", point)
         cell.note("source strap", LAYGO2, "Metal4 on the horizontal axis, so both sides see the same path")
 
-        # substrate ring and the dummy gates out to it
-        ring = guard(cell, axis)
-        for instance in (top, bottom):
-            for y in track(instance, row.off_net):
-                strap_to_ring(cell, ring, y, row.tracks[row.off_net][0])
-        cell.note("dummy gate straps", LAYGO2, "Metal2 from the dummy gate tracks to the ring on the Metal1/Metal2 grid")
-
-        # ports
-        pin = metal3.width // 2
-        for net in ("GA", "DA", "GB", "DB"):
-            box = connectors[net][0]
-            centre = box.center()
-            cell.label(net, "Metal3", db.Box(centre.x - pin, centre.y - pin, centre.x + pin, centre.y + pin))
-        source = db.Point(axis[0], axis[1])
-        cell.label("S", "Metal4", db.Box(source.x - pin, source.y - pin, source.x + pin, source.y + pin))
-        side = ring["sides"][2]
-        centre = side.center()
-        cell.label("VSS", "Metal1", db.Box(side.left, centre.y - pin, side.right, centre.y + pin))
-
         self.axis = axis
-        self.ring = ring
+        self.origin = (x0, y0)
         self.assembly = cell
         self.top, self.bottom = top, bottom
-        return cell
+        off = row.tracks[row.off_net][0]
+        return {
+            "axis": axis,
+            "connectors": connectors,
+            "columns": {**left, **{net: x for net, x in right.items() if net != "S"}},
+            "tracks": {net: sorted(track(top, net) + track(bottom, net))
+                       for net in ("GA", "GB", "DA", "DB", "S")},
+            "off": track(top, row.off_net) + track(bottom, row.off_net),
+            "off_track": db.Box(x0 + off.left, off.bottom, x0 + off.right, off.top),
+            "box": db.Box(x0, y0, x0 + width, y0 + 2 * height),
+        }
 
     # finger positions in the cell, with the rows as placed
     def finger_positions(self):
         width, height = self.row.bbox.width(), self.row.bbox.height()
+        x0, y0 = getattr(self, "origin", (0, 0))
         plan = self.row.plan
         active_mid = sum(plan["active"]) / 2
         placed = []
         for finger in self.row.fingers:
             placed.append({"row": "top", "index": finger.index, "device": finger.device,
-                           "x": finger.x, "y": height + active_mid})
+                           "x": x0 + finger.x, "y": y0 + height + active_mid})
         swap = {"A": "B", "B": "A"}
         for finger in self.row.fingers:
             placed.append({"row": "bottom", "index": len(self.row.fingers) - 1 - finger.index,
                            "device": swap.get(finger.device, finger.device),
-                           "x": width - finger.x, "y": height - active_mid})
+                           "x": x0 + width - finger.x, "y": y0 + height - active_mid})
         return placed
 
     def centroids(self):
@@ -157,29 +179,32 @@ class CommonCentroidPair:
             result[device] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
         return result
 
-    def intent(self):
+    def pair_intent(self, name="input_pair", nets=None):
+        """The pair's entry and its dummies, in the coordinates of the cell it was placed in."""
+        nets = nets or {"DA": "DA", "DB": "DB"}
         width, height = self.row.bbox.width(), self.row.bbox.height()
-        um = lambda v: round(v / 1000.0, 4)
-        dummies = [{"row": p["row"], "index": p["index"], "x_um": um(p["x"]), "gate": self.row.off_net}
+        x0, y0 = getattr(self, "origin", (0, 0))
+        dummies = [{"row": f"{name}_{p['row']}", "index": p["index"], "x_um": um(p["x"]), "gate": self.row.off_net}
                    for p in self.finger_positions() if p["device"] == "d"]
         rows = [
             {"name": "top", "pattern": self.pattern, "transform": "R0",
-             "fingers_x_um": sorted(um(f.x) for f in self.row.fingers), "y_um": um(height)},
+             "fingers_x_um": sorted(um(x0 + f.x) for f in self.row.fingers), "y_um": um(y0 + height)},
             {"name": "bottom", "pattern": self.bottom_pattern, "transform": "R180",
-             "fingers_x_um": sorted(um(width - f.x) for f in self.row.fingers), "y_um": um(0)},
+             "fingers_x_um": sorted(um(x0 + width - f.x) for f in self.row.fingers), "y_um": um(y0)},
         ]
-        ring = self.ring
+        pair = {"name": name, "kind": self.kind, "devices": {"A": nets["DA"], "B": nets["DB"]}, "rows": rows}
+        return pair, dummies
+
+    def intent(self):
+        pair, dummies = self.pair_intent()
+        for dummy in dummies:
+            dummy["row"] = dummy["row"].split("_")[-1]
         return {
             "cell": self.name,
             "axis_um": [um(self.axis[0]), um(self.axis[1])],
-            "pairs": [{"name": "input_pair", "kind": self.kind, "devices": {"A": "DA", "B": "DB"},
-                       "rows": rows}],
+            "pairs": [pair],
             "dummies": dummies,
-            "rings": [{"kind": "substrate", "net": "VSS",
-                       "outer_um": [um(v) for v in (ring["outer"].left, ring["outer"].bottom,
-                                                    ring["outer"].right, ring["outer"].top)],
-                       "inner_um": [um(v) for v in (ring["inner"].left, ring["inner"].bottom,
-                                                    ring["inner"].right, ring["inner"].top)]}],
+            "rings": [ring_intent(self.ring, "VSS")],
         }
 
     def next_to_dummy(self):

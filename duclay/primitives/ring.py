@@ -43,7 +43,8 @@ def _spread(start, stop, pitch, grid):
     step -= step % (2 * grid)
     middle2 = start + stop
     first2 = middle2 - (count - 1) * step
-    return [(first2 + 2 * i * step) // 2 for i in range(count)]
+    # a span of an odd number of grid steps has its middle between grid points
+    return [(first2 + 2 * i * step) // 2 // grid * grid for i in range(count)]
 
 
 def substrate_ring(kit, layout, cell, inner, kind="ptap"):
@@ -95,8 +96,12 @@ def keepout(kit, layout, cell):
         return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name))))
 
     active, poly, metal1 = region("Activ"), region("GatPoly"), region("Metal1")
+    implant = region("pSD")
     psd = kit.nm("pSD_c1")
     boxes = []
+    if not implant.is_empty():
+        # an n-well ring's n+ tap keeps off the p+ implant of the devices it ties
+        boxes.append(implant.bbox().enlarged(*(2 * [kit.nm("pSD_d")])))
     if not active.is_empty():
         boxes.append(active.bbox().enlarged(*(2 * [max(kit.nm("Act_b"), kit.nm("pSD_d") + psd)])))
         gates = active & poly
@@ -142,17 +147,40 @@ def ring_inner(kit, lines):
     return db.Box(left + half, bottom + half, right - half, top - half)
 
 
-def guard(assembly, axis=None):
-    """Draw a substrate ring around all that `assembly` holds so far, its vertical sides on Metal1 tracks."""
+RING_NAMES = {"ptap": "substrate ring", "ntap": "n-well ring"}
+RING_KINDS = {"ptap": "substrate", "ntap": "nwell"}
+
+
+def um(value):
+    return round(value / 1000.0, 4)
+
+
+def ring_intent(ring, net, name=None):
+    entry = {"kind": RING_KINDS[ring.get("kind", "ptap")], "net": net,
+             "outer_um": [um(v) for v in (ring["outer"].left, ring["outer"].bottom, ring["outer"].right, ring["outer"].top)],
+             "inner_um": [um(v) for v in (ring["inner"].left, ring["inner"].bottom, ring["inner"].right, ring["inner"].top)]}
+    if name:
+        entry["name"] = name
+    return entry
+
+
+def guard(assembly, axis=None, kind="ptap"):
+    """Draw a tap ring around all that `assembly` holds so far, its vertical sides on Metal1 tracks."""
     kit, grids = assembly.kit, assembly.grids
     m12 = grids.routing["m1m2"]
     assembly.flush()
     keep = keepout(kit, assembly.layout, assembly.cell)
     lines = ring_lines(kit, keep, grids.metal["Metal1"].pitch, grids.row_pitch, axis=axis,
                        x_origin=int(m12[[0, 0]][0]))
-    ring = substrate_ring(kit, assembly.layout, assembly.cell, ring_inner(kit, lines))
+    return draw_ring(assembly, lines, kind)
+
+
+def draw_ring(assembly, lines, kind="ptap"):
+    """A closed tap ring on the given centre lines (left, bottom, right, top)."""
+    ring = substrate_ring(assembly.kit, assembly.layout, assembly.cell, ring_inner(assembly.kit, lines), kind)
     ring["lines"] = lines
-    assembly.note("substrate ring", KLAYOUT, "a closed loop is not a laygo2 object")
+    ring["kind"] = kind
+    assembly.note(RING_NAMES.get(kind, kind), KLAYOUT, "a closed loop is not a laygo2 object")
     return ring
 
 

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row
-from .ring import TapRow, guard, strap_to_ring
+from .ring import TapError, TapRow, guard, strap_to_ring
 
 DEVICE_PORTS = ["D", "G", "S"]
 
@@ -95,12 +95,19 @@ class TappedRow(_Tied):
         return {"cell": self.name, "taps": [{"kind": self.tap, "net": self.net}], "dummies": self._dummies()}
 
 
-class RingedRow(_Tied):
-    """A substrate ring around an nmos row whose body it ties."""
+RING_KINDS = {"ptap": ("nmos", "substrate"), "ntap": ("pmos", "nwell")}
 
-    def __init__(self, kit, name, net, width=1.0, length=0.13):
-        super().__init__(kit, name, "nmos", net, width, length)
-        self.title = "substrate ring with the nmos row it ties"
+
+class RingedRow(_Tied):
+    """A tap ring around a row whose body it ties: substrate taps round nmos, n-well taps round pmos."""
+
+    def __init__(self, kit, name, net, width=1.0, length=0.13, tap="ptap"):
+        if tap not in RING_KINDS:
+            raise TapError(f"{name}: ring tap '{tap}' is not one of {sorted(RING_KINDS)}")
+        device, self.ring_kind = RING_KINDS[tap]
+        super().__init__(kit, name, device, net, width, length)
+        self.tap = tap
+        self.title = f"{'n-well' if tap == 'ntap' else 'substrate'} ring with the {device} row it ties"
 
     def build(self, layout):
         row = self.row
@@ -109,21 +116,21 @@ class RingedRow(_Tied):
         cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         placed = cell.place(CellTemplate(row_cell, row.bbox, row.tracks), "devices", [0, 0],
                             reason="device row inside the ring")
-        self.ring = guard(cell)
+        self.ring = guard(cell, kind=self.tap)
         off = [p for p in placed.pins.values() if p.netname == self.net][0]
         (x0, y0), (x1, y1) = off.bbox.tolist()
         strap_to_ring(cell, self.ring, int(off.center[1]), db.Box(int(x0), int(y0), int(x1), int(y1)), ("left",))
         cell.note("dummy gate strap", LAYGO2, "Metal2 from the dummy gate track to the ring")
 
         side = self.ring["sides"][2]
-        centre = side.center()
-        cell.label(self.net, "Metal1", db.Box(side.left, centre.y - 150, side.right, centre.y + 150))
+        middle = self.kit.snap_down(side.center().y)
+        cell.label(self.net, "Metal1", db.Box(side.left, middle - 150, side.right, middle + 150))
         label_tracks(cell, placed, DEVICE_PORTS)
         return cell
 
     def intent(self):
         um = lambda box: [round(v / 1000.0, 4) for v in (box.left, box.bottom, box.right, box.top)]
         return {"cell": self.name,
-                "rings": [{"kind": "substrate", "net": self.net,
+                "rings": [{"kind": self.ring_kind, "net": self.net,
                            "outer_um": um(self.ring["outer"]), "inner_um": um(self.ring["inner"])}],
                 "dummies": self._dummies()}
