@@ -16,6 +16,7 @@ from .primitives.pair import CommonCentroidPair, PairError
 from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
 from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
+from .blocks.core import CoreError, StrongArmCore
 from .sizing import SizingError
 
 
@@ -27,6 +28,8 @@ def primitive(kit, entry):
     kind = entry["kind"]
     if kind == "pair":
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
+    if kind == "core":
+        return StrongArmCore(kit, entry["cell"], sizing.size(kit))
     if kind == "xcpair":
         return CrossCoupledPair(kit, entry["cell"], entry["device"], entry["width"], entry["length"], entry["fingers"])
     size = {key: entry[key] for key in ("width", "length") if key in entry}
@@ -47,7 +50,11 @@ def build_cell(kit, entry, out):
     if symmetry:
         extra["symmetry"] = symmetry
     assembly.write(out, intent=cell.intent(), extra=extra)
-    netlist.write(out, entry["cell"], netlist.render(entry["cell"], cell.title, cell.ports, cell.devices()))
+    if hasattr(cell, "netlist"):
+        text = cell.netlist()
+    else:
+        text = netlist.render(entry["cell"], cell.title, cell.ports, cell.devices())
+    netlist.write(out, entry["cell"], text)
 
 
 def sizing_report(chosen):
@@ -102,7 +109,7 @@ def main(argv=None):
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
     except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError,
-            CrossCoupledError) as error:
+            CrossCoupledError, CoreError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -9,6 +9,7 @@ PRIMITIVES = [
     {"cell": "nwring", "kind": "ring", "tap": "ntap", "net": "VDD"},
     {"cell": "xcpair_n", "kind": "xcpair", "device": "nmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "xcpair_p", "kind": "xcpair", "device": "pmos", "width": 0.75, "length": 0.13, "fingers": 2},
+    {"cell": "strongarm_core", "kind": "core"},
 
     # sizes at the edges of the generators, for DRC and LVS only
     {"cell": "ccpair_w0p3f4", "kind": "pair", "width": 0.3, "length": 0.13, "fingers": 4},

@@ -23,6 +23,14 @@ def render_block(name, sizing, bits=5):
     return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits)
 
 
+CORE_PORTS = ("CLK", "INP", "INN", "INTP", "INTQ", "OUTP", "OUTN", "VDD", "VSS")
+
+
+def render_core(name, sizing, dummies=()):
+    return _environment.get_template("strongarm_core.spice.j2").render(name=name, ports=CORE_PORTS, s=sizing,
+                                                                        dummies=dummies)
+
+
 def write(folder, name, text):
     path = Path(folder) / "netlist" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

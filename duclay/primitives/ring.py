@@ -47,8 +47,12 @@ def _spread(start, stop, pitch, grid):
     return [(first2 + 2 * i * step) // 2 // grid * grid for i in range(count)]
 
 
-def substrate_ring(kit, layout, cell, inner, kind="ptap"):
-    """Draw a closed tap ring whose diffusion starts at `inner` (a db.Box); return its boxes."""
+def substrate_ring(kit, layout, cell, inner, kind="ptap", shared=()):
+    """Draw a closed tap ring whose diffusion starts at `inner` (a db.Box); return its boxes.
+
+    Sides named in `shared` ("bottom", "top") lie on a side of another ring, which holds
+    their contacts.
+    """
     if kind not in TAPS:
         raise TapError(f"tap kind '{kind}' is not one of {sorted(TAPS)}")
     rules = TapRules(kit)
@@ -82,7 +86,7 @@ def substrate_ring(kit, layout, cell, inner, kind="ptap"):
     centre_right = outer.right - w // 2
     contacts = []
     for x in _spread(centre_left, centre_right, rules.pitch, kit.grid):
-        contacts += [(x, centre_bottom), (x, centre_top)]
+        contacts += [(x, y) for y, side in ((centre_bottom, "bottom"), (centre_top, "top")) if side not in shared]
     for y in _spread(centre_bottom + rules.pitch, centre_top - rules.pitch, rules.pitch, kit.grid):
         contacts += [(centre_left, y), (centre_right, y)]
     for x, y in contacts:
@@ -175,9 +179,9 @@ def guard(assembly, axis=None, kind="ptap"):
     return draw_ring(assembly, lines, kind)
 
 
-def draw_ring(assembly, lines, kind="ptap"):
+def draw_ring(assembly, lines, kind="ptap", shared=()):
     """A closed tap ring on the given centre lines (left, bottom, right, top)."""
-    ring = substrate_ring(assembly.kit, assembly.layout, assembly.cell, ring_inner(assembly.kit, lines), kind)
+    ring = substrate_ring(assembly.kit, assembly.layout, assembly.cell, ring_inner(assembly.kit, lines), kind, shared)
     ring["lines"] = lines
     ring["kind"] = kind
     assembly.note(RING_NAMES.get(kind, kind), KLAYOUT, "a closed loop is not a laygo2 object")
