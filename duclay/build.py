@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import catalog, netlist, sizing
+from . import catalog, check, netlist, sizing
 from .kit import KitError, load
 from .layout import LayoutError
 from .mos import RowError
@@ -49,7 +49,15 @@ def build_cell(kit, entry, out):
     symmetry = cell.symmetry()
     if symmetry:
         extra["symmetry"] = symmetry
-    assembly.write(out, intent=cell.intent(), extra=extra)
+    intent = cell.intent()
+    gds = assembly.write(out, intent=intent, extra=extra)
+    if intent.get("twins"):
+        # twin nets measured on the GDS just written, for the report
+        layout, top = check.read_gds(gds)
+        geometry = check.net_geometry(layout, top, kit)
+        extra["twins"] = check.twin_table(geometry, intent["twins"])
+        extra["twin_differences"] = check.twin_differences(geometry, intent["twins"])
+        assembly.write(out, intent=intent, extra=extra)
     if hasattr(cell, "netlist"):
         text = cell.netlist()
     else:
@@ -109,7 +117,7 @@ def main(argv=None):
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
     except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError,
-            CrossCoupledError, CoreError) as error:
+            CrossCoupledError, CoreError, check.CheckError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -201,6 +201,15 @@ def _markdown(report):
         for pair, figures in symmetry.items():
             for key, value in figures.items():
                 lines.append(f"| {pair} | {key} | {value} |")
+    twins = report.get("twins")
+    if twins:
+        layers = sorted({layer for entry in twins.values() for layer in entry})
+        lines += ["", "Twin nets, measured on the GDS (metal length in um at the routing width, vias by count):", "",
+                  "| Net | " + " | ".join(layers) + " |", "|---" * (len(layers) + 1) + "|"]
+        for net, entry in twins.items():
+            lines.append(f"| {net} | " + " | ".join(str(entry.get(layer, 0)) for layer in layers) + " |")
+        differences = report.get("twin_differences") or ["none"]
+        lines += ["", "Twin differences beyond the 5 nm grid: " + "; ".join(differences) + "."]
     lines += ["", "| Port | Layer |", "|---|---|"]
     for port in report["ports"]:
         lines.append(f"| {port['net']} | {port['layer']} |")
