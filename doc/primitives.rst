@@ -108,6 +108,76 @@ the gate centre falls between grid points), a 1 um gate and 16 fingers of
 5 um. Each cell report lists both centroids and the number of fingers next to a
 dummy.
 
+Current mirror
+--------------
+
+The mirror is one nmos row inside a substrate ring. Reference fingers (``R``)
+have their drain and gate on IREF, output fingers (``O``) have their drain on
+IOUT and their gate on IREF, and every source is on VSS. The ratio is set by the
+finger counts, and every finger has the same width and length. Because a
+reference finger next to an output finger can share only its source, the fingers
+go in groups of two around a shared drain, so both counts must be even. Two
+dummies at each end have their gates on VSS.
+
+The groups are placed as a palindrome about the row centre, which gives both
+devices their centroid at the centre. This works whenever at most one of the two
+group counts is odd, and the odd one then takes the middle. We fill each half
+from the centre outward with the two devices spread as evenly as their counts
+allow, the reference first on a tie. When both group counts are odd, one group
+of each sits at the centre with the reference on the left, and the centroids
+end up ``p (1/nR + 1/nO)`` apart, where ``p`` is the finger pitch and ``nR`` and
+``nO`` are the group counts. The intent file calls the pair
+``common_centroid`` when the centroids are less than one 5 nm grid step apart
+and ``interdigitated`` otherwise, and the cell report gives both centroids.
+
+.. list-table:: Patterns by finger count
+   :header-rows: 1
+
+   * - Reference
+     - Output
+     - Pattern
+     - Kind
+   * - 4
+     - 4
+     - ``ddOORRRROOdd``
+     - common_centroid
+   * - 2
+     - 4
+     - ``ddOORROOdd``
+     - common_centroid
+   * - 4
+     - 8
+     - ``ddOORROOOORROOdd``
+     - common_centroid
+   * - 2
+     - 2
+     - ``ddRROOdd``
+     - interdigitated, 2 pitches apart
+
+The row has separate Metal2 tracks for the IREF drains and the IREF gates, and a
+Metal3 connector at the left row end joins them. Both VSS tracks, the sources
+and the dummy gates, run out on Metal2 to the ring at both ends.
+
+.. list-table:: Ports of the mirror
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - IREF
+     - Metal3
+     - reference current in, drains and gates of the reference, gates of the output
+   * - IOUT
+     - Metal2
+     - drains of the output
+   * - VSS
+     - Metal1
+     - sources, substrate ring and dummy gates
+
+The catalogue builds ``cmirror_1to1`` (4 reference and 4 output fingers) and
+``cmirror_1to2`` (2 and 4), both with fingers of 1 um by 0.5 um. At 0.5 um the
+finger pitch is 0.88 um.
+
 Tap rows and the substrate ring
 -------------------------------
 
@@ -129,7 +199,7 @@ reaches the port only through the tap, so LVS sees the tie.
 Sign-off
 --------
 
-``signoff/primitives.toml`` runs DRC, LVS and extraction on all ten cells and
+``signoff/primitives.toml`` runs DRC, LVS and extraction on all twelve cells and
 holds each pair to the project's own row: the systematic input offset of the
 extracted pair, with wire resistance, at most 0.2 mV at every corner. The bench
 (``benches/pair_offset.sp``) biases each pair with a 100 uA or 200 uA tail
@@ -159,3 +229,40 @@ layout should give. The bench's sense and scale are checked in
 ``tests/test_offset_bench.py``, where 0.5 mV placed in series with one gate of the
 schematic must read back as a trip point of +0.5 mV (or -0.5 mV on the other
 gate), and 5 mV, beyond the sweep, must leave the figure unprinted.
+
+Each mirror is held to a current ratio error, ``100 |Iout / (ratio Iref) - 1|``,
+of at most 0.5 % at every corner. The bench (``benches/mirror_ratio.sp``) feeds
+40 uA into the IREF of ``cmirror_1to1`` and 20 uA into that of ``cmirror_1to2``,
+so every finger carries 10 uA. A VCVS holds IOUT at exactly the IREF voltage and
+the output current is read through a 0 V source in series, so only the layout can
+move the ratio. The schematic reads below 0.0001 %.
+
+.. list-table:: Current ratio error of the extracted mirrors (last run of ``signoff run signoff/primitives.toml``)
+   :header-rows: 1
+
+   * - Cell
+     - Least
+     - Greatest
+     - Worst corner
+   * - ``cmirror_1to1``
+     - 0.137 %
+     - 0.206 %
+     - ff_cold
+   * - ``cmirror_1to2``
+     - 0.121 %
+     - 0.183 %
+     - ff_cold
+
+Almost all of this error is source resistance. The output fingers at the row
+ends share their source diffusion with a dummy, so that contact column carries
+one finger's current and sits next to the ring straps, while every reference
+source carries two fingers' current further in. The output therefore sees a
+slightly larger gate-source voltage and runs high. With the VSS wire resistance
+of the extraction set to zero the error falls below 0.02 % at tt. The error
+grows about as the square root of the current per finger. At tt,
+``cmirror_1to1`` reads 0.38 % at 40 uA per finger and 0.58 % at 100 uA, so a
+mirror biased far above the bench's 10 uA per finger needs a lower source
+resistance before it meets the row. ``tests/test_mirror_bench.py`` checks the bench's
+scale. A current of 220 nA of either sign planted on the 40 uA output must read
+back as 0.55 %, 208 nA must read 0.52 %, just past the limit, and an output with
+its drain cut off must read 100 %.

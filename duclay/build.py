@@ -12,6 +12,7 @@ from . import catalog, check, netlist, sizing
 from .kit import KitError, load
 from .layout import LayoutError
 from .mos import RowError
+from .primitives.mirror import CurrentMirror, MirrorError
 from .primitives.pair import CommonCentroidPair, PairError
 from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
@@ -32,6 +33,9 @@ def primitive(kit, entry):
         return StrongArmCore(kit, entry["cell"], sizing.size(kit))
     if kind == "xcpair":
         return CrossCoupledPair(kit, entry["cell"], entry["device"], entry["width"], entry["length"], entry["fingers"])
+    if kind == "mirror":
+        return CurrentMirror(kit, entry["cell"], entry["width"], entry["length"], entry["reference"],
+                             entry["output"])
     size = {key: entry[key] for key in ("width", "length") if key in entry}
     if kind == "taprow":
         return TappedRow(kit, entry["cell"], entry["tap"], entry["net"], **size)
@@ -116,7 +120,7 @@ def main(argv=None):
         if not args.cell or "strongarm" in args.cell:
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
-    except (KitError, RowError, PairError, TapError, LayoutError, BuildError, SizingError,
+    except (KitError, RowError, PairError, MirrorError, TapError, LayoutError, BuildError, SizingError,
             CrossCoupledError, CoreError, check.CheckError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2

@@ -10,6 +10,8 @@ PRIMITIVES = [
     {"cell": "xcpair_n", "kind": "xcpair", "device": "nmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "xcpair_p", "kind": "xcpair", "device": "pmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "strongarm_core", "kind": "core"},
+    {"cell": "cmirror_1to1", "kind": "mirror", "width": 1.0, "length": 0.5, "reference": 4, "output": 4},
+    {"cell": "cmirror_1to2", "kind": "mirror", "width": 1.0, "length": 0.5, "reference": 2, "output": 4},
 
     # sizes at the edges of the generators, for DRC and LVS only
     {"cell": "ccpair_w0p3f4", "kind": "pair", "width": 0.3, "length": 0.13, "fingers": 4},

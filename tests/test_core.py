@@ -1,0 +1,97 @@
+import json
+from dataclasses import replace
+
+import pytest
+
+from duclay import build, check, sizing
+from duclay.blocks.core import CoreError, StrongArmCore
+from duclay.netlist import CORE_PORTS
+
+
+@pytest.fixture(scope="module")
+def core(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("core")
+    build.build_cell(kit, {"cell": "strongarm_core", "kind": "core"}, out)
+    return out
+
+
+def read(core, folder, suffix):
+    path = core / folder / f"strongarm_core.{suffix}"
+    return json.loads(path.read_text()) if suffix == "json" else path.read_text()
+
+
+def test_ports_labelled_on_metal(core):
+    report = read(core, "reports", "json")
+    assert sorted(port["net"] for port in report["ports"]) == sorted(CORE_PORTS)
+    assert all(port["layer"].startswith("Metal") for port in report["ports"])
+
+
+def test_every_primitive_names_its_placer(core):
+    report = read(core, "reports", "json")
+    placers = {entry["placer"] for entry in report["primitives"]}
+    assert placers <= {"klayout.db"} | {p for p in placers if p.startswith("laygo2 0.")}
+    names = " ".join(entry["primitive"] for entry in report["primitives"])
+    for part in ("tail", "pair_row", "xcn_half", "xcp_half", "precharge0", "substrate ring", "n-well ring"):
+        assert part in names
+
+
+def test_twins_are_mirror_images(core):
+    intent = read(core, "intent", "json")
+    axis = intent["axis_um"][0]
+    kinds = {pair["name"]: pair["kind"] for pair in intent["pairs"]}
+    assert kinds == {"input_pair": "common_centroid", "cross_coupled_n": "mirror", "cross_coupled_p": "mirror",
+                     "tail": "mirror", "precharge_int": "mirror", "precharge_out": "mirror"}
+    for pair in intent["pairs"]:
+        if pair["kind"] == "mirror":
+            a, b = pair["fingers_x_um"]["A"], pair["fingers_x_um"]["B"]
+            assert a and len(a) == len(b)
+            assert sorted(round(2 * axis - x, 4) for x in b) == a
+            assert max(a) < axis < min(b)
+
+
+def test_twin_nets_equal_on_the_gds(kit, core):
+    failures, twins = check.check_twins(core / "gds" / "strongarm_core.gds", core / "intent" / "strongarm_core.json", kit)
+    assert twins == [["INTP", "INTQ"], ["OUTN", "OUTP"]]
+    assert failures == []
+    assert read(core, "reports", "json")["twin_differences"] == []
+
+
+def test_three_rings(core):
+    rings = read(core, "intent", "json")["rings"]
+    assert [(ring["name"], ring["kind"], ring["net"]) for ring in rings] == [
+        ("tail_and_pair", "substrate", "VSS"), ("nmos_cross_coupled", "substrate", "VSS"),
+        ("pmos_and_precharge", "nwell", "VDD")]
+    # the second ring stands on the first one's top side
+    assert rings[1]["outer_um"][1] == pytest.approx(rings[0]["inner_um"][3])
+
+
+def test_schematic_has_the_sizing_and_the_dummies(kit, core):
+    chosen = sizing.size(kit)
+    text = read(core, "netlist", "spice")
+    assert f".subckt strongarm_core {' '.join(CORE_PORTS)}" in text
+    pair = chosen.pair
+    assert f"XM1 INTP INP TAIL VSS sg13_lv_nmos w={pair.width:g}u l={pair.length:g}u ng={pair.fingers}" in text
+    assert "XM3 OUTN OUTP INTP VSS" in text and "XM6 OUTP OUTN VDD VDD" in text
+    # the pair's end dummies load INTP and INTQ alike
+    assert "XMD0 INTP VSS INTP VSS" in text and "XMD1 INTQ VSS INTQ VSS" in text
+
+
+def test_precharge_devices_of_two_sizes_take_two_rows(kit):
+    chosen = sizing.size(kit)
+    wider = replace(chosen, precharge_out=replace(chosen.precharge_out, width=1.0, fingers=2))
+    core = StrongArmCore(kit, "core", wider)
+    assert [row.pattern for row in core.precharge] == ["dAd", "dBBd"]
+
+
+def test_finger_off_the_grid(kit):
+    chosen = sizing.size(kit)
+    odd = replace(chosen, latch_n=replace(chosen.latch_n, width=1.52, fingers=3))
+    with pytest.raises(CoreError, match="off the 5 nm grid"):
+        StrongArmCore(kit, "core", odd)
+
+
+def test_narrow_finger(kit):
+    chosen = sizing.size(kit)
+    narrow = replace(chosen, latch_p=replace(chosen.latch_p, width=0.2, fingers=2))
+    with pytest.raises(CoreError, match="below the kit minimum"):
+        StrongArmCore(kit, "core", narrow)

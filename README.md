@@ -37,9 +37,13 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `taprow_p` | substrate tap row under the nmos row whose body it ties |
 | `taprow_n` | n-well tap row under the pmos row whose body it ties |
 | `subring` | substrate guard ring around an nmos row |
+| `cmirror_1to1` | nmos current mirror 1:1, 4 reference and 4 output fingers of 1 um by 0.5 um in one row, inside a substrate ring |
+| `cmirror_1to2` | the same at 1:2, with 2 reference and 4 output fingers |
 | `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers), signed off for DRC, LVS and extraction |
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
+
+The mirror's ports are `IREF IOUT VSS`. The reference is diode-connected on IREF, and the ratio is set by the finger counts. `cmirror_1to1` holds `ddOORRRROOdd` and `cmirror_1to2` holds `ddOORROOdd`, so in both the reference and the output share a centroid at the row centre.
 
 ## The StrongARM block
 
@@ -61,7 +65,7 @@ The outputs of the StrongARM core drive the SR latch through two inverters, so t
 
 | File | Holds |
 |---|---|
-| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction and the systematic offset of each extracted pair |
+| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair and the current ratio error of each extracted mirror |
 | `signoff/strongarm.toml` | the block with the locked specification, judged on its schematic until the layout is drawn; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
