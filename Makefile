@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 SIGNOFF ?= signoff
 
-.PHONY: all gds netlist test pytest signoff offset-check pending clean
+.PHONY: all gds netlist test pytest signoff check offset-check pending clean
 
 all: gds
 
@@ -19,10 +19,14 @@ $(VENV)/installed: pyproject.toml
 gds netlist: $(VENV)/installed
 	$(PY) -m duclay.build $(BUILD)
 
-test: pytest signoff offset-check pending
+test: pytest check signoff offset-check pending
 
 pytest: $(VENV)/installed gds
 	$(PY) -m pytest -q
+
+# own layout check on the built GDS and intent files
+check: gds
+	$(PY) -m duclay.check $(BUILD)
 
 # SIGNOFF OPEN exits 0 and leaves its rows on signoff/pending; FAIL stops the run
 signoff: gds

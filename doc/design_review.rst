@@ -7,7 +7,7 @@ later review of the plan raised again as its two cases, and findings 11 to 15
 of the review of the trim closure. Each was
 worked against the plan and the locked specification, and the architecture
 was fixed for every one of them before design work began. No limit was
-changed. Findings that came out of our own simulations follow in a second
+changed. Findings that came out of our own simulations and layout work follow in a second
 table.
 
 .. list-table::
@@ -148,7 +148,13 @@ table.
        mirror images about the block axis within that grid. A fault with
        two input-pair fingers swapped is planted. The fix is in the
        architecture, section Own layout check.
-     - Tests of the layout check and the swapped-finger fault entry. Not
+     - The intent files of ``xcpair_*`` and ``strongarm_core`` give M3/M4,
+       M5/M6, the tail halves and the precharge devices the kind ``mirror``
+       and the input pair ``common_centroid``, with every finger position.
+       ``tests/test_xcpair.py`` holds the mirrored finger positions to a
+       hand calculation and ``tests/test_core.py`` holds every mirrored
+       pair of the core to its mirror image about the axis. The check of
+       these kinds on the GDS and the swapped-finger fault entry are not
        built yet.
      - open
    * - 8
@@ -163,8 +169,12 @@ table.
        by a separate make target after sign-off, which fails loudly if the
        extraction is missing. The fix is in the architecture, section Own
        layout check.
-     - The ``dummy_deleted`` and ``ring_opened`` fault entries, run on a
-       clean copy. Not built yet.
+     - ``duclay.check`` compares twin nets by wire length on each metal and
+       via count on each via layer, from the GDS and the intent file alone,
+       and ``make check`` runs it on every built cell in CI. Its tests
+       lengthen a Metal4 crossing by 5 nm (passes) and 10 nm (fails). The
+       ``dummy_deleted`` and ``ring_opened`` fault entries are not built
+       yet.
      - open
    * - 9
      - With shorted inputs a vote gives only the sign of the offset, so the
@@ -308,6 +318,33 @@ Findings from our own runs
        sizing, which is not made here.
      - The decision_time row, missed on the schematic and on the pending
        list with its figure, and the trim closure of ``doc/trim_study.rst``.
+     - open
+   * - A3
+     - The plan asks for each cross-coupled gate wire to be the mirror image
+       of its twin. Both wires cross the axis, so on the same layers a wire
+       and its mirror image meet there and short.
+     - low
+     - The Metal3 columns and Via2s of the two wires are mirror images, and
+       the two Metal4 crossings have the same span at two heights, one half
+       a pitch above the drain track and one half a pitch below the gate
+       track. Both wires then have the same length on every layer and the
+       same via counts, which is what the twin rule of the own layout check
+       holds.
+     - ``tests/test_xcpair.py`` and ``make check`` on every built cell.
+     - closed
+   * - A4
+     - The layout rows give the core dummy fingers on INTP, INTQ, OUTN and
+       OUTP (the input pair's end dummies sit on its drains). LVS needs them
+       in the schematic, and they load the integrating and output nodes,
+       but the block schematic that the benches simulate does not list
+       them.
+     - medium
+     - The core's schematic lists every dummy of its rows, generated from
+       the same row patterns as the layout, and passes LVS. The block
+       schematic takes the same list when the block is laid out, and the
+       benches then see the dummies' load.
+     - LVS of ``strongarm_core`` in ``signoff/primitives.toml``. The block
+       schematic is not changed yet.
      - open
 
 A row is closed when the test or run it names exists in the repository and

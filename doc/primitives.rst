@@ -178,8 +178,66 @@ The catalogue builds ``cmirror_1to1`` (4 reference and 4 output fingers) and
 ``cmirror_1to2`` (2 and 4), both with fingers of 1 um by 0.5 um. At 0.5 um the
 finger pitch is 0.88 um.
 
-Tap rows and the substrate ring
--------------------------------
+Cross-coupled pair
+------------------
+
+The cross-coupled pair is two half rows that meet on the cell axis. The left
+half holds device A between single dummies (``dAAd`` for two fingers) and the
+right half is the same cell mirrored about the axis, holding B. A's gate goes
+to B's drain (DB) and B's gate to A's drain (DA), and each device keeps its own
+source (SA, SB), so the same primitive serves M3/M4, whose sources are INTP and
+INTQ, and M5/M6, whose sources are both on VDD.
+
+The two cross wires run on Metal3 columns one and two pitches out from the
+axis, on both sides. A column reaches from the drain track to the gate track of
+its half row. DA leaves its drain on the outer left column, crosses on Metal4
+half a pitch above the drain track and drops onto B's gate from the inner right
+column. DB does the mirror image, except that it crosses half a pitch below the
+gate track. Two wires that both cross the axis cannot be exact mirror images,
+because each would then meet its twin on the axis. We therefore keep the
+Metal3 columns and the Via2s mirrored and give the two Metal4 crossings the
+same span at different heights. Each wire then has the same length on every
+layer and the same number of vias of each kind as its twin. Column zero stays
+free, because a Via2 pad there would come within 120 nm of its mirror image on
+the other half row's track.
+
+.. list-table:: Catalogued cross-coupled pairs
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Fingers
+     - Use
+   * - ``xcpair_n``
+     - nmos, 0.75 um by 0.13 um
+     - 2
+     - M3/M4 of the StrongARM sizing
+   * - ``xcpair_p``
+     - pmos, 0.75 um by 0.13 um
+     - 2
+     - M5/M6 of the StrongARM sizing
+   * - ``xcpair_n_w2f4``
+     - nmos, 2 um by 0.13 um
+     - 4
+     - a wider pair, for DRC and LVS
+   * - ``xcpair_p_w0p5l0p3f1``
+     - pmos, 0.5 um by 0.3 um
+     - 1
+     - one finger and a longer gate, for DRC and LVS
+
+The ports are ``DA DB SA SB`` and the body rail, VSS for nmos in a substrate
+ring and VDD for pmos in an n-well ring. The intent file gives the pair the kind
+``mirror`` with the finger positions of both devices and lists DA/DB and
+SA/SB as twin nets. ``duclay.check`` extracts the labelled nets of the built
+GDS with klayout.db and compares each twin's wire length on every metal (area
+over the routing width) and its via count on every via layer. Lengths may differ
+by the 5 nm layout grid and no more. The cell report prints these figures.
+``tests/test_xcpair.py`` holds the finger positions to a hand calculation and
+lengthens one Metal4 crossing by 5 nm, which must pass, and by 10 nm, which must
+fail.
+
+Tap rows and guard rings
+------------------------
 
 A tap row is a continuous strip of diffusion with contacts on the 0.39 um
 Metal1 pitch and Metal1 over its length, in pSD for a substrate tap and in an
@@ -190,17 +248,23 @@ contacts all round and Metal1 over it. It keeps out of the box that the pSD
 rules (``pSD_j``, ``pSD_d``) and the active, poly and Metal1 spacings set
 around the devices inside.
 
+The n-well ring is the same loop of n+ diffusion without pSD, in an n-well that
+covers the whole ring and its inside, so the pmos devices inside sit in the
+ring's own well. It also keeps its tap out of the pmos devices' pSD by ``pSD_d``.
+
 Sign-off checks LVS only on cells that hold a device, so the tap rows and the
-ring are signed off with the device they tie. ``taprow_p`` is a substrate tap
+rings are signed off with the device they tie. ``taprow_p`` is a substrate tap
 row under an nmos row, ``taprow_n`` an n-well tap row under a pmos row in one
-well, and ``subring`` a ring around an nmos row. In each, the devices' body
-reaches the port only through the tap, so LVS sees the tie.
+well, ``subring`` a substrate ring around an nmos row and ``nwring`` an n-well
+ring around a pmos row. In each, the devices' body reaches the port only
+through the tap, so LVS sees the tie.
 
 Sign-off
 --------
 
-``signoff/primitives.toml`` runs DRC, LVS and extraction on all twelve cells and
-holds each pair to the project's own row: the systematic input offset of the
+``signoff/primitives.toml`` runs DRC, LVS and extraction on every catalogued
+cell, the StrongARM core included, and holds each common-centroid pair to the
+project's own row: the systematic input offset of the
 extracted pair, with wire resistance, at most 0.2 mV at every corner. The bench
 (``benches/pair_offset.sp``) biases each pair with a 100 uA or 200 uA tail
 current into equal 4 kOhm or 2 kOhm loads and sweeps the differential input

@@ -12,7 +12,9 @@ trim.
 
 The schematic is ``duclay/templates/strongarm.spice.j2``, filled from
 ``duclay.sizing``, and ``make`` writes it to ``build/netlist/strongarm.spice``.
-The layout is not drawn yet.
+The core (M0 to M10) is laid out as its own cell, ``strongarm_core``. The trim
+arrays, their drivers and the SR latch are not laid out yet, so the block is
+judged on its schematic.
 
 Devices
 -------
@@ -61,6 +63,47 @@ mismatch library, takes Id/gm of the pair at the start of integration from
 its device table, and rounds the width up to whole ABBA units of 1 um
 fingers. The latch factor of 1.045, which covers M3 to M6, is fitted to the
 40-sample Monte Carlo of the offset bench.
+
+Core layout
+-----------
+
+``strongarm_core`` holds M0 to M10 with the sizes of ``duclay.sizing``, built
+by ``duclay.blocks.core`` from the primitives. It is symmetric about its
+vertical axis, with the P-side devices (those on INTP and OUTN) left of it and
+the Q-side devices right of it. From the bottom up it holds:
+
+* the tail halves in one row (``ddAAAAAAAABBBBBBBBdd``, M0a left and M0b
+  right) and the input pair as two rows ABBAABBA over BAABBAAB, inside a
+  substrate ring;
+* the nmos cross-coupled pair M3/M4 in a second substrate ring that stands on
+  the top side of the first;
+* the pmos cross-coupled pair M5/M6 and, above it, the precharge half rows
+  (M9 and M7 left, their mirror images M10 and M8 right) inside an n-well ring,
+  whose well keeps ``NW_d`` from the p+ ring below.
+
+Metal3 columns join the groups, each mirrored about the axis. INTP runs from
+the pair's drain tracks to the sources of M3 and the drain of M9, OUTN from the
+drains of M3 and M5 to the drain of M7, TAIL from the tail's drains to the
+pair's source connectors, and CLK from the tail gates to the precharge gates
+just outside the pair. The sources and dummy gates go out to the rings on
+Metal2. The ports are labelled on Metal3 (CLK, INP, INN, INTP, INTQ, OUTP,
+OUTN) and on the rings' Metal1 (VSS, VDD).
+
+The layout rows have dummy fingers whose diffusion is on INTP, INTQ, OUTN or
+OUTP, for example the input pair's end dummies on its drains. They are real
+devices, so the core's schematic (``duclay/templates/strongarm_core.spice.j2``)
+lists them after M10, and LVS matches them. The block schematic does not list
+them yet. They load INTP and INTQ with four 1 um fingers and two 0.75 um
+fingers each, and OUTN and OUTP with one 0.5 um pmos finger each, and the block
+schematic takes them when the block is laid out.
+
+The cell report (``build/reports/strongarm_core.md``) names the placer of every
+row and route, and gives the wire length on each metal and the via counts of the
+twin nets INTP/INTQ and OUTN/OUTP, measured on the GDS by ``duclay.check``. On
+the sizing of this commit the core is 11.67 um by 23.53 um (274.6 um2), and the
+twin nets agree on every layer. Most of the width is the tail row of 16 fingers
+of 0.5 um. The core is signed off as a cell of ``signoff/primitives.toml``, with
+DRC, LVS and extraction clean in the run of 2026-12-21.
 
 Trim
 ----

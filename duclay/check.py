@@ -151,19 +151,22 @@ def check_twins(gds, intent_path, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", type=Path, help="build folder with gds/ and intent/")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell with an intent file)")
     parser.add_argument("--kit", default="ihp-sg13g2")
     args = parser.parse_args(argv)
     failed = False
     try:
         kit = load(args.kit)
-        for name in args.cells:
+        cells = args.cells or sorted(path.stem for path in (args.build / "intent").glob("*.json"))
+        if not cells:
+            raise CheckError(f"{args.build / 'intent'}: no intent file to check")
+        for name in cells:
             failures, twins = check_twins(args.build / "gds" / f"{name}.gds",
                                           args.build / "intent" / f"{name}.json", kit)
             for failure in failures:
                 print(f"FAIL {name} twins {failure}")
             if not failures:
-                print(f"pass {name} twins: {len(twins)} pairs of nets")
+                print(f"pass {name} twins: {len(twins)} pairs of nets" if twins else f"pass {name}: no twin nets declared")
             failed = failed or bool(failures)
     except (CheckError, KitError) as error:
         print(f"duclay.check: {error}", file=sys.stderr)

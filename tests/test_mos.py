@@ -116,3 +116,10 @@ def test_every_shape_on_the_grid_for_an_odd_length(kit):
         db.Region(cell.shapes(layout.layer(*kit.layer("Activ"))))
     assert {box.bbox().width() for box in gates.each()} == {135}
     assert row.fingers[2].x == row.gate_left(2) + 67.5
+
+
+@pytest.mark.parametrize("multiple", [0, 1.5, -2])
+def test_bad_pitch_multiple(kit, multiple):
+    with pytest.raises(RowError, match="whole multiple of placement pitches"):
+        Row(kit, "nmos", 1.0, 0.13, "dAd", {"A": ("G", "S", "D")}, off_net="VSS", end_dummies=1,
+            pitch_multiple=multiple)

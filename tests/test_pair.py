@@ -107,3 +107,15 @@ def test_dummies_tie_to_their_own_drain(kit):
     assert [d["name"] for d in dummies] == ["dummy0", "dummy1"]
     assert {(d["drain"], d["source"], d["gate"], d["fingers"]) for d in dummies} == {
         ("DA", "DA", "VSS", 4), ("DB", "DB", "VSS", 4)}
+
+
+def test_width_off_the_grid(kit):
+    with pytest.raises(PairError, match="not on the 0.005 um grid"):
+        CommonCentroidPair(kit, "pair", 1.002, 0.13, 4)
+
+
+def test_rows_padded_to_even_pitches(kit):
+    # 12 fingers of 510 nm with 150 nm of diffusion at each end and half an active
+    # space at each side fill 6630 nm, 13 pitches; an even count takes 14
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).row.cell_width == 13 * 510
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8, pitch_multiple=2).row.cell_width == 14 * 510

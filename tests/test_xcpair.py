@@ -140,3 +140,8 @@ def test_bad_parameters(kit, arguments, message):
 def test_no_dummies_refused(kit):
     with pytest.raises(CrossCoupledError, match="at least one dummy"):
         CrossCoupledPair(kit, "xc", "nmos", 0.75, 0.13, 2, end_dummies=0)
+
+
+def test_width_off_the_grid(kit):
+    with pytest.raises(CrossCoupledError, match="not on the 0.005 um grid"):
+        CrossCoupledPair(kit, "xc", "nmos", 0.752, 0.13, 2)

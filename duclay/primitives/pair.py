@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
 from .ring import guard, ring_intent, strap_to_ring, um
@@ -45,7 +46,7 @@ class CommonCentroidPair:
         try:
             self.row = Row(kit, "nmos", width, length, self.pattern, devices, off_net="VSS",
                            end_dummies=end_dummies, pitch_multiple=pitch_multiple)
-        except RowError as error:
+        except (RowError, KitError) as error:
             raise PairError(f"{name}: {error}") from None
 
     @property
@@ -205,6 +206,7 @@ class CommonCentroidPair:
             "pairs": [pair],
             "dummies": dummies,
             "rings": [ring_intent(self.ring, "VSS")],
+            "twins": [["DA", "DB"], ["GA", "GB"]],
         }
 
     def next_to_dummy(self):

@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
 from .ring import guard, ring_intent, strap_to_ring, um
@@ -52,7 +53,7 @@ class CrossCoupledPair:
         try:
             self.row = Row(kit, device, width, length, self.pattern, {"A": ("G", "S", "D")},
                            off_net=self.body, end_dummies=int(end_dummies))
-        except RowError as error:
+        except (RowError, KitError) as error:
             raise CrossCoupledError(f"{name}: {error}") from None
 
     @property

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the whole sign-off on every configuration, then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
+`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`, which compares twin nets on the GDS), then the whole sign-off on every configuration, then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
 ## Tools
 
@@ -39,15 +39,22 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `subring` | substrate guard ring around an nmos row |
 | `cmirror_1to1` | nmos current mirror 1:1, 4 reference and 4 output fingers of 1 um by 0.5 um in one row, inside a substrate ring |
 | `cmirror_1to2` | the same at 1:2, with 2 reference and 4 output fingers |
-| `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers), signed off for DRC, LVS and extraction |
+| `nwring` | n-well guard ring around a pmos row |
+| `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring |
+| `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
+| `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
+
+The cross-coupled pair's ports are `DA DB SA SB` and its body rail. Device A sits left of the axis with its gate on DB, and B is its mirror image with its gate on DA.
+
+The core's ports are `CLK INP INN INTP INTQ OUTP OUTN VDD VSS`. Its layout is described in `doc/strongarm.rst`.
 
 The mirror's ports are `IREF IOUT VSS`. The reference is diode-connected on IREF, and the ratio is set by the finger counts. `cmirror_1to1` holds `ddOORRRROOdd` and `cmirror_1to2` holds `ddOORROOdd`, so in both the reference and the output share a centroid at the row centre.
 
 ## The StrongARM block
 
-`strongarm` is the sense amplifier with its SR latch and offset trim. Its schematic is generated from `duclay/templates/strongarm.spice.j2` with the sizes from `duclay.sizing`, and written to `build/netlist/strongarm.spice`. The layout is not drawn yet, so sign-off judges the block on this schematic.
+`strongarm` is the sense amplifier with its SR latch and offset trim. Its schematic is generated from `duclay/templates/strongarm.spice.j2` with the sizes from `duclay.sizing`, and written to `build/netlist/strongarm.spice`. Only its core is laid out so far, so sign-off judges the block on this schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -65,7 +72,7 @@ The outputs of the StrongARM core drive the SR latch through two inverters, so t
 
 | File | Holds |
 |---|---|
-| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair and the current ratio error of each extracted mirror |
+| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted fault of a cross-coupled gate on the wrong drain, which LVS must catch |
 | `signoff/strongarm.toml` | the block with the locked specification, judged on its schematic until the layout is drawn; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
