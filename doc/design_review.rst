@@ -148,15 +148,13 @@ table.
        mirror images about the block axis within that grid. A fault with
        two input-pair fingers swapped is planted. The fix is in the
        architecture, section Own layout check.
-     - The intent files of ``xcpair_*`` and ``strongarm_core`` give M3/M4,
-       M5/M6, the tail halves and the precharge devices the kind ``mirror``
-       and the input pair ``common_centroid``, with every finger position.
-       ``tests/test_xcpair.py`` holds the mirrored finger positions to a
-       hand calculation and ``tests/test_core.py`` holds every mirrored
-       pair of the core to its mirror image about the axis. The check of
-       these kinds on the GDS and the swapped-finger fault entry are not
-       built yet.
-     - open
+     - ``duclay.check`` checks every finger against its pair's kind on the
+       GDS, and ``tests/test_check.py`` moves fingers just past the grid and
+       pulls the centroids 10 nm apart in both senses. The
+       ``swapped_fingers`` fault entry of ``signoff/primitives.toml``
+       exchanges two input-pair fingers of the core, and ``make check``
+       must fail on it.
+     - closed
    * - 8
      - The layout check reads twin-net capacitance from a sign-off
        extraction. That extraction does not exist when pytest runs and is
@@ -171,11 +169,12 @@ table.
        layout check.
      - ``duclay.check`` compares twin nets by wire length on each metal and
        via count on each via layer, from the GDS and the intent file alone,
-       and ``make check`` runs it on every built cell in CI. Its tests
-       lengthen a Metal4 crossing by 5 nm (passes) and 10 nm (fails). The
-       ``dummy_deleted`` and ``ring_opened`` fault entries are not built
-       yet.
-     - open
+       and ``make check`` runs it on every built cell in CI. The
+       ``dummy_deleted`` and ``ring_opened`` fault entries damage a clean
+       copy of the built core, and ``make check`` must fail on each.
+       ``make twin-caps`` prints the extracted twin capacitance after
+       sign-off and fails when the extraction is missing.
+     - closed
    * - 9
      - With shorted inputs a vote gives only the sign of the offset, so the
        search ends on the level just below the trip point. A sample whose

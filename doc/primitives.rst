@@ -236,6 +236,53 @@ by the 5 nm layout grid and no more. The cell report prints these figures.
 lengthens one Metal4 crossing by 5 nm, which must pass, and by 10 nm, which must
 fail.
 
+Own layout check
+----------------
+
+Every generator writes an intent file next to its GDS (``build/intent``). It
+lists each pair with its kind, the nets of both devices and every finger with
+its gate centre, each dummy with its off rail, each guard ring with its outer
+and inner box, and the twin nets. ``duclay.check`` holds the built GDS to that
+file alone, so it can run before sign-off and in a copy of the project.
+It extracts the labelled nets with klayout.db and applies four rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Passes when
+   * - dummies
+     - a gate lies within the 5 nm grid of every declared dummy, and its poly
+       is on the declared off rail
+   * - rings
+     - the band between a ring's outer and inner box is covered by diffusion
+       and by Metal1 without a gap
+   * - pairs
+     - every finger is where the intent puts it, with its gate and both
+       diffusions on the nets of its device. The centroids of a
+       common-centroid pair coincide within the grid, and for a mirrored
+       pair the fingers and dummies right of the axis are the mirror images
+       of those left of it.
+   * - twins
+     - twin nets have the same wire length on each metal within the grid and
+       the same number of vias on each via layer
+
+A net without a label (TAIL in the core) is matched by staying the same net
+wherever the intent names it. ``make check`` runs the rules on every built cell
+and exits non-zero on any failure, and ``make test`` runs it before sign-off.
+Its tests (``tests/test_check.py``) move a dummy gate by 5 nm (passes) and 10 nm
+(fails), move every A finger of a pair 5 nm one way and every B finger 5 nm the
+other, in both senses, which must fail the centroid rule, and open a ring by
+one 5 nm grid step. The three planted cases of ``signoff/primitives.toml``
+damage a copy of the built core with the scripts in ``tests/faults``. One
+deletes a dummy gate, one cuts a slot through a ring, and one exchanges the gate
+and drain connections of two neighbouring input-pair fingers. Sign-off must see
+``make check`` fail on each.
+
+After sign-off, ``make twin-caps`` reads the extracted netlists of
+``signoff/primitives.toml`` and prints the total capacitance of every twin net,
+its coupling to other nets included. It fails when an extraction is missing.
+
 Tap rows and guard rings
 ------------------------
 

@@ -1,4 +1,4 @@
-"""Own layout check on the built GDS and the intent file: twin nets equal in length per layer and in vias."""
+"""Own layout check of built cells against their intent files: dummies, rings, pairs and twin nets."""
 
 import argparse
 import json
@@ -148,6 +148,186 @@ def check_twins(gds, intent_path, kit):
     return twin_differences(net_geometry(layout, cell, kit), twins), twins
 
 
+class Fingers:
+    """Gates of the built GDS, with the nets on their poly and on the diffusion at each side."""
+
+    def __init__(self, layout, cell, kit):
+        self.kit = kit
+        self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+        def layer(name, purpose="drawing"):
+            index = layout.find_layer(*kit.layer(name, purpose))
+            return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+
+        active, self.poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
+        self.diffusion = active - self.poly
+        l2n.register(self.diffusion, "diffusion")
+        metals = [layer(name) for name in METALS]
+        vias = [layer(name) for name in VIAS]
+        for region in [self.diffusion, self.poly, contact] + metals + vias:
+            l2n.connect(region)
+        l2n.connect(contact, self.diffusion)
+        l2n.connect(contact, self.poly)
+        l2n.connect(contact, metals[0])
+        for k, via in enumerate(vias):
+            l2n.connect(metals[k], via)
+            l2n.connect(via, metals[k + 1])
+        for k, name in enumerate(METALS):
+            index = layout.find_layer(*kit.layer(name, "label"))
+            if index is not None:
+                l2n.connect(metals[k], l2n.make_text_layer(index, f"{name}_label"))
+        l2n.extract_netlist()
+        gates = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly"))))
+                 & db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))).merged()
+        self.gates = [polygon.bbox() for polygon in gates.each()]
+        self.unnamed = {}
+
+    def gate(self, x, y, tolerance=TOLERANCE_NM):
+        """The gate whose centre lies within the tolerance of (x, y), or None."""
+        for box in self.gates:
+            centre = box.center()
+            if abs(centre.x - x) <= tolerance and abs(centre.y - y) <= tolerance:
+                return box
+        return None
+
+    def _name(self, net):
+        if net is None:
+            return None
+        return net.name or f"unlabelled net {net.cluster_id}"
+
+    def nets(self, box):
+        """Gate net and the nets of the diffusion left and right of a gate."""
+        middle = box.center().y
+        step = self.kit.grid
+        gate = self._name(self.l2n.probe_net(self.poly, db.Point(box.center().x, middle)))
+        left = self._name(self.l2n.probe_net(self.diffusion, db.Point(box.left - step, middle)))
+        right = self._name(self.l2n.probe_net(self.diffusion, db.Point(box.right + step, middle)))
+        return gate, left, right
+
+    def same(self, declared, found):
+        """A declared net matches a labelled net by name, and an unlabelled one by staying the same net."""
+        if found is None:
+            return False
+        if not found.startswith("unlabelled"):
+            return found == declared
+        return self.unnamed.setdefault(declared, found) == found
+
+
+def _um(value):
+    return int(round(value * 1000))
+
+
+def check_dummies(fingers, intent):
+    failures = []
+    for dummy in intent.get("dummies", []):
+        where = f"dummy {dummy.get('row')}/{dummy.get('index')} at ({dummy['x_um']}, {dummy['y_um']}) um"
+        box = fingers.gate(_um(dummy["x_um"]), _um(dummy["y_um"]))
+        if box is None:
+            failures.append(f"{where} is missing")
+            continue
+        gate, _, _ = fingers.nets(box)
+        if not fingers.same(dummy["gate"], gate):
+            failures.append(f"{where} has its gate on {gate}, not the off rail {dummy['gate']}")
+    return failures
+
+
+def check_rings(layout, cell, kit, intent):
+    """Each ring's band, between its outer and inner box, fully covered by diffusion and by Metal1."""
+    failures = []
+    for ring in intent.get("rings", []):
+        name = ring.get("name", ring["kind"])
+        outer, inner = (db.Box(*[_um(v) for v in ring[key]]) for key in ("outer_um", "inner_um"))
+        band = db.Region(outer) - db.Region(inner)
+        if band.is_empty() or not outer.contains(inner.p1) or not outer.contains(inner.p2):
+            failures.append(f"ring {name}: its declared boxes hold no band")
+            continue
+        for layer in ("Activ", "Metal1"):
+            drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(layer))))
+            gaps = band - drawn
+            if not gaps.is_empty():
+                box = gaps.bbox()
+                failures.append(f"ring {name}: {layer} open at ({box.left / 1000:.3f}, {box.bottom / 1000:.3f}) um, "
+                                f"{gaps.area() / 1e6:.4f} um2 uncovered")
+    return failures
+
+
+def _classify(fingers, pair, finger, failures):
+    """The device letter a finger's nets make it, checked against what the intent says it is."""
+    x, y = _um(finger["x_um"]), _um(finger["y_um"])
+    where = f"{pair['name']}: finger at ({finger['x_um']}, {finger['y_um']}) um"
+    box = fingers.gate(x, y)
+    if box is None:
+        failures.append(f"{where} is missing")
+        return None
+    gate, left, right = fingers.nets(box)
+    letter = finger["device"]
+    if letter == "d":
+        if not fingers.same(pair["off"], gate):
+            failures.append(f"{where} should be a dummy on {pair['off']}, its gate is on {gate}")
+        return box
+    expected_gate, source, drain = pair["nets"][letter]
+    sides = {left, right}
+    if not fingers.same(expected_gate, gate) or not all(
+            any(fingers.same(net, side) for net in (source, drain)) for side in sides):
+        failures.append(f"{where} should be {letter} ({expected_gate}; {source}, {drain}), "
+                        f"found gate {gate} between {left} and {right}")
+    return box
+
+
+def check_pairs(fingers, intent):
+    failures = []
+    for pair in intent.get("pairs", []):
+        if "fingers" not in pair:
+            failures.append(f"{pair.get('name')}: the intent lists no fingers")
+            continue
+        found = {}
+        for finger in pair["fingers"]:
+            box = _classify(fingers, pair, finger, failures)
+            if box is not None:
+                found.setdefault(finger["device"], []).append(box.center())
+        if pair["kind"] == "common_centroid":
+            centres = {}
+            for letter in pair["nets"]:
+                points = found.get(letter, [])
+                if not points:
+                    continue
+                centres[letter] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+            if len(centres) == 2:
+                (a, b) = centres.values()
+                if abs(a[0] - b[0]) > TOLERANCE_NM or abs(a[1] - b[1]) > TOLERANCE_NM:
+                    failures.append(f"{pair['name']}: centroids ({a[0] / 1000:.4f}, {a[1] / 1000:.4f}) and "
+                                    f"({b[0] / 1000:.4f}, {b[1] / 1000:.4f}) um are more than the grid apart")
+        elif pair["kind"] == "mirror":
+            axis = _um(pair["axis_x_um"])
+            for letter, twin in (("A", "B"), ("d", "d")):
+                mine = sorted((p.x, p.y) for p in found.get(letter, []) if letter != "d" or p.x < axis)
+                theirs = sorted((2 * axis - p.x, p.y) for p in found.get(twin, []) if twin != "d" or p.x > axis)
+                if len(mine) != len(theirs) or any(abs(a[0] - b[0]) > TOLERANCE_NM or a[1] != b[1]
+                                                    for a, b in zip(mine, theirs)):
+                    what = "fingers" if letter == "A" else "dummies"
+                    failures.append(f"{pair['name']}: the {what} right of the axis are not the mirror image "
+                                    f"of those left of it ({len(mine)} against {len(theirs)})")
+    return failures
+
+
+RULES = ("dummies", "rings", "pairs", "twins")
+
+
+def check_cell(gds, intent_path, kit):
+    """Failures of every rule, by rule, for one built cell."""
+    intent = read_intent(intent_path)
+    layout, cell = read_gds(gds)
+    if cell.name != intent["cell"]:
+        raise CheckError(f"{gds}: top cell {cell.name} is not the intent's {intent['cell']}")
+    fingers = Fingers(layout, cell, kit)
+    return {
+        "dummies": check_dummies(fingers, intent),
+        "rings": check_rings(layout, cell, kit, intent),
+        "pairs": check_pairs(fingers, intent),
+        "twins": twin_differences(net_geometry(layout, cell, kit), intent.get("twins", [])),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", type=Path, help="build folder with gds/ and intent/")
@@ -161,13 +341,13 @@ def main(argv=None):
         if not cells:
             raise CheckError(f"{args.build / 'intent'}: no intent file to check")
         for name in cells:
-            failures, twins = check_twins(args.build / "gds" / f"{name}.gds",
-                                          args.build / "intent" / f"{name}.json", kit)
-            for failure in failures:
-                print(f"FAIL {name} twins {failure}")
-            if not failures:
-                print(f"pass {name} twins: {len(twins)} pairs of nets" if twins else f"pass {name}: no twin nets declared")
-            failed = failed or bool(failures)
+            results = check_cell(args.build / "gds" / f"{name}.gds", args.build / "intent" / f"{name}.json", kit)
+            for rule in RULES:
+                for failure in results[rule]:
+                    print(f"FAIL {name} {rule}: {failure}")
+            bad = [rule for rule in RULES if results[rule]]
+            print(f"{'fail' if bad else 'pass'} {name}" + (f" ({', '.join(bad)})" if bad else ""))
+            failed = failed or bool(bad)
     except (CheckError, KitError) as error:
         print(f"duclay.check: {error}", file=sys.stderr)
         return 2

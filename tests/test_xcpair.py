@@ -67,7 +67,10 @@ def test_twin_wires_equal_per_layer(kit, tmp_path):
     # each cross wire: two Metal3 columns, one Metal4 crossing, two Via2 and two Via3 of its own
     assert geometry["DA"]["Via3"] == geometry["DB"]["Via3"] == 2
     assert geometry["DA"]["Via2"] == geometry["DB"]["Via2"] == 2
-    assert geometry["DA"]["Metal4"] == pytest.approx(geometry["DB"]["Metal4"], abs=0.5)
+    # DA crosses from the drain column 1025 nm left of the axis to the gate column 615 nm
+    # right of it, and each end reaches 145 nm past its via (95 nm half via, 50 nm end cap)
+    assert geometry["DA"]["Metal4"] == pytest.approx(1025 + 615 + 2 * 145, abs=0.5)
+    assert geometry["DB"]["Metal4"] == pytest.approx(geometry["DA"]["Metal4"], abs=0.5)
 
 
 def lengthen_crossing(gds, kit, nanometres, target):

@@ -112,17 +112,26 @@ class StrongArmCore:
         # tail and input pair
         bottom1 = track // 2
         tail_keep = keep(tail_cell)
-        y_tail = above(bottom1, tail_keep)
+        turned = db.Box(tail_keep.left, self.tail.bbox.height() - tail_keep.top, tail_keep.right,
+                        self.tail.bbox.height() - tail_keep.bottom)
+        y_tail = above(bottom1, turned)
         tail_x = axis - self.tail.cell_width // 2
+        # Turned by 180 degrees, the tail row has its VSS source track on top, so the quiet rail
+        # and not CLK lies next to the gate tracks of the pair's bottom row, which are not
+        # symmetric about the axis.
         tail = cell.place(CellTemplate(tail_cell, self.tail.bbox, self.tail.tracks), f"{self.name}_tail",
-                          [tail_x // pitch_x, y_tail // track], reason="tail halves in one row, mirrored in the row")
+                          [(tail_x + self.tail.cell_width) // pitch_x, (y_tail + self.tail.bbox.height()) // track],
+                          "R180", reason="tail halves in one row, mirrored in the row, turned to put VSS on top")
         cell.note(tail_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         y_pair = y_tail + self.tail.bbox.height()
         pair_x = axis - self.pair.row.cell_width // 2
         pair = self.pair.place(cell, pair_cell, pair_x, y_pair)
         pair_keep = keep(pair_cell)
         pair_height = self.pair.row.bbox.height()
-        group1 = [tail_keep.moved(tail_x, y_tail), pair_keep.moved(pair_x, y_pair + pair_height),
+        tail_height = self.tail.bbox.height()
+        group1 = [db.Box(tail_x + self.tail.cell_width - tail_keep.right, y_tail + tail_height - tail_keep.top,
+                         tail_x + self.tail.cell_width - tail_keep.left, y_tail + tail_height - tail_keep.bottom),
+                  pair_keep.moved(pair_x, y_pair + pair_height),
                   db.Box(pair_x + self.pair.row.cell_width - pair_keep.right,
                          y_pair + pair_height - pair_keep.top,
                          pair_x + self.pair.row.cell_width - pair_keep.left,
@@ -231,9 +240,19 @@ class StrongArmCore:
                 for y in list(stops) + list(own):
                     cell.via("m3m2", grid_point(m3, at, y))
 
-        # tail drain up to the pair's source connectors
+        # Tail drain up to the pair's source strap, next to the axis. A column beside the
+        # pair's drain connectors would run along DA and DB for unequal lengths, because
+        # the pair is point-symmetric, and load INTP and INTQ unequally.
         y_tail_drain = tracks_of(tail, "TAIL")[0]
-        column_route(pair["columns"]["S"], y_tail_drain, min(pair["tracks"]["S"]), [y_tail_drain])
+        x_tail = column(0)
+        m4 = grids.routing["m3m4"]
+        for x in (x_tail, mirror(x_tail)):
+            # the column ends on a Metal4 line, off the Metal2 tracks, so klayout.db draws it
+            cell.shape("Metal3", db.Box(x - metal3.width // 2, y_tail_drain - metal3.reach,
+                                        x + metal3.width // 2, pair["axis"][1] + metal3.reach))
+            cell.via("m3m2", grid_point(m3, x, y_tail_drain))
+            cell.via("m3m4", grid_point(m4, x, pair["axis"][1]))
+        cell.note("TAIL columns", KLAYOUT, "Metal3 from a Metal2 track to a Metal4 line, which no one laygo2 grid holds")
 
         # INTP and INTQ, from the pair's drains to the nmos pair's sources and the precharge drains
         y_intp, _ = precharge_track("INTP")
@@ -295,37 +314,58 @@ class StrongArmCore:
     # intent
     def _mirror_pairs(self):
         axis = self.axis
-        tail_x, _ = self.placed["tail"]
-        tail_a = [tail_x + f.x for f in self.tail.fingers_of("A")]
-        tail_b = [tail_x + f.x for f in self.tail.fingers_of("B")]
+        finger = lambda device, x, y: {"device": device, "x_um": um(x), "y_um": um(y)}
+        tail = self._tail_fingers()
+        tail_a = [x for f, x, _ in tail if not f.dummy and x < axis]
+        tail_b = [x for f, x, _ in tail if not f.dummy and x > axis]
         pairs = [{"name": "tail", "kind": "mirror", "devices": {"A": "M0a", "B": "M0b"}, "axis_x_um": um(axis),
-                  "fingers_x_um": {"A": sorted(map(um, tail_a)), "B": sorted(map(um, tail_b))}}]
-        names = {"A": ("precharge_int", "M9", "M10"), "B": ("precharge_out", "M7", "M8")}
+                  "fingers_x_um": {"A": sorted(map(um, tail_a)), "B": sorted(map(um, tail_b))},
+                  "nets": {"A": ["CLK", "VSS", "TAIL"], "B": ["CLK", "VSS", "TAIL"]}, "off": "VSS",
+                  "fingers": [finger("d" if f.dummy else ("A" if x < axis else "B"), x, y) for f, x, y in tail]}]
+        names = {"A": ("precharge_int", "M9", "M10", "INTP", "INTQ"), "B": ("precharge_out", "M7", "M8", "OUTN", "OUTP")}
         for entry in self.placed["precharge"]:
             row = entry["row"]
             left = axis - row.cell_width
-            for letter in sorted(set(row.pattern) - {"d"}):
-                name, first, second = names[letter]
+            y = entry["y"] + sum(row.plan["active"]) / 2
+            for k, letter in enumerate(sorted(set(row.pattern) - {"d"})):
+                name, first, second, drain, twin = names[letter]
                 xs = [left + f.x for f in row.fingers_of(letter)]
+                fingers = [finger("A", x, y) for x in xs] + [finger("B", 2 * axis - x, y) for x in xs]
+                if k == 0:
+                    # the row's dummies go with its first pair
+                    for f in row.dummies:
+                        fingers += [finger("d", left + f.x, y), finger("d", 2 * axis - left - f.x, y)]
                 pairs.append({"name": name, "kind": "mirror", "devices": {"A": first, "B": second},
                               "axis_x_um": um(axis), "fingers_x_um": {"A": sorted(map(um, xs)),
-                                                                      "B": sorted(um(2 * axis - x) for x in xs)}})
+                                                                      "B": sorted(um(2 * axis - x) for x in xs)},
+                              "nets": {"A": ["CLK", "VDD", drain], "B": ["CLK", "VDD", twin]}, "off": "VDD",
+                              "fingers": fingers})
         return pairs
+
+    def _tail_fingers(self):
+        """Every finger of the tail row with its gate centre as placed, turned by 180 degrees."""
+        tail_x, tail_y = self.placed["tail"]
+        width, height = self.tail.cell_width, self.tail.bbox.height()
+        y = tail_y + height - sum(self.tail.plan["active"]) / 2
+        return [(f, tail_x + width - f.x, y) for f in self.tail.fingers]
 
     def _dummies(self):
         axis = self.axis
-        tail_x, _ = self.placed["tail"]
-        found = [{"row": "tail", "index": f.index, "x_um": um(tail_x + f.x), "gate": "VSS"} for f in self.tail.dummies]
+        found = [{"row": "tail", "index": f.index, "x_um": um(x), "y_um": um(y), "gate": "VSS"}
+                 for f, x, y in self._tail_fingers() if f.dummy]
         for k, entry in enumerate(self.placed["precharge"]):
             row = entry["row"]
+            y = entry["y"] + sum(row.plan["active"]) / 2
             for f in row.dummies:
                 x = axis - row.cell_width + f.x
-                found.append({"row": f"precharge{k}_left", "index": f.index, "x_um": um(x), "gate": "VDD"})
-                found.append({"row": f"precharge{k}_right", "index": f.index, "x_um": um(2 * axis - x), "gate": "VDD"})
+                found.append({"row": f"precharge{k}_left", "index": f.index, "x_um": um(x), "y_um": um(y),
+                              "gate": "VDD"})
+                found.append({"row": f"precharge{k}_right", "index": f.index, "x_um": um(2 * axis - x),
+                              "y_um": um(y), "gate": "VDD"})
         return found
 
     def intent(self):
-        pair, pair_dummies = self.pair.pair_intent("input_pair", {"DA": "INTP", "DB": "INTQ"})
+        pair, pair_dummies = self.pair.pair_intent("input_pair", PAIR_NETS)
         nmos, nmos_dummies = self.nmos.pair_intent("cross_coupled_n")
         pmos, pmos_dummies = self.pmos.pair_intent("cross_coupled_p")
         return {

@@ -143,7 +143,9 @@ class CurrentMirror:
         um = lambda v: round(v / 1000.0, 4)
         row = self.row
         fingers = {letter: [um(f.x) for f in row.fingers_of(letter)] for letter in DRAINS}
-        dummies = [{"row": "row", "index": f.index, "x_um": um(f.x), "gate": row.off_net} for f in row.dummies]
+        y = um(sum(row.plan["active"]) / 2)
+        dummies = [{"row": "row", "index": f.index, "x_um": um(f.x), "y_um": y, "gate": row.off_net}
+                   for f in row.dummies]
         rows = [{"name": "row", "pattern": self.pattern, "transform": "R0",
                  "fingers_x_um": sorted(um(f.x) for f in row.fingers), "y_um": 0.0}]
         box = lambda b: [um(v) for v in (b.left, b.bottom, b.right, b.top)]
@@ -152,7 +154,9 @@ class CurrentMirror:
             "pairs": [{"name": "mirror", "kind": self.kind, "devices": dict(DRAINS),
                        "pattern": self.pattern, "groups": self.groups,
                        "ratio": [self.reference, self.output],
-                       "device_fingers_x_um": fingers, "rows": rows}],
+                       "device_fingers_x_um": fingers, "rows": rows,
+                       "nets": {letter: list(DEVICES[letter]) for letter in DRAINS}, "off": row.off_net,
+                       "fingers": [{"device": f.device, "x_um": um(f.x), "y_um": y} for f in row.fingers]}],
             "dummies": dummies,
             "rings": [{"kind": "substrate", "net": "VSS",
                        "outer_um": box(self.ring["outer"]), "inner_um": box(self.ring["inner"])}],

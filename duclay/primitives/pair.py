@@ -121,16 +121,18 @@ class CommonCentroidPair:
             raise LayoutError(f"{self.name}: the row ends leave no room for three Metal3 connectors")
         left = {"GA": slots[0], "DA": slots[1], "S": slots[2]}
         right = {SWAP.get(net, net): 2 * axis[0] - x for net, x in left.items()}
+        # Each connector spans the tracks of its net and of its twin, so that the two are
+        # mirror images in Metal3 and see the same neighbours on a mirrored block.
         connectors = {}
         for side in (left, right):
             for net, x in side.items():
                 ys = sorted(track(top, net) + track(bottom, net))
-                points = [grid_point(m3, x, y) for y in ys]
-                cell.route("m3m2", [points[0], points[-1]])
-                for point in points:
-                    cell.via("m3m2", point)
-                connectors.setdefault(net, []).append(db.Box(x - metal3.width // 2, ys[0], x + metal3.width // 2, ys[-1]))
-        cell.note("Metal3 connectors", LAYGO2, "routed on the Metal3/Metal2 grid, mirrored through the axis point")
+                span = sorted(ys + track(top, SWAP.get(net, net)) + track(bottom, SWAP.get(net, net)))
+                cell.route("m3m2", [grid_point(m3, x, span[0]), grid_point(m3, x, span[-1])])
+                for y in ys:
+                    cell.via("m3m2", grid_point(m3, x, y))
+                connectors.setdefault(net, []).append(db.Box(x - metal3.width // 2, span[0], x + metal3.width // 2, span[-1]))
+        cell.note("Metal3 connectors", LAYGO2, "routed on the Metal3/Metal2 grid, mirrored about the vertical axis")
 
         # source strap on the axis line
         m4 = grids.routing["m3m4"]
@@ -182,18 +184,24 @@ class CommonCentroidPair:
 
     def pair_intent(self, name="input_pair", nets=None):
         """The pair's entry and its dummies, in the coordinates of the cell it was placed in."""
-        nets = nets or {"DA": "DA", "DB": "DB"}
+        names = {net: net for net in ("GA", "GB", "DA", "DB", "S")}
+        names.update(nets or {})
         width, height = self.row.bbox.width(), self.row.bbox.height()
         x0, y0 = getattr(self, "origin", (0, 0))
-        dummies = [{"row": f"{name}_{p['row']}", "index": p["index"], "x_um": um(p["x"]), "gate": self.row.off_net}
-                   for p in self.finger_positions() if p["device"] == "d"]
+        positions = self.finger_positions()
+        dummies = [{"row": f"{name}_{p['row']}", "index": p["index"], "x_um": um(p["x"]), "y_um": um(p["y"]),
+                    "gate": self.row.off_net} for p in positions if p["device"] == "d"]
         rows = [
             {"name": "top", "pattern": self.pattern, "transform": "R0",
              "fingers_x_um": sorted(um(x0 + f.x) for f in self.row.fingers), "y_um": um(y0 + height)},
             {"name": "bottom", "pattern": self.bottom_pattern, "transform": "R180",
              "fingers_x_um": sorted(um(x0 + width - f.x) for f in self.row.fingers), "y_um": um(y0)},
         ]
-        pair = {"name": name, "kind": self.kind, "devices": {"A": nets["DA"], "B": nets["DB"]}, "rows": rows}
+        pair = {"name": name, "kind": self.kind, "devices": {"A": names["DA"], "B": names["DB"]}, "rows": rows,
+                "nets": {"A": [names["GA"], names["S"], names["DA"]], "B": [names["GB"], names["S"], names["DB"]]},
+                "off": self.row.off_net,
+                "fingers": [{"device": p["device"], "x_um": um(p["x"]), "y_um": um(p["y"])}
+                            for p in sorted(positions, key=lambda p: (-p["y"], p["x"]))]}
         return pair, dummies
 
     def intent(self):

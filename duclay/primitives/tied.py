@@ -40,8 +40,10 @@ class _Tied:
         return {}
 
     def _dummies(self):
-        return [{"row": "devices", "index": f.index, "x_um": f.x / 1000.0, "gate": self.net}
-                for f in self.row.dummies]
+        x0, y0 = self.row_origin
+        y = y0 + sum(self.row.plan["active"]) / 2
+        return [{"row": "devices", "index": f.index, "x_um": round((x0 + f.x) / 1000.0, 4),
+                 "y_um": round(y / 1000.0, 4), "gate": self.net} for f in self.row.dummies]
 
 
 class TappedRow(_Tied):
@@ -64,6 +66,7 @@ class TappedRow(_Tied):
         cell.place(taps.template, "strip", [0, 0], reason="tap strip on the placement grid")
         placed = cell.place(CellTemplate(row_cell, row.bbox, row.tracks), "devices",
                             [0, taps.bbox.height() // grids.row_pitch], reason="device row above the tap strip")
+        self.row_origin = (0, taps.bbox.height())
 
         # dummy gates down to the strip, right of the device row
         m12 = grids.routing["m1m2"]
@@ -116,6 +119,7 @@ class RingedRow(_Tied):
         cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         placed = cell.place(CellTemplate(row_cell, row.bbox, row.tracks), "devices", [0, 0],
                             reason="device row inside the ring")
+        self.row_origin = (0, 0)
         self.ring = guard(cell, kind=self.tap)
         off = [p for p in placed.pins.values() if p.netname == self.net][0]
         (x0, y0), (x1, y1) = off.bbox.tolist()

@@ -173,22 +173,28 @@ class CrossCoupledPair:
         """Gate centre of every finger as placed: A's in the left half, B's their mirror images."""
         width = self.row.bbox.width()
         left = self.axis_x - width
+        y = self.y0 + sum(self.row.plan["active"]) / 2
         placed = []
         for finger in self.row.fingers:
-            device = "d" if finger.dummy else "A"
-            placed.append({"half": "left", "index": finger.index, "device": device, "x": left + finger.x})
+            x = left + finger.x
+            placed.append({"half": "left", "index": finger.index, "device": "d" if finger.dummy else "A", "x": x, "y": y})
             placed.append({"half": "right", "index": finger.index, "device": "d" if finger.dummy else "B",
-                           "x": 2 * self.axis_x - (left + finger.x)})
+                           "x": 2 * self.axis_x - x, "y": y})
         return placed
 
     def pair_intent(self, name="cross_coupled"):
         positions = self.finger_positions()
         xs = lambda device: sorted(um(p["x"]) for p in positions if p["device"] == device)
-        pair = {"name": name, "kind": self.kind, "devices": {"A": self.nets["DA"], "B": self.nets["DB"]},
+        nets = self.nets
+        pair = {"name": name, "kind": self.kind, "devices": {"A": nets["DA"], "B": nets["DB"]},
                 "axis_x_um": um(self.axis_x), "pattern": self.pattern,
-                "fingers_x_um": {"A": xs("A"), "B": xs("B")}}
-        dummies = [{"row": f"{name}_{p['half']}", "index": p["index"], "x_um": um(p["x"]), "gate": self.body}
-                   for p in positions if p["device"] == "d"]
+                "fingers_x_um": {"A": xs("A"), "B": xs("B")},
+                "nets": {"A": [nets["DB"], nets["SA"], nets["DA"]], "B": [nets["DA"], nets["SB"], nets["DB"]]},
+                "off": self.body,
+                "fingers": [{"device": p["device"], "x_um": um(p["x"]), "y_um": um(p["y"])}
+                            for p in sorted(positions, key=lambda p: p["x"])]}
+        dummies = [{"row": f"{name}_{p['half']}", "index": p["index"], "x_um": um(p["x"]), "y_um": um(p["y"]),
+                    "gate": self.body} for p in positions if p["device"] == "d"]
         return pair, dummies
 
     def intent(self):

@@ -1,0 +1,93 @@
+"""Wiring capacitance of the twin nets, read from the netlists that sign-off extracted."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([afpnum]?)(?:[fF])?$")
+
+
+class TwinCapError(ValueError):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise TwinCapError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def net_of(node):
+    """The net a node of Magic's resistance extraction belongs to (OUTP__label5xn1 is a piece of OUTP)."""
+    return node.split("__")[0]
+
+
+def capacitances(path):
+    """Total capacitance on each net in fF, its coupling to other nets included."""
+    path = Path(path)
+    if not path.is_file():
+        raise TwinCapError(f"{path}: no extracted netlist; run the sign-off first")
+    totals = {}
+    count = 0
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise TwinCapError(f"{path}:{number}: cannot read capacitor line {line!r}")
+        farads = value(fields[3], f"{path}:{number}")
+        first, second = net_of(fields[1]), net_of(fields[2])
+        if first == second:
+            continue
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + farads * 1e15
+        count += 1
+    if not count:
+        raise TwinCapError(f"{path}: no capacitor in the extracted netlist")
+    return totals
+
+
+def report(path, twins):
+    totals = capacitances(path)
+    rows = []
+    for first, second in twins:
+        missing = [net for net in (first, second) if net not in totals]
+        if missing:
+            raise TwinCapError(f"{path}: no capacitance on {', '.join(missing)}")
+        a, b = totals[first], totals[second]
+        rows.append((first, second, a, b, 100 * abs(a - b) / max(a, b)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlists", type=Path, help="folder of the extracted netlists (build/signoff/NAME/netlists)")
+    parser.add_argument("intent", type=Path, help="folder of the intent files")
+    args = parser.parse_args(argv)
+    try:
+        if not args.intent.is_dir():
+            raise TwinCapError(f"{args.intent}: no intent folder; run make first")
+        cells = []
+        for path in sorted(args.intent.glob("*.json")):
+            twins = json.loads(path.read_text()).get("twins")
+            if twins:
+                cells.append((path.stem, twins))
+        if not cells:
+            raise TwinCapError(f"{args.intent}: no cell declares twin nets")
+        print("| Cell | Nets | C (fF) | Difference |")
+        print("|---|---|---|---|")
+        for name, twins in cells:
+            for first, second, a, b, difference in report(args.netlists / f"{name}.spice", twins):
+                print(f"| {name} | {first} / {second} | {a:.3f} / {b:.3f} | {difference:.1f} % |")
+    except (TwinCapError, json.JSONDecodeError) as error:
+        print(f"duclay.twincap: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`, which compares twin nets on the GDS), then the whole sign-off on every configuration, then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
+`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`: dummies, guard rings, the finger pattern of every pair and the twin nets, on the GDS and the intent file), then the whole sign-off on every configuration, then prints the extracted capacitance of the twin nets (`make twin-caps`), then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
 ## Tools
 
@@ -72,7 +72,7 @@ The outputs of the StrongARM core drive the SR latch through two inverters, so t
 
 | File | Holds |
 |---|---|
-| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted fault of a cross-coupled gate on the wrong drain, which LVS must catch |
+| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted faults: a cross-coupled gate on the wrong drain, which LVS must catch, and a deleted dummy, an opened ring and two swapped input-pair fingers in the core, which `make check` must catch |
 | `signoff/strongarm.toml` | the block with the locked specification, judged on its schematic until the layout is drawn; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
