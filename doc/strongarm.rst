@@ -84,8 +84,18 @@ the Q-side devices right of it. From the bottom up it holds:
 Metal3 columns join the groups, each mirrored about the axis. INTP runs from
 the pair's drain tracks to the sources of M3 and the drain of M9, OUTN from the
 drains of M3 and M5 to the drain of M7, TAIL from the tail's drains to the
-pair's source connectors, and CLK from the tail gates to the precharge gates
-just outside the pair. The sources and dummy gates go out to the rings on
+pair's Metal4 source strap beside the axis, and CLK from the tail gates to the
+precharge gates just outside the pair.
+
+The input pair is point-symmetric, while everything around it is mirrored
+about the axis, so the wiring near it was placed with the extraction in hand.
+A TAIL column beside the pair's drain connectors ran along DA and DB for
+unequal lengths and gave INTP 0.9 % more capacitance than INTQ. The TAIL
+columns therefore sit next to the axis, each of the pair's Metal3 connectors
+spans the tracks of its own net and its twin's so that the two are mirror
+images, and the tail row is turned so that its VSS track, not CLK, lies under
+the pair's bottom gate tracks. With the last change CLK couples 1.49 fF to INP
+and 1.48 fF to INN, where before it was 1.78 fF and 1.48 fF. The sources and dummy gates go out to the rings on
 Metal2. The ports are labelled on Metal3 (CLK, INP, INN, INTP, INTQ, OUTP,
 OUTN) and on the rings' Metal1 (VSS, VDD).
 
@@ -104,6 +114,23 @@ the sizing of this commit the core is 11.67 um by 23.53 um (274.6 um2), and the
 twin nets agree on every layer. Most of the width is the tail row of 16 fingers
 of 0.5 um. The core is signed off as a cell of ``signoff/primitives.toml``, with
 DRC, LVS and extraction clean in the run of 2026-12-21.
+
+.. list-table:: Twin nets of the extracted core (``make twin-caps`` after ``signoff run signoff/primitives.toml``, 2026-12-21)
+   :header-rows: 1
+
+   * - Nets
+     - Capacitance (fF)
+     - Difference
+   * - INTP / INTQ
+     - 13.696 / 13.695
+     - 0.0 %
+   * - OUTN / OUTP
+     - 11.376 / 11.377
+     - 0.0 %
+
+The split of the drain-to-gate coupling still follows the pair's point
+symmetry. INTP couples 0.92 fF to INP and 0.16 fF to INN, INTQ 0.98 fF to INN
+and 0.10 fF to INP, so the totals agree but the two sides differ by 0.06 fF.
 
 Trim
 ----
