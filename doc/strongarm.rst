@@ -110,7 +110,7 @@ schematic takes them when the block is laid out.
 The cell report (``build/reports/strongarm_core.md``) names the placer of every
 row and route, and gives the wire length on each metal and the via counts of the
 twin nets INTP/INTQ and OUTN/OUTP, measured on the GDS by ``duclay.check``. On
-the sizing of this commit the core is 11.67 um by 23.53 um (274.6 um2), and the
+the sizing of this commit the core is 11.67 um by 23.12 um (269.8 um2), and the
 twin nets agree on every layer. Most of the width is the tail row of 16 fingers
 of 0.5 um. The core is signed off as a cell of ``signoff/primitives.toml``, with
 DRC, LVS and extraction clean in the run of 2026-12-21.
