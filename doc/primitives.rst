@@ -236,6 +236,47 @@ by the 5 nm layout grid and no more. The cell report prints these figures.
 lengthens one Metal4 crossing by 5 nm, which must pass, and by 10 nm, which must
 fail.
 
+Trim array
+----------
+
+A trim array is one row of nmos MOS capacitors on one integrating node. Each
+unit has its gate on the node and both diffusions on its plate line, so a unit
+adds its channel to the node when its plate is low and only its overlap when
+the plate is high. Units of different plates cannot share a diffusion, so the
+row is cut into islands, one per group of units on one plate. The islands run
+from the row ends inwards: two dummies, half of bit 4, half of bit 3, half of
+bit 2, one unit of bit 1, the TRIMH unit, bit 0 in the middle, the TRIMQ
+element, and the same bits again in mirror order. Bit 0 sits on the row
+centre, and every other bit has two islands at mirrored places, so each bit's
+centroid is the row centre. TRIMH and TRIMQ are single elements beside bit 0.
+Their islands are the same width, which keeps the bits centred.
+
+The units are 0.15 um wide (from ``duclay.sizing``), narrower than the 0.3 um
+that a contact needs, so each diffusion is widened to a 0.3 um pad around its
+contact and the gate keeps ``Cnt_c`` + ``Gat_d`` (0.14 um) from the contact.
+A 0.4 um unit then takes 0.84 um of row. The 0.24 um TRIMQ element takes
+0.19 um from contact to gate, so that its plate strap clears its gate stub.
+The gates are contacted below the row and reach the node track on Metal2, and
+the plate straps rise to one Metal2 track per plate line above it. The two
+dummy islands have their gates and plates on VSS.
+
+.. list-table:: Catalogued trim arrays
+   :header-rows: 1
+
+   * - Cell
+     - Node
+     - Plates
+   * - ``trimarray_p``
+     - INTP
+     - PLP0 to PLP4, PLPH (TRIMH unit), PLPQ (TRIMQ element)
+   * - ``trimarray_q``
+     - INTQ
+     - PLQ0 to PLQ4, and VDD for the held-off twins of TRIMH and TRIMQ
+
+The intent file gives each bit as a ``common_centroid`` group with the row
+centre, and ``duclay.check`` holds the centroid of its units to that centre
+within the 5 nm grid. Each row is 41.31 um long on the sizing of this commit.
+
 Own layout check
 ----------------
 

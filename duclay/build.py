@@ -18,6 +18,7 @@ from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
 from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
 from .blocks.core import CoreError, StrongArmCore
+from .primitives.trim import TrimArray, TrimError
 from .sizing import SizingError
 
 
@@ -31,6 +32,11 @@ def primitive(kit, entry):
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
     if kind == "core":
         return StrongArmCore(kit, entry["cell"], sizing.size(kit))
+    if kind == "trim":
+        chosen = sizing.size(kit)
+        size = lambda device: (device.width, device.length)
+        return TrimArray(kit, entry["cell"], size(chosen.unit), size(chosen.fine), node=entry["node"],
+                         plates=entry["plates"], half=entry["half"], quarter=entry["quarter"])
     if kind == "xcpair":
         return CrossCoupledPair(kit, entry["cell"], entry["device"], entry["width"], entry["length"], entry["fingers"])
     if kind == "mirror":
@@ -121,7 +127,7 @@ def main(argv=None):
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
     except (KitError, RowError, PairError, MirrorError, TapError, LayoutError, BuildError, SizingError,
-            CrossCoupledError, CoreError, check.CheckError) as error:
+            CrossCoupledError, CoreError, TrimError, check.CheckError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -10,6 +10,10 @@ PRIMITIVES = [
     {"cell": "xcpair_n", "kind": "xcpair", "device": "nmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "xcpair_p", "kind": "xcpair", "device": "pmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "strongarm_core", "kind": "core"},
+    {"cell": "trimarray_p", "kind": "trim", "node": "INTP", "plates": [f"PLP{bit}" for bit in range(5)],
+     "half": "PLPH", "quarter": "PLPQ"},
+    {"cell": "trimarray_q", "kind": "trim", "node": "INTQ", "plates": [f"PLQ{bit}" for bit in range(5)],
+     "half": "VDD", "quarter": "VDD"},
     {"cell": "cmirror_1to1", "kind": "mirror", "width": 1.0, "length": 0.5, "reference": 4, "output": 4},
     {"cell": "cmirror_1to2", "kind": "mirror", "width": 1.0, "length": 0.5, "reference": 2, "output": 4},
 

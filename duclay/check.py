@@ -290,9 +290,17 @@ def check_pairs(fingers, intent):
             for letter in pair["nets"]:
                 points = found.get(letter, [])
                 if not points:
+                    failures.append(f"{pair['name']}: no finger of {letter} found")
                     continue
                 centres[letter] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
-            if len(centres) == 2:
+            if "centre_x_um" in pair:
+                # a group of units, such as a trim bit, centred on its row
+                centre = _um(pair["centre_x_um"])
+                for letter, (x, _) in centres.items():
+                    if abs(x - centre) > TOLERANCE_NM:
+                        failures.append(f"{pair['name']}: centroid at {x / 1000:.4f} um, more than the grid "
+                                        f"from the row centre at {centre / 1000:.4f} um")
+            elif len(centres) == 2:
                 (a, b) = centres.values()
                 if abs(a[0] - b[0]) > TOLERANCE_NM or abs(a[1] - b[1]) > TOLERANCE_NM:
                     failures.append(f"{pair['name']}: centroids ({a[0] / 1000:.4f}, {a[1] / 1000:.4f}) and "

@@ -1,0 +1,113 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from duclay import build, check
+from duclay.primitives.trim import TrimArray, TrimError, island_order
+
+UNIT, FINE = (0.15, 0.4), (0.15, 0.24)
+
+
+def array(kit, **options):
+    return TrimArray(kit, "trim", UNIT, FINE, **options)
+
+
+def test_island_order():
+    kinds = [(kind, bit, count) for kind, bit, count in island_order(5)]
+    assert kinds == [("dummy", None, 2), ("bit", 4, 8), ("bit", 3, 4), ("bit", 2, 2), ("bit", 1, 1),
+                     ("half", None, 1), ("bit", 0, 1), ("quarter", None, 1),
+                     ("bit", 1, 1), ("bit", 2, 2), ("bit", 3, 4), ("bit", 4, 8), ("dummy", None, 2)]
+
+
+def test_every_bit_centred_by_hand(kit):
+    # A 0.4 um unit on dogbone diffusion takes 0.4 + 2 x 0.14 + 0.16 = 0.84 um, the 0.24 um
+    # element 0.24 + 2 x 0.19 + 0.16 = 0.78 um (its strap must clear the gate stub). Islands
+    # add 0.3 um of pads and 0.21 um of spacing and round up to 0.51 um pitches: dummies
+    # 2550, bit 4 7650, bit 3 4080, bit 2 2550, single units 1530 nm, so the row is
+    # 2 x 18360 + 3 x 1530 = 41310 nm and bit 0, the middle island, has its gate at 20655.
+    trim = array(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    trim.draw(layout)
+    assert trim.pitch(400) == 840 and trim.pitch(240) == 780
+    assert trim.width == 41310
+    bit0 = [f["x"] for f in trim.fingers if f["bit"] == 0 and f["kind"] == "bit"]
+    assert bit0 == [20655]
+    for bit in range(5):
+        assert trim.centroid(lambda f: f["bit"] == bit and f["kind"] == "bit") == pytest.approx(20655)
+        assert len([f for f in trim.fingers if f["bit"] == bit and f["kind"] == "bit"]) == 2 ** bit
+
+
+@pytest.fixture(scope="module")
+def built(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("trim")
+    for entry in ({"cell": "trimarray_p", "kind": "trim", "node": "INTP", "plates": [f"PLP{b}" for b in range(5)],
+                   "half": "PLPH", "quarter": "PLPQ"},
+                  {"cell": "trimarray_q", "kind": "trim", "node": "INTQ", "plates": [f"PLQ{b}" for b in range(5)],
+                   "half": "VDD", "quarter": "VDD"}):
+        build.build_cell(kit, entry, out)
+    return out
+
+
+def test_schematic(built):
+    lines = (built / "netlist" / "trimarray_q.spice").read_text().splitlines()
+    assert ".subckt trimarray_q INTQ PLQ0 PLQ1 PLQ2 PLQ3 PLQ4 VDD VSS" in lines
+    assert "XMC4 PLQ4 INTQ PLQ4 VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 m=16" in lines
+    assert "XMCH VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.4u ng=1" in lines
+    assert "XMCQ VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.24u ng=1" in lines
+    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 m=4" in lines
+
+
+def test_gates_where_the_intent_says(built, kit):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "trimarray_p.gds"))
+    top = layout.top_cell()
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
+    gates = sorted(round(p.bbox().center().x) for p in (region("GatPoly") & region("Activ")).merged().each())
+    assert len(gates) == 31 + 2 + 4
+    intent = json.loads((built / "intent" / "trimarray_p.json").read_text())
+    declared = [round(f["x_um"] * 1000) for group in intent["pairs"] for f in group["fingers"]]
+    declared += [round(d["x_um"] * 1000) for d in intent["dummies"]]
+    assert set(declared) <= set(gates) and len(declared) == 35
+
+
+def test_layout_check_passes(built, kit):
+    for name in ("trimarray_p", "trimarray_q"):
+        assert check.check_cell(built / "gds" / f"{name}.gds", built / "intent" / f"{name}.json", kit) == \
+            {rule: [] for rule in check.RULES}
+
+
+@pytest.mark.parametrize("step, fails", [(0.005, False), (0.01, True)])
+def test_centre_tolerance(built, kit, tmp_path, step, fails):
+    for folder in ("gds", "intent"):
+        shutil.copytree(built / folder, tmp_path / folder)
+    path = tmp_path / "intent" / "trimarray_p.json"
+    intent = json.loads(path.read_text())
+    intent["pairs"][3]["centre_x_um"] = round(intent["pairs"][3]["centre_x_um"] + step, 4)
+    path.write_text(json.dumps(intent))
+    found = check.check_cell(tmp_path / "gds" / "trimarray_p.gds", path, kit)["pairs"]
+    assert bool(found) == fails
+    if fails:
+        assert found[0].startswith("bit3: centroid")
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"bits": 0}, "whole number of bits"),
+    ({"bits": 2.5}, "whole number of bits"),
+    ({"plates": ["PLP0"]}, "5 bits need 5 plate lines"),
+])
+def test_bad_parameters(kit, options, message):
+    with pytest.raises(TrimError, match=message):
+        array(kit, **options)
+
+
+@pytest.mark.parametrize("unit, message", [
+    ((0.1, 0.4), "below the kit minimum of 0.150"),
+    ((0.15, 0.1), "below the kit minimum of 0.130"),
+    ((0.152, 0.4), "not on the 0.005 um grid"),
+])
+def test_bad_unit(kit, unit, message):
+    with pytest.raises(TrimError, match=message):
+        TrimArray(kit, "trim", unit, FINE)
