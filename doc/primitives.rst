@@ -277,6 +277,39 @@ The intent file gives each bit as a ``common_centroid`` group with the row
 centre, and ``duclay.check`` holds the centroid of its units to that centre
 within the 5 nm grid. Each row is 41.31 um long on the sizing of this commit.
 
+Gate strips
+-----------
+
+The trim drivers and the SR latch are static gates, drawn as strips. Each gate
+has an nmos row and a pmos row of the same width, with the nmos row above a
+substrate tap strip and the pmos row under an n-well tap strip in one well.
+The rows have no dummies. A device wider than 1 um is split into the fewest
+fingers of at most 1 um that fall on the 5 nm grid (6.4 um becomes eight
+fingers of 0.8 um, because seven would be 0.914 um). Every net that a gate
+shares with its other row, with another gate or with a port gets a Metal3
+column inside the gate, and nets between gates run on one Metal4 line each.
+Sources reach Metal2 rails that lie over the tap strips.
+
+.. list-table:: Catalogued gate strips
+   :header-rows: 1
+
+   * - Cell
+     - Gates, left to right
+     - Ports
+   * - ``srlatch``
+     - inverter OUTN to SET, NOR (SET, LQ) to LQB, inverters LQB to Q and LQ
+       to QB, NOR (RESET, LQB) to LQ, inverter OUTP to RESET
+     - OUTP OUTN Q QB VDD VSS
+   * - ``trimdrivers``
+     - two inverters for each trim bit, scaled by 2^i, then one for TRIMH and
+       one for TRIMQ
+     - TRIM4 to TRIM0, TRIMH, TRIMQ, PLP0 to PLP4, PLQ0 to PLQ4, PLPH, PLPQ,
+       VDD VSS
+
+Their schematics come from the same template macros as the block's
+(``duclay/templates/logic.j2``), so LVS holds the layout to the block's own
+devices.
+
 Own layout check
 ----------------
 

@@ -18,6 +18,7 @@ from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
 from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
 from .blocks.core import CoreError, StrongArmCore
+from .primitives.logic import LogicError, SRLatch, TrimDrivers
 from .primitives.trim import TrimArray, TrimError
 from .sizing import SizingError
 
@@ -37,6 +38,10 @@ def primitive(kit, entry):
         size = lambda device: (device.width, device.length)
         return TrimArray(kit, entry["cell"], size(chosen.unit), size(chosen.fine), node=entry["node"],
                          plates=entry["plates"], half=entry["half"], quarter=entry["quarter"])
+    if kind == "latch":
+        return SRLatch(kit, entry["cell"], sizing.size(kit))
+    if kind == "drivers":
+        return TrimDrivers(kit, entry["cell"], sizing.size(kit))
     if kind == "xcpair":
         return CrossCoupledPair(kit, entry["cell"], entry["device"], entry["width"], entry["length"], entry["fingers"])
     if kind == "mirror":
@@ -127,7 +132,8 @@ def main(argv=None):
             build_block(kit, args.out)
             print("built strongarm (schematic only)")
     except (KitError, RowError, PairError, MirrorError, TapError, LayoutError, BuildError, SizingError,
-            CrossCoupledError, CoreError, TrimError, check.CheckError) as error:
+            CrossCoupledError, CoreError, TrimError, LogicError,
+            check.CheckError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

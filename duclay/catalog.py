@@ -10,6 +10,8 @@ PRIMITIVES = [
     {"cell": "xcpair_n", "kind": "xcpair", "device": "nmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "xcpair_p", "kind": "xcpair", "device": "pmos", "width": 0.75, "length": 0.13, "fingers": 2},
     {"cell": "strongarm_core", "kind": "core"},
+    {"cell": "srlatch", "kind": "latch"},
+    {"cell": "trimdrivers", "kind": "drivers"},
     {"cell": "trimarray_p", "kind": "trim", "node": "INTP", "plates": [f"PLP{bit}" for bit in range(5)],
      "half": "PLPH", "quarter": "PLPQ"},
     {"cell": "trimarray_q", "kind": "trim", "node": "INTQ", "plates": [f"PLQ{bit}" for bit in range(5)],

@@ -82,7 +82,7 @@ class Row:
     """
 
     def __init__(self, kit, kind, width, length, pattern, devices, off_net,
-                 end_dummies=2, max_fingers=None, body=None, pitch_multiple=1):
+                 end_dummies=2, max_fingers=None, body=None, pitch_multiple=1, min_pitches=0):
         self.kit = kit
         self.kind = kind
         self.model = kit.device(kind)
@@ -99,6 +99,7 @@ class Row:
         if pitch_multiple < 1 or int(pitch_multiple) != pitch_multiple:
             raise RowError(f"a row spans a whole multiple of placement pitches, not {pitch_multiple}")
         self.pitch_multiple = int(pitch_multiple)
+        self.min_pitches = int(min_pitches)
         self._check(max_fingers)
         self.fingers = self._resolve()
 
@@ -211,7 +212,7 @@ class Row:
         needed = self.active_length + 2 * max(_half_up(p.active_space), p.well_enclosure
                                               if self.kind == "pmos" else 0)
         step = p.poly_pitch * self.pitch_multiple
-        return int(math.ceil(needed / step)) * step
+        return max(int(math.ceil(needed / step)) * step, self.min_pitches * p.poly_pitch)
 
     def _first_diffusion_x(self):
         offset = self.kit.snap_down((self.cell_width - self.active_length) // 2)
@@ -286,6 +287,10 @@ class Row:
             "gate_tracks": gate_tracks,
             "height": height,
         }
+
+    def plan_height(self):
+        """Height of the row cell, known before it is drawn."""
+        return self._vertical_plan()["height"]
 
     def draw(self, layout, name):
         """Draw the row into a new cell of `layout` and return it."""

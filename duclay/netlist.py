@@ -31,6 +31,10 @@ def render_core(name, sizing, dummies=()):
                                                                         dummies=dummies)
 
 
+def render_cell(template, name, ports, sizing, **values):
+    return _environment.get_template(template).render(name=name, ports=ports, s=sizing, **values)
+
+
 def write(folder, name, text):
     path = Path(folder) / "netlist" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,294 @@
+"""Static gates from nmos and pmos rows between a substrate tap strip and an n-well tap strip."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..kit import KitError
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
+from ..mos import Row, RowError
+from .ring import TapRow
+
+SUPPLIES = ("VSS", "VDD")
+# fingers no wider than this, so that a driver scaled by 16 stays one row
+MAX_FINGER_UM = 1.0
+
+
+class LogicError(ValueError):
+    pass
+
+
+@dataclass
+class Gate:
+    """One gate: its nmos and pmos rows as patterns with devices (gate, source, drain) and finger widths."""
+
+    name: str
+    nmos: dict
+    nmos_pattern: str
+    nmos_width: float
+    pmos: dict
+    pmos_pattern: str
+    pmos_width: float
+    length: float = 0.13
+    rows: dict = field(default_factory=dict)
+
+
+def fingers_for(total, name, kit):
+    """Finger count and width for a device of `total` um: the fewest fingers of at most 1 um on the grid."""
+    count = max(1, math.ceil(total / MAX_FINGER_UM - 1e-9))
+    while count <= 64:
+        width = total / count
+        try:
+            kit.to_nm(round(width, 6), "finger width")
+            return count, round(width, 4)
+        except KitError:
+            count += 1
+    raise LogicError(f"{name}: {total:g} um splits into no fingers on the 5 nm grid")
+
+
+def inverter(kit, name, source, output, n_total, p_total, length=0.13):
+    """Inverter with its nmos and pmos split into fingers; an even count keeps both row ends on the rails."""
+    n_count, n_width = fingers_for(n_total, name, kit)
+    p_count, p_width = fingers_for(p_total, name, kit)
+    return Gate(name, {"A": (source, "VSS", output)}, "A" * n_count, n_width,
+                {"A": (source, "VDD", output)}, "A" * p_count, p_width, length)
+
+
+def nor2(kit, name, first, second, output, n_total, p_total, internal, length=0.13):
+    """Two-input NOR: parallel nmos, series pmos through `internal`."""
+    n_count, n_width = fingers_for(n_total, name, kit)
+    p_count, p_width = fingers_for(p_total, name, kit)
+    return Gate(name, {"A": (first, "VSS", output), "B": (second, "VSS", output)}, "A" * n_count + "B" * n_count,
+                n_width, {"A": (first, "VDD", internal), "B": (second, internal, output)},
+                "A" * p_count + "B" * p_count, p_width, length)
+
+
+class LogicStrip:
+    """Gates side by side over a VSS tap strip and under a VDD tap strip, wired on Metal3 and Metal4."""
+
+    def __init__(self, kit, name, gates, ports, title):
+        self.kit = kit
+        self.name = name
+        self.gates = gates
+        self.ports = list(ports)
+        self.title = title
+        names = [gate.name for gate in gates]
+        if len(set(names)) != len(names):
+            raise LogicError(f"{name}: gate names {names} repeat")
+        try:
+            for gate in gates:
+                gate.rows = {
+                    "nmos": Row(kit, "nmos", gate.nmos_width, gate.length, gate.nmos_pattern, gate.nmos,
+                                off_net="VSS", end_dummies=0),
+                    "pmos": Row(kit, "pmos", gate.pmos_width, gate.length, gate.pmos_pattern, gate.pmos,
+                                off_net="VDD", end_dummies=0),
+                }
+        except (RowError, KitError) as error:
+            raise LogicError(f"{name}: {error}") from None
+        used = {}
+        for gate in gates:
+            for row in gate.rows.values():
+                for net in set(row.source_drain_nets() + row.gate_nets()):
+                    used.setdefault(net, set()).add(gate.name)
+        self.used = used
+        missing = [port for port in self.ports if port not in used and port not in SUPPLIES]
+        if missing:
+            raise LogicError(f"{name}: ports {missing} belong to no gate")
+
+    def columns_of(self, gate):
+        """Nets of a gate that need a Metal3 column: supplies, ports, and nets shared with other gates or rows."""
+        nets = []
+        rows = gate.rows.values()
+        for net in dict.fromkeys(n for row in rows for n in row.source_drain_nets() + row.gate_nets()):
+            in_rows = sum(net in row.source_drain_nets() + row.gate_nets() for row in rows)
+            if net in SUPPLIES or net in self.ports or len(self.used[net]) > 1 or in_rows > 1:
+                nets.append(net)
+        return nets
+
+    def build(self, layout):
+        kit = self.kit
+        cell = Assembly(kit, layout, self.name)
+        grids = cell.grids
+        pitch_x, pitch_y = grids.poly_pitch, grids.row_pitch
+        metal2, metal3 = grids.metal["Metal2"], grids.metal["Metal3"]
+        m3, m4 = grids.routing["m3m2"], grids.routing["m3m4"]
+
+        # every gate as wide as its widest row and its columns need
+        x = pitch_x
+        placements = []
+        for gate in self.gates:
+            columns = self.columns_of(gate)
+            needed = (len(columns) + 1) * metal3.pitch + 2 * metal2.reach
+            pitches = max(max(row.cell_width for row in gate.rows.values()), needed)
+            pitches = int(math.ceil(pitches / pitch_x))
+            for kind, row in gate.rows.items():
+                row.min_pitches = pitches
+            placements.append((gate, x, columns))
+            x += pitches * pitch_x
+        width = x + pitch_x
+
+        # tap strips and rows
+        bottom = TapRow(kit, "ptap", width // pitch_x, "VSS")
+        bottom.draw(layout, f"{self.name}_vss", pitch_x, pitch_y)
+        cell.place(bottom.template, "vss_strip", [0, 0], reason="substrate tap strip under the nmos rows")
+        cell.note(bottom.cell.name, KLAYOUT, "tap diffusion, implant and contacts drawn as one strip")
+        y_n = bottom.bbox.height()
+        n_height = max(gate.rows["nmos"].plan_height() for gate in self.gates)
+        y_p = y_n + n_height
+        p_height = max(gate.rows["pmos"].plan_height() for gate in self.gates)
+        top = TapRow(kit, "ntap", width // pitch_x, "VDD")
+        top.draw(layout, f"{self.name}_vdd", pitch_x, pitch_y)
+        y_t = y_p + p_height
+        cell.place(top.template, "vdd_strip", [0, y_t // pitch_y], reason="n-well tap strip over the pmos rows")
+        cell.note(top.cell.name, KLAYOUT, "tap diffusion, well and contacts drawn as one strip")
+        height = y_t + top.bbox.height()
+
+        instances = {}
+        for gate, x0, _ in placements:
+            for kind, y in (("nmos", y_n), ("pmos", y_p)):
+                row = gate.rows[kind]
+                row_cell = row.draw(layout, f"{self.name}_{gate.name}_{kind}")
+                instances[(gate.name, kind)] = cell.place(
+                    CellTemplate(row_cell, row.bbox, row.tracks), f"{gate.name}_{kind}", [x0 // pitch_x, y // pitch_y],
+                    reason=f"{kind} row of {gate.name}")
+        cell.note("gate rows", KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
+        well_bottom = y_p + min(gate.rows["pmos"].plan["active"][0] for gate in self.gates) - kit.nm("NW_c")
+        cell.shape("NWell", db.Box(0, well_bottom, width, y_t + top.active.center().y))
+        cell.note("n-well", KLAYOUT, "one well under the pmos rows and the VDD strip")
+
+        # Metal2 rails on the tap strips
+        rails = {}
+        for net, strip, y0 in (("VSS", bottom, 0), ("VDD", top, y_t)):
+            y = y0 + strip.active.center().y
+            left = grid_point(m3, metal3.pitch // 2, y)
+            right = grid_point(m3, (width - metal3.pitch) // metal3.pitch * metal3.pitch + metal3.pitch // 2, y)
+            cell.route("m3m2", [left, right])
+            step = grids.metal["Metal1"].pitch * 2
+            for xv in range(strip.active.left + step, strip.active.right - step // 2, step):
+                xv -= xv % kit.grid
+                cell.shape("Via1", db.Box(xv - metal2.via // 2, y - metal2.via // 2, xv + metal2.via // 2,
+                                          y + metal2.via // 2))
+            rails[net] = y
+        cell.note("rails", LAYGO2, "Metal2 over each tap strip, tied down by Via1")
+
+        # a Metal3 column for every net a gate shares, landing on its tracks
+        self.columns = {}
+        for gate, x0, columns in placements:
+            first = x0 + metal2.reach + metal3.width
+            k0 = int(math.ceil((first - metal3.pitch // 2) / metal3.pitch))
+            for k, net in enumerate(columns):
+                xc = (k0 + k) * metal3.pitch + metal3.pitch // 2
+                stops = []
+                for kind in ("nmos", "pmos"):
+                    stops += [int(round(p.center[1])) for p in instances[(gate.name, kind)].pins.values()
+                              if p.netname == net]
+                if net in rails:
+                    stops.append(rails[net])
+                self.columns.setdefault(net, []).append((xc, sorted(stops)))
+        self.links = {}
+        lines = iter(range(pitch_y, height, pitch_y))
+        for net, entries in self.columns.items():
+            if len(entries) > 1 and net not in SUPPLIES:
+                try:
+                    self.links[net] = next(lines)
+                except StopIteration:
+                    raise LayoutError(f"{self.name}: no Metal4 line is left for {net}") from None
+        for net, entries in self.columns.items():
+            for xc, stops in entries:
+                ys = list(stops) + ([self.links[net]] if net in self.links else [])
+                low, high = min(ys), max(ys)
+                if high > low:
+                    cell.shape("Metal3", db.Box(xc - metal3.width // 2, low - metal3.reach,
+                                                xc + metal3.width // 2, high + metal3.reach))
+                else:
+                    cell.shape("Metal3", db.Box(xc - metal3.width // 2, low - 2 * metal3.reach,
+                                                xc + metal3.width // 2, low + 2 * metal3.reach))
+                for y in stops:
+                    cell.via("m3m2", grid_point(m3, xc, y))
+                if net in self.links:
+                    cell.via("m3m4", grid_point(m4, xc, self.links[net]))
+            if net in self.links:
+                xs = [xc for xc, _ in entries]
+                cell.route("m3m4", [grid_point(m4, min(xs), self.links[net]), grid_point(m4, max(xs), self.links[net])])
+        cell.note("Metal3 columns", KLAYOUT, "each column spans tracks and a Metal4 line, which share no one grid")
+        cell.note("Metal4 links", LAYGO2, "one Metal4 line a net between gates")
+
+        # ports on the first column of each net
+        pin = metal3.width // 2
+        for net in self.ports:
+            if net in SUPPLIES:
+                strip = bottom if net == "VSS" else top
+                y0 = 0 if net == "VSS" else y_t
+                box = strip.active.moved(0, y0)
+                cell.label(net, "Metal1", db.Box(box.left, box.bottom, box.left + box.height(), box.top))
+                continue
+            xc, stops = self.columns[net][0]
+            y = stops[0]
+            cell.label(net, "Metal3", db.Box(xc - pin, y - pin, xc + pin, y + pin))
+        self.bbox = db.Box(0, 0, width, height)
+        return cell
+
+    def devices(self):
+        found = []
+        for gate in self.gates:
+            for kind, row in gate.rows.items():
+                for entry in row.instances():
+                    found.append(dict(entry, name=f"{gate.name}_{kind}_{entry['name']}"))
+        return found
+
+    def intent(self):
+        return {"cell": self.name, "pairs": [], "dummies": [], "rings": []}
+
+    def symmetry(self):
+        return {}
+
+
+class SRLatch(LogicStrip):
+    """Isolating inverters on OUTN and OUTP, the NOR latch and the output inverters."""
+
+    PORTS = ["OUTP", "OUTN", "Q", "QB", "VDD", "VSS"]
+
+    def __init__(self, kit, name, sizing):
+        s = sizing
+        total = lambda device: device.width
+        gates = [
+            inverter(kit, "IS", "OUTN", "SET", total(s.isolate_n), total(s.isolate_p)),
+            nor2(kit, "L1", "SET", "LQ", "LQB", total(s.nor_n), total(s.nor_p), "L1"),
+            inverter(kit, "BQ", "LQB", "Q", total(s.buffer_n), total(s.buffer_p)),
+            inverter(kit, "BQB", "LQ", "QB", total(s.buffer_n), total(s.buffer_p)),
+            nor2(kit, "L2", "RESET", "LQB", "LQ", total(s.nor_n), total(s.nor_p), "L2"),
+            inverter(kit, "IR", "OUTP", "RESET", total(s.isolate_n), total(s.isolate_p)),
+        ]
+        super().__init__(kit, name, gates, self.PORTS, "SR output latch behind its isolating inverters")
+        self.sizing = sizing
+
+    def netlist(self):
+        from .. import netlist
+        return netlist.render_cell("srlatch.spice.j2", self.name, self.PORTS, self.sizing)
+
+
+class TrimDrivers(LogicStrip):
+    """Two inverters a trim bit, scaled with the bit, and one each for TRIMH and TRIMQ."""
+
+    def __init__(self, kit, name, sizing, bits=5):
+        s = sizing
+        gates = []
+        for bit in range(bits):
+            first, second = (f"PLQ{bit}", f"PLP{bit}") if bit == bits - 1 else (f"PLP{bit}", f"PLQ{bit}")
+            scale = 2 ** bit
+            gates.append(inverter(kit, f"D{bit}a", f"TRIM{bit}", first, s.driver_n.width * scale,
+                                  s.driver_p.width * scale))
+            gates.append(inverter(kit, f"D{bit}b", first, second, s.driver_n.width * scale, s.driver_p.width * scale))
+        gates.append(inverter(kit, "DHa", "TRIMH", "PLPH", s.driver_n.width, s.driver_p.width))
+        gates.append(inverter(kit, "DQa", "TRIMQ", "PLPQ", s.driver_n.width, s.driver_p.width))
+        self.ports_order = ([f"TRIM{bit}" for bit in range(bits - 1, -1, -1)] + ["TRIMH", "TRIMQ"]
+                            + [f"PLP{bit}" for bit in range(bits)] + [f"PLQ{bit}" for bit in range(bits)]
+                            + ["PLPH", "PLPQ", "VDD", "VSS"])
+        super().__init__(kit, name, gates, self.ports_order, "plate drivers of the trim arrays")
+        self.sizing = sizing
+        self.bits = bits
+
+    def netlist(self):
+        from .. import netlist
+        return netlist.render_cell("trimdrivers.spice.j2", self.name, self.ports_order, self.sizing, bits=self.bits)

@@ -1,0 +1,65 @@
+import json
+
+import pytest
+
+from duclay import build, sizing
+from duclay.primitives.logic import LogicError, LogicStrip, SRLatch, TrimDrivers, fingers_for, inverter, nor2
+
+
+@pytest.mark.parametrize("total, expected", [
+    (6.4, (8, 0.8)),    # 7 fingers would be 0.914 um, off the grid
+    (0.4, (1, 0.4)),
+    (1.5, (2, 0.75)),
+    (2.0, (2, 1.0)),
+    (1.1, (2, 0.55)),
+])
+def test_fingers(kit, total, expected):
+    assert fingers_for(total, "gate", kit) == expected
+
+
+def test_nor_patterns(kit):
+    gate = nor2(kit, "L1", "SET", "LQ", "LQB", 1.0, 2.0, "L1")
+    assert gate.nmos_pattern == "AB" and gate.pmos_pattern == "AABB"
+    assert gate.pmos == {"A": ("SET", "VDD", "L1"), "B": ("LQ", "L1", "LQB")}
+
+
+def test_driver_scaled_by_its_bit(kit):
+    drivers = TrimDrivers(kit, "drivers", sizing.size(kit))
+    by_name = {gate.name: gate for gate in drivers.gates}
+    assert by_name["D4a"].nmos_pattern == "A" * 8 and by_name["D4a"].nmos_width == 0.8
+    assert by_name["D0a"].nmos_pattern == "A" and by_name["D0a"].nmos_width == 0.4
+    # bit 4 counts the other way, so its first inverter drives the Q plate
+    assert by_name["D4a"].nmos["A"] == ("TRIM4", "VSS", "PLQ4")
+    assert by_name["D3a"].nmos["A"] == ("TRIM3", "VSS", "PLP3")
+
+
+def test_port_of_no_gate(kit):
+    with pytest.raises(LogicError, match="belong to no gate"):
+        LogicStrip(kit, "strip", [inverter(kit, "I", "A", "Y", 0.5, 1.0)], ["A", "Z"], "one inverter")
+
+
+def test_repeated_gate_names(kit):
+    gates = [inverter(kit, "I", "A", "Y", 0.5, 1.0), inverter(kit, "I", "Y", "Z", 0.5, 1.0)]
+    with pytest.raises(LogicError, match="repeat"):
+        LogicStrip(kit, "strip", gates, ["A", "Z"], "two inverters")
+
+
+def test_internal_nets_get_no_column(kit):
+    latch = SRLatch(kit, "latch", sizing.size(kit))
+    by_name = {gate.name: gate for gate in latch.gates}
+    assert "L1" not in latch.columns_of(by_name["L1"])
+    assert set(latch.columns_of(by_name["L1"])) == {"SET", "LQ", "LQB", "VSS", "VDD"}
+
+
+@pytest.mark.parametrize("entry, ports", [
+    ({"cell": "latch", "kind": "latch"}, SRLatch.PORTS),
+    ({"cell": "drivers", "kind": "drivers"}, None),
+])
+def test_built_cells_label_every_port(kit, tmp_path, entry, ports):
+    build.build_cell(kit, entry, tmp_path)
+    report = json.loads((tmp_path / "reports" / f"{entry['cell']}.json").read_text())
+    netlist = (tmp_path / "netlist" / f"{entry['cell']}.spice").read_text()
+    header = next(line for line in netlist.splitlines() if line.startswith(".subckt")).split()[2:]
+    assert sorted(port["net"] for port in report["ports"]) == sorted(header)
+    if ports:
+        assert header == ports

@@ -42,6 +42,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `nwring` | n-well guard ring around a pmos row |
 | `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring |
 | `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.4 um nmos units each, every bit centred on the row, inside a substrate ring |
+| `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
 | `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
 
