@@ -31,6 +31,7 @@ class Gate:
     pmos_pattern: str
     pmos_width: float
     length: float = 0.13
+    mirror: bool = False
     rows: dict = field(default_factory=dict)
 
 
@@ -108,11 +109,11 @@ class LogicStrip:
 
     def build(self, layout):
         kit = self.kit
-        cell = Assembly(kit, layout, self.name)
-        grids = cell.grids
-        pitch_x, pitch_y = grids.poly_pitch, grids.row_pitch
-        metal2, metal3 = grids.metal["Metal2"], grids.metal["Metal3"]
-        m3, m4 = grids.routing["m3m2"], grids.routing["m3m4"]
+        from ..grids import Metal
+        from ..mos import Pitches
+        pitches_of = Pitches(kit, kit.nm("Gat_a"))
+        pitch_x, pitch_y = pitches_of.poly_pitch, pitches_of.track
+        metal2, metal3 = Metal(kit, "Metal2"), Metal(kit, "Metal3")
 
         # every gate as wide as its widest row and its columns need
         x = pitch_x
@@ -127,6 +128,13 @@ class LogicStrip:
             placements.append((gate, x, columns))
             x += pitches * pitch_x
         width = x + pitch_x
+
+        # Metal3 columns symmetric about the strip's middle, so mirrored gates stay on the grid
+        cell = Assembly(kit, layout, self.name, origin=(width // 2, 0))
+        grids = cell.grids
+        m3, m4 = grids.routing["m3m2"], grids.routing["m3m4"]
+        grid_x = lambda x: width // 2 + metal3.pitch // 2 + math.ceil((x - width // 2 - metal3.pitch // 2)
+                                                                       / metal3.pitch) * metal3.pitch
 
         # tap strips and rows
         bottom = TapRow(kit, "ptap", width // pitch_x, "VSS")
@@ -149,9 +157,15 @@ class LogicStrip:
             for kind, y in (("nmos", y_n), ("pmos", y_p)):
                 row = gate.rows[kind]
                 row_cell = row.draw(layout, f"{self.name}_{gate.name}_{kind}")
-                instances[(gate.name, kind)] = cell.place(
-                    CellTemplate(row_cell, row.bbox, row.tracks), f"{gate.name}_{kind}", [x0 // pitch_x, y // pitch_y],
-                    reason=f"{kind} row of {gate.name}")
+                if gate.mirror:
+                    instances[(gate.name, kind)] = cell.place(
+                        CellTemplate(row_cell, row.bbox, row.tracks), f"{gate.name}_{kind}",
+                        [(x0 + row.cell_width) // pitch_x, y // pitch_y], "MY",
+                        reason=f"{kind} row of {gate.name}, mirrored")
+                else:
+                    instances[(gate.name, kind)] = cell.place(
+                        CellTemplate(row_cell, row.bbox, row.tracks), f"{gate.name}_{kind}",
+                        [x0 // pitch_x, y // pitch_y], reason=f"{kind} row of {gate.name}")
         cell.note("gate rows", KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         well_bottom = y_p + min(gate.rows["pmos"].plan["active"][0] for gate in self.gates) - kit.nm("NW_c")
         cell.shape("NWell", db.Box(0, well_bottom, width, y_t + top.active.center().y))
@@ -161,8 +175,8 @@ class LogicStrip:
         rails = {}
         for net, strip, y0 in (("VSS", bottom, 0), ("VDD", top, y_t)):
             y = y0 + strip.active.center().y
-            left = grid_point(m3, metal3.pitch // 2, y)
-            right = grid_point(m3, (width - metal3.pitch) // metal3.pitch * metal3.pitch + metal3.pitch // 2, y)
+            left = grid_point(m3, grid_x(metal3.pitch // 2), y)
+            right = grid_point(m3, width - grid_x(metal3.pitch // 2), y)
             cell.route("m3m2", [left, right])
             step = grids.metal["Metal1"].pitch * 2
             for xv in range(strip.active.left + step, strip.active.right - step // 2, step):
@@ -175,10 +189,15 @@ class LogicStrip:
         # a Metal3 column for every net a gate shares, landing on its tracks
         self.columns = {}
         for gate, x0, columns in placements:
-            first = x0 + metal2.reach + metal3.width
-            k0 = int(math.ceil((first - metal3.pitch // 2) / metal3.pitch))
+            gate_width = gate.rows["nmos"].cell_width
+            # a mirrored gate takes the mirror image, about the strip's middle, of the columns
+            # it would have in its twin's place
+            start = width - x0 - gate_width if gate.mirror else x0
+            first = grid_x(start + metal2.reach + metal3.width)
             for k, net in enumerate(columns):
-                xc = (k0 + k) * metal3.pitch + metal3.pitch // 2
+                xc = first + k * metal3.pitch
+                if gate.mirror:
+                    xc = width - xc
                 stops = []
                 for kind in ("nmos", "pmos"):
                     stops += [int(round(p.center[1])) for p in instances[(gate.name, kind)].pins.values()
@@ -260,12 +279,18 @@ class SRLatch(LogicStrip):
             nor2(kit, "L2", "RESET", "LQB", "LQ", total(s.nor_n), total(s.nor_p), "L2"),
             inverter(kit, "IR", "OUTP", "RESET", total(s.isolate_n), total(s.isolate_p)),
         ]
+        # the right half mirrors the left, so OUTN and OUTP see the same input
+        for gate in gates[3:]:
+            gate.mirror = True
         super().__init__(kit, name, gates, self.PORTS, "SR output latch behind its isolating inverters")
         self.sizing = sizing
 
     def netlist(self):
         from .. import netlist
         return netlist.render_cell("srlatch.spice.j2", self.name, self.PORTS, self.sizing)
+
+    def intent(self):
+        return dict(super().intent(), twins=[["OUTN", "OUTP"], ["Q", "QB"]])
 
 
 class TrimDrivers(LogicStrip):
