@@ -346,6 +346,28 @@ Findings from our own runs
        schematic is not changed yet.
      - open
 
+   * - A5
+     - With one trim row per node, each row holds 37 units and their islands
+       and is 41.3 um long. Flanking the core, the two rows make the block
+       99.81 um wide and 4735 um2 in area, against the 250 um2 of the area
+       stretch row, and their node wiring adds about 18 fF to INTP and INTQ.
+     - medium
+     - None yet. Folding each array into rows above and below the input
+       pair, with every bit still centred, is the next layout step.
+     - The area figure of the primitives sign-off and ``make twin-caps``.
+     - open
+   * - A6
+     - On the extracted block (one run with ``signoff/strongarm.toml``
+       pointed at the layout) the untrimmed trip point moved 3.0 mV with the
+       last decision, energy reached 403 fJ at ff_hot, ss_hot gave no
+       decision in the window, and the benches took 130 CPU minutes.
+     - high
+     - Not found yet. The schematic, with the same dummies, shows neither the
+       hysteresis nor the energy. ``signoff/strongarm.toml`` keeps judging the
+       schematic, and the rows stay on the pending list with these figures.
+     - The rows of ``signoff/strongarm.toml`` once it points at the layout.
+     - open
+
 A row is closed when the test or run it names exists in the repository and
 runs in CI. Until then its status stays open and the matching item stands on
 ``signoff/pending``. A later change to the architecture gets the same kind of

@@ -12,9 +12,9 @@ trim.
 
 The schematic is ``duclay/templates/strongarm.spice.j2``, filled from
 ``duclay.sizing``, and ``make`` writes it to ``build/netlist/strongarm.spice``.
-The core (M0 to M10) is laid out as its own cell, ``strongarm_core``. The trim
-arrays, their drivers and the SR latch are not laid out yet, so the block is
-judged on its schematic.
+The core (M0 to M10) is laid out as its own cell, ``strongarm_core``, and the
+whole block as ``strongarm`` (see Block layout below). Sign-off still judges
+the specification on the schematic, for the reasons given there.
 
 Devices
 -------
@@ -131,6 +131,64 @@ DRC, LVS and extraction clean in the run of 2026-12-21.
 The split of the drain-to-gate coupling still follows the pair's point
 symmetry. INTP couples 0.92 fF to INP and 0.16 fF to INN, INTQ 0.98 fF to INN
 and 0.10 fF to INP, so the totals agree but the two sides differ by 0.06 fF.
+
+Block layout
+------------
+
+``duclay.blocks.strongarm`` builds the block from its parts. The core sits on
+the block axis. The INTP trim array lies left of it at the height of the input
+pair, and the INTQ array is its mirror image on the right, each in a substrate
+ring tied to the core's ring by Metal1. A Metal3 jog and a Metal4 strap, mirrored
+about the axis, join each array's node track to the core's INTP or INTQ column
+over the input pair. The plate drivers lie under the core, and a channel of
+Metal4 lines carries each plate line from its driver to a Metal3 column over its
+array. The SR latch lies over the core, turned upside down, so that its VDD
+strip meets the core's n-well ring, and Metal4 links mirrored about the axis
+take OUTN and OUTP up to its isolating inverters. The parts lose their own port
+labels, and the block labels its ports on metal in its top cell.
+
+The block schematic now lists the dummy fingers of the core rows (finding A4),
+which the layout has, so LVS matches the block. The block is 99.81 um by
+47.44 um (4735 um2). Each trim row is 41.3 um long, so the rows, not the core,
+set the width. DRC, LVS, extraction and the LEF (``build/lef/strongarm.lef``,
+written by ``duclay.lef`` from the GDS) pass as a cell of
+``signoff/primitives.toml``, and the own layout check passes on it.
+
+For one run, ``signoff/strongarm.toml`` was pointed at the layout with
+capacitance-only extraction (2026-12-21, not committed). The benches on the
+extracted block gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted block
+     - Schematic (same sizing)
+   * - offset_sigma
+     - 5.77 mV
+     - 5.73 mV
+   * - offset_sigma_ff_hot
+     - 5.91 mV
+     - 6.19 mV
+   * - trim_range
+     - no figure, the untrimmed trip point moved 3.0 mV with the last
+       decision (-1.11 mV and +1.94 mV at tt)
+     - 45.9 mV
+   * - energy
+     - 232.9 to 403.1 fJ, the worst at ff_hot
+     - 194.1 fJ
+   * - decision_time
+     - no decision within the window at ss_hot
+     - 769 ps at ss_cold
+
+The run took 130 CPU minutes, against about 30 on the schematic, because every
+finger of the extraction is its own device. The node wiring of the arrays adds
+about 18 fF to INTP and to INTQ (31.8 fF of wiring against 13.7 fF in the core
+alone), and each plate line carries 37 to 59 fF. Where the rest of the energy
+goes and what makes the hysteresis have not been found yet. Until the block
+meets its rows on the extraction and its benches fit the CI budget,
+``signoff/strongarm.toml`` judges the schematic and the rows stay on
+``signoff/pending`` with these figures.
 
 Trim
 ----

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import catalog, check, netlist, sizing
+from . import catalog, check, lef, netlist, sizing
 from .kit import KitError, load
 from .layout import LayoutError
 from .mos import RowError
@@ -18,6 +18,7 @@ from .primitives.ring import TapError
 from .primitives.tied import RingedRow, TappedRow
 from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
 from .blocks.core import CoreError, StrongArmCore
+from .blocks.strongarm import BlockError, StrongArmBlock
 from .primitives.logic import LogicError, SRLatch, TrimDrivers
 from .primitives.trim import TrimArray, TrimError
 from .sizing import SizingError
@@ -56,7 +57,10 @@ def primitive(kit, entry):
 
 
 def build_cell(kit, entry, out):
-    cell = primitive(kit, entry)
+    write_cell(kit, primitive(kit, entry), entry["cell"], out, entry)
+
+
+def write_cell(kit, cell, name, out, entry):
     layout = db.Layout()
     layout.dbu = 0.001
     assembly = cell.build(layout)
@@ -69,15 +73,15 @@ def build_cell(kit, entry, out):
     if intent.get("twins"):
         # twin nets measured on the GDS just written, for the report
         layout, top = check.read_gds(gds)
-        geometry = check.net_geometry(layout, top, kit)
+        geometry = check.net_geometry(layout, top, kit, intent.get("probes"))
         extra["twins"] = check.twin_table(geometry, intent["twins"])
         extra["twin_differences"] = check.twin_differences(geometry, intent["twins"])
         assembly.write(out, intent=intent, extra=extra)
     if hasattr(cell, "netlist"):
         text = cell.netlist()
     else:
-        text = netlist.render(entry["cell"], cell.title, cell.ports, cell.devices())
-    netlist.write(out, entry["cell"], text)
+        text = netlist.render(name, cell.title, cell.ports, cell.devices())
+    netlist.write(out, name, text)
 
 
 def sizing_report(chosen):
@@ -103,7 +107,8 @@ def sizing_report(chosen):
 
 def build_block(kit, out):
     chosen = sizing.size(kit)
-    netlist.write(out, "strongarm", netlist.render_block("strongarm", chosen))
+    write_cell(kit, StrongArmBlock(kit, "strongarm", chosen), "strongarm", out, {"cell": "strongarm", "kind": "block"})
+    lef.write(Path(out) / "gds" / "strongarm.gds", Path(out) / "lef" / "strongarm.lef", netlist.BLOCK_PORTS, kit)
     report, table = sizing_report(chosen)
     folder = Path(out) / "reports"
     folder.mkdir(parents=True, exist_ok=True)
@@ -130,10 +135,10 @@ def main(argv=None):
             print(f"built {entry['cell']}")
         if not args.cell or "strongarm" in args.cell:
             build_block(kit, args.out)
-            print("built strongarm (schematic only)")
+            print("built strongarm")
     except (KitError, RowError, PairError, MirrorError, TapError, LayoutError, BuildError, SizingError,
             CrossCoupledError, CoreError, TrimError, LogicError,
-            check.CheckError) as error:
+            BlockError, check.CheckError, lef.LefError) as error:
         print(f"duclay: {error}", file=sys.stderr)
         return 2
     return 0

@@ -31,6 +31,8 @@ def read_gds(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path}: expected one top cell, found {len(tops)}")
+    # flat, so that a net seen in two parts is one net wherever it is probed
+    tops[0].flatten(-1, True)
     return layout, tops[0]
 
 
@@ -54,8 +56,11 @@ def wire_widths(kit):
     return {name: metal1 if name == "Metal1" else other for name in METALS}
 
 
-def net_geometry(layout, cell, kit):
-    """Every labelled net's wire length on each metal (area over routing width, nm) and its vias on each via layer."""
+def net_geometry(layout, cell, kit, probes=None):
+    """Every labelled net's wire length on each metal (area over routing width, nm) and its vias on each via layer.
+
+    `probes` names unlabelled nets by a point on a metal: {"INTP": ["Metal3", x_um, y_um]}.
+    """
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(name, purpose="drawing"):
@@ -88,22 +93,28 @@ def net_geometry(layout, cell, kit):
     if circuit is None:
         raise CheckError(f"{cell.name}: the extraction found no circuit")
     widths = wire_widths(kit)
+    named = [(net.name, net) for net in circuit.each_net() if net.name]
+    for name, (layer_name, x, y) in (probes or {}).items():
+        if layer_name not in metals:
+            raise CheckError(f"{cell.name}: probe of {name} names no metal ({layer_name})")
+        net = l2n.probe_net(metals[layer_name], db.Point(round(x * 1000), round(y * 1000)))
+        if net is None:
+            raise CheckError(f"{cell.name}: no {layer_name} at ({x}, {y}) um to probe {name}")
+        named.append((name, net))
     found = {}
-    for net in circuit.each_net():
-        if not net.name:
-            continue
-        if net.name in found:
-            raise CheckError(f"{cell.name}: net {net.name} is labelled on two separate pieces")
+    for name, net in named:
+        if name in found:
+            raise CheckError(f"{cell.name}: net {name} is labelled on two separate pieces")
         entry = {}
-        for name, region in metals.items():
+        for layer_name, region in metals.items():
             area = l2n.shapes_of_net(net, region, True).merged().area()
             if area:
-                entry[name] = area / widths[name]
-        for name, region in vias.items():
+                entry[layer_name] = area / widths[layer_name]
+        for layer_name, region in vias.items():
             count = l2n.shapes_of_net(net, region, True).merged().count()
             if count:
-                entry[name] = count
-        found[net.name] = entry
+                entry[layer_name] = count
+        found[name] = entry
     return found
 
 
@@ -145,7 +156,7 @@ def check_twins(gds, intent_path, kit):
     if cell.name != intent["cell"]:
         raise CheckError(f"{gds}: top cell {cell.name} is not the intent's {intent['cell']}")
     twins = intent.get("twins", [])
-    return twin_differences(net_geometry(layout, cell, kit), twins), twins
+    return twin_differences(net_geometry(layout, cell, kit, intent.get("probes")), twins), twins
 
 
 class Fingers:
@@ -204,13 +215,15 @@ class Fingers:
         right = self._name(self.l2n.probe_net(self.diffusion, db.Point(box.right + step, middle)))
         return gate, left, right
 
-    def same(self, declared, found):
+    def same(self, declared, found, mapping=None):
         """A declared net matches a labelled net by name, and an unlabelled one by staying the same net."""
+        mapping = self.unnamed if mapping is None else mapping
         if found is None:
             return False
         if not found.startswith("unlabelled"):
             return found == declared
-        return self.unnamed.setdefault(declared, found) == found
+        return mapping.setdefault(declared, found) == found
+
 
 
 def _um(value):
@@ -251,44 +264,77 @@ def check_rings(layout, cell, kit, intent):
     return failures
 
 
-def _classify(fingers, pair, finger, failures):
-    """The device letter a finger's nets make it, checked against what the intent says it is."""
-    x, y = _um(finger["x_um"]), _um(finger["y_um"])
-    where = f"{pair['name']}: finger at ({finger['x_um']}, {finger['y_um']}) um"
-    box = fingers.gate(x, y)
-    if box is None:
-        failures.append(f"{where} is missing")
-        return None
+def _options(fingers, pair, finger, box):
+    """The mappings under which a finger is what the intent says it is (at most two, one a side)."""
     gate, left, right = fingers.nets(box)
     letter = finger["device"]
     if letter == "d":
-        if not fingers.same(pair["off"], gate):
-            failures.append(f"{where} should be a dummy on {pair['off']}, its gate is on {gate}")
-        return box
+        return [dict(fingers.unnamed)] if fingers.same(pair["off"], gate, dict(fingers.unnamed)) else []
     expected_gate, source, drain = pair["nets"][letter]
-    sides = {left, right}
-    if not fingers.same(expected_gate, gate) or not all(
-            any(fingers.same(net, side) for net in (source, drain)) for side in sides):
-        failures.append(f"{where} should be {letter} ({expected_gate}; {source}, {drain}), "
-                        f"found gate {gate} between {left} and {right}")
-    return box
+    found = []
+    for first, second in ((left, right), (right, left)):
+        trial = dict(fingers.unnamed)
+        if all(fingers.same(declared, net, trial) for declared, net in
+               ((expected_gate, gate), (source, first), (drain, second))) and trial not in found:
+            found.append(trial)
+    return found
+
+
+def _describe(fingers, pair, finger, box):
+    gate, left, right = fingers.nets(box)
+    where = f"{pair['name']}: finger at ({finger['x_um']}, {finger['y_um']}) um"
+    if finger["device"] == "d":
+        return f"{where} should be a dummy on {pair['off']}, its gate is on {gate}"
+    expected_gate, source, drain = pair["nets"][finger["device"]]
+    return (f"{where} should be {finger['device']} ({expected_gate}; {source}, {drain}), "
+            f"found gate {gate} between {left} and {right}")
 
 
 def check_pairs(fingers, intent):
+    """Every finger where the intent puts it with its device's nets, then each pair's kind.
+
+    Unlabelled nets are named by the fingers themselves. A finger whose source and drain
+    could be either way round waits until fingers on labelled nets have fixed them.
+    """
     failures = []
+    pending, found = [], {}
     for pair in intent.get("pairs", []):
         if "fingers" not in pair:
             failures.append(f"{pair.get('name')}: the intent lists no fingers")
             continue
-        found = {}
         for finger in pair["fingers"]:
-            box = _classify(fingers, pair, finger, failures)
-            if box is not None:
-                found.setdefault(finger["device"], []).append(box.center())
+            box = fingers.gate(_um(finger["x_um"]), _um(finger["y_um"]))
+            if box is None:
+                failures.append(f"{pair['name']}: finger at ({finger['x_um']}, {finger['y_um']}) um is missing")
+                continue
+            pending.append((pair, finger, box))
+    while pending:
+        waiting, progress = [], False
+        for pair, finger, box in pending:
+            options = _options(fingers, pair, finger, box)
+            if len(options) > 1:
+                waiting.append((pair, finger, box))
+                continue
+            progress = True
+            if not options:
+                failures.append(_describe(fingers, pair, finger, box))
+                continue
+            fingers.unnamed = options[0]
+            found.setdefault(pair["name"], {}).setdefault(finger["device"], []).append(box.center())
+        if waiting and not progress:
+            # nothing fixes the rest, so the first one's first reading stands
+            pair, finger, box = waiting[0]
+            fingers.unnamed = _options(fingers, pair, finger, box)[0]
+        pending = waiting
+
+    for pair in intent.get("pairs", []):
+        if "fingers" not in pair:
+            continue
+        mine = found.get(pair["name"], {})
         if pair["kind"] == "common_centroid":
             centres = {}
             for letter in pair["nets"]:
-                points = found.get(letter, [])
+                points = mine.get(letter, [])
                 if not points:
                     failures.append(f"{pair['name']}: no finger of {letter} found")
                     continue
@@ -308,13 +354,13 @@ def check_pairs(fingers, intent):
         elif pair["kind"] == "mirror":
             axis = _um(pair["axis_x_um"])
             for letter, twin in (("A", "B"), ("d", "d")):
-                mine = sorted((p.x, p.y) for p in found.get(letter, []) if letter != "d" or p.x < axis)
-                theirs = sorted((2 * axis - p.x, p.y) for p in found.get(twin, []) if twin != "d" or p.x > axis)
-                if len(mine) != len(theirs) or any(abs(a[0] - b[0]) > TOLERANCE_NM or a[1] != b[1]
-                                                    for a, b in zip(mine, theirs)):
+                left = sorted((p.x, p.y) for p in mine.get(letter, []) if letter != "d" or p.x < axis)
+                right = sorted((2 * axis - p.x, p.y) for p in mine.get(twin, []) if twin != "d" or p.x > axis)
+                if len(left) != len(right) or any(abs(a[0] - b[0]) > TOLERANCE_NM or a[1] != b[1]
+                                                  for a, b in zip(left, right)):
                     what = "fingers" if letter == "A" else "dummies"
                     failures.append(f"{pair['name']}: the {what} right of the axis are not the mirror image "
-                                    f"of those left of it ({len(mine)} against {len(theirs)})")
+                                    f"of those left of it ({len(left)} against {len(right)})")
     return failures
 
 
@@ -332,7 +378,7 @@ def check_cell(gds, intent_path, kit):
         "dummies": check_dummies(fingers, intent),
         "rings": check_rings(layout, cell, kit, intent),
         "pairs": check_pairs(fingers, intent),
-        "twins": twin_differences(net_geometry(layout, cell, kit), intent.get("twins", [])),
+        "twins": twin_differences(net_geometry(layout, cell, kit, intent.get("probes")), intent.get("twins", [])),
     }
 
 

@@ -18,9 +18,9 @@ def render(name, title, ports, devices, template="cell.spice.j2"):
 BLOCK_PORTS = ("CLK", "INP", "INN", "Q", "QB", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMH", "TRIMQ", "VDD", "VSS")
 
 
-def render_block(name, sizing, bits=5):
+def render_block(name, sizing, bits=5, dummies=()):
     template = _environment.get_template("strongarm.spice.j2")
-    return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits)
+    return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits, dummies=dummies)
 
 
 CORE_PORTS = ("CLK", "INP", "INN", "INTP", "INTQ", "OUTP", "OUTN", "VDD", "VSS")

@@ -22,8 +22,11 @@ def value(text, where):
 
 
 def net_of(node):
-    """The net a node of Magic's resistance extraction belongs to (OUTP__label5xn1 is a piece of OUTP)."""
-    return node.split("__")[0]
+    """The net a node of Magic's resistance extraction belongs to (OUTP__label5xn1 is a piece of OUTP).
+
+    Nets without a label come back in lower case (intp), so names are compared in upper case.
+    """
+    return node.split("__")[0].upper()
 
 
 def capacitances(path):

@@ -55,3 +55,10 @@ def test_netlist_without_capacitors(tmp_path):
     path.write_text(".subckt pair DA DB\n.ends\n")
     with pytest.raises(twincap.TwinCapError, match="no capacitor"):
         twincap.capacitances(path)
+
+
+def test_unlabelled_nets_in_lower_case(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text("Cw0 intp__a_1_2n1 VSS 1f\nCw1 intq VSS 1.1f\nCw2 INTP__label0xn1 intq__a_3 0.5f\n")
+    (row,) = twincap.report(path, [["INTP", "INTQ"]])
+    assert row[2:4] == (pytest.approx(1.5), pytest.approx(1.6))

@@ -308,6 +308,9 @@ class StrongArmCore:
             cell.label(net, "Metal1", db.Box(side.left, y - pin, side.right, y + pin))
 
         self.placed = {"tail": (tail_x, y_tail), "nmos": nmos, "pmos": pmos, "precharge": precharge, "pair": pair}
+        # where a block picks up the core's nets
+        self.routes = {"INTP": (x_intp, bottom, y_intp), "OUTN": (x_outn, nmos["tracks"]["D"], y_outn),
+                       "pair_axis": pair["axis"][1], "rings": {name: ring for name, ring, _ in self.rings}}
         self.assembly = cell
         return cell
 

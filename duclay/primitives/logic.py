@@ -246,6 +246,9 @@ class LogicStrip:
             y = stops[0]
             cell.label(net, "Metal3", db.Box(xc - pin, y - pin, xc + pin, y + pin))
         self.bbox = db.Box(0, 0, width, height)
+        self.rails = rails
+        self.rails_span = (grid_x(metal3.pitch // 2), width - grid_x(metal3.pitch // 2))
+        self.assembly = cell
         return cell
 
     def devices(self):

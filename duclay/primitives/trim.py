@@ -251,6 +251,10 @@ class TrimArray:
         return list(found.values())
 
     def intent(self):
+        return dict(self.intent_entries(), rings=[ring_intent(self.ring, OFF)])
+
+    def intent_entries(self):
+        """Bits and dummies of the row as drawn, without a ring."""
         centre = self.width / 2
         groups = []
         for bit in range(self.bits):
@@ -260,7 +264,7 @@ class TrimArray:
                            "fingers": [{"device": "A", "x_um": um(f["x"]), "y_um": um(f["y"])} for f in fingers]})
         dummies = [{"row": "trim", "index": k, "x_um": um(f["x"]), "y_um": um(f["y"]), "gate": OFF}
                    for k, f in enumerate(f for f in self.fingers if f["kind"] == "dummy")]
-        return {"cell": self.name, "pairs": groups, "dummies": dummies, "rings": [ring_intent(self.ring, OFF)]}
+        return {"cell": self.name, "pairs": groups, "dummies": dummies}
 
     def symmetry(self):
         centre = self.width / 2

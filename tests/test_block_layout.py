@@ -1,0 +1,84 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from duclay import build, check, lef, netlist
+
+
+@pytest.fixture(scope="module")
+def block(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("block")
+    assert build.main([str(out), "--cell", "strongarm"]) == 0
+    return out
+
+
+def test_ports_labelled_in_the_top_cell(block):
+    report = json.loads((block / "reports" / "strongarm.json").read_text())
+    assert sorted(port["net"] for port in report["ports"]) == sorted(netlist.BLOCK_PORTS)
+    layout = db.Layout()
+    layout.read(str(block / "gds" / "strongarm.gds"))
+    for cell in layout.each_cell():
+        if cell.name != "strongarm":
+            texts = [s for layer in layout.layer_indexes() for s in cell.shapes(layer).each() if s.is_text()]
+            assert not texts, f"{cell.name} still holds labels"
+
+
+def test_layout_check_passes(block, kit):
+    results = check.check_cell(block / "gds" / "strongarm.gds", block / "intent" / "strongarm.json", kit)
+    assert results == {rule: [] for rule in check.RULES}
+    intent = json.loads((block / "intent" / "strongarm.json").read_text())
+    names = {pair["name"] for pair in intent["pairs"]}
+    assert {"input_pair", "cross_coupled_n", "trim_p_bit4", "trim_q_bit4"} <= names
+
+
+def test_trim_arrays_mirrored(block):
+    intent = json.loads((block / "intent" / "strongarm.json").read_text())
+    axis = intent["axis_um"][0]
+    pairs = {pair["name"]: pair for pair in intent["pairs"]}
+    for bit in range(5):
+        p = sorted(f["x_um"] for f in pairs[f"trim_p_bit{bit}"]["fingers"])
+        q = sorted(round(2 * axis - f["x_um"], 4) for f in pairs[f"trim_q_bit{bit}"]["fingers"])
+        assert p == q and len(p) == 2 ** bit
+        assert pairs[f"trim_q_bit{bit}"]["nets"]["A"] == ["INTQ", f"PLQ{bit}", f"PLQ{bit}"]
+
+
+def test_schematic_lists_the_core_dummies(block):
+    text = (block / "netlist" / "strongarm.spice").read_text()
+    assert "* dummy fingers of the layout rows, gates on the off rail" in text
+    assert "XMD0 INTP VSS INTP VSS" in text
+
+
+def test_lef_pins_and_size(block):
+    text = (block / "lef" / "strongarm.lef").read_text()
+    report = json.loads((block / "reports" / "strongarm.json").read_text())
+    right, top = report["bbox_um"][2], report["bbox_um"][3]
+    assert f"SIZE {right:.3f} BY {top:.3f} ;" in text
+    for port in netlist.BLOCK_PORTS:
+        assert f"  PIN {port}\n" in text
+    assert "DIRECTION OUTPUT" in text.split("PIN Q\n")[1].split("END Q")[0]
+    assert "USE GROUND" in text.split("PIN VSS\n")[1]
+    clk = next(p for p in report["ports"] if p["net"] == "CLK")
+    box = " ".join(f"{v / 1000:.3f}" for v in clk["box"])
+    assert f"RECT {box} ;" in text
+
+
+def test_lef_refuses_a_port_without_a_pin(block, kit, tmp_path):
+    with pytest.raises(lef.LefError, match=r"ports \['SCAN'\] have no labelled pin"):
+        lef.write(block / "gds" / "strongarm.gds", tmp_path / "x.lef", ["CLK", "SCAN"], kit)
+
+
+def test_lef_refuses_a_layout_left_of_its_origin(kit, tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("moved")
+    cell.shapes(layout.layer(*kit.layer("Metal1"))).insert(db.Box(-100, 0, 500, 500))
+    layout.write(str(tmp_path / "moved.gds"))
+    with pytest.raises(lef.LefError, match="left of its origin"):
+        lef.write(tmp_path / "moved.gds", tmp_path / "moved.lef", [], kit)
+
+
+def test_lef_command_line(block, tmp_path, capsys):
+    assert lef.main([str(block / "gds" / "strongarm.gds"), str(tmp_path / "a.lef"), "CLK"]) == 0
+    assert lef.main([str(tmp_path / "none.gds"), str(tmp_path / "b.lef"), "CLK"]) == 2
+    assert "no such GDS" in capsys.readouterr().err
