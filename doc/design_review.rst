@@ -338,12 +338,15 @@ Findings from our own runs
        but the block schematic that the benches simulate does not list
        them.
      - medium
-     - The core's schematic lists every dummy of its rows, generated from
-       the same row patterns as the layout, and passes LVS. The block
-       schematic takes the same list when the block is laid out, and the
-       benches then see the dummies' load.
-     - LVS of ``strongarm_core`` in ``signoff/primitives.toml``. The block
-       schematic is not changed yet.
+     - The core's schematic, and the block's LVS schematic
+       (``strongarm_layout.spice``), list every dummy of the rows, generated
+       from the same row patterns as the layout, and pass LVS. The benches'
+       schematic does not: with the dummies it reached 223.4 fJ at ff_hot and
+       0.38 mV of trip-point hysteresis at ss_hot, so rows met on the
+       schematic would fail. The load is taken into the benches with the
+       extracted block, once the block meets its rows there.
+     - LVS of ``strongarm_core`` and ``strongarm`` in
+       ``signoff/primitives.toml``.
      - open
 
    * - A5
@@ -362,9 +365,13 @@ Findings from our own runs
        last decision, energy reached 403 fJ at ff_hot, ss_hot gave no
        decision in the window, and the benches took 130 CPU minutes.
      - high
-     - Not found yet. The schematic, with the same dummies, shows neither the
-       hysteresis nor the energy. ``signoff/strongarm.toml`` keeps judging the
-       schematic, and the rows stay on the pending list with these figures.
+     - Not found yet. With the coupling between the latch's state nets (LQ,
+       LQB, Q, QB) and OUTN, OUTP, INTP and INTQ taken out of the extraction,
+       the trip points stayed at -1.110 and +1.937 mV, so the latch's state
+       does not couple back. With the dummies alone, the schematic shows
+       0.38 mV at ss_hot and 223.4 fJ, so the extra load is a likely part.
+       ``signoff/strongarm.toml`` keeps judging the schematic, and the rows
+       stay on the pending list with these figures.
      - The rows of ``signoff/strongarm.toml`` once it points at the layout.
      - open
 

@@ -147,8 +147,12 @@ strip meets the core's n-well ring, and Metal4 links mirrored about the axis
 take OUTN and OUTP up to its isolating inverters. The parts lose their own port
 labels, and the block labels its ports on metal in its top cell.
 
-The block schematic now lists the dummy fingers of the core rows (finding A4),
-which the layout has, so LVS matches the block. The block is 99.81 um by
+LVS holds the block to ``build/netlist/strongarm_layout.spice``, which is the
+block schematic with the dummy fingers of the core rows added (finding A4).
+The benches still simulate the schematic without them. With the dummies in the
+benches' schematic, energy rose to 223.4 fJ at ff_hot and the trim search saw
+0.38 mV of hysteresis at ss_hot (a CI run of this change on a clean clone), so
+both rows, met on the schematic until now, would fail. The block is 99.81 um by
 47.44 um (4735 um2). Each trim row is 41.3 um long, so the rows, not the core,
 set the width. DRC, LVS, extraction and the LEF (``build/lef/strongarm.lef``,
 written by ``duclay.lef`` from the GDS) pass as a cell of

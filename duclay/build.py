@@ -107,7 +107,12 @@ def sizing_report(chosen):
 
 def build_block(kit, out):
     chosen = sizing.size(kit)
-    write_cell(kit, StrongArmBlock(kit, "strongarm", chosen), "strongarm", out, {"cell": "strongarm", "kind": "block"})
+    block = StrongArmBlock(kit, "strongarm", chosen)
+    write_cell(kit, block, "strongarm", out, {"cell": "strongarm", "kind": "block"})
+    # The benches simulate the schematic without the rows' dummies, as before the block
+    # was drawn; LVS holds the layout to the one with them (design review finding A4).
+    netlist.write(out, "strongarm", netlist.render_block("strongarm", chosen))
+    netlist.write(out, "strongarm_layout", block.netlist())
     lef.write(Path(out) / "gds" / "strongarm.gds", Path(out) / "lef" / "strongarm.lef", netlist.BLOCK_PORTS, kit)
     report, table = sizing_report(chosen)
     folder = Path(out) / "reports"

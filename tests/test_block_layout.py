@@ -43,10 +43,13 @@ def test_trim_arrays_mirrored(block):
         assert pairs[f"trim_q_bit{bit}"]["nets"]["A"] == ["INTQ", f"PLQ{bit}", f"PLQ{bit}"]
 
 
-def test_schematic_lists_the_core_dummies(block):
-    text = (block / "netlist" / "strongarm.spice").read_text()
+def test_layout_schematic_lists_the_core_dummies(block):
+    text = (block / "netlist" / "strongarm_layout.spice").read_text()
+    assert ".subckt strongarm CLK INP INN Q QB" in text
     assert "* dummy fingers of the layout rows, gates on the off rail" in text
     assert "XMD0 INTP VSS INTP VSS" in text
+    # the benches' schematic stays without them (design review finding A4)
+    assert "XMD0" not in (block / "netlist" / "strongarm.spice").read_text()
 
 
 def test_lef_pins_and_size(block):
