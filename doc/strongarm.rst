@@ -185,11 +185,44 @@ extracted block gave:
      - no decision within the window at ss_hot
      - 769 ps at ss_cold
 
-The run took 130 CPU minutes, against about 30 on the schematic, because every
-finger of the extraction is its own device. The node wiring of the arrays adds
-about 18 fF to INTP and to INTQ (31.8 fF of wiring against 13.7 fF in the core
-alone), and each plate line carries 37 to 59 fF. Where the rest of the energy
-goes and what makes the hysteresis have not been found yet. Until the block
+The run took 130 CPU minutes, because every finger of the extraction is its
+own device:
+
+.. list-table:: Bench time on the extracted block (the same run, one thread a run)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Run minutes
+     - Longest run
+   * - offset (40 samples at tt and at ff_hot)
+     - 80
+     - 73.0
+     - 158 s
+   * - trim
+     - 7
+     - 30.6
+     - 321 s
+   * - decision
+     - 7
+     - 23.4
+     - 249 s
+   * - energy
+     - 7
+     - 3.4
+     - 36 s
+
+The node wiring of the arrays adds about 18 fF to INTP and to INTQ (31.8 fF of
+wiring against 13.7 fF in the core alone), and the plate lines carry 363 fF of
+the block's 534 fF of wiring, 37 to 59 fF each. To see where the energy goes,
+the extraction was edited and the energy bench run at ff_hot with
+``signoff sim`` (extractions and configurations not committed). Without the
+wiring capacitance of INTP and INTQ the block took 317.5 fJ instead of
+402.6 fJ, and without that of OUTN and OUTP 362.6 fJ. signoff refuses an
+extraction that holds under half of Magic's wiring, so the plate lines could
+not be taken out the same way. The latch's own nets carry 8 to 14 fF of wiring
+each (LQ, LQB, SET, RESET), and the schematic carries none, so the latch is a
+likely share of the rest. What makes the hysteresis has not been found yet. Until the block
 meets its rows on the extraction and its benches fit the CI budget,
 ``signoff/strongarm.toml`` judges the schematic and the rows stay on
 ``signoff/pending`` with these figures.
