@@ -129,7 +129,7 @@ class StrongArmBlock:
         lines_q = (mirror(lines_p[2]), bottom, mirror(lines_p[0]), top)
         ring_p = draw_ring(cell, lines_p, "ptap")
         ring_q = draw_ring(cell, lines_q, "ptap")
-        for ring, instance, side in ((ring_p, trim_p, None), (ring_q, trim_q, None)):
+        for ring, instance in ((ring_p, trim_p), (ring_q, trim_q)):
             for pin in instance.pins.values():
                 if pin.netname == OFF:
                     (x0, y0), (x1, y1) = pin.bbox.tolist()
@@ -246,8 +246,6 @@ class StrongArmBlock:
             cell.shape("Metal3", db.Box(x - metal3.width // 2, y - metal3.reach, x + metal3.width // 2,
                                         bus[net] + metal3.reach))
             cell.via("m3m2", grid_point(m3, x, y))
-        vdd_line_left = min(x_drv_vdd, x_vdd_link)
-        vss_line_right = max(x_drv_vss, mirror(x_vdd_link))
         for net, xs in (("VDD", [x_drv_vdd, x_vdd_link, mirror(slots[P_NETS["half"]]),
                                  mirror(slots[P_NETS["quarter"]])]),
                         ("VSS", [x_drv_vss, mirror(x_vdd_link)])):
@@ -271,7 +269,6 @@ class StrongArmBlock:
         cell.shape("Metal2", db.Box(x_vss_link - pad, ring_line - metal2.width // 2, x_vss_link + pad,
                                     ring_line + metal2.width // 2))
         cell.note("supply links", LAYGO2, "Metal3 and Metal4 between the rails of the drivers, the latch and the channel")
-        del vdd_line_left, vss_line_right
 
         # ports
         pin = metal3.width // 2

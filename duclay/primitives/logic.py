@@ -5,9 +5,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .. import netlist
+from ..grids import Metal
 from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
-from ..mos import Row, RowError
+from ..mos import Pitches, Row, RowError
 from .ring import TapRow
 
 SUPPLIES = ("VSS", "VDD")
@@ -109,8 +111,6 @@ class LogicStrip:
 
     def build(self, layout):
         kit = self.kit
-        from ..grids import Metal
-        from ..mos import Pitches
         pitches_of = Pitches(kit, kit.nm("Gat_a"))
         pitch_x, pitch_y = pitches_of.poly_pitch, pitches_of.track
         metal2, metal3 = Metal(kit, "Metal2"), Metal(kit, "Metal3")
@@ -289,7 +289,6 @@ class SRLatch(LogicStrip):
         self.sizing = sizing
 
     def netlist(self):
-        from .. import netlist
         return netlist.render_cell("srlatch.spice.j2", self.name, self.PORTS, self.sizing)
 
     def intent(self):
@@ -318,5 +317,4 @@ class TrimDrivers(LogicStrip):
         self.bits = bits
 
     def netlist(self):
-        from .. import netlist
         return netlist.render_cell("trimdrivers.spice.j2", self.name, self.ports_order, self.sizing, bits=self.bits)

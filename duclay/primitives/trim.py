@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from ..kit import KitError
-from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError
+from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate
 from .ring import guard, ring_intent, strap_to_ring, um
 
 OFF = "VSS"
