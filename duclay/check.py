@@ -56,18 +56,13 @@ def wire_widths(kit):
     return {name: metal1 if name == "Metal1" else other for name in METALS}
 
 
-def net_geometry(layout, cell, kit, probes=None):
-    """Every labelled net's wire length on each metal (area over routing width, nm) and its vias on each via layer.
-
-    `probes` names unlabelled nets by a point on a metal: {"INTP": ["Metal3", x_um, y_um]}.
-    """
+def connectivity(layout, cell, kit):
+    """Nets of the cell from diffusion (cut by the gates), poly, contacts, metals and vias, named by labels."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
-    def layer(name, purpose="drawing"):
-        index = layout.find_layer(*kit.layer(name, purpose))
-        if index is None:
-            return l2n.make_layer(f"{name}_{purpose}")
-        return l2n.make_layer(index, f"{name}_{purpose}")
+    def layer(name):
+        index = layout.find_layer(*kit.layer(name))
+        return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
 
     active, poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
     diffusion = active - poly
@@ -85,9 +80,18 @@ def net_geometry(layout, cell, kit, probes=None):
     for name in METALS:
         index = layout.find_layer(*kit.layer(name, "label"))
         if index is not None:
-            text = l2n.make_text_layer(index, f"{name}_label")
-            l2n.connect(metals[name], text)
+            l2n.connect(metals[name], l2n.make_text_layer(index, f"{name}_label"))
     l2n.extract_netlist()
+    return l2n, {"diffusion": diffusion, "poly": poly, "metals": metals, "vias": vias}
+
+
+def net_geometry(layout, cell, kit, probes=None):
+    """Every labelled net's wire length on each metal (area over routing width, nm) and its vias on each via layer.
+
+    `probes` names unlabelled nets by a point on a metal: {"INTP": ["Metal3", x_um, y_um]}.
+    """
+    l2n, layers = connectivity(layout, cell, kit)
+    metals, vias = layers["metals"], layers["vias"]
 
     circuit = l2n.netlist().circuit_by_name(cell.name)
     if circuit is None:
@@ -164,30 +168,8 @@ class Fingers:
 
     def __init__(self, layout, cell, kit):
         self.kit = kit
-        self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-        def layer(name, purpose="drawing"):
-            index = layout.find_layer(*kit.layer(name, purpose))
-            return l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
-
-        active, self.poly, contact = layer("Activ"), layer("GatPoly"), layer("Cont")
-        self.diffusion = active - self.poly
-        l2n.register(self.diffusion, "diffusion")
-        metals = [layer(name) for name in METALS]
-        vias = [layer(name) for name in VIAS]
-        for region in [self.diffusion, self.poly, contact] + metals + vias:
-            l2n.connect(region)
-        l2n.connect(contact, self.diffusion)
-        l2n.connect(contact, self.poly)
-        l2n.connect(contact, metals[0])
-        for k, via in enumerate(vias):
-            l2n.connect(metals[k], via)
-            l2n.connect(via, metals[k + 1])
-        for k, name in enumerate(METALS):
-            index = layout.find_layer(*kit.layer(name, "label"))
-            if index is not None:
-                l2n.connect(metals[k], l2n.make_text_layer(index, f"{name}_label"))
-        l2n.extract_netlist()
+        self.l2n, layers = connectivity(layout, cell, kit)
+        self.poly, self.diffusion = layers["poly"], layers["diffusion"]
         gates = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly"))))
                  & db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))).merged()
         self.gates = [polygon.bbox() for polygon in gates.each()]
@@ -223,7 +205,6 @@ class Fingers:
         if not found.startswith("unlabelled"):
             return found == declared
         return mapping.setdefault(declared, found) == found
-
 
 
 def _um(value):
