@@ -222,7 +222,12 @@ wiring capacitance of INTP and INTQ the block took 317.5 fJ instead of
 extraction that holds under half of Magic's wiring, so the plate lines could
 not be taken out the same way. The latch's own nets carry 8 to 14 fF of wiring
 each (LQ, LQB, SET, RESET), and the schematic carries none, so the latch is a
-likely share of the rest. What makes the hysteresis has not been found yet. Until the block
+likely share of the rest. What makes the hysteresis has not been found yet.
+Every trial of that trim search ended at a rail by the read time (its
+``run.log`` prints Q with each trial), so the hysteresis is not an undecided
+output. At TRIM = -16 the first estimate came out at +12.7 mV, and every trial
+down to -11.3 mV decided high, so the search's seeding does not hold on the
+extracted block either. Until the block
 meets its rows on the extraction and its benches fit the CI budget,
 ``signoff/strongarm.toml`` judges the schematic and the rows stay on
 ``signoff/pending`` with these figures.
