@@ -363,13 +363,16 @@ Findings from our own runs
      - On the extracted block (one run with ``signoff/strongarm.toml``
        pointed at the layout) the untrimmed trip point moved 3.0 mV with the
        last decision, energy reached 403 fJ at ff_hot, ss_hot gave no
-       decision in the window, and the benches took 130 CPU minutes.
+       decision in the window, and the benches took 130 CPU minutes. The
+       latch's state does not couple back: without the coupling of LQ, LQB,
+       Q and QB to the core's nodes the trip points stayed the same.
      - high
-     - Not found yet. With the coupling between the latch's state nets (LQ,
-       LQB, Q, QB) and OUTN, OUTP, INTP and INTQ taken out of the extraction,
-       the trip points stayed at -1.110 and +1.937 mV, so the latch's state
-       does not couple back. With the dummies alone, the schematic shows
-       0.38 mV at ss_hot and 223.4 fJ, so the extra load is a likely part.
+     - The hysteresis is an incomplete reset: the 0.5 um precharge devices
+       no longer bring the wired nodes back to VDD within half a period.
+       With 1 um precharge devices the extracted block showed none at tt,
+       but its trim range was then 24.4 mV, because the node wiring dilutes
+       the units. The trim closure must be run again on the extracted block,
+       with the precharge, the units and the array's node wiring together.
        ``signoff/strongarm.toml`` keeps judging the schematic, and the rows
        stay on the pending list with these figures.
      - The rows of ``signoff/strongarm.toml`` once it points at the layout.

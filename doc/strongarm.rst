@@ -227,7 +227,18 @@ Every trial of that trim search ended at a rail by the read time (its
 ``run.log`` prints Q with each trial), so the hysteresis is not an undecided
 output. At TRIM = -16 the first estimate came out at +12.7 mV, and every trial
 down to -11.3 mV decided high, so the search's seeding does not hold on the
-extracted block either. Until the block
+extracted block either.
+
+The hysteresis comes from the reset. With the wiring on INTP, INTQ, OUTN and
+OUTP, the 0.5 um precharge devices no longer bring the nodes back to VDD within
+the low half of the clock, so each decision starts from where the last one
+left off. With the precharge devices widened to 1 um (and to 2 um), and the
+block rebuilt and extracted the same way, the trim bench at tt found no
+hysteresis (0 mV). It then measured a step of 1.63 mV and a range of 24.4 mV
+(24.6 mV at 2 um), against the 40 mV of the row. The trim units, sized on the
+schematic, are diluted by the node wiring and need the trim closure again with
+the layout's parasitics. The sizing of this commit keeps 0.5 um, because the
+schematic rows were not rerun with the wider devices. Until the block
 meets its rows on the extraction and its benches fit the CI budget,
 ``signoff/strongarm.toml`` judges the schematic and the rows stay on
 ``signoff/pending`` with these figures.
