@@ -71,7 +71,7 @@ class StrongArmBlock:
 
         core_box = parts["core"].cell.bbox()
         drivers_box, latch_box = self.drivers.bbox, self.latch.bbox
-        trim_width, trim_height = self.trim.bbox.width(), self.trim.bbox.height()
+        trim_width = self.trim.bbox.width()
         trim_keep = keepout(kit, layout, trim_cell)
 
         # the block axis is the core's; every part is centred on it
@@ -145,11 +145,11 @@ class StrongArmBlock:
         cell.note("ring bridges", KLAYOUT, "Metal1 between the array rings and the core ring, on the VSS side")
 
         # node straps: INTP array to the core's INTP column on a Metal4 line over the pair
-        x_intp, intp_bottom, _ = core.routes["INTP"]
+        x_intp, _, _ = core.routes["INTP"]
         x_intp += x_core
         y_strap = y_core + core.routes["pair_axis"] + 2 * track
-        node_track = next(int(round(p.center[1])) for p in trim_p.pins.values() if p.netname == "INTP")
-        node_box = next(p.bbox.tolist() for p in trim_p.pins.values() if p.netname == "INTP")
+        node = next(p for p in trim_p.pins.values() if p.netname == "INTP")
+        node_track, node_box = int(round(node.center[1])), node.bbox.tolist()
         x_jog = grid_left(int(node_box[1][0]) - metal2.reach)
         if x_jog > node_box[1][0] - metal2.reach:
             x_jog -= metal3.pitch

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
-from .ring import guard, strap_to_ring
+from .ring import guard, ring_intent, strap_to_ring
 from .tied import label_tracks
 
 PORTS = ["IREF", "IOUT", "VSS"]
@@ -148,7 +148,6 @@ class CurrentMirror:
                    for f in row.dummies]
         rows = [{"name": "row", "pattern": self.pattern, "transform": "R0",
                  "fingers_x_um": sorted(um(f.x) for f in row.fingers), "y_um": 0.0}]
-        box = lambda b: [um(v) for v in (b.left, b.bottom, b.right, b.top)]
         return {
             "cell": self.name,
             "pairs": [{"name": "mirror", "kind": self.kind, "devices": dict(DRAINS),
@@ -158,8 +157,7 @@ class CurrentMirror:
                        "nets": {letter: list(DEVICES[letter]) for letter in DRAINS}, "off": row.off_net,
                        "fingers": [{"device": f.device, "x_um": um(f.x), "y_um": y} for f in row.fingers]}],
             "dummies": dummies,
-            "rings": [{"kind": "substrate", "net": "VSS",
-                       "outer_um": box(self.ring["outer"]), "inner_um": box(self.ring["inner"])}],
+            "rings": [ring_intent(self.ring, "VSS")],
         }
 
     def symmetry(self):

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row
-from .ring import TapError, TapRow, guard, strap_to_ring
+from .ring import TapError, TapRow, guard, ring_intent, strap_to_ring
 
 DEVICE_PORTS = ["D", "G", "S"]
 
@@ -98,16 +98,16 @@ class TappedRow(_Tied):
         return {"cell": self.name, "taps": [{"kind": self.tap, "net": self.net}], "dummies": self._dummies()}
 
 
-RING_KINDS = {"ptap": ("nmos", "substrate"), "ntap": ("pmos", "nwell")}
+RING_DEVICES = {"ptap": "nmos", "ntap": "pmos"}
 
 
 class RingedRow(_Tied):
     """A tap ring around a row whose body it ties: substrate taps round nmos, n-well taps round pmos."""
 
     def __init__(self, kit, name, net, width=1.0, length=0.13, tap="ptap"):
-        if tap not in RING_KINDS:
-            raise TapError(f"{name}: ring tap '{tap}' is not one of {sorted(RING_KINDS)}")
-        device, self.ring_kind = RING_KINDS[tap]
+        if tap not in RING_DEVICES:
+            raise TapError(f"{name}: ring tap '{tap}' is not one of {sorted(RING_DEVICES)}")
+        device = RING_DEVICES[tap]
         super().__init__(kit, name, device, net, width, length)
         self.tap = tap
         self.title = f"{'n-well' if tap == 'ntap' else 'substrate'} ring with the {device} row it ties"
@@ -133,8 +133,6 @@ class RingedRow(_Tied):
         return cell
 
     def intent(self):
-        um = lambda box: [round(v / 1000.0, 4) for v in (box.left, box.bottom, box.right, box.top)]
         return {"cell": self.name,
-                "rings": [{"kind": self.ring_kind, "net": self.net,
-                           "outer_um": um(self.ring["outer"]), "inner_um": um(self.ring["inner"])}],
+                "rings": [ring_intent(self.ring, self.net)],
                 "dummies": self._dummies()}
