@@ -36,7 +36,7 @@ signoff: gds
 
 # wiring capacitance of the twin nets, from the netlists that sign-off has just extracted
 twin-caps: $(VENV)/installed
-	$(PY) -m duclay.twincap $(BUILD)/signoff/primitives/netlists $(BUILD)/intent
+	$(PY) -m duclay.twincap $(BUILD)/signoff/primitives/netlists $(BUILD)/signoff/strongarm/netlists $(BUILD)/intent
 
 # the Pelgrom estimate against the Monte Carlo that sign-off has just run
 offset-check: $(VENV)/installed

@@ -4,6 +4,10 @@
 * well outside the window, below it on side 0 so Q starts low and above it on
 * side 1, then the trial decision, read on Q a fixed time after its clock edge.
 * With delays set to 1 the decision time is measured at every trip point found.
+* The estimate and trial runs print every 10 ps but let the integrator take
+* steps of up to 50 ps; on the extracted block at tt this moved one sample's trip
+* point by 0.01 mV and halved its run time (doc/strongarm.rst, Benches). The
+* decision-time runs keep 5 ps steps.
 .control
 set window = 24m
 set probe = 4m
@@ -39,7 +43,7 @@ foreach side 0 1
       let shifted = $base + $probe
       alterparam vid = $&shifted
       reset
-      tran 10p 4.98n
+      tran 10p 4.98n 0 50p
       let supply = v(vdd)[0]
       let level = supply - 0.3
       let middle = (v(xdut.intp) + v(xdut.intq)) / 2
@@ -97,7 +101,7 @@ foreach side 0 1
         destroy all
         alterparam vid = $trial
         reset
-        tran 10p 4.98n
+        tran 10p 4.98n 0 50p
         meas tran q_read find v(q) at = 4.95n
         if q_read gt $half
           set high = $trial

@@ -258,7 +258,11 @@ A 0.4 um unit then takes 0.84 um of row. The 0.24 um TRIMQ element takes
 0.19 um from contact to gate, so that its plate strap clears its gate stub.
 The gates are contacted below the row and reach the node track on Metal2, and
 the plate straps rise to one Metal2 track per plate line above it. The two
-dummy islands have their gates and plates on VSS.
+dummy islands have their gates and plates on VSS. The VSS track that holds the
+dummy gates lies under the node track and stops at the dummy islands, each
+piece strapped to the nearer side of the ring. Run along the whole row, it sat
+beside the node track and gave the row's node 16.7 fF of wiring; cut back to
+the ends, 9.8 fF (``signoff extract`` of the row alone, 2026-12-21).
 
 .. list-table:: Catalogued trim arrays
    :header-rows: 1

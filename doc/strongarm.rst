@@ -13,8 +13,10 @@ trim.
 The schematic is ``duclay/templates/strongarm.spice.j2``, filled from
 ``duclay.sizing``, and ``make`` writes it to ``build/netlist/strongarm.spice``.
 The core (M0 to M10) is laid out as its own cell, ``strongarm_core``, and the
-whole block as ``strongarm`` (see Block layout below). Sign-off still judges
-the specification on the schematic, for the reasons given there.
+whole block as ``strongarm`` (see Block layout below). Sign-off judges the
+specification on the extraction of the block layout. ``build/netlist/strongarm.spice``
+is the schematic before layout, without the rows' dummy fingers; the study
+decks and the unit tests simulate it.
 
 Devices
 -------
@@ -43,7 +45,7 @@ otherwise.
      - pmos, 1.5 um
    * - M7 to M10 (precharge)
      - OUTN, OUTP, INTP, INTQ
-     - pmos, 0.5 um
+     - pmos, 1 um
    * - trim units
      - gate on INTP or INTQ, source and drain on a plate line
      - nmos, 0.15 um by 0.4 um
@@ -102,10 +104,10 @@ OUTN) and on the rings' Metal1 (VSS, VDD).
 The layout rows have dummy fingers whose diffusion is on INTP, INTQ, OUTN or
 OUTP, for example the input pair's end dummies on its drains. They are real
 devices, so the core's schematic (``duclay/templates/strongarm_core.spice.j2``)
-lists them after M10, and LVS matches them. The block schematic does not list
-them yet. They load INTP and INTQ with four 1 um fingers and two 0.75 um
-fingers each, and OUTN and OUTP with one 0.5 um pmos finger each, and the block
-schematic takes them when the block is laid out.
+lists them after M10, and LVS matches them. They load INTP and INTQ with four
+1 um and two 0.75 um nmos fingers and one 1 um pmos finger each, and OUTN and
+OUTP with one 1 um pmos finger each. The benches simulate the extracted block, so these loads are in every
+figure of the specification.
 
 The cell report (``build/reports/strongarm_core.md``) names the placer of every
 row and route, and gives the wire length on each metal and the via counts of the
@@ -147,101 +149,43 @@ strip meets the core's n-well ring, and Metal4 links mirrored about the axis
 take OUTN and OUTP up to its isolating inverters. The parts lose their own port
 labels, and the block labels its ports on metal in its top cell.
 
-LVS holds the block to ``build/netlist/strongarm_layout.spice``, which is the
-block schematic with the dummy fingers of the core rows added (finding A4).
-The benches still simulate the schematic without them. With the dummies in the
-benches' schematic, energy rose to 223.4 fJ at ff_hot and the trim search saw
-0.38 mV of hysteresis at ss_hot (a CI run of this change on a clean clone), so
-both rows, met on the schematic until now, would fail. The block is 99.81 um by
-47.44 um (4735 um2). Each trim row is 41.3 um long, so the rows, not the core,
-set the width. DRC, LVS, extraction and the LEF (``build/lef/strongarm.lef``,
-written by ``duclay.lef`` from the GDS) pass as a cell of
-``signoff/primitives.toml``, and the own layout check passes on it.
+LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
+schematic with the dummy fingers of the core rows (finding A4).
+``signoff/strongarm.toml`` points at the GDS, that schematic and the LEF
+(``build/lef/strongarm.lef``, written by ``duclay.lef`` from the GDS), and
+every bench simulates the extraction. The block is 99.81 um by 47.44 um
+(4735 um2). Each trim row is 41.3 um long, so the rows, not the core, set the
+width (finding A5). The three planted cases of the own layout check (a dummy
+deleted, a ring opened, two input-pair fingers swapped) are faults of the same
+configuration.
 
-For one run, ``signoff/strongarm.toml`` was pointed at the layout with
-capacitance-only extraction (2026-12-21, not committed). The benches on the
-extracted block gave:
+The extraction is capacitance only. No resistance extraction of the block has
+been run: its benches take about an hour of CPU time on the capacitance-only
+netlist, and the CI budget is 60 minutes on two cores. The extracted input
+pair's systematic offset is judged with wire resistance in
+``signoff/primitives.toml``.
 
-.. list-table::
-   :header-rows: 1
+Each integrating node carries 24.8 fF of wiring: 13.7 fF in the core, 9.8 fF
+in its trim row and the rest in the straps between them. OUTN and OUTP carry
+14.4 fF each, and the plate lines 37 to 59 fF each, of the block's 519 fF
+(``signoff extract signoff/strongarm.toml``, 2026-12-21). The schematic
+carries none of it, and every timing and trim figure moves with it (Results
+below). Before the trim rows' off track was cut back to the dummy islands
+(section Trim array of the primitives document), each node carried 31.8 fF.
 
-   * - Row
-     - Extracted block
-     - Schematic (same sizing)
-   * - offset_sigma
-     - 5.77 mV
-     - 5.73 mV
-   * - offset_sigma_ff_hot
-     - 5.91 mV
-     - 6.19 mV
-   * - trim_range
-     - no figure, the untrimmed trip point moved 3.0 mV with the last
-       decision (-1.11 mV and +1.94 mV at tt)
-     - 45.9 mV
-   * - energy
-     - 232.9 to 403.1 fJ, the worst at ff_hot
-     - 194.1 fJ
-   * - decision_time
-     - no decision within the window at ss_hot
-     - 769 ps at ss_cold
+With the first sizing, whose precharge devices were 0.5 um, the extracted
+block's untrimmed trip point moved 3.0 mV with the last decision (-1.11 mV
+after Q low and +1.94 mV after Q high at tt). The precharge devices no longer
+brought the wired nodes back to VDD within the low half of the clock, so each
+decision started where the last one had left off. They are 1 um now, and the
+trim bench finds no hysteresis at the corners where it gives figures.
 
-The run took 130 CPU minutes, because every finger of the extraction is its
-own device:
-
-.. list-table:: Bench time on the extracted block (the same run, one thread a run)
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Run minutes
-     - Longest run
-   * - offset (40 samples at tt and at ff_hot)
-     - 80
-     - 73.0
-     - 158 s
-   * - trim
-     - 7
-     - 30.6
-     - 321 s
-   * - decision
-     - 7
-     - 23.4
-     - 249 s
-   * - energy
-     - 7
-     - 3.4
-     - 36 s
-
-The node wiring of the arrays adds about 18 fF to INTP and to INTQ (31.8 fF of
-wiring against 13.7 fF in the core alone), and the plate lines carry 363 fF of
-the block's 534 fF of wiring, 37 to 59 fF each. To see where the energy goes,
-the extraction was edited and the energy bench run at ff_hot with
-``signoff sim`` (extractions and configurations not committed). Without the
-wiring capacitance of INTP and INTQ the block took 317.5 fJ instead of
-402.6 fJ, and without that of OUTN and OUTP 362.6 fJ. signoff refuses an
-extraction that holds under half of Magic's wiring, so the plate lines could
-not be taken out the same way. The latch's own nets carry 8 to 14 fF of wiring
-each (LQ, LQB, SET, RESET), and the schematic carries none, so the latch is a
-likely share of the rest. What makes the hysteresis has not been found yet.
-Every trial of that trim search ended at a rail by the read time (its
-``run.log`` prints Q with each trial), so the hysteresis is not an undecided
-output. At TRIM = -16 the first estimate came out at +12.7 mV, and every trial
-down to -11.3 mV decided high, so the search's seeding does not hold on the
-extracted block either.
-
-The hysteresis comes from the reset. With the wiring on INTP, INTQ, OUTN and
-OUTP, the 0.5 um precharge devices no longer bring the nodes back to VDD within
-the low half of the clock, so each decision starts from where the last one
-left off. With the precharge devices widened to 1 um (and to 2 um), and the
-block rebuilt and extracted the same way, the trim bench at tt found no
-hysteresis (0 mV). It then measured a step of 1.63 mV and a range of 24.4 mV
-(24.6 mV at 2 um), against the 40 mV of the row. The trim units, sized on the
-schematic, are diluted by the node wiring and need the trim closure again with
-the layout's parasitics. The sizing of this commit keeps 0.5 um, because the
-schematic rows were not rerun with the wider devices. Until the block
-meets its rows on the extraction and its benches fit the CI budget,
-``signoff/strongarm.toml`` judges the schematic and the rows stay on
-``signoff/pending`` with these figures.
+To see where the energy goes, the extraction of that first sizing was edited
+and the energy bench run at ff_hot with ``signoff sim`` (extractions and
+configurations not committed). Without the wiring capacitance of INTP and
+INTQ the block took 317.5 fJ instead of 402.6 fJ, and without that of OUTN and
+OUTP 362.6 fJ. signoff refuses an extraction that holds under half of
+Magic's wiring, so the plate lines could not be taken out the same way.
 
 Trim
 ----
@@ -302,6 +246,16 @@ pins are static sources. A trial is two clock periods. The first period is a
 conditioning decision more than 10 mV outside the search window, and the
 second is the trial input. Q is read 1.2 ns after the second rising edge.
 
+The estimate and trial runs take time steps of up to 50 ps, and the
+decision-time runs steps of up to 5 ps. With 10 ps steps one offset sample of
+the extracted block at tt took 52.8 s of CPU time and gave a trip point of
+-4.749 mV; with 25 ps steps 36.8 s and -4.740 mV, and with 50 ps steps 27.0 s
+and -4.757 mV. On the schematic of the same sample the three gave 3.916 mV,
+3.901 mV and 3.977 mV (single ngspice runs of the sign-off deck,
+2026-12-21). Each finger of the extraction is its own device, 232 against the
+schematic's 68, so one time step of the extraction costs about 3.5 times as
+much.
+
 The search first estimates the trip point from the imbalance of INTP and INTQ
 while they are still integrating, at the inputs 0 and 4 mV, and refines the
 estimate once about its own result. It then bisects a window of 24 mV either
@@ -346,34 +300,38 @@ one after Q low by more than 0.2 mV.
 Results
 -------
 
-Figures from ``signoff run signoff/strongarm.toml`` on the schematic of the
-narrow-unit sizing, 2026-12-20. The layout is not drawn, so every row is met or
-missed on the schematic only.
+Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
+(capacitance only), 2026-12-21, with the sizes of the table above. The run took
+61.6 CPU minutes (8 minutes on eight cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Figure
+     - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 5.73 mV
+     - 5.79 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 6.19 mV
+     - 5.93 mV
      - at most 10 mV
-   * - trim_range, worst corner (ss_cold)
-     - 45.9 mV
+   * - trim_range
+     - 24.4 mV at tt; no figure at ss_hot, ss_cold, sf_cold and fs_cold
      - at least 40 mV
-   * - decision_time, worst corner (ss_cold)
-     - 769 ps
+   * - decision_time
+     - 799 ps at tt; no decision within the window at ss_hot, ss_cold,
+       sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 194.1 fJ
+     - 408.8 fJ
      - at most 200 fJ
-   * - trim_range_plate_excursion (own row), worst corner (ff_hot)
-     - 30.9 mV
+   * - trim_range_plate_excursion (own row)
+     - at most 10.5 mV where the trim bench gave figures
      - at most 50 mV
+   * - area (stretch)
+     - 4735 um2
+     - at most 250 um2
 
 .. list-table:: Per corner, same run
    :header-rows: 1
@@ -383,54 +341,54 @@ missed on the schematic only.
      - Range
      - Decision time
      - Energy
-     - Plate excursion
    * - tt
-     - 5.10 mV
-     - 76.5 mV
-     - 348 ps
-     - 144.8 fJ
-     - 19.4 mV
+     - 1.63 mV
+     - 24.4 mV
+     - 799 ps
+     - 321.4 fJ
    * - ss_hot
-     - 4.69 mV
-     - 70.3 mV
-     - 528 ps
-     - 115.6 fJ
-     - 20.7 mV
+     - none
+     - none
+     - none
+     - 263.4 fJ
    * - ss_cold
-     - 3.06 mV
-     - 45.9 mV
-     - 769 ps
-     - 109.8 fJ
-     - 13.0 mV
+     - none
+     - none
+     - none
+     - 254.9 fJ
    * - ff_hot
-     - 7.33 mV
-     - 110.0 mV
-     - 235 ps
-     - 194.1 fJ
-     - 30.9 mV
+     - 2.51 mV
+     - 37.6 mV
+     - 504 ps
+     - 408.8 fJ
    * - ff_cold
-     - 5.70 mV
-     - 85.6 mV
-     - 248 ps
-     - 181.0 fJ
-     - 18.8 mV
+     - 1.94 mV
+     - 29.0 mV
+     - 545 ps
+     - 388.2 fJ
    * - sf_cold
-     - 3.60 mV
-     - 54.0 mV
-     - 524 ps
-     - 113.6 fJ
-     - 14.8 mV
+     - none
+     - none
+     - none
+     - 257.0 fJ
    * - fs_cold
-     - 4.65 mV
-     - 69.8 mV
-     - 487 ps
-     - 117.6 fJ
-     - 21.3 mV
+     - none
+     - none
+     - none
+     - 259.7 fJ
 
-The decision time misses the specification's limit at ss_cold, ss_hot and
-sf_cold. At ss_cold most of it goes into regeneration. After the integrating
-nodes have run down, OUTP and OUTN sit together near 0.55 V, where the
-cross-coupled devices at 1.08 V and -40 C are barely on, before one of them
-wins. Ten sizings of the core and unit were tried in the trim closure
-(``doc/trim_study.rst``) and none came under 669 ps there, so the row stays
-open on the pending list with its figure.
+At the four slow corners a trial output was still between the rails 1.2 ns
+after the clock edge, and ``benches/trip.py`` refuses such a search, so those
+corners give no trim or decision-time figure. The decision time at tt is 799
+ps against 348 ps on the schematic of the previous sizing, and the step
+1.63 mV against 5.10 mV: the node wiring more than doubles the capacitance of
+INTP and INTQ, which slows their discharge and dilutes the units.
+
+The schematic of the previous sizing (0.5 um precharge devices, no wiring)
+gave 5.73 mV and 6.19 mV of offset, a trim range of 45.9 mV at ss_cold,
+769 ps at ss_cold and 194.1 fJ at ff_hot (``signoff run`` of 2026-12-20). At
+ss_cold most of the decision time went into regeneration: after the
+integrating nodes had run down, OUTP and OUTN sat together near 0.55 V, where
+the cross-coupled devices at 1.08 V and -40 C are barely on. Ten sizings of the
+core and unit in the trim closure (``doc/trim_study.rst``) came no closer than
+669 ps there.

@@ -46,8 +46,8 @@ class Target:
     fine_length: float = 0.24
     latch_n_width: float = 1.5
     latch_p_width: float = 1.5
-    precharge_out_width: float = 0.5
-    precharge_int_width: float = 0.5
+    precharge_out_width: float = 1.0
+    precharge_int_width: float = 1.0
     # plate drivers, per unit they drive
     driver_width: float = 0.4
     dummies: int = 2

@@ -68,12 +68,16 @@ def report(path, twins):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlists", type=Path, help="folder of the extracted netlists (build/signoff/NAME/netlists)")
+    parser.add_argument("netlists", type=Path, nargs="+",
+                        help="folders of the extracted netlists (build/signoff/NAME/netlists), searched in order")
     parser.add_argument("intent", type=Path, help="folder of the intent files")
     args = parser.parse_args(argv)
     try:
         if not args.intent.is_dir():
             raise TwinCapError(f"{args.intent}: no intent folder; run make first")
+        for folder in args.netlists:
+            if not folder.is_dir():
+                raise TwinCapError(f"{folder}: no netlist folder; run the sign-off first")
         cells = []
         for path in sorted(args.intent.glob("*.json")):
             twins = json.loads(path.read_text()).get("twins")
@@ -84,7 +88,11 @@ def main(argv=None):
         print("| Cell | Nets | C (fF) | Difference |")
         print("|---|---|---|---|")
         for name, twins in cells:
-            for first, second, a, b, difference in report(args.netlists / f"{name}.spice", twins):
+            found = [folder / f"{name}.spice" for folder in args.netlists if (folder / f"{name}.spice").is_file()]
+            if not found:
+                raise TwinCapError(f"{name}: declares twin nets but no folder holds its extracted netlist "
+                                   f"({', '.join(str(folder) for folder in args.netlists)})")
+            for first, second, a, b, difference in report(found[0], twins):
                 print(f"| {name} | {first} / {second} | {a:.3f} / {b:.3f} | {difference:.1f} % |")
     except (TwinCapError, json.JSONDecodeError) as error:
         print(f"duclay.twincap: {error}", file=sys.stderr)

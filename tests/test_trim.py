@@ -40,6 +40,31 @@ def test_every_bit_centred_by_hand(kit):
         assert len([f for f in trim.fingers if f["bit"] == bit and f["kind"] == "bit"]) == 2 ** bit
 
 
+def test_off_track_only_under_the_end_dummies(kit):
+    # the off track holds the dummy gates alone, so it stops at the end islands and
+    # never runs beside the node track along the row
+    trim = array(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    trim.draw(layout)
+    first, last = trim.spans[0], trim.spans[-1]
+    assert first == (0, 2550) and last == (41310 - 2550, 41310)
+    off = trim.plan["off"]
+    boxes = sorted((box for box in trim.tracks["VSS"] if box.center().y == off), key=lambda box: box.left)
+    assert len(boxes) == 2
+    assert boxes[0].left >= first[0] and boxes[0].right <= first[1]
+    assert boxes[1].left >= last[0] and boxes[1].right <= last[1]
+    node = trim.tracks["INTP"][0]
+    assert node.left < first[1] and node.right > last[0]
+
+
+def test_off_island_inside_the_row_is_refused(kit):
+    trim = array(kit)
+    trim.islands[3] = dict(trim.islands[0])
+    with pytest.raises(TrimError, match="away from both ends"):
+        trim.draw(db.Layout())
+
+
 @pytest.fixture(scope="module")
 def built(kit, tmp_path_factory):
     out = tmp_path_factory.mktemp("trim")

@@ -28,7 +28,17 @@ def test_command_line(capsys):
 
 def test_missing_extraction(tmp_path, capsys):
     assert twincap.main([str(tmp_path), f"{CASES}/intent"]) == 2
-    assert "no extracted netlist" in capsys.readouterr().err
+    assert "no folder holds its extracted netlist" in capsys.readouterr().err
+
+
+def test_netlist_found_in_a_later_folder(tmp_path, capsys):
+    assert twincap.main([str(tmp_path), f"{CASES}/netlists", f"{CASES}/intent"]) == 0
+    assert "| pair | DA / DB | 1.750 / 1.950 | 10.3 % |" in capsys.readouterr().out
+
+
+def test_missing_netlist_folder(tmp_path, capsys):
+    assert twincap.main([str(tmp_path / "absent"), f"{CASES}/netlists", f"{CASES}/intent"]) == 2
+    assert "no netlist folder" in capsys.readouterr().err
 
 
 def test_garbled_value(tmp_path):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Schematics of the trim-closure candidates, each a set of sizing targets."""
+"""Schematics, and with --layout block layouts, of the trim-closure candidates, each a set of sizing targets."""
 
 import argparse
 import sys
@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from duclay import netlist, sizing  # noqa: E402
+from duclay import build, netlist, sizing  # noqa: E402
+from duclay.blocks.strongarm import StrongArmBlock  # noqa: E402
 from duclay.kit import load  # noqa: E402
 
 # The sizing the study started from, written out so that the candidates keep their
@@ -41,12 +42,32 @@ CANDIDATES = {
                                   precharge_int_width=0.5),
     "narrow_unit_pair16": candidate(offset_sigma_mv=4.0, unit_width=0.15, unit_length=0.6, fine_length=0.33,
                                     latch_n_width=4.0, latch_p_width=4.0, precharge_out_width=0.5),
+
+    # On the extracted block (with --layout). The first is the sizing of the block when
+    # signoff/strongarm.toml first judged its layout; the others add drive against the
+    # wiring, which does not grow with the devices.
+    "extracted_base": candidate(tail_width=8.0, unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                latch_n_width=1.5, latch_p_width=1.5),
+    "extracted_tail16": candidate(unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                  latch_n_width=1.5, latch_p_width=1.5),
+    "extracted_latch3": candidate(tail_width=8.0, unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                  latch_n_width=3.0, latch_p_width=3.0),
+    "extracted_tail16_latch3": candidate(unit_width=0.15, unit_length=0.4, fine_length=0.24,
+                                         latch_n_width=3.0, latch_p_width=3.0),
+    "extracted_pair16_tail16_latch3": candidate(offset_sigma_mv=4.0, unit_width=0.15, unit_length=0.4,
+                                                fine_length=0.24, latch_n_width=3.0, latch_p_width=3.0),
+    "extracted_pair16_tail32_latch3": candidate(offset_sigma_mv=4.0, tail_width=32.0, unit_width=0.15,
+                                                unit_length=0.4, fine_length=0.24, latch_n_width=3.0,
+                                                latch_p_width=3.0),
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("names", nargs="*", help="candidates to write (default: all)")
+    parser.add_argument("--layout", action="store_true",
+                        help="also draw each candidate's block into build/study/layout/NAME, for "
+                             "benches/study/layout_candidate.toml")
     args = parser.parse_args(argv)
     unknown = sorted(set(args.names) - set(CANDIDATES))
     if unknown:
@@ -60,6 +81,12 @@ def main(argv=None):
         target.write_text(netlist.render_block("strongarm", block))
         print(f"wrote {target}: pair {block.pair.width:g} um, tail 2 x {block.tail.width:g} um, "
               f"unit {block.unit.width:g} x {block.unit.length:g} um")
+        if args.layout:
+            out = Path("build/study/layout") / name
+            drawn = StrongArmBlock(kit, "strongarm", block)
+            build.write_cell(kit, drawn, "strongarm", out, {"cell": "strongarm", "kind": "block", "candidate": name})
+            netlist.write(out, "strongarm_layout", drawn.netlist())
+            print(f"drew {out}/gds/strongarm.gds")
     return 0
 
 

@@ -23,18 +23,30 @@ RECORD = Path("build/study/closure/runs.csv")
 LIMITS = {"range": 40.0, "decision": 500.0, "energy": 200.0, "plate": 50.0}
 
 
+# The schematic candidates run benches/study/candidate.toml; with --layout the candidates'
+# block layouts (benches/study/candidates.py --layout) run benches/study/layout_candidate.toml
+# on their extraction, and their folders are named strongarm_layout_NAME.
+LAYOUT = False
+
+
+def prefix():
+    return "strongarm_layout_" if LAYOUT else "strongarm_"
+
+
 def command(candidate, bench):
+    if LAYOUT:
+        return ["signoff", "sim", "benches/study/layout_candidate.toml", bench, "-D", f"candidate={candidate}", "-j", "1"]
     return ["signoff", "sim", "benches/study/candidate.toml", bench, "--schematic", "-D", f"candidate={candidate}", "-j", "1"]
 
 
 def run_one(candidate, bench):
     started = datetime.datetime.now(datetime.timezone.utc)
     clock = time.monotonic()
-    log = RECORD.parent / f"{candidate}.{bench}.log"
+    log = RECORD.parent / f"{prefix()}{candidate}.{bench}.log"
     with log.open("w") as output:
         result = subprocess.run(command(candidate, bench), stdout=output, stderr=subprocess.STDOUT)
     return {
-        "candidate": candidate, "bench": bench, "command": " ".join(command(candidate, bench)),
+        "candidate": prefix() + candidate, "bench": bench, "command": " ".join(command(candidate, bench)),
         "started": started.strftime("%Y-%m-%d %H:%M:%S"), "minutes": f"{(time.monotonic() - clock) / 60:.1f}",
         "exit": result.returncode,
     }
@@ -58,7 +70,7 @@ def run(candidates, benches, slots):
 # Figures
 
 def post_figures(candidate, bench, corner):
-    path = Path(f"build/signoff/strongarm_{candidate}.sim.{bench}/spec/{bench}/{corner}")
+    path = Path(f"build/signoff/{prefix()}{candidate}.sim.{bench}/spec/{bench}/{corner}")
     figures = {}
     for name in ("post.log", "run.log"):
         if (path / name).is_file():
@@ -74,7 +86,7 @@ def trim_from_log(candidate, corner):
     or land more than the allowed hysteresis away, and trip.py then gives no figures,
     although the three searches that set the range closed normally.
     """
-    log = Path(f"build/signoff/strongarm_{candidate}.sim.trim/spec/trim/{corner}/run.log")
+    log = Path(f"build/signoff/{prefix()}{candidate}.sim.trim/spec/trim/{corner}/run.log")
     if not log.is_file():
         return {}
     searches = trip.parse(log.read_text(errors="replace"))
@@ -180,7 +192,11 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all three")
     parser.add_argument("--slots", type=int, default=4, help="signoff sim runs at once, one ngspice each")
     parser.add_argument("--full", action="store_true", help="print every corner as well")
+    parser.add_argument("--layout", action="store_true",
+                        help="the candidates' extracted block layouts instead of their schematics")
     args = parser.parse_args(argv)
+    global LAYOUT
+    LAYOUT = args.layout
     if args.action == "run":
         run(args.candidates, args.bench or BENCHES, args.slots)
     else:

@@ -130,10 +130,13 @@ class StrongArmBlock:
         ring_p = draw_ring(cell, lines_p, "ptap")
         ring_q = draw_ring(cell, lines_q, "ptap")
         for ring, instance in ((ring_p, trim_p), (ring_q, trim_q)):
+            middle = (ring["lines"][0] + ring["lines"][2]) // 2
             for pin in instance.pins.values():
                 if pin.netname == OFF:
                     (x0, y0), (x1, y1) = pin.bbox.tolist()
-                    strap_to_ring(cell, ring, int(pin.center[1]), db.Box(int(x0), int(y0), int(x1), int(y1)))
+                    side = "left" if pin.center[0] < middle else "right"
+                    strap_to_ring(cell, ring, int(pin.center[1]), db.Box(int(x0), int(y0), int(x1), int(y1)),
+                                  sides=(side,))
         cell.note("array off rails", LAYGO2, "Metal2 from the VSS tracks of each array to its ring")
 
         # Metal1 bridges tie the array rings to the core's first ring
@@ -257,17 +260,18 @@ class StrongArmBlock:
             cell.shape("Metal3", db.Box(x - metal3.width // 2, bus[net] - metal3.reach, x + metal3.width // 2,
                                         latch_rails[net] + metal3.reach))
             cell.via("m3m2", grid_point(m3, x, latch_rails[net]))
-        # the VSS link takes the rings on its way past the INTQ array's ring
+        # Where the VSS link passes over the INTQ array's ring it takes the ring too. With a
+        # wide core the arrays move out beyond the latch's rails and the link passes inside
+        # the ring; the Metal1 bridges to the core's ring still hold the array rings.
         x_vss_link = mirror(x_vdd_link)
         ring_line = lines_q[3]
-        if not ring_q["outer"].left < x_vss_link < ring_q["outer"].right:
-            raise LayoutError(f"{self.name}: the VSS link misses the INTQ array's ring")
-        cell.via("m3m2", grid_point(m3, x_vss_link, ring_line))
-        cell.shape("Via1", db.Box(x_vss_link - metal2.via // 2, ring_line - metal2.via // 2,
-                                  x_vss_link + metal2.via // 2, ring_line + metal2.via // 2))
-        pad = kit.snap_up(math.ceil(metal2.area * 1e6 / metal2.width) // 2)
-        cell.shape("Metal2", db.Box(x_vss_link - pad, ring_line - metal2.width // 2, x_vss_link + pad,
-                                    ring_line + metal2.width // 2))
+        if ring_q["outer"].left < x_vss_link < ring_q["outer"].right:
+            cell.via("m3m2", grid_point(m3, x_vss_link, ring_line))
+            cell.shape("Via1", db.Box(x_vss_link - metal2.via // 2, ring_line - metal2.via // 2,
+                                      x_vss_link + metal2.via // 2, ring_line + metal2.via // 2))
+            pad = kit.snap_up(math.ceil(metal2.area * 1e6 / metal2.width) // 2)
+            cell.shape("Metal2", db.Box(x_vss_link - pad, ring_line - metal2.width // 2, x_vss_link + pad,
+                                        ring_line + metal2.width // 2))
         cell.note("supply links", LAYGO2, "Metal3 and Metal4 between the rails of the drivers, the latch and the channel")
 
         # ports

@@ -157,10 +157,12 @@ class TrimArray:
 
         contact_bottom, contact_top = plan["contact"]
         self.fingers = []
+        self.spans = []
         x0 = 0
         for index, island in enumerate(self.islands):
             width, length = island["size"]
             cell_width = self.island_width(island)
+            self.spans.append((x0, x0 + cell_width))
             pitch = self.pitch(length)
             gap = self.contact_gate(length)
             active = island["count"] * pitch + r.pad
@@ -196,12 +198,22 @@ class TrimArray:
                                      "x": edge + length / 2, "y": bottom + width / 2, "length": length})
             x0 += cell_width
 
-        # tracks along the whole row
+        # tracks along the whole row, but the off track only under the end islands whose
+        # gates it holds: along the row it would sit beside the node track and load it
         margin = math.ceil(kit.nm("Mn_b") / 2 / kit.grid) * kit.grid
         half = r.metal2_width // 2
         self.tracks = {}
-        for net, y in [(OFF, plan["off"]), (self.node, plan["node"])] + list(plan["plates"].items()):
-            box = db.Box(margin, y - half, x0 - margin, y + half)
+        off_gates = [span for span, island in zip(self.spans, self.islands) if island["gate"] == OFF]
+        if [span for span in off_gates if span[0] > 0 and span[1] < x0]:
+            raise TrimError(f"{self.name}: an island with its gates off sits inside the row, away from both ends")
+        off = [db.Box(margin, plan["off"] - half, right - margin, plan["off"] + half)
+               for left, right in off_gates if left == 0]
+        off += [db.Box(left + margin, plan["off"] - half, x0 - margin, plan["off"] + half)
+                for left, right in off_gates if right == x0]
+        rows = [(OFF, box) for box in off]
+        rows += [(net, db.Box(margin, y - half, x0 - margin, y + half))
+                 for net, y in [(self.node, plan["node"])] + list(plan["plates"].items())]
+        for net, box in rows:
             shape("Metal2", box)
             self.tracks.setdefault(net, []).append(box)
         self.bbox = db.Box(0, 0, x0, plan["height"])
@@ -221,7 +233,8 @@ class TrimArray:
                             reason="trim row inside the ring")
         self.ring = guard(cell)
         for box in self.tracks[OFF]:
-            strap_to_ring(cell, self.ring, box.center().y, box)
+            side = "left" if box.center().x < self.bbox.center().x else "right"
+            strap_to_ring(cell, self.ring, box.center().y, box, sides=(side,))
         cell.note("off rails", LAYGO2, "Metal2 from both VSS tracks to the ring")
 
         half = self.rules.metal2_width // 2

@@ -44,7 +44,6 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.4 um nmos units each, every bit centred on the row, inside a substrate ring |
 | `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
-| `strongarm` | the whole block: core, both trim arrays, plate drivers and SR latch, with its LEF |
 | `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
@@ -57,7 +56,7 @@ The mirror's ports are `IREF IOUT VSS`. The reference is diode-connected on IREF
 
 ## The StrongARM block
 
-`strongarm` is the sense amplifier with its SR latch and offset trim. Its schematic is generated from `duclay/templates/strongarm.spice.j2` with the sizes from `duclay.sizing`, and written to `build/netlist/strongarm.spice`. The block is laid out too (`build/gds/strongarm.gds`, with its LEF in `build/lef/strongarm.lef`) and passes DRC, LVS and extraction as a cell of `signoff/primitives.toml`, but `signoff/strongarm.toml` still judges the specification on the schematic, because the extracted block misses rows that the schematic meets (`doc/strongarm.rst`, Block layout).
+`strongarm` is the sense amplifier with its SR latch and offset trim. Its schematic is generated from `duclay/templates/strongarm.spice.j2` with the sizes from `duclay.sizing`, and written to `build/netlist/strongarm.spice` (the schematic before layout, for the study decks and unit tests). The block is laid out whole (`build/gds/strongarm.gds`, with its LEF in `build/lef/strongarm.lef`): the core, both trim arrays, the plate drivers and the SR latch. `signoff/strongarm.toml` judges its DRC, LVS (against `build/netlist/strongarm_layout.spice`, which lists the rows' dummies), extraction and LEF, and runs every bench on the extracted block. It does not yet meet the trim range, decision time and energy rows there; `doc/strongarm.rst` (Results) gives the figures and `signoff/pending` lists them.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -75,8 +74,8 @@ The outputs of the StrongARM core drive the SR latch through two inverters, so t
 
 | File | Holds |
 |---|---|
-| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted faults: a cross-coupled gate on the wrong drain, which LVS must catch, and a deleted dummy, an opened ring and two swapped input-pair fingers in the core, which `make check` must catch |
-| `signoff/strongarm.toml` | the block with the locked specification, judged on its schematic until the layout is drawn; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches |
+| `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted fault of a cross-coupled gate on the wrong drain, which LVS must catch |
+| `signoff/strongarm.toml` | the block layout with the locked specification, its benches run on the capacitance-only extraction; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, and `benches/trip.py` reads their searches; the planted faults of the own layout check (a deleted dummy, an opened ring and two swapped input-pair fingers), which `make check` must catch |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
 More on the design is in `doc/`.
