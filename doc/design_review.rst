@@ -37,7 +37,7 @@ table.
        is fixed by the specification and is not used as a lever. The fix
        is in the architecture, section Trim array and calibration.
      - The trim bench runs at all seven corners in CI and gives the step at
-       each, with the trim_range row judged on the schematic. The trim
+       each, with the trim_range row judged on the extracted block. The trim
        study (``doc/trim_study.rst``) gives the step at every corner, the
        residual with five bits and with TRIMH, and the off-plate attempt.
        TRIMH is in the schematic. The residual row is not built yet.
@@ -335,47 +335,62 @@ Findings from our own runs
      - The layout rows give the core dummy fingers on INTP, INTQ, OUTN and
        OUTP (the input pair's end dummies sit on its drains). LVS needs them
        in the schematic, and they load the integrating and output nodes,
-       but the block schematic that the benches simulate does not list
+       but the block schematic that the benches simulated did not list
        them.
      - medium
      - The core's schematic, and the block's LVS schematic
        (``strongarm_layout.spice``), list every dummy of the rows, generated
-       from the same row patterns as the layout, and pass LVS. The benches'
-       schematic does not: with the dummies it reached 223.4 fJ at ff_hot and
-       0.38 mV of trip-point hysteresis at ss_hot, so rows met on the
-       schematic would fail. The load is taken into the benches with the
-       extracted block, once the block meets its rows there.
-     - LVS of ``strongarm_core`` and ``strongarm`` in
-       ``signoff/primitives.toml``.
-     - open
-
+       from the same row patterns as the layout. ``signoff/strongarm.toml``
+       now runs every bench on the extracted block, whose netlist holds the
+       dummies, so every figure of the specification includes their load.
+     - LVS of ``strongarm_core`` in ``signoff/primitives.toml`` and of
+       ``strongarm`` in ``signoff/strongarm.toml``, and the benches of the
+       latter.
+     - closed
    * - A5
      - With one trim row per node, each row holds 37 units and their islands
        and is 41.3 um long. Flanking the core, the two rows make the block
        99.81 um wide and 4735 um2 in area, against the 250 um2 of the area
-       stretch row, and their node wiring adds about 18 fF to INTP and INTQ.
+       stretch row.
      - medium
      - None yet. Folding each array into rows above and below the input
        pair, with every bit still centred, is the next layout step.
-     - The area figure of the primitives sign-off and ``make twin-caps``.
+     - The area stretch row of ``signoff/strongarm.toml``.
      - open
    * - A6
-     - On the extracted block (one run with ``signoff/strongarm.toml``
-       pointed at the layout) the untrimmed trip point moved 3.0 mV with the
-       last decision, energy reached 403 fJ at ff_hot, ss_hot gave no
-       decision in the window, and the benches took 130 CPU minutes. The
-       latch's state does not couple back: without the coupling of LQ, LQB,
-       Q and QB to the core's nodes the trip points stayed the same.
+     - On the first extracted block the untrimmed trip point moved 3.0 mV
+       with the last decision, and the benches took 130 CPU minutes,
+       against a CI budget of 60 minutes on two cores.
      - high
-     - The hysteresis is an incomplete reset: the 0.5 um precharge devices
-       no longer bring the wired nodes back to VDD within half a period.
-       With 1 um precharge devices the extracted block showed none at tt,
-       but its trim range was then 24.4 mV, because the node wiring dilutes
-       the units. The trim closure must be run again on the extracted block,
-       with the precharge, the units and the array's node wiring together.
-       ``signoff/strongarm.toml`` keeps judging the schematic, and the rows
-       stay on the pending list with these figures.
-     - The rows of ``signoff/strongarm.toml`` once it points at the layout.
+     - The hysteresis was an incomplete reset: the 0.5 um precharge devices
+       no longer brought the wired nodes back to VDD within half a period.
+       They are 1 um now, and the trim bench finds at most 0.05 mV. Each
+       finger of the extraction is its own device, so a time step costs
+       3.5 times the schematic's. The trip searches now let ngspice take
+       steps of up to 50 ps, which moved a trip point by 0.01 mV and halved
+       the run time, and the whole block's sign-off takes 56 CPU minutes.
+     - The trim bench's hysteresis figure in ``signoff/strongarm.toml``, and
+       the CI run time.
+     - closed
+   * - A7
+     - On the extracted block the decision is still under way when the
+       clock falls at ss_hot, ss_cold, sf_cold and fs_cold. At ss_cold a
+       1 mV input gives Q 1.17 ns after the clock edge, and smaller inputs
+       give none within the 1.22 ns of evaluation, so the trim and
+       decision benches give no figure at those corners. The wiring
+       (24.8 fF on each integrating node, 14.4 fF on each output) doubles
+       the node capacitance of the schematic and also dilutes the trim
+       units, so the trim range at tt falls to 27.2 mV, and energy reaches
+       385.1 fJ at ff_hot.
+     - high
+     - Cutting the trim rows' off track back to the dummy islands took
+       7 fF off each integrating node. Probes with multiplied devices on
+       the extraction rank a larger input pair, tail, cross-coupled pairs
+       and latch logic as the next step (``doc/strongarm.rst``, Results),
+       with larger trim units for the range. The closure on the extracted
+       block follows in the release plan.
+     - The trim_range, decision_time and energy rows of
+       ``signoff/strongarm.toml``, on the pending list with these figures.
      - open
 
 A row is closed when the test or run it names exists in the repository and

@@ -302,7 +302,9 @@ Results
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
 (capacitance only), 2026-12-21, with the sizes of the table above. The run took
-61.6 CPU minutes (8 minutes on eight cores).
+56 CPU minutes in all (user time of the whole run, 10 minutes on eight cores).
+Measured while other simulations shared the machine, the offset bench's 80
+runs took 39.7 run minutes, trim 15.6, decision 17.4 and energy 4.5.
 
 .. list-table::
    :header-rows: 1
@@ -311,23 +313,23 @@ Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 5.79 mV
+     - 5.83 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 5.93 mV
+     - 5.97 mV
      - at most 10 mV
    * - trim_range
-     - 24.4 mV at tt; no figure at ss_hot, ss_cold, sf_cold and fs_cold
+     - 27.2 mV at tt; no figure at ss_hot, ss_cold, sf_cold and fs_cold
      - at least 40 mV
    * - decision_time
-     - 799 ps at tt; no decision within the window at ss_hot, ss_cold,
+     - 773 ps at tt; no decision within the window at ss_hot, ss_cold,
        sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 408.8 fJ
+     - 385.1 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - at most 10.5 mV where the trim bench gave figures
+     - at most 11.8 mV where the trim bench gave figures
      - at most 50 mV
    * - area (stretch)
      - 4735 um2
@@ -342,47 +344,91 @@ Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
      - Decision time
      - Energy
    * - tt
-     - 1.63 mV
-     - 24.4 mV
-     - 799 ps
-     - 321.4 fJ
+     - 1.81 mV
+     - 27.2 mV
+     - 773 ps
+     - 301.5 fJ
    * - ss_hot
      - none
      - none
      - none
-     - 263.4 fJ
+     - 248.0 fJ
    * - ss_cold
      - none
      - none
      - none
-     - 254.9 fJ
+     - 239.0 fJ
    * - ff_hot
-     - 2.51 mV
-     - 37.6 mV
-     - 504 ps
-     - 408.8 fJ
+     - 2.79 mV
+     - 41.9 mV
+     - 485 ps
+     - 385.1 fJ
    * - ff_cold
-     - 1.94 mV
-     - 29.0 mV
-     - 545 ps
-     - 388.2 fJ
+     - 2.15 mV
+     - 32.3 mV
+     - 524 ps
+     - 364.1 fJ
    * - sf_cold
      - none
      - none
      - none
-     - 257.0 fJ
+     - 240.8 fJ
    * - fs_cold
      - none
      - none
      - none
-     - 259.7 fJ
+     - 243.7 fJ
+
+The trim bench found no hysteresis at ff_hot and ff_cold and 0.05 mV, one
+bisection step, at tt.
 
 At the four slow corners a trial output was still between the rails 1.2 ns
 after the clock edge, and ``benches/trip.py`` refuses such a search, so those
-corners give no trim or decision-time figure. The decision time at tt is 799
+corners give no trim or decision-time figure. The decision time at tt is 773
 ps against 348 ps on the schematic of the previous sizing, and the step
-1.63 mV against 5.10 mV: the node wiring more than doubles the capacitance of
-INTP and INTQ, which slows their discharge and dilutes the units.
+1.81 mV against 5.10 mV: the wiring doubles the capacitance of INTP and INTQ,
+which slows their discharge and dilutes the units. With the trim rows' off
+track still along the whole row (31.8 fF of wiring on each node) the same
+benches gave 799 ps and 1.63 mV at tt and 408.8 fJ at ff_hot.
+
+What holds the decision back at the slow corners shows in one transient of the
+extracted block at ss_cold, with INP - INN at 8.9 mV, 1 mV above the trip point
+that the decision bench found there. CLK crosses half the supply at 3.765 ns,
+INTP at 4.033 ns, OUTN at 4.414 ns, SET at 4.688 ns and Q at 4.931 ns, so Q
+comes 1.17 ns after the clock edge and just before the clock falls. The
+integrating nodes take 0.27 ns, the discharge of the outputs until the pmos pair
+takes over 0.38 ns, the isolating inverter 0.27 ns and the NOR latch with its
+output inverter 0.24 ns. The same transient was run with devices of that
+extraction multiplied and its wiring left as it is (``m`` added in the netlist,
+single ngspice runs, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices multiplied by two
+     - Q after the clock edge
+   * - none
+     - 1.17 ns
+   * - NOR latch and output inverters
+     - 1.15 ns
+   * - tail
+     - 1.10 ns
+   * - input pair
+     - 0.99 ns
+   * - input pair and tail
+     - 0.93 ns
+   * - input pair, tail and M3 to M6
+     - 0.85 ns
+   * - input pair, tail, M3 to M6, isolating inverters, NOR latch and output inverters
+     - 0.75 ns
+
+The input is the same in every row, so the overdrive changes with each
+variant's trip point, and the wiring of the larger devices is missing. The
+table therefore ranks the changes rather than predicting them. The wiring does
+not grow with the devices, so drive buys back more time on the layout than on
+the schematic. A 20 um input pair, a 2 x 8 um tail and 3 um M3 to M6 could not
+be drawn yet, because the core generator cut CLK off from one tail gate and the
+precharge gates at that size.
 
 The schematic of the previous sizing (0.5 um precharge devices, no wiring)
 gave 5.73 mV and 6.19 mV of offset, a trim range of 45.9 mV at ss_cold,

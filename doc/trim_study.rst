@@ -609,8 +609,11 @@ extraction:
   runs. The planning figures give 10 CPU minutes.
 
 The project's own row at ff_hot adds another 40 offset samples, which run E
-did not time. The extracted block has more nodes and will cost more a
-period, so these figures are a lower bound until the layout can be timed.
+did not time. The extracted block has more nodes and costs more a period,
+so these figures are a lower bound. Timed on the layout, every finger of the
+extraction is its own device and one time step costs about 3.5 times the
+schematic's; the block's sign-off takes 56 CPU minutes (``doc/strongarm.rst``,
+Results).
 
 Trim mode in operation
 ----------------------
