@@ -4,10 +4,10 @@
 * well outside the window, below it on side 0 so Q starts low and above it on
 * side 1, then the trial decision, read on Q a fixed time after its clock edge.
 * With delays set to 1 the decision time is measured at every trip point found.
-* The estimate and trial runs print every 10 ps but let the integrator take
-* steps of up to 50 ps; on the extracted block at tt this moved one sample's trip
-* point by 0.01 mV and halved its run time (doc/strongarm.rst, Benches). The
-* decision-time runs keep 5 ps steps.
+* The estimate and trial runs give a 50 ps step limit, because a 10 ps tstep
+* alone caps every step at 10 ps. On the extracted block at tt this moved one
+* sample's trip point by 0.01 mV and halved its run time (doc/strongarm.rst,
+* Benches). The decision-time runs keep their 5 ps steps.
 .control
 set window = 24m
 set probe = 4m
