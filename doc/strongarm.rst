@@ -89,6 +89,12 @@ drains of M3 and M5 to the drain of M7, TAIL from the tail's drains to the
 pair's Metal4 source strap beside the axis, and CLK from the tail gates to the
 precharge gates just outside the pair.
 
+An input pair wider than the tail row puts the CLK columns beyond the ends of
+the tail's CLK track, and the track is then carried out to them on Metal2. The
+catalogue cell ``strongarm_core_pair20`` is built at such a sizing (the pair,
+tail and latch of the study candidate ``extracted_pair16_tail16_latch3``), so
+that ``signoff/primitives.toml`` signs off a second core size.
+
 The input pair is point-symmetric, while everything around it is mirrored
 about the axis, so the wiring near it was placed with the extraction in hand.
 A TAIL column beside the pair's drain connectors ran along DA and DB for
@@ -148,6 +154,13 @@ array. The SR latch lies over the core, turned upside down, so that its VDD
 strip meets the core's n-well ring, and Metal4 links mirrored about the axis
 take OUTN and OUTP up to its isolating inverters. The parts lose their own port
 labels, and the block labels its ports on metal in its top cell.
+
+Two Metal3 links join the drivers' supply rails to the latch's, VDD left of the
+core and VSS right of it. The VSS link also lands on the INTQ array's ring or,
+where a wide core has pushed the arrays out, on the Metal1 bridge to it,
+because it is the only metal path between the core's VSS and the rest of the
+block. A core wider than the latch's rails moves both links out beside its
+first ring, and the rails are carried out to them on Metal2.
 
 LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
 schematic with the dummy fingers of the core rows (finding A4).
@@ -426,9 +439,18 @@ The input is the same in every row, so the overdrive changes with each
 variant's trip point, and the wiring of the larger devices is missing. The
 table therefore ranks the changes rather than predicting them. The wiring does
 not grow with the devices, so drive buys back more time on the layout than on
-the schematic. A 20 um input pair, a 2 x 8 um tail and 3 um M3 to M6 could not
-be drawn yet, because the core generator cut CLK off from one tail gate and the
-precharge gates at that size.
+the schematic.
+
+Two study candidates were then drawn and extracted with a 20 um input pair and
+3 um M3 to M6, one with a 2 x 8 um tail and one with 2 x 16 um
+(``extracted_pair16_tail16_latch3`` and ``extracted_pair16_tail32_latch3`` in
+``benches/study/candidates.py``, decision bench by ``signoff sim`` of
+``benches/study/layout_candidate.toml`` at ss_hot and ss_cold, 2026-12-21).
+At ss_hot both now decide within the window, in 911 ps and 886 ps. At ss_cold
+Q still rises 1.07 ns and 1.05 ns after the clock edge, QB not within the
+window, and the trip points at TRIM = +15 and -16 lie only about 11 mV from
+the untrimmed one. Drive alone therefore does not close the slow corners, and
+it costs trim range, because the wider pair lowers I/gm at ss_cold.
 
 The schematic of the previous sizing (0.5 um precharge devices, no wiring)
 gave 5.73 mV and 6.19 mV of offset, a trim range of 45.9 mV at ss_cold,

@@ -33,7 +33,8 @@ def primitive(kit, entry):
     if kind == "pair":
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
     if kind == "core":
-        return StrongArmCore(kit, entry["cell"], sizing.size(kit))
+        target = sizing.Target(**entry.get("target", {}))
+        return StrongArmCore(kit, entry["cell"], sizing.size(kit, target))
     if kind == "trim":
         chosen = sizing.size(kit)
         size = lambda device: (device.width, device.length)

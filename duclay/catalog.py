@@ -27,4 +27,7 @@ PRIMITIVES = [
     {"cell": "xcpair_n_w2f4", "kind": "xcpair", "device": "nmos", "width": 2.0, "length": 0.13, "fingers": 4},
     {"cell": "xcpair_p_w0p5l0p3f1", "kind": "xcpair", "device": "pmos", "width": 0.5, "length": 0.3, "fingers": 1},
     {"cell": "taprow_n_w0p995", "kind": "taprow", "tap": "ntap", "net": "VDD", "width": 0.995, "length": 0.135},
+    # a pair wider than the tail row, with the tail and latch of the study's extracted_pair16_tail16_latch3
+    {"cell": "strongarm_core_pair20", "kind": "core",
+     "target": {"offset_sigma_mv": 4.0, "tail_width": 16.0, "latch_n_width": 3.0, "latch_p_width": 3.0}},
 ]

@@ -1,9 +1,11 @@
 import json
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
 
-from duclay import build, check, lef, netlist
+from duclay import build, check, lef, netlist, sizing
+from duclay.blocks.strongarm import StrongArmBlock
 
 
 @pytest.fixture(scope="module")
@@ -85,3 +87,25 @@ def test_lef_command_line(block, tmp_path, capsys):
     assert lef.main([str(block / "gds" / "strongarm.gds"), str(tmp_path / "a.lef"), "CLK"]) == 0
     assert lef.main([str(tmp_path / "none.gds"), str(tmp_path / "b.lef"), "CLK"]) == 2
     assert "no such GDS" in capsys.readouterr().err
+
+
+def test_core_wider_than_the_latch_keeps_vss_in_metal(kit, tmp_path):
+    chosen = sizing.size(kit)
+    wide = replace(chosen, pair=replace(chosen.pair, width=32.0, fingers=32))
+    block = StrongArmBlock(kit, "strongarm", wide)
+    build.write_cell(kit, block, "strongarm", tmp_path, {"cell": "strongarm", "kind": "block"})
+    gds, intent = tmp_path / "gds" / "strongarm.gds", tmp_path / "intent" / "strongarm.json"
+    assert check.check_cell(gds, intent, kit) == {rule: [] for rule in check.RULES}
+
+    # the core's rings and its clocked gates reach the block's ports through metal alone
+    layout, top = check.read_gds(gds)
+    fingers = check.Fingers(layout, top, kit)
+    x_core, y_core = block.placed["core"]
+    side = block.core.rings[0][1]["sides"][2].moved(x_core, y_core).center()
+    assert fingers.l2n.probe_net(fingers.l2n.layer_by_name("Metal1"), side).name == "VSS"
+    pairs = json.loads(intent.read_text())["pairs"]
+    clocked = [finger for pair in pairs if pair["name"] in ("tail", "precharge_int", "precharge_out")
+               for finger in pair["fingers"] if finger["device"] != "d"]
+    for finger in clocked:
+        box = fingers.gate(round(finger["x_um"] * 1000), round(finger["y_um"] * 1000))
+        assert fingers.nets(box)[0] == "CLK", finger

@@ -3,9 +3,12 @@ from dataclasses import replace
 
 import pytest
 
-from duclay import build, check, sizing
+from duclay import build, catalog, check, sizing
 from duclay.blocks.core import CoreError, StrongArmCore
+from duclay.layout import LayoutError
 from duclay.netlist import CORE_PORTS
+
+WIDE = next(entry for entry in catalog.PRIMITIVES if entry["cell"] == "strongarm_core_pair20")
 
 
 @pytest.fixture(scope="module")
@@ -95,3 +98,46 @@ def test_narrow_finger(kit):
     narrow = replace(chosen, latch_p=replace(chosen.latch_p, width=0.2, fingers=2))
     with pytest.raises(CoreError, match="below the kit minimum"):
         StrongArmCore(kit, "core", narrow)
+
+
+# the catalogue's second core, whose input pair is wider than the tail row
+@pytest.fixture(scope="module")
+def wide_core(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("wide_core")
+    build.build_cell(kit, WIDE, out)
+    return out
+
+
+def test_wide_pair_outgrows_the_tail(kit):
+    chosen = sizing.size(kit, sizing.Target(**WIDE["target"]))
+    core = StrongArmCore(kit, "core", chosen)
+    assert chosen.pair.width == 20 and chosen.tail.width == 8 and chosen.latch_n.width == 3
+    assert core.pair.row.cell_width > core.tail.cell_width
+
+
+def test_clk_reaches_every_tail_and_precharge_gate(kit, wide_core):
+    layout, cell = check.read_gds(wide_core / "gds" / "strongarm_core_pair20.gds")
+    fingers = check.Fingers(layout, cell, kit)
+    intent = json.loads((wide_core / "intent" / "strongarm_core_pair20.json").read_text())
+    gates = [finger for pair in intent["pairs"] if pair["name"] in ("tail", "precharge_int", "precharge_out")
+             for finger in pair["fingers"] if finger["device"] != "d"]
+    assert len(gates) == 16 + 4
+    for finger in gates:
+        box = fingers.gate(round(finger["x_um"] * 1000), round(finger["y_um"] * 1000))
+        assert box is not None, finger
+        assert fingers.nets(box)[0] == "CLK", finger
+
+
+def test_wide_core_passes_the_layout_check(kit, wide_core):
+    results = check.check_cell(wide_core / "gds" / "strongarm_core_pair20.gds",
+                               wide_core / "intent" / "strongarm_core_pair20.json", kit)
+    assert results == {rule: [] for rule in check.RULES}
+
+
+def test_latch_too_narrow_for_the_columns(kit, tmp_path):
+    chosen = sizing.size(kit)
+    narrow = replace(chosen, latch_n=replace(chosen.latch_n, width=0.5, fingers=1))
+    with pytest.raises(LayoutError, match="strongarm_core: the OUTN column at .* misses the nmos half row"):
+        build.write_cell(kit, StrongArmCore(kit, "strongarm_core", narrow), "strongarm_core", tmp_path,
+                         {"cell": "strongarm_core", "kind": "core"})
+    assert not (tmp_path / "gds" / "strongarm_core.gds").exists()

@@ -276,6 +276,15 @@ class StrongArmCore:
         y_clk_tail = tracks_of(tail, "CLK")[0]
         y_clk_top = max(y for entry in precharge for y in tracks_of(entry["left"], "CLK"))
         column_route(x_clk, y_clk_tail, y_clk_top, [y_clk_tail, y_clk_top])
+        # A pair wider than the tail puts the column beyond the ends of the tail's CLK
+        # track, so the track is carried out to the column on Metal2.
+        clk_left = min(int(x) for track in tail.pins.values() if track.netname == "CLK"
+                       for x, _ in track.bbox.tolist())
+        if x_clk - metal2.reach < clk_left:
+            inner = column(index(clk_left + metal2.reach))
+            for at, end in ((x_clk, inner), (mirror(x_clk), mirror(inner))):
+                ends = [grid_point(m3, at, y_clk_tail), grid_point(m3, end, y_clk_tail)]
+                cell.route("m3m2", ends if at < end else ends[::-1])
         for entry in precharge:
             row = entry["row"]
             inner = column(index(axis - row.cell_width + row.tracks["CLK"][0].left + metal2.reach))

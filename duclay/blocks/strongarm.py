@@ -141,10 +141,12 @@ class StrongArmBlock:
 
         # Metal1 bridges tie the array rings to the core's first ring
         core_ring_right = mirror(core_ring_left)
+        bridges = []
         for ring, (low, high) in ((ring_p, (ring_p["outer"].right, core_ring_left)),
                                   (ring_q, (core_ring_right, ring_q["outer"].left))):
             y0 = max(ring["outer"].bottom, core_bottom)
-            cell.shape("Metal1", db.Box(low, y0, high, y0 + rules.width))
+            bridges.append(db.Box(low, y0, high, y0 + rules.width))
+            cell.shape("Metal1", bridges[-1])
         cell.note("ring bridges", KLAYOUT, "Metal1 between the array rings and the core ring, on the VSS side")
 
         # node straps: INTP array to the core's INTP column on a Metal4 line over the pair
@@ -216,6 +218,16 @@ class StrongArmBlock:
         x_vdd_link = grid_left(rail_start)
         while x_vdd_link < rail_start or abs(x_vdd_link - x_jog) < 2 * metal3.pitch:
             x_vdd_link += metal3.pitch
+        # A core wider than the latch's rails would put the links over its own Metal3. They
+        # move out beside the core's first ring instead, and the rails are carried out to them.
+        core_metal3 = db.Region(parts["core"].cell.begin_shapes_rec(layout.layer(*kit.layer("Metal3")))).bbox()
+        core_edge = min(core_ring_left, x_core + core_metal3.left) - metal3.pitch // 2
+        if x_vdd_link > core_edge:
+            x_vdd_link = grid_left(core_edge)
+            if x_vdd_link - x_jog < 2 * metal3.pitch:
+                raise LayoutError(f"{self.name}: no Metal3 column for the supply links between the core, which "
+                                  f"reaches x = {core_edge + metal3.pitch // 2} nm, and the INTP array's node jog "
+                                  f"at x = {x_jog} nm")
         used.update({x_vdd_link, mirror(x_vdd_link), x_jog, mirror(x_jog)})
         slots = {}
         for net in P_NETS["plates"] + [P_NETS["half"], P_NETS["quarter"]]:
@@ -260,18 +272,31 @@ class StrongArmBlock:
             cell.shape("Metal3", db.Box(x - metal3.width // 2, bus[net] - metal3.reach, x + metal3.width // 2,
                                         latch_rails[net] + metal3.reach))
             cell.via("m3m2", grid_point(m3, x, latch_rails[net]))
-        # Where the VSS link passes over the INTQ array's ring it takes the ring too. With a
-        # wide core the arrays move out beyond the latch's rails and the link passes inside
-        # the ring; the Metal1 bridges to the core's ring still hold the array rings.
+            end = x_latch + self.latch.rails_span[0] if x < axis else mirror(x_latch + self.latch.rails_span[0])
+            if abs(x - axis) > abs(end - axis):
+                y = latch_rails[net]
+                cell.shape("Metal2", db.Box(min(x, end) - metal2.reach, y - metal2.width // 2,
+                                            max(x, end) + metal2.reach, y + metal2.width // 2))
+        # The VSS link is the only metal path from the drivers' and the latch's VSS to the
+        # core's rings, so it must land on the INTQ array's ring or, where a wide core has
+        # pushed the arrays out beyond the latch's rails, on the bridge to the core's ring.
         x_vss_link = mirror(x_vdd_link)
-        ring_line = lines_q[3]
+        bridge_q = bridges[1]
         if ring_q["outer"].left < x_vss_link < ring_q["outer"].right:
-            cell.via("m3m2", grid_point(m3, x_vss_link, ring_line))
-            cell.shape("Via1", db.Box(x_vss_link - metal2.via // 2, ring_line - metal2.via // 2,
-                                      x_vss_link + metal2.via // 2, ring_line + metal2.via // 2))
-            pad = kit.snap_up(math.ceil(metal2.area * 1e6 / metal2.width) // 2)
-            cell.shape("Metal2", db.Box(x_vss_link - pad, ring_line - metal2.width // 2, x_vss_link + pad,
-                                        ring_line + metal2.width // 2))
+            tie_line = lines_q[3]
+        elif bridge_q.left < x_vss_link < bridge_q.right:
+            tie_line = bridge_q.center().y
+        else:
+            raise LayoutError(f"{self.name}: the VSS link at x = {x_vss_link} nm meets neither the INTQ array's ring "
+                              f"({ring_q['outer'].left} to {ring_q['outer'].right} nm) nor its bridge to the core's "
+                              f"ring ({bridge_q.left} to {bridge_q.right} nm), so the core's VSS would reach the rest only "
+                              "through the substrate")
+        cell.via("m3m2", grid_point(m3, x_vss_link, tie_line))
+        cell.shape("Via1", db.Box(x_vss_link - metal2.via // 2, tie_line - metal2.via // 2,
+                                  x_vss_link + metal2.via // 2, tie_line + metal2.via // 2))
+        pad = kit.snap_up(math.ceil(metal2.area * 1e6 / metal2.width) // 2)
+        cell.shape("Metal2", db.Box(x_vss_link - pad, tie_line - metal2.width // 2, x_vss_link + pad,
+                                    tie_line + metal2.width // 2))
         cell.note("supply links", LAYGO2, "Metal3 and Metal4 between the rails of the drivers, the latch and the channel")
 
         # ports

@@ -44,6 +44,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.4 um nmos units each, every bit centred on the row, inside a substrate ring |
 | `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
+| `strongarm_core_pair20` | the same core with 20 um input devices, a 2 x 8 um tail and 3 um latch devices, so that a pair wider than the tail row is signed off too |
 | `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
 
 The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
