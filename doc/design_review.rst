@@ -386,9 +386,12 @@ Findings from our own runs
      - Cutting the trim rows' off track back to the dummy islands took
        7 fF off each integrating node. Probes with multiplied devices on
        the extraction rank a larger input pair, tail, cross-coupled pairs
-       and latch logic as the next step (``doc/strongarm.rst``, Results),
-       with larger trim units for the range. The closure on the extracted
-       block follows in the release plan.
+       and latch logic (``doc/strongarm.rst``, Results). Drawn with a
+       20 um pair and 3 um M3 to M6, the block decides within the window
+       at ss_hot (911 ps) but still not at ss_cold, and its trim range
+       shrinks, so drive alone does not close the row. The closure on the
+       extracted block, with the node wiring, the units and the latch
+       logic together, follows in the release plan.
      - The trim_range, decision_time and energy rows of
        ``signoff/strongarm.toml``, on the pending list with these figures.
      - open
