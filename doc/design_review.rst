@@ -369,6 +369,7 @@ Findings from our own runs
        3.5 times the schematic's. The trip searches now let ngspice take
        steps of up to 50 ps, which moved a trip point by 0.01 mV and halved
        the run time, and the whole block's sign-off takes 56 CPU minutes.
+       ``.ci/run`` on a clean clone held to two cores took 32.6 minutes.
      - The trim bench's hysteresis figure in ``signoff/strongarm.toml``, and
        the CI run time.
      - closed

@@ -317,7 +317,9 @@ Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
 (capacitance only), 2026-12-21, with the sizes of the table above. The run took
 56 CPU minutes in all (user time of the whole run, 10 minutes on eight cores).
 Measured while other simulations shared the machine, the offset bench's 80
-runs took 39.7 run minutes, trim 15.6, decision 17.4 and energy 4.5.
+runs took 39.7 run minutes, trim 15.6, decision 17.4 and energy 4.5. The whole
+of ``.ci/run`` on a clean clone, held to two cores with ``taskset``, took
+32.6 minutes against the CI budget of 60 (commit 0f1ade1, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
