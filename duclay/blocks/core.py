@@ -276,15 +276,17 @@ class StrongArmCore:
         y_clk_tail = tracks_of(tail, "CLK")[0]
         y_clk_top = max(y for entry in precharge for y in tracks_of(entry["left"], "CLK"))
         column_route(x_clk, y_clk_tail, y_clk_top, [y_clk_tail, y_clk_top])
+
+        def clk_jog(y, inner):
+            for at, end in ((x_clk, inner), (mirror(x_clk), mirror(inner))):
+                cell.route("m3m2", sorted([grid_point(m3, at, y), grid_point(m3, end, y)]))
+
         # A pair wider than the tail puts the column beyond the ends of the tail's CLK
         # track, so the track is carried out to the column on Metal2.
         clk_left = min(int(x) for track in tail.pins.values() if track.netname == "CLK"
                        for x, _ in track.bbox.tolist())
         if x_clk - metal2.reach < clk_left:
-            inner = column(index(clk_left + metal2.reach))
-            for at, end in ((x_clk, inner), (mirror(x_clk), mirror(inner))):
-                ends = [grid_point(m3, at, y_clk_tail), grid_point(m3, end, y_clk_tail)]
-                cell.route("m3m2", ends if at < end else ends[::-1])
+            clk_jog(y_clk_tail, column(index(clk_left + metal2.reach)))
         for entry in precharge:
             row = entry["row"]
             inner = column(index(axis - row.cell_width + row.tracks["CLK"][0].left + metal2.reach))
@@ -292,8 +294,7 @@ class StrongArmCore:
                 if y != y_clk_top:
                     for at in (x_clk, mirror(x_clk)):
                         cell.via("m3m2", grid_point(m3, at, y))
-                for at, end in ((x_clk, inner), (mirror(x_clk), mirror(inner))):
-                    cell.route("m3m2", [grid_point(m3, at, y), grid_point(m3, end, y)][:: 1 if at < end else -1])
+                clk_jog(y, inner)
         cell.note("Metal3 columns", LAYGO2, "INTP, OUTN, TAIL and CLK on the Metal3/Metal2 grid, mirrored about the axis")
 
         # ports
