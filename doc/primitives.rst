@@ -345,17 +345,49 @@ It extracts the labelled nets with klayout.db and applies four rules:
      - twin nets have the same wire length on each metal within the grid and
        the same number of vias on each via layer
 
-A net without a label (TAIL in the core) is matched by staying the same net
-wherever the intent names it. ``make check`` runs the rules on every built cell
-and exits non-zero on any failure, and ``make test`` runs it before sign-off.
+A labelled net is that net only, and so is a net that the intent file names by
+a probe point on a metal. A net with neither (TAIL in the core) is bound to the
+first unlabelled net the fingers find for it, and one unlabelled net can stand
+for one declared net only. A piece of diffusion or poly without a contact
+floats, so it never matches a declared net. A dummy gate cut from its rail, or a
+finger whose outer diffusion has lost its contacts, then fails although its
+strap still sits on the right net. ``make check`` runs the rules on every built
+cell and exits non-zero on any failure, and ``make test`` runs it before
+sign-off.
+
 Its tests (``tests/test_check.py``) move a dummy gate by 5 nm (passes) and 10 nm
 (fails), move every A finger of a pair 5 nm one way and every B finger 5 nm the
 other, in both senses, which must fail the centroid rule, and open a ring by
-one 5 nm grid step. The three planted cases of ``signoff/primitives.toml``
-damage a copy of the built core with the scripts in ``tests/faults``. One
-deletes a dummy gate, one cuts a slot through a ring, and one exchanges the gate
-and drain connections of two neighbouring input-pair fingers. Sign-off must see
-``make check`` fail on each.
+one 5 nm grid step. The planted cases damage a copy of a built cell with the
+scripts in ``tests/faults``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Damage
+     - Run on
+   * - dummy deleted
+     - the gate poly of the first dummy removed
+     - the block in sign-off, the core in the tests
+   * - ring opened
+     - a slot cut through the left side of the first ring
+     - the block in sign-off, the core in the tests
+   * - fingers swapped
+     - gate and drain connections of two neighbouring input-pair fingers
+       exchanged
+     - the block in sign-off, the core in the tests
+   * - dummy gate floating
+     - the contacts on the gate poly of one dummy removed
+     - dummy 20 of the block (on VDD) in sign-off, the first dummy of every
+       catalogued cell with dummies in the tests
+   * - diffusion floating
+     - the contacts of the outer diffusion of the leftmost finger in the top
+       row of the first pair removed
+     - the block in sign-off, every catalogued cell with pair fingers in the
+       tests
+
+Sign-off (``signoff/strongarm.toml``) must see ``make check`` fail on each.
 
 After sign-off, ``make twin-caps`` reads the extracted netlists of
 ``signoff/primitives.toml`` and prints the total capacitance of every twin net,

@@ -168,9 +168,9 @@ schematic with the dummy fingers of the core rows (finding A4).
 (``build/lef/strongarm.lef``, written by ``duclay.lef`` from the GDS), and
 every bench simulates the extraction. The block is 99.81 um by 47.44 um
 (4735 um2). Each trim row is 41.3 um long, so the rows, not the core, set the
-width (finding A5). The three planted cases of the own layout check (a dummy
-deleted, a ring opened, two input-pair fingers swapped) are faults of the same
-configuration.
+width (finding A5). The five planted cases of the own layout check (a dummy
+deleted, a ring opened, two input-pair fingers swapped, a dummy gate and a
+finger's outer diffusion left floating) are faults of the same configuration.
 
 The extraction is capacitance only. No resistance extraction of the block has
 been run: its benches take about an hour of CPU time on the capacitance-only

@@ -82,7 +82,20 @@ def connectivity(layout, cell, kit):
         if index is not None:
             l2n.connect(metals[name], l2n.make_text_layer(index, f"{name}_label"))
     l2n.extract_netlist()
-    return l2n, {"diffusion": diffusion, "poly": poly, "metals": metals, "vias": vias}
+    return l2n, {"diffusion": diffusion, "poly": poly, "contact": contact, "metals": metals, "vias": vias}
+
+
+def probe_nets(l2n, metals, cell_name, probes):
+    """{name: net} of the nets that `probes` names by a point on a metal."""
+    found = {}
+    for name, (layer_name, x, y) in (probes or {}).items():
+        if layer_name not in metals:
+            raise CheckError(f"{cell_name}: probe of {name} names no metal ({layer_name})")
+        net = l2n.probe_net(metals[layer_name], db.Point(round(x * 1000), round(y * 1000)))
+        if net is None:
+            raise CheckError(f"{cell_name}: no {layer_name} at ({x}, {y}) um to probe {name}")
+        found[name] = net
+    return found
 
 
 def net_geometry(layout, cell, kit, probes=None):
@@ -98,13 +111,7 @@ def net_geometry(layout, cell, kit, probes=None):
         raise CheckError(f"{cell.name}: the extraction found no circuit")
     widths = wire_widths(kit)
     named = [(net.name, net) for net in circuit.each_net() if net.name]
-    for name, (layer_name, x, y) in (probes or {}).items():
-        if layer_name not in metals:
-            raise CheckError(f"{cell.name}: probe of {name} names no metal ({layer_name})")
-        net = l2n.probe_net(metals[layer_name], db.Point(round(x * 1000), round(y * 1000)))
-        if net is None:
-            raise CheckError(f"{cell.name}: no {layer_name} at ({x}, {y}) um to probe {name}")
-        named.append((name, net))
+    named += list(probe_nets(l2n, metals, cell.name, probes).items())
     found = {}
     for name, net in named:
         if name in found:
@@ -164,15 +171,27 @@ def check_twins(gds, intent_path, kit):
 
 
 class Fingers:
-    """Gates of the built GDS, with the nets on their poly and on the diffusion at each side."""
+    """Gates of the built GDS, with the nets on their poly and on the diffusion at each side.
 
-    def __init__(self, layout, cell, kit):
+    A declared net that is labelled in the layout, or named by a probe, is that net and
+    no other. The rest are bound to the first unlabelled net found for them, one net to
+    one name. A piece of diffusion or poly without a contact floats, so it is never
+    taken for a declared net.
+    """
+
+    def __init__(self, layout, cell, kit, probes=None):
         self.kit = kit
         self.l2n, layers = connectivity(layout, cell, kit)
-        self.poly, self.diffusion = layers["poly"], layers["diffusion"]
+        self.poly, self.diffusion, self.contact = layers["poly"], layers["diffusion"], layers["contact"]
         gates = (db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly"))))
                  & db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))).merged()
         self.gates = [polygon.bbox() for polygon in gates.each()]
+        circuit = self.l2n.netlist().circuit_by_name(cell.name)
+        if circuit is None:
+            raise CheckError(f"{cell.name}: the extraction found no circuit")
+        self.labelled = {net.name for net in circuit.each_net() if net.name}
+        self.probed = {name: self._name(net)
+                       for name, net in probe_nets(self.l2n, layers["metals"], cell.name, probes).items()}
         self.unnamed = {}
 
     def gate(self, x, y, tolerance=TOLERANCE_NM):
@@ -186,7 +205,11 @@ class Fingers:
     def _name(self, net):
         if net is None:
             return None
-        return net.name or f"unlabelled net {net.cluster_id}"
+        if net.name:
+            return net.name
+        if self.l2n.shapes_of_net(net, self.contact, True).is_empty():
+            return f"floating net {net.cluster_id}"
+        return f"unlabelled net {net.cluster_id}"
 
     def nets(self, box):
         """Gate net and the nets of the diffusion left and right of a gate."""
@@ -198,13 +221,22 @@ class Fingers:
         return gate, left, right
 
     def same(self, declared, found, mapping=None):
-        """A declared net matches a labelled net by name, and an unlabelled one by staying the same net."""
+        """Whether `found` can be the declared net; an unlabelled net is bound to it in `mapping`."""
         mapping = self.unnamed if mapping is None else mapping
-        if found is None:
+        if found is None or found.startswith("floating"):
             return False
         if not found.startswith("unlabelled"):
             return found == declared
-        return mapping.setdefault(declared, found) == found
+        if declared in self.labelled:
+            return False
+        if declared in self.probed:
+            return self.probed[declared] == found
+        if declared in mapping:
+            return mapping[declared] == found
+        if found in mapping.values() or found in self.probed.values():
+            return False
+        mapping[declared] = found
+        return True
 
 
 def _um(value):
@@ -354,7 +386,7 @@ def check_cell(gds, intent_path, kit):
     layout, cell = read_gds(gds)
     if cell.name != intent["cell"]:
         raise CheckError(f"{gds}: top cell {cell.name} is not the intent's {intent['cell']}")
-    fingers = Fingers(layout, cell, kit)
+    fingers = Fingers(layout, cell, kit, intent.get("probes"))
     return {
         "dummies": check_dummies(fingers, intent),
         "rings": check_rings(layout, cell, kit, intent),

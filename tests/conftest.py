@@ -25,3 +25,13 @@ def kit_copy(tmp_path):
 
 def kit_file(root, key):
     return Path(root) / kitdata.KITS["ihp-sg13g2"][key]
+
+
+@pytest.fixture(scope="session")
+def catalogue(tmp_path_factory):
+    """Every catalogued cell and the block, built once for the session."""
+    from duclay import build
+
+    out = tmp_path_factory.mktemp("catalogue")
+    assert build.main([str(out)]) == 0
+    return out

@@ -6,10 +6,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from duclay import build, check
+from duclay import build, catalog, check
 
 sys.path.insert(0, str(Path(__file__).parent / "faults"))
 from delete_dummy import delete_dummy  # noqa: E402
+from float_diffusion import float_diffusion  # noqa: E402
+from float_dummy import float_dummy  # noqa: E402
 from open_ring import open_ring  # noqa: E402
 from swap_fingers import swap_fingers  # noqa: E402
 
@@ -154,3 +156,95 @@ def test_command_line(copy, capsys):
     assert "FAIL pair dummies" in printed and "pass mirror" in printed
     (copy / "gds" / "mirror.gds").write_text("garbled\n")
     assert check.main([str(copy), "mirror"]) == 2
+
+
+# Nets bound by the fingers
+
+def test_labelled_net_is_never_an_unlabelled_piece(built, kit):
+    layout, cell = check.read_gds(built / "gds" / "pair.gds")
+    fingers = check.Fingers(layout, cell, kit)
+    assert "VSS" in fingers.labelled
+    assert not fingers.same("VSS", "unlabelled net 999", {})
+    assert fingers.same("VSS", "VSS", {})
+
+
+def test_one_unlabelled_net_stands_for_one_name(built, kit):
+    layout, cell = check.read_gds(built / "gds" / "pair.gds")
+    fingers = check.Fingers(layout, cell, kit)
+    mapping = {}
+    assert fingers.same("TAIL", "unlabelled net 7", mapping)
+    assert fingers.same("TAIL", "unlabelled net 7", mapping)
+    assert not fingers.same("TAIL", "unlabelled net 8", mapping)
+    assert not fingers.same("INTP", "unlabelled net 7", mapping)
+    assert fingers.same("INTP", "unlabelled net 8", mapping)
+
+
+def test_probed_net_is_that_net_only(built, kit):
+    layout, cell = check.read_gds(built / "gds" / "pair.gds")
+    fingers = check.Fingers(layout, cell, kit)
+    fingers.probed = {"INTP": "unlabelled net 7"}
+    assert not fingers.same("INTP", "unlabelled net 8", {})
+    assert fingers.same("INTP", "unlabelled net 7", {})
+    assert not fingers.same("TAIL", "unlabelled net 7", {})
+
+
+def test_floating_piece_is_no_declared_net(built, kit):
+    layout, cell = check.read_gds(built / "gds" / "pair.gds")
+    fingers = check.Fingers(layout, cell, kit)
+    assert not fingers.same("TAIL", "floating net 7", {})
+    assert not fingers.same("TAIL", None, {})
+
+
+def test_probe_on_no_metal_fails(built, kit):
+    layout, cell = check.read_gds(built / "gds" / "pair.gds")
+    with pytest.raises(check.CheckError, match="no Metal3 at"):
+        check.Fingers(layout, cell, kit, {"INTP": ["Metal3", -50.0, -50.0]})
+
+
+# Planted cases on every catalogued cell they apply to
+
+CELLS = {entry["cell"]: entry["kind"] for entry in catalog.PRIMITIVES} | {"strongarm": "block"}
+DUMMY_KINDS = {"pair", "mirror", "xcpair", "core", "trim", "taprow", "ring", "block"}
+FINGER_KINDS = {"pair", "mirror", "xcpair", "core", "trim", "block"}
+
+
+def cell_copy(catalogue, folder, name):
+    for sub, suffix in (("gds", "gds"), ("intent", "json")):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+        shutil.copy(catalogue / sub / f"{name}.{suffix}", folder / sub)
+    return folder
+
+
+def test_planted_cases_apply_where_the_intent_has_something_to_damage(catalogue):
+    for name, kind in CELLS.items():
+        intent = json.loads((catalogue / "intent" / f"{name}.json").read_text())
+        assert bool(intent.get("dummies")) == (kind in DUMMY_KINDS), name
+        assert any(pair.get("fingers") for pair in intent.get("pairs", [])) == (kind in FINGER_KINDS), name
+
+
+@pytest.mark.parametrize("name", sorted(name for name, kind in CELLS.items() if kind in DUMMY_KINDS))
+def test_floating_dummy_gate(catalogue, kit, tmp_path, name):
+    folder = cell_copy(catalogue, tmp_path, name)
+    dummy = float_dummy(folder, name)
+    found = results(folder, name, kit)
+    where = f"dummy {dummy['row']}/{dummy['index']} at ({dummy['x_um']}, {dummy['y_um']}) um"
+    assert found["dummies"][0].startswith(f"{where} has its gate on floating net")
+    assert found["rings"] == [] and found["twins"] == []
+
+
+def test_floating_dummy_gate_on_vdd(catalogue, kit, tmp_path):
+    folder = cell_copy(catalogue, tmp_path, "strongarm")
+    dummy = float_dummy(folder, "strongarm", 20)
+    assert dummy["gate"] == "VDD"
+    found = results(folder, "strongarm", kit)["dummies"]
+    assert len(found) == 1 and "not the off rail VDD" in found[0]
+
+
+@pytest.mark.parametrize("name", sorted(name for name, kind in CELLS.items() if kind in FINGER_KINDS))
+def test_floating_diffusion(catalogue, kit, tmp_path, name):
+    folder = cell_copy(catalogue, tmp_path, name)
+    finger = float_diffusion(folder, name)
+    found = results(folder, name, kit)
+    where = f"finger at ({finger['x_um']}, {finger['y_um']}) um should be {finger['device']}"
+    assert any(where in failure and "floating net" in failure for failure in found["pairs"])
+    assert found["dummies"] == [] and found["rings"] == []

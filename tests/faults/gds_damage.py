@@ -35,6 +35,16 @@ def cut(layout, top, kit, names, box):
         top.shapes(index).insert(region)
 
 
+def remove_contacts(layout, top, kit, region):
+    """Delete every contact that touches `region`; return how many went."""
+    index = layer(layout, kit, "Cont")
+    contacts = db.Region(top.shapes(index))
+    kept = contacts.not_interacting(region)
+    top.shapes(index).clear()
+    top.shapes(index).insert(kept)
+    return contacts.count() - kept.count()
+
+
 def save(layout, build, name):
     layout.write(str(Path(build) / "gds" / f"{name}.gds"))
 
