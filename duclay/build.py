@@ -1,6 +1,7 @@
 """Build every catalogued cell: GDS, schematic netlist, report and intent file."""
 
 import argparse
+import difflib
 import json
 import sys
 from dataclasses import asdict
@@ -28,12 +29,54 @@ class BuildError(ValueError):
     pass
 
 
+# Keys of a catalogue entry besides cell and kind, by kind: (required, optional)
+KEYS = {
+    "pair": (("width", "length", "fingers"), ()),
+    "core": ((), ("target",)),
+    "trim": (("node", "plates", "half", "quarter"), ()),
+    "latch": ((), ()),
+    "drivers": ((), ()),
+    "xcpair": (("device", "width", "length", "fingers"), ()),
+    "mirror": (("width", "length", "reference", "output"), ()),
+    "taprow": (("tap", "net"), ("width", "length")),
+    "ring": (("net",), ("tap", "width", "length")),
+}
+
+
+def cell_name(entry):
+    if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str):
+        raise BuildError(f"catalogue entry {entry!r} has no cell name")
+    return entry["cell"]
+
+
+def check_entry(entry):
+    """Refuse a catalogue entry of an unknown kind, or with a key missing or one its kind does not take."""
+    name = cell_name(entry)
+    if "kind" not in entry:
+        raise BuildError(f"{name}: the entry has no kind; the kinds are {', '.join(KEYS)}")
+    kind = entry["kind"]
+    if not isinstance(kind, str) or kind not in KEYS:
+        raise BuildError(f"{name}: no primitive of kind {kind!r}; the kinds are {', '.join(KEYS)}")
+    required, optional = KEYS[kind]
+    takes = ", ".join(required + optional) or "no keys besides cell and kind"
+    missing = [key for key in required if key not in entry]
+    if missing:
+        raise BuildError(f"{name}: the {kind} entry has no {', '.join(missing)}; a {kind} takes {takes}")
+    known = ("cell", "kind") + required + optional
+    for key in entry:
+        if key not in known:
+            close = difflib.get_close_matches(str(key), known, n=1)
+            hint = f" (did you mean '{close[0]}'?)" if close else ""
+            raise BuildError(f"{name}: the {kind} entry has an unknown key '{key}'{hint}; a {kind} takes {takes}")
+
+
 def primitive(kit, entry):
+    check_entry(entry)
     kind = entry["kind"]
     if kind == "pair":
         return CommonCentroidPair(kit, entry["cell"], entry["width"], entry["length"], entry["fingers"])
     if kind == "core":
-        target = sizing.Target(**entry.get("target", {}))
+        target = sizing.target_from(entry.get("target", {}), entry["cell"])
         return StrongArmCore(kit, entry["cell"], sizing.size(kit, target))
     if kind == "trim":
         chosen = sizing.size(kit)
@@ -106,9 +149,10 @@ def sizing_report(chosen):
     return report, "\n".join(lines) + "\n"
 
 
-def build_block(kit, out):
-    chosen = sizing.size(kit)
-    block = StrongArmBlock(kit, "strongarm", chosen)
+def build_block(kit, out, chosen=None, block=None):
+    """The block with its netlists, LEF and sizing report; `chosen` and `block` are made here if not given."""
+    chosen = sizing.size(kit) if chosen is None else chosen
+    block = StrongArmBlock(kit, "strongarm", chosen) if block is None else block
     write_cell(kit, block, "strongarm", out, {"cell": "strongarm", "kind": "block"})
     # The benches simulate the schematic without the rows' dummies, as before the block
     # was drawn; LVS holds the layout to the one with them (design review finding A4).
@@ -130,17 +174,23 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
-        known = [entry["cell"] for entry in catalog.PRIMITIVES] + ["strongarm"]
+        known = [cell_name(entry) for entry in catalog.PRIMITIVES] + ["strongarm"]
         unknown = sorted(set(args.cell or []) - set(known))
         if unknown:
             raise BuildError(f"no catalogued cell {', '.join(unknown)}; the catalogue holds {', '.join(known)}")
-        for entry in catalog.PRIMITIVES:
-            if args.cell and entry["cell"] not in args.cell:
-                continue
-            build_cell(kit, entry, args.out)
-            print(f"built {entry['cell']}")
+        # every selected cell, and the block with its sizing, is made before anything is
+        # written, so that one bad entry leaves the build folder as it was
+        selected = [entry for entry in catalog.PRIMITIVES if not args.cell or entry["cell"] in args.cell]
+        cells = [(entry, primitive(kit, entry)) for entry in selected]
+        block = None
         if not args.cell or "strongarm" in args.cell:
-            build_block(kit, args.out)
+            chosen = sizing.size(kit)
+            block = (chosen, StrongArmBlock(kit, "strongarm", chosen))
+        for entry, cell in cells:
+            write_cell(kit, cell, entry["cell"], args.out, entry)
+            print(f"built {entry['cell']}")
+        if block:
+            build_block(kit, args.out, *block)
             print("built strongarm")
     except (KitError, RowError, PairError, MirrorError, TapError, LayoutError, BuildError, SizingError,
             CrossCoupledError, CoreError, TrimError, LogicError,

@@ -2,6 +2,7 @@
 
 import json
 import math
+import numbers
 import os
 import re
 from pathlib import Path
@@ -153,7 +154,11 @@ class Kit:
 
     def to_nm(self, value_um, what="value"):
         """Convert a length in um to database units and refuse it off the manufacturing grid."""
+        if isinstance(value_um, bool) or not isinstance(value_um, numbers.Real) or not math.isfinite(value_um):
+            raise KitError(f"{what} must be a finite number of um, not {value_um!r}")
         value = value_um / self.dbu
+        if not math.isfinite(value):
+            raise KitError(f"{what} {value_um} um is too large to draw")
         if abs(value - round(value / self.grid) * self.grid) > 1e-6:
             raise KitError(f"{what} {value_um} um is not on the {self.grid_um} um grid")
         return int(round(value))

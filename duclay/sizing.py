@@ -1,9 +1,12 @@
 """Device sizes of the StrongARM block, from its matching, trim and speed targets."""
 
+import difflib
 import functools
 import json
 import math
+import numbers
 import re
+from collections.abc import Mapping
 from dataclasses import dataclass, field, fields
 from pathlib import Path
 
@@ -104,8 +107,20 @@ def mismatch(kit, kind="nmos"):
     return values["delvto"] * 1e3, values["factuo"] * 1e2
 
 
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
+
+
 def pair_offset_sigma_mv(kit, width, length, id_over_gm):
-    """Input-referred offset sigma of the pair alone: threshold and current-factor terms."""
+    """Input-referred offset sigma of the pair alone: threshold and current-factor terms.
+
+    An Id/gm of zero leaves the threshold term alone.
+    """
+    for name, value, unit in (("width", width, "um"), ("length", length, "um")):
+        if not _finite(value) or value <= 0:
+            raise SizingError(f"pair offset: {name} = {value!r} {unit} must be a positive finite number")
+    if not _finite(id_over_gm) or id_over_gm < 0:
+        raise SizingError(f"pair offset: Id/gm = {id_over_gm!r} V must be a finite number, zero or more")
     a_vt, a_beta = mismatch(kit)
     area = width * length
     threshold = math.sqrt(2) * a_vt / math.sqrt(area)
@@ -606,16 +621,34 @@ def estimates(kit, sizing, table=None):
     return notes
 
 
-def _check(target):
+def target_from(values, where):
+    """A Target from a mapping of its field names to values; `where` names the source, a cell say, in errors."""
+    if not isinstance(values, Mapping):
+        raise SizingError(f"{where}: a sizing target is a mapping of target names to values, not {values!r}")
+    names = [entry.name for entry in fields(Target)]
+    for key in values:
+        if key not in names:
+            close = difflib.get_close_matches(str(key), names, n=1)
+            hint = f"did you mean '{close[0]}'?" if close else f"the targets are {', '.join(names)}"
+            raise SizingError(f"{where}: no sizing target '{key}'; {hint}")
+    target = Target(**values)
+    _check(target, where)
+    return target
+
+
+def _check(target, where=None):
+    prefix = f"{where}: " if where else ""
     for entry in fields(target):
         value = getattr(target, entry.name)
         if entry.name == "dummies":
-            if value < 0:
-                raise SizingError(f"target dummies = {value} must not be negative")
+            if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 0:
+                raise SizingError(f"{prefix}target dummies = {value!r} must be a whole number of 0 or more")
+        elif not _finite(value):
+            raise SizingError(f"{prefix}target {entry.name} = {value!r} must be a finite number")
         elif not value > 0:
-            raise SizingError(f"target {entry.name} = {value} must be positive")
+            raise SizingError(f"{prefix}target {entry.name} = {value} must be positive")
     if target.latch_factor < 1:
-        raise SizingError(f"target latch_factor = {target.latch_factor} must be at least 1")
+        raise SizingError(f"{prefix}target latch_factor = {target.latch_factor} must be at least 1")
 
 
 def size(kit, target=Target(), table=None):

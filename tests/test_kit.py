@@ -1,3 +1,8 @@
+import math
+import re
+from fractions import Fraction
+
+import numpy as np
 import pytest
 
 from duclay.kit import Kit, KitError
@@ -32,6 +37,22 @@ def test_off_grid_length(kit):
     assert kit.to_nm(0.13) == 130
     with pytest.raises(KitError, match="not on the"):
         kit.to_nm(0.1302, "finger width")
+
+
+@pytest.mark.parametrize("value", ["0.13", math.nan, math.inf, -math.inf, True, None, [0.13]])
+def test_length_that_is_no_number(kit, value):
+    with pytest.raises(KitError, match=f"^gate length must be a finite number of um, not {re.escape(repr(value))}$"):
+        kit.to_nm(value, "gate length")
+
+
+def test_numbers_of_other_types(kit):
+    assert kit.to_nm(np.float64(0.13)) == kit.to_nm(Fraction(13, 100)) == 130
+    assert kit.to_nm(np.int64(2)) == kit.to_nm(2) == 2000
+
+
+def test_length_too_large_to_draw(kit):
+    with pytest.raises(KitError, match="finger width 1e\\+308 um is too large to draw"):
+        kit.to_nm(1e308, "finger width")
 
 
 def test_copy_reads_like_the_kit(kit_copy):

@@ -1,4 +1,5 @@
 import json
+import math
 
 import klayout.db as db
 import pytest
@@ -123,11 +124,12 @@ def test_interdigitated_reports_its_offset(kit, reference, output, offset):
 
 
 # parameters
-@pytest.mark.parametrize("count", [3, 1, 0, -2, -4, 2.5, "4", None, True])
+@pytest.mark.parametrize("count", [3, 1, 0, -2, -4, 2.5, "4", None, True, math.nan, math.inf])
 @pytest.mark.parametrize("role", ["reference", "output"])
 def test_bad_finger_counts(kit, role, count):
     counts = {"reference": 4, "output": 4, role: count}
-    with pytest.raises(MirrorError, match=f"{role} finger count must be a positive even number"):
+    with pytest.raises(MirrorError, match=rf"^mirror: the {role} finger count must be a positive even number, .*"
+                                          rf"not {count!r}$"):
         CurrentMirror(kit, "mirror", 1.0, 0.5, counts["reference"], counts["output"])
 
 
@@ -148,6 +150,14 @@ def test_narrowest_finger_is_taken(kit):
 def test_sizes_the_kit_cannot_draw(kit, width, length, message):
     with pytest.raises(MirrorError, match=message):
         CurrentMirror(kit, "mirror", width, length, 4, 4)
+
+
+@pytest.mark.parametrize("value", ["1.0", math.nan, math.inf, True])
+@pytest.mark.parametrize("parameter, words", [("width", "finger width"), ("length", "gate length")])
+def test_sizes_that_are_no_number(kit, parameter, words, value):
+    sizes = {"width": 1.0, "length": 0.5, parameter: value}
+    with pytest.raises(MirrorError, match=rf"^mirror: {words} must be a finite number of um, not {value!r}$"):
+        CurrentMirror(kit, "mirror", sizes["width"], sizes["length"], 4, 4)
 
 
 def test_needs_end_dummies(kit):

@@ -1,4 +1,5 @@
 import json
+import math
 
 import klayout.db as db
 import pytest
@@ -84,10 +85,30 @@ def test_schematic_matches_parameters(kit, tmp_path):
     assert "XMB DB GB S VSS sg13_lv_nmos w=16u l=0.3u ng=8" in lines
 
 
-@pytest.mark.parametrize("fingers", [0, 2, 6, -4, 4.5])
+@pytest.mark.parametrize("fingers", [0, 2, 6, -4, 4.5, "4", math.nan, math.inf, True, None])
 def test_bad_finger_counts(kit, fingers):
-    with pytest.raises(PairError, match="multiple of 4"):
+    with pytest.raises(PairError, match=rf"^pair: fingers per device must be a multiple of 4 .*, not {fingers!r}$"):
         CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
+
+
+def test_whole_float_finger_count_is_taken(kit):
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8.0).fingers == 8
+
+
+@pytest.mark.parametrize("value", ["1.0", math.nan, math.inf, -math.inf, True, None])
+@pytest.mark.parametrize("parameter, words", [("width", "finger width"), ("length", "gate length")])
+def test_sizes_that_are_no_number(kit, parameter, words, value):
+    sizes = {"width": 1.0, "length": 0.13, parameter: value}
+    with pytest.raises(PairError, match=rf"^pair: {words} must be a finite number of um, not {value!r}$"):
+        CommonCentroidPair(kit, "pair", sizes["width"], sizes["length"], 4)
+
+
+def test_build_refuses_a_width_in_text(tmp_path, capsys, monkeypatch):
+    entry = {"cell": "ccpair_text", "kind": "pair", "width": "1.0", "length": 0.13, "fingers": 4}
+    monkeypatch.setattr(build.catalog, "PRIMITIVES", [entry])
+    assert build.main([str(tmp_path / "build")]) == 2
+    assert capsys.readouterr().err == "duclay: ccpair_text: finger width must be a finite number of um, not '1.0'\n"
+    assert not (tmp_path / "build").exists()
 
 
 def test_narrow_fingers(kit):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from duclay import devicetable, netlist, sizing
+from duclay import build, catalog, devicetable, netlist, sizing
 from duclay.kit import Kit, KitError, pdk_root
 from duclay.sizing import SizingError, Target
 from conftest import kit_file
@@ -145,6 +145,64 @@ def test_garbled_mismatch_library(kit_copy):
 def test_non_positive_targets(kit, name, value):
     with pytest.raises(SizingError, match=name):
         sizing.size(kit, replace(Target(), **{name: value}))
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("tail_width", "16", "target tail_width = '16' must be a finite number"),
+    ("noise_mv", math.nan, "target noise_mv = nan must be a finite number"),
+    ("decision_time_ps", math.inf, "target decision_time_ps = inf must be a finite number"),
+    ("latch_factor", True, "target latch_factor = True must be a finite number"),
+    ("dummies", -1, "target dummies = -1 must be a whole number of 0 or more"),
+    ("dummies", 1.5, "target dummies = 1.5 must be a whole number of 0 or more"),
+    ("dummies", "2", "target dummies = '2' must be a whole number of 0 or more"),
+])
+def test_targets_that_are_no_number(kit, name, value, message):
+    with pytest.raises(SizingError, match=f"^{message}$"):
+        sizing.size(kit, replace(Target(), **{name: value}))
+    with pytest.raises(SizingError, match=f"^core: {message}$"):
+        sizing.target_from({name: value}, "core")
+
+
+@pytest.mark.parametrize("targets, message", [
+    ({"tail_widht": 16.0}, "no sizing target 'tail_widht'; did you mean 'tail_width'\\?$"),
+    ({"offset_sigma": 4.0}, "no sizing target 'offset_sigma'; did you mean 'offset_sigma_mv'\\?$"),
+    ({"colour": "red"}, "no sizing target 'colour'; the targets are offset_sigma_mv, latch_factor, "),
+    ([("tail_width", 16.0)], "a sizing target is a mapping of target names to values, not "),
+])
+def test_target_from_a_mapping(targets, message):
+    with pytest.raises(SizingError, match=f"^strongarm_core: {message}"):
+        sizing.target_from(targets, "strongarm_core")
+
+
+def test_target_from_a_mapping_takes_good_targets():
+    assert sizing.target_from({"tail_width": 16.0}, "core") == Target(tail_width=16.0)
+    assert sizing.target_from({}, "core") == Target()
+
+
+def test_build_refuses_a_misspelt_target(tmp_path, capsys, monkeypatch):
+    entry = {"cell": "strongarm_core_wide", "kind": "core", "target": {"offset_sigma_mv": 4.0, "tail_widht": 16.0}}
+    monkeypatch.setattr(catalog, "PRIMITIVES", [entry])
+    out = tmp_path / "build"
+    assert build.main([str(out), "--cell", "strongarm_core_wide"]) == 2
+    assert capsys.readouterr().err == ("duclay: strongarm_core_wide: no sizing target 'tail_widht'; "
+                                       "did you mean 'tail_width'?\n")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("width, length, id_over_gm, message", [
+    (-8.0, 0.13, 0.1, "width = -8.0 um must be a positive finite number"),
+    (0.0, 0.13, 0.1, "width = 0.0 um must be a positive finite number"),
+    (8.0, 0, 0.1, "length = 0 um must be a positive finite number"),
+    (8.0, -0.13, 0.1, "length = -0.13 um must be a positive finite number"),
+    (math.nan, 0.13, 0.1, "width = nan um must be a positive finite number"),
+    ("8", 0.13, 0.1, "width = '8' um must be a positive finite number"),
+    (8.0, 0.13, -0.1, "Id/gm = -0.1 V must be a finite number, zero or more"),
+    (8.0, 0.13, math.nan, "Id/gm = nan V must be a finite number, zero or more"),
+    (8.0, 0.13, math.inf, "Id/gm = inf V must be a finite number, zero or more"),
+])
+def test_pair_offset_of_sizes_that_cannot_be(kit, width, length, id_over_gm, message):
+    with pytest.raises(SizingError, match=f"^pair offset: {message}$"):
+        sizing.pair_offset_sigma_mv(kit, width, length, id_over_gm)
 
 
 def test_pair_just_past_its_maximum_width(kit):

@@ -1,4 +1,5 @@
 import json
+import math
 
 import klayout.db as db
 import pytest
@@ -132,6 +133,13 @@ def test_missing_and_garbled_inputs(kit, tmp_path):
     (("nmos", 0.75, 0.13, 0), "whole number of at least 1"),
     (("nmos", 0.75, 0.13, 1.5), "whole number of at least 1"),
     (("nmos", 0.75, 0.13, -2), "whole number of at least 1"),
+    (("nmos", 0.75, 0.13, "2"), r"^xc: fingers per device must be a whole number of at least 1, not '2'$"),
+    (("nmos", 0.75, 0.13, math.nan), "^xc: fingers per device must be a whole number of at least 1, not nan$"),
+    (("nmos", 0.75, 0.13, math.inf), "^xc: fingers per device must be a whole number of at least 1, not inf$"),
+    (("nmos", 0.75, 0.13, True), "^xc: fingers per device must be a whole number of at least 1, not True$"),
+    (("nmos", "0.75", 0.13, 2), "^xc: finger width must be a finite number of um, not '0.75'$"),
+    (("nmos", math.nan, 0.13, 2), "^xc: finger width must be a finite number of um, not nan$"),
+    (("pmos", 0.75, math.inf, 2), "^xc: gate length must be a finite number of um, not inf$"),
     (("nmos", 0.1, 0.13, 2), "below the kit minimum"),
     (("pmos", 0.75, 0.1, 2), "below the kit minimum"),
 ])

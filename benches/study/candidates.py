@@ -19,11 +19,12 @@ STARTING = dict(tail_width=16.0, offset_sigma_mv=6.5, unit_width=0.3, unit_lengt
 
 
 def candidate(**changes):
-    return sizing.Target(**(STARTING | changes))
+    """The targets of a candidate: the starting sizing with `changes`."""
+    return STARTING | changes
 
 
 # the three sizings probed for the architecture, then our own
-CANDIDATES = {
+SETTINGS = {
     "probe_tail4": candidate(tail_width=4.0, unit_width=0.5, unit_length=0.13, fine_length=0.13),
     "probe_tail8": candidate(tail_width=8.0),
     "probe_tail16": candidate(),
@@ -60,6 +61,7 @@ CANDIDATES = {
                                                 unit_length=0.4, fine_length=0.24, latch_n_width=3.0,
                                                 latch_p_width=3.0),
 }
+CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
 
 
 def main(argv=None):

@@ -137,7 +137,7 @@ class LogicStrip:
                                                                        / metal3.pitch) * metal3.pitch
 
         # tap strips and rows
-        bottom = TapRow(kit, "ptap", width // pitch_x, "VSS")
+        bottom = TapRow(kit, self.name, "ptap", width // pitch_x, "VSS")
         bottom.draw(layout, f"{self.name}_vss", pitch_x, pitch_y)
         cell.place(bottom.template, "vss_strip", [0, 0], reason="substrate tap strip under the nmos rows")
         cell.note(bottom.cell.name, KLAYOUT, "tap diffusion, implant and contacts drawn as one strip")
@@ -145,7 +145,7 @@ class LogicStrip:
         n_height = max(gate.rows["nmos"].plan_height() for gate in self.gates)
         y_p = y_n + n_height
         p_height = max(gate.rows["pmos"].plan_height() for gate in self.gates)
-        top = TapRow(kit, "ntap", width // pitch_x, "VDD")
+        top = TapRow(kit, self.name, "ntap", width // pitch_x, "VDD")
         top.draw(layout, f"{self.name}_vdd", pitch_x, pitch_y)
         y_t = y_p + p_height
         cell.place(top.template, "vdd_strip", [0, y_t // pitch_y], reason="n-well tap strip over the pmos rows")

@@ -1,5 +1,7 @@
 """nmos current mirror: reference and output fingers interdigitated in one row, inside a substrate ring."""
 
+import numbers
+
 import klayout.db as db
 
 from ..kit import KitError
@@ -44,10 +46,10 @@ def row_pattern(reference, output, end_dummies):
 def _finger_count(name, role, value):
     if isinstance(value, float) and value.is_integer():
         value = int(value)
-    if isinstance(value, bool) or not isinstance(value, int) or value <= 0 or value % 2:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value <= 0 or value % 2:
         raise MirrorError(f"{name}: the {role} finger count must be a positive even number, "
                           f"because fingers come in pairs around a shared drain, not {value!r}")
-    return value
+    return int(value)
 
 
 class CurrentMirror:

@@ -1,5 +1,7 @@
 """2D common-centroid input pair: ABBA over BAAB with a shared source and end dummies."""
 
+import numbers
+
 import klayout.db as db
 
 from ..kit import KitError
@@ -15,6 +17,17 @@ class PairError(ValueError):
     pass
 
 
+def _fingers(name, value):
+    """Fingers per device as an int, in whole ABBA units; a whole float such as 8.0 is taken."""
+    if isinstance(value, float) and value.is_integer():
+        value = int(value)
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 4 or value % 4:
+        # the bottom row is the top row turned by 180 degrees, which keeps one centroid
+        # only for rows that read the same both ways, so whole ABBA units
+        raise PairError(f"{name}: fingers per device must be a multiple of 4 (ABBA over BAAB), not {value!r}")
+    return int(value)
+
+
 def row_pattern(fingers, end_dummies):
     """Top row of a pair with `fingers` per device: ABBA repeated, dummies at both ends."""
     return "d" * end_dummies + "ABBA" * (fingers // 4) + "d" * end_dummies
@@ -26,11 +39,7 @@ class CommonCentroidPair:
     kind = "common_centroid"
 
     def __init__(self, kit, name, width, length, fingers, end_dummies=2, pitch_multiple=1):
-        # the bottom row is the top row turned by 180 degrees, which keeps one centroid
-        # only for rows that read the same both ways, so whole ABBA units
-        if int(fingers) != fingers or fingers < 4 or fingers % 4:
-            raise PairError(f"{name}: fingers per device must be a multiple of 4 (ABBA over BAAB), "
-                            f"not {fingers}")
+        fingers = _fingers(name, fingers)
         if end_dummies < 1:
             raise PairError(f"{name}: a pair needs at least one dummy finger at each row end")
         self.kit = kit
@@ -40,7 +49,7 @@ class CommonCentroidPair:
                       "per device")
         self.width = width
         self.length = length
-        self.fingers = int(fingers)
+        self.fingers = fingers
         self.pattern = row_pattern(self.fingers, end_dummies)
         devices = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
         try:

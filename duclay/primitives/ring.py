@@ -1,6 +1,7 @@
 """Closed substrate guard ring and tap rows, drawn with klayout.db."""
 
 import math
+import numbers
 
 import klayout.db as db
 
@@ -54,10 +55,10 @@ def substrate_ring(kit, layout, cell, inner, kind="ptap", shared=()):
     their contacts.
     """
     if kind not in TAPS:
-        raise TapError(f"tap kind '{kind}' is not one of {sorted(TAPS)}")
+        raise TapError(f"{cell.name}: tap kind '{kind}' is not one of {sorted(TAPS)}")
     rules = TapRules(kit)
     if inner.width() <= 0 or inner.height() <= 0:
-        raise TapError("the ring needs a non-empty inner box")
+        raise TapError(f"{cell.name}: the ring needs a non-empty inner box, not {inner}")
     w = rules.width
     outer = inner.enlarged(w, w)
     sides = [
@@ -202,14 +203,19 @@ def strap_to_ring(assembly, ring, y, track, sides=("left", "right")):
 
 
 class TapRow:
-    """A continuous tap strip with contacts on the Metal1 routing pitch and Metal1 over it."""
+    """A continuous tap strip with contacts on the Metal1 routing pitch and Metal1 over it.
 
-    def __init__(self, kit, kind, pitches, net):
+    `name` is the cell the strip belongs to, which its errors name.
+    """
+
+    def __init__(self, kit, name, kind, pitches, net):
         if kind not in TAPS:
-            raise TapError(f"tap kind '{kind}' is not one of {sorted(TAPS)}")
-        if pitches < 1 or int(pitches) != pitches:
-            raise TapError(f"a tap row spans a whole number of placement pitches, not {pitches}")
+            raise TapError(f"{name}: tap kind '{kind}' is not one of {sorted(TAPS)}")
+        whole = not isinstance(pitches, bool) and isinstance(pitches, numbers.Real) and float(pitches).is_integer()
+        if not whole or pitches < 1:
+            raise TapError(f"{name}: a tap row spans a whole number of placement pitches, not {pitches!r}")
         self.kit = kit
+        self.name = name
         self.kind = kind
         self.pitches = int(pitches)
         self.net = net
@@ -225,7 +231,7 @@ class TapRow:
         count = int(math.ceil(needed / row_pitch))
         height = (count + 1 - count % 2) * row_pitch
         if width < 2 * (grow + rules.keepout) + rules.contact + 2 * rules.enclosure:
-            raise TapError(f"a tap row of {self.pitches} pitches is too short to hold one contact")
+            raise TapError(f"{self.name}: a tap row of {self.pitches} pitches is too short to hold one contact")
         bottom = (height - rules.width) // 2
         bottom = self.kit.snap_down(bottom)
         active = db.Box(grow + rules.keepout, bottom, width - grow - rules.keepout, bottom + rules.width)

@@ -2,9 +2,10 @@
 
 import klayout.db as db
 
+from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
-from ..mos import Row
-from .ring import TapError, TapRow, guard, ring_intent, strap_to_ring
+from ..mos import Row, RowError
+from .ring import TAPS, TapError, TapRow, guard, ring_intent, strap_to_ring
 
 DEVICE_PORTS = ["D", "G", "S"]
 
@@ -30,7 +31,10 @@ class _Tied:
         self.name = name
         self.kind = kind
         self.net = net
-        self.row = device_row(kit, kind, width, length, net)
+        try:
+            self.row = device_row(kit, kind, width, length, net)
+        except (RowError, KitError) as error:
+            raise TapError(f"{name}: {error}") from None
         self.ports = DEVICE_PORTS + [net]
 
     def devices(self):
@@ -50,6 +54,8 @@ class TappedRow(_Tied):
     """A tap row under the device row whose body it ties."""
 
     def __init__(self, kit, name, tap, net, width=1.0, length=0.13):
+        if tap not in TAPS:
+            raise TapError(f"{name}: tap kind '{tap}' is not one of {sorted(TAPS)}")
         super().__init__(kit, name, "nmos" if tap == "ptap" else "pmos", net, width, length)
         self.tap = tap
         self.title = f"{tap} tap row with the {self.kind} row it ties"
@@ -60,7 +66,7 @@ class TappedRow(_Tied):
         cell = Assembly(kit, layout, self.name)
         cell.note(row_cell.name, KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
         grids = cell.grids
-        taps = TapRow(kit, self.tap, row.cell_width // grids.poly_pitch + 2, self.net)
+        taps = TapRow(kit, self.name, self.tap, row.cell_width // grids.poly_pitch + 2, self.net)
         taps.draw(layout, f"{self.name}_strip", grids.poly_pitch, grids.row_pitch)
         cell.note(taps.cell.name, KLAYOUT, "tap diffusion, implant and contacts drawn as one strip")
         cell.place(taps.template, "strip", [0, 0], reason="tap strip on the placement grid")

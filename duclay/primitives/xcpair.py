@@ -1,5 +1,7 @@
 """Cross-coupled pair: two half rows mirrored about the cell axis, each gate wired to the other drain."""
 
+import numbers
+
 import klayout.db as db
 
 from ..kit import KitError
@@ -26,6 +28,15 @@ class CrossCoupledError(ValueError):
     pass
 
 
+def _whole(value):
+    """`value` as an int if it is a whole number of at least 1 (a whole float is taken), else None."""
+    if isinstance(value, float) and value.is_integer():
+        value = int(value)
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        return None
+    return int(value)
+
+
 class CrossCoupledPair:
     """Device A left of the axis and its mirror image B right of it, A's gate on B's drain and B's on A's."""
 
@@ -34,25 +45,27 @@ class CrossCoupledPair:
     def __init__(self, kit, name, device, width, length, fingers, end_dummies=1):
         if device not in BODY:
             raise CrossCoupledError(f"{name}: device kind '{device}' is not one of {sorted(BODY)}")
-        if int(fingers) != fingers or fingers < 1:
-            raise CrossCoupledError(f"{name}: fingers per device must be a whole number of at least 1, not {fingers}")
-        if int(end_dummies) != end_dummies or end_dummies < 1:
+        count, dummies = _whole(fingers), _whole(end_dummies)
+        if count is None:
+            raise CrossCoupledError(f"{name}: fingers per device must be a whole number of at least 1, "
+                                    f"not {fingers!r}")
+        if dummies is None:
             raise CrossCoupledError(f"{name}: each half row needs at least one dummy finger at each end, "
-                                    f"not {end_dummies}")
+                                    f"not {end_dummies!r}")
         self.kit = kit
         self.name = name
         self.device = device
         self.body = BODY[device]
         self.width = width
         self.length = length
-        self.fingers = int(fingers)
-        self.pattern = "d" * int(end_dummies) + "A" * self.fingers + "d" * int(end_dummies)
+        self.fingers = count
+        self.pattern = "d" * dummies + "A" * count + "d" * dummies
         self.ports = ["DA", "DB", "SA", "SB", self.body]
         self.title = (f"cross-coupled {device} pair, {self.fingers} fingers of {width} um by {length} um "
                       "per device, mirrored about the cell axis")
         try:
             self.row = Row(kit, device, width, length, self.pattern, {"A": ("G", "S", "D")},
-                           off_net=self.body, end_dummies=int(end_dummies))
+                           off_net=self.body, end_dummies=dummies)
         except (RowError, KitError) as error:
             raise CrossCoupledError(f"{name}: {error}") from None
 
