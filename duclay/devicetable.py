@@ -10,10 +10,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .corners import CORNERS, CornerError, read_corners
 from .kit import KitError, load
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ROOT / "signoff" / "corners.toml"
 TABLE = Path(__file__).resolve().parent / "data" / "devices.json"
 
 LENGTH = 0.13
@@ -39,21 +39,6 @@ UNITS = {
 
 class TableError(RuntimeError):
     pass
-
-
-def read_corners(path=CORNERS):
-    import tomllib
-
-    data = tomllib.loads(Path(path).read_text())
-    corners = {}
-    for entry in data["corner"]:
-        corners[entry["name"]] = {
-            "process": entry["process"],
-            "vdd": float(entry["vdd"]),
-            "temp": float(entry["temp"]),
-            "vcm": float(entry["params"]["vcm"]),
-        }
-    return data["kit"], corners
 
 
 def _opvar(instance, kind, name):
@@ -257,7 +242,7 @@ def main(argv=None):
         kit = load(kit_name)
         with tempfile.TemporaryDirectory(prefix="devicetable-") as scratch:
             table = generate(kit, corners, args.work or scratch, args.corner)
-    except (KitError, TableError, OSError, KeyError, subprocess.TimeoutExpired) as error:
+    except (CornerError, KitError, TableError, OSError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"devicetable: {error}", file=sys.stderr)
         return 1
     document = {

@@ -8,8 +8,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .corners import CORNERS, CornerError, read_corners
+
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ROOT / "signoff" / "corners.toml"
 LIMITS = ROOT / "signoff" / "strongarm.limits.toml"
 
 # TRIMQ must split the half step into two near-equal gaps
@@ -32,31 +33,52 @@ class BudgetError(ValueError):
 
 def corner_names(path=CORNERS):
     try:
-        data = tomllib.loads(Path(path).read_text())
-        names = tuple(entry["name"] for entry in data["corner"])
-    except OSError as error:
-        raise BudgetError(f"cannot read the corners: {error}") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise BudgetError(f"{path}: no list of named corners ({error})") from None
-    if not names or len(set(names)) != len(names):
-        raise BudgetError(f"{path}: the corner names {', '.join(names) or '(none)'} are empty or repeated")
-    return names
+        _, corners = read_corners(path)
+    except CornerError as error:
+        raise BudgetError(str(error)) from None
+    return tuple(corners)
 
 
 def limits(path=LIMITS):
-    """{figure: (kind, value)} of every row in the limits file, kind "min" or "max"."""
+    """{figure: (kind, value)} of every row in a configuration and the files it includes, kind "min" or "max".
+
+    Included files are read first and the first row of a figure binds, as in the sign-off, so a
+    configuration's own rows can add figures to the locked limits but never loosen them.
+    """
+    found = {}
+    for source, row in _rows(Path(path), ()):
+        for kind in ("min", "max"):
+            if kind in row and "figure" in row and row["figure"] not in found:
+                found[row["figure"]] = (kind, _number(row[kind], f"{source}: row {row.get('name')} {kind}"))
+    if not found:
+        raise BudgetError(f"{path}: no spec rows with a min or max")
+    return found
+
+
+def _rows(path, parents):
+    if path.resolve() in parents:
+        raise BudgetError(f"{path} includes itself")
     try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
+        data = tomllib.loads(path.read_text())
     except OSError as error:
         raise BudgetError(f"cannot read the limits: {error}") from None
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise BudgetError(f"{path}: no spec rows ({error})") from None
-    found = {}
-    for row in rows:
-        for kind in ("min", "max"):
-            if kind in row and "figure" in row:
-                found[row["figure"]] = (kind, _number(row[kind], f"{path}: row {row.get('name')} {kind}"))
-    return found
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BudgetError(f"{path} is not TOML: {error}") from None
+
+    included = data.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+        raise BudgetError(f"{path}: include is {included!r}, not a file or a list of files")
+
+    # Include paths are taken from the project root, because the sign-off runs there.
+    rows = []
+    for other in included:
+        rows += _rows(ROOT / other, (*parents, path.resolve()))
+    own = data.get("spec", [])
+    if not isinstance(own, list) or not all(isinstance(row, dict) for row in own):
+        raise BudgetError(f"{path}: spec is not a list of rows")
+    return rows + [(path, row) for row in own]
 
 
 def _number(value, where):

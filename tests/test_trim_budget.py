@@ -33,6 +33,23 @@ def test_limits_of_the_three_margins():
     assert bounds[trim_budget.RESIDUAL_FIGURE] == ("max", 1.5)
 
 
+def test_limits_through_an_include_give_the_own_rows():
+    bounds = trim_budget.limits(ROOT / "signoff/strongarm.toml")
+    assert bounds["trim.plate_excursion_mv"] == ("max", 50.0)
+    for figure, bound in BOUNDS.items():
+        assert bounds[figure] == bound
+
+
+def test_included_limits_bind_first(tmp_path):
+    row = '[[spec]]\nname = "{name}"\nfigure = "energy.energy_fj"\nmax = {value}\n'
+    (tmp_path / "locked.toml").write_text(row.format(name="energy", value=200))
+    (tmp_path / "own.toml").write_text(f'include = "{tmp_path / "locked.toml"}"\n' + row.format(name="loose", value=300))
+    assert trim_budget.limits(tmp_path / "own.toml")["energy.energy_fj"] == ("max", 200.0)
+    (tmp_path / "locked.toml").write_text(f'include = "{tmp_path / "own.toml"}"\n')
+    with pytest.raises(BudgetError, match="includes itself"):
+        trim_budget.limits(tmp_path / "own.toml")
+
+
 def test_corner_file_without_corners_fails(tmp_path):
     (tmp_path / "corners.toml").write_text('kind = "analog"\n')
     with pytest.raises(BudgetError, match="no list of named corners"):

@@ -8,19 +8,29 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import trip  # noqa: E402
+from duclay.corners import read_corners  # noqa: E402
+from duclay.trim_budget import limits  # noqa: E402
 
 BENCHES = ("trim", "decision", "energy")
-SUPPLY = {entry["name"]: entry["vdd"] for entry in tomllib.loads(Path("signoff/corners.toml").read_text())["corner"]}
+SUPPLY = {name: corner["vdd"] for name, corner in read_corners()[1].items()}
 CORNERS = tuple(SUPPLY)
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 RECORD = Path("build/study/closure/runs.csv")
-LIMITS = {"range": 40.0, "decision": 500.0, "energy": 200.0, "plate": 50.0}
+
+# The plate excursion is held by the specification's own row, so the limits come from
+# strongarm.toml and the locked limits file it includes.
+SPECIFICATION = ROOT / "signoff" / "strongarm.toml"
+LIMIT_FIGURES = {"range": "trim.trim_range_mv", "decision": "decision.tdec_ps",
+                 "energy": "energy.energy_fj", "plate": "trim.plate_excursion_mv"}
+BOUNDS = limits(SPECIFICATION)
+LIMITS = {name: BOUNDS[figure][1] for name, figure in LIMIT_FIGURES.items()}
 
 
 # The schematic candidates run benches/study/candidate.toml; with --layout the candidates'
