@@ -53,6 +53,13 @@ class Target:
     precharge_int_width: float = 1.0
     # plate drivers, per unit they drive
     driver_width: float = 0.4
+    # isolating inverters, NOR latch and output inverters
+    isolate_n_width: float = 0.5
+    isolate_p_width: float = 1.0
+    nor_n_width: float = 1.0
+    nor_p_width: float = 2.0
+    buffer_n_width: float = 1.0
+    buffer_p_width: float = 2.0
     dummies: int = 2
     pair_max_width: float = 64.0
     unit_max_length: float = 2.0
@@ -684,12 +691,12 @@ def size(kit, target=Target(), table=None):
         fine=Device(nmos, target.unit_width, target.fine_length, 1),
         driver_n=device(nmos, target.driver_width, 1),
         driver_p=device(pmos, target.driver_width, 1),
-        isolate_n=device(nmos, 0.5, 1),
-        isolate_p=device(pmos, 1.0, 1),
-        nor_n=device(nmos, 1.0, 1),
-        nor_p=device(pmos, 2.0, 1),
-        buffer_n=device(nmos, 1.0, 1),
-        buffer_p=device(pmos, 2.0, 1),
+        isolate_n=device(nmos, target.isolate_n_width, 1),
+        isolate_p=device(pmos, target.isolate_p_width, 1),
+        nor_n=device(nmos, target.nor_n_width, 1),
+        nor_p=device(pmos, target.nor_p_width, 1),
+        buffer_n=device(nmos, target.buffer_n_width, 1),
+        buffer_p=device(pmos, target.buffer_p_width, 1),
         dummies=target.dummies,
         target=target,
     )

@@ -61,7 +61,30 @@ SETTINGS = {
                                                 unit_length=0.4, fine_length=0.24, latch_n_width=3.0,
                                                 latch_p_width=3.0),
 }
+
+# Sizings against the capacitance budget, with the budget's wiring on the study
+# schematics (the architecture's probe sizing first)
+LEAN = dict(offset_sigma_mv=7.5, pair_finger_width=1.5, tail_width=8.0, unit_width=0.15, unit_length=0.45,
+            fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
+            precharge_int_width=0.5, driver_width=0.4, isolate_n_width=0.15, isolate_p_width=0.3,
+            nor_n_width=0.15, nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0)
+SETTINGS |= {
+    "budget_probe": dict(LEAN),
+}
 CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
+
+# wiring of each budget net in fF, added to the study schematics of the budget candidates only
+WIRING = {"INTP": 4.0, "INTQ": 4.0, "OUTP": 2.5, "OUTN": 2.5, "CLK": 5.0}
+WIRED = {name for name in SETTINGS if name.startswith("budget_")}
+
+
+def with_wiring(text, wiring=WIRING):
+    """The block schematic with a capacitor to VSS on each budget net, inside the subcircuit."""
+    if text.count(".ends strongarm") != 1:
+        raise ValueError("the schematic holds no single .ends strongarm")
+    lines = ["* budget wiring, study schematic only"]
+    lines += [f"Cwire_{net} {net} VSS {value:g}f" for net, value in wiring.items()]
+    return text.replace(".ends strongarm", "\n".join(lines) + "\n.ends strongarm")
 
 
 def main(argv=None):
@@ -80,7 +103,8 @@ def main(argv=None):
         block = sizing.size(kit, CANDIDATES[name])
         target = Path("build/study/candidates") / name / "strongarm.spice"
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(netlist.render_block("strongarm", block))
+        text = netlist.render_block("strongarm", block)
+        target.write_text(with_wiring(text) if name in WIRED else text)
         print(f"wrote {target}: pair {block.pair.width:g} um, tail 2 x {block.tail.width:g} um, "
               f"unit {block.unit.width:g} x {block.unit.length:g} um")
         if args.layout:
