@@ -1,10 +1,10 @@
-* Block under test with its supply, clock, static trim pins and output loads.
+* Block under test with its supply, static trim pins and output loads. The bench
+* drives clk.
 * t4..t0 are the TRIM pins, th and tq TRIMH and TRIMQ (0 or 1).
 .param t4=0 t3=0 t2=0 t1=0 t0=0 th=0 tq=0
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk 0 pulse(0 {vdd} 1.25n 30p 30p 1.22n 2.5n)
 Vt4 trim4 0 {t4 * vdd}
 Vt3 trim3 0 {t3 * vdd}
 Vt2 trim2 0 {t2 * vdd}

@@ -15,9 +15,13 @@ TOLERANCE_MV = 0.05
 # The trips are searched after a decision for Q low. A comparator whose trip point
 # moves by more than this with its last decision has no single trip point to report.
 HYSTERESIS_MV = 0.2
-# Q is read a fixed time after the edge. It may still be on its way only on a
-# trial within the tolerance of the trip point, where the latch is near metastable.
+# A trial is decided by the sign of OUTP - OUTN a fixed time after its clock edge.
+# Outputs less than SPLIT_V apart leave it undecided, which only a trial at the trip
+# point may be. Q is read at the same time, and a trial whose Q is not yet within
+# RAIL_FRACTION of the supply from the rail the outputs point to is counted as
+# unfinished.
 RAIL_FRACTION = 0.1
+SPLIT_V = 1e-3
 
 
 class SearchError(ValueError):
@@ -35,14 +39,14 @@ def number(text, line):
 
 
 def parse(text):
-    """{(code, side): {"estimate": (est, low, high), "trials": [(vid, decision, q)], "trip": (low, high), "plates": {name: swing}}}"""
+    """{(code, side): {"estimate": (est, low, high), "trials": [(vid, decision, q, split)], "trip": (low, high), "plates": {name: swing}}}"""
     searches = {}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] not in ("estimate", "window", "plate", "trial", "trip", "delay"):
             continue
         kind = words[0]
-        expected = {"estimate": 6, "window": 5, "plate": 5, "trial": 6, "trip": 5, "delay": 6}[kind]
+        expected = {"estimate": 6, "window": 5, "plate": 5, "trial": 7, "trip": 5, "delay": 6}[kind]
         if len(words) != expected:
             raise SearchError(f"garbled {kind} line {line!r}")
         try:
@@ -66,7 +70,8 @@ def parse(text):
         elif kind == "trial":
             if values[1] not in ("0", "1"):
                 raise SearchError(f"garbled decision in {line!r}")
-            search["trials"].append((number(values[0], line), int(values[1]), number(values[2], line)))
+            search["trials"].append((number(values[0], line), int(values[1]), number(values[2], line),
+                                     number(values[3], line)))
         else:
             search["trip"] = (number(values[0], line), number(values[1], line))
     return searches
@@ -77,11 +82,15 @@ def trip_mv(search, key, supply):
     code = f"{key[0]}" + " after Q high" * key[1]
     if search["estimate"] is None or search["trip"] is None:
         raise SearchError(f"TRIM = {code}: the search did not finish")
+    for vid, decision, _, split in search["trials"]:
+        if decision != (split > 0):
+            raise SearchError(f"TRIM = {code}: the trial at {vid * 1e3:.4f} mV decided {decision} "
+                              f"against OUTP - OUTN = {split * 1e3:.3g} mV")
     rounds = max(1, len(search["windows"]))
     if len(search["trials"]) != STEPS * rounds:
         raise SearchError(f"TRIM = {code}: {len(search['trials'])} trials, not {STEPS} in each of {rounds} windows")
     for index in range(rounds - 1):
-        moved = {decision for _, decision, _ in search["trials"][index * STEPS:(index + 1) * STEPS]}
+        moved = {trial[1] for trial in search["trials"][index * STEPS:(index + 1) * STEPS]}
         if len(moved) != 1:
             raise SearchError(f"TRIM = {code}: the window moved after a round that crossed the trip point")
         (before_low, before_high), (after_low, after_high) = search["windows"][index:index + 2]
@@ -89,23 +98,33 @@ def trip_mv(search, key, supply):
         if (upward and after_low < before_high - 1e-12) or (not upward and after_high > before_low + 1e-12):
             raise SearchError(f"TRIM = {code}: the window moved away from the side every trial pointed to")
     trials = search["trials"][-STEPS:]
-    decisions = {decision for _, decision, _ in trials}
+    decisions = {trial[1] for trial in trials}
     if decisions != {0, 1}:
         side = "above" if decisions == {0} else "below"
         raise SearchError(f"TRIM = {code}: every trial decided the same, so the trip point lies {side} the window")
     low, high = search["trip"]
-    lows = [vid for vid, decision, _ in trials if decision == 0]
-    highs = [vid for vid, decision, _ in trials if decision == 1]
+    lows = [trial[0] for trial in trials if trial[1] == 0]
+    highs = [trial[0] for trial in trials if trial[1] == 1]
     if not (max(lows) == low and min(highs) == high and low < high):
         raise SearchError(f"TRIM = {code}: the final bracket {low:g} to {high:g} V does not follow from the trials")
     if (high - low) * 1e3 > TOLERANCE_MV:
         raise SearchError(f"TRIM = {code}: the bracket is {(high - low) * 1e3:.4f} mV wide, over {TOLERANCE_MV} mV")
     middle = (low + high) / 2
-    for vid, decision, q in trials:
-        if RAIL_FRACTION * supply < q < (1 - RAIL_FRACTION) * supply and abs(vid - middle) * 1e3 > TOLERANCE_MV:
-            raise SearchError(f"TRIM = {code}: Q was {q:.3g} V at {vid * 1e3:.4f} mV, "
-                              f"not yet at a rail although {abs(vid - middle) * 1e3:.4f} mV from the trip point")
+    for vid, _, _, split in search["trials"]:
+        if abs(split) < SPLIT_V and abs(vid - middle) * 1e3 > TOLERANCE_MV:
+            raise SearchError(f"TRIM = {code}: the trial at {vid * 1e3:.4f} mV is undecided (OUTP - OUTN "
+                              f"{split * 1e3:.3g} mV) although {abs(vid - middle) * 1e3:.4f} mV from the trip point")
     return middle * 1e3
+
+
+def unfinished(trial, supply):
+    """Whether Q had not yet reached the rail that the outputs of a trial point to."""
+    _, decision, q, _ = trial
+    return q < (1 - RAIL_FRACTION) * supply if decision else q > RAIL_FRACTION * supply
+
+
+def unfinished_trials(searches, keys, supply):
+    return sum(unfinished(trial, supply) for key in keys for trial in searches[key]["trials"])
 
 
 def figures(mode, text, supply):
@@ -114,10 +133,11 @@ def figures(mode, text, supply):
     if missing:
         raise SearchError(f"no search for TRIM = {', '.join(f'{code}' + ' after Q high' * side for code, side in missing)} in the log")
     trips = {key: trip_mv(searches[key], key, supply) for key in SEARCHES[mode]}
+    decided = {"unfinished_trials": unfinished_trials(searches, SEARCHES[mode], supply)}
     if mode == "offset":
-        return {"offset_mv": trips[0, 0]}
+        return {"offset_mv": trips[0, 0]} | decided
     if mode == "decision":
-        return delays(searches, supply)
+        return delays(searches, supply) | decided
 
     untrimmed, top, bottom = trips[0, 0], trips[15, 0], trips[-16, 0]
     hysteresis = abs(trips[0, 1] - untrimmed)
@@ -143,7 +163,7 @@ def figures(mode, text, supply):
     for name in sorted(plates):
         result[f"excursion_{name}_mv"] = plates[name]
     result["plate_excursion_mv"] = max(plates.values())
-    return result
+    return result | decided
 
 
 def delays(searches, supply):

@@ -2,7 +2,10 @@
 * codes (TRIM values) and repeats (codes searched once more from the other side)
 * before this block. Each trial is two clock periods: a conditioning decision
 * well outside the window, below it on side 0 so Q starts low and above it on
-* side 1, then the trial decision, read on Q a fixed time after its clock edge.
+* side 1, then the trial decision, read a fixed time after its clock edge. The
+* trial is decided by the sign of OUTP - OUTN (Q high follows OUTN falling), because
+* at the slow corners Q may not have followed the outputs by then, and still shows
+* the last decision. Q is read as well, so that such trials are counted.
 * With delays set to 1 the decision time is measured at every trip point found.
 * The estimate and trial runs give a 50 ps step limit, because a 10 ps tstep
 * alone caps every step at 10 ps. On the extracted block at tt this moved one
@@ -35,24 +38,32 @@ foreach side 0 1
 
     * noiseless first estimate from the integration-phase imbalance, taken
     * at vid = 0 and refined once about the first result, because the units'
-    * capacitance is not linear over the whole trim range
+    * capacitance is not linear over the whole trim range. Both imbalances of
+    * a pass come from the second period of their own runs, because the first
+    * period after the operating point differs from the later ones by more
+    * than a 4 mV probe moves it at the ends of the trim range.
     set base = 0
     foreach pass 1 2
-      destroy all
-      alterparam vcond = $base
-      let shifted = $base + $probe
-      alterparam vid = $&shifted
-      reset
-      tran 10p 4.98n 0 50p
-      let supply = v(vdd)[0]
-      let level = supply - 0.3
-      let middle = (v(xdut.intp) + v(xdut.intq)) / 2
-      let imbalance = v(xdut.intp) - v(xdut.intq)
-      meas tran t_first when middle = $&level fall = 1
-      meas tran t_second when middle = $&level fall = 2
-      meas tran dv_first find imbalance at = t_first
-      meas tran dv_second find imbalance at = t_second
-      let estimate = $base - dv_first / (dv_second - dv_first) * $probe
+      foreach shift 0 1
+        destroy all
+        alterparam vcond = $base
+        let shifted = $base + $shift * $probe
+        alterparam vid = $&shifted
+        reset
+        tran 10p 4.98n 0 50p
+        let supply = v(vdd)[0]
+        let level = supply - 0.3
+        let middle = (v(xdut.intp) + v(xdut.intq)) / 2
+        let imbalance = v(xdut.intp) - v(xdut.intq)
+        meas tran t_level when middle = $&level fall = 2
+        meas tran dv_level find imbalance at = t_level
+        if $shift = 0
+          set dv_base = $&dv_level
+        else
+          set dv_probe = $&dv_level
+        end
+      end
+      let estimate = $base - $dv_base / ($dv_probe - $dv_base) * $probe
       if $pass = 1
         if abs(estimate) gt 150m
           let estimate = 0
@@ -102,13 +113,15 @@ foreach side 0 1
         alterparam vid = $trial
         reset
         tran 10p 4.98n 0 50p
+        let outputs = v(xdut.outp) - v(xdut.outn)
         meas tran q_read find v(q) at = 4.95n
-        if q_read gt $half
+        meas tran split find outputs at = 4.95n
+        if split gt 0
           set high = $trial
-          echo "trial $code $side $trial 1 $&q_read"
+          echo "trial $code $side $trial 1 $&q_read $&split"
         else
           set low = $trial
-          echo "trial $code $side $trial 0 $&q_read"
+          echo "trial $code $side $trial 0 $&q_read $&split"
         end
       end
       let above = abs($high - $start_high) lt 1e-12

@@ -257,7 +257,20 @@ the testbench circuit in ``benches/strongarm_bench.inc`` and the search in
 edges, the inputs sit at VCM = 0.7 V, Q and QB drive 5 fF each, and the trim
 pins are static sources. A trial is two clock periods. The first period is a
 conditioning decision more than 10 mV outside the search window, and the
-second is the trial input. Q is read 1.2 ns after the second rising edge.
+second is the trial input. The trial is decided by the sign of OUTP - OUTN
+1.2 ns after the second rising edge, and Q is read at the same time.
+
+At the slow cold corners Q does not always follow the outputs within the half
+period. On the lean probe sizing with the budget's wiring at ss_cold, trials
+within about 0.5 mV of the trip point had OUTP and OUTN a full supply apart at
+the read while Q still showed the conditioning decision, and read on Q the
+untrimmed trip point came out at 1.635 mV after a decision for Q low and
+1.213 mV after one for Q high. Decided by the outputs, both searches give
+1.541 mV (``signoff sim`` of the trim bench on that schematic at ss_cold,
+2026-12-21). ``benches/trip.py`` prints how many trials had Q short of the rail
+that the outputs point to (``unfinished_trials``), and refuses a search with a
+trial whose outputs are less than 1 mV apart more than 0.05 mV from the trip
+point.
 
 The estimate and trial runs take time steps of up to 50 ps, and the
 decision-time runs steps of up to 5 ps. With 10 ps steps one offset sample of
@@ -271,7 +284,11 @@ much.
 
 The search first estimates the trip point from the imbalance of INTP and INTQ
 while they are still integrating, at the inputs 0 and 4 mV, and refines the
-estimate once about its own result. It then bisects a window of 24 mV either
+estimate once about its own result. Each imbalance is taken in the second
+period of its own run. The first period after the operating point differs
+from the later ones, and at TRIM = -16 at ss_hot on the probe sizing that
+difference (14 mV of imbalance) outweighed what the 4 mV probe moved (9 mV),
+so the estimate came out at +142 mV for a trip point near -74 mV. It then bisects a window of 24 mV either
 side of the estimate ten times, to 0.047 mV. The estimate misses the trip point
 by up to 13 mV at the ends of the trim range, so the window leaves room for
 that and for the offset of M3 to M6, which the estimate does not see. Where
@@ -295,9 +312,11 @@ slow decision is expected, because the latch is close to metastable.
        both directions, the time from CLK rising to Q or QB rising, with the
        worst as ``tdec_ps``
    * - energy
-     - ``energy_fj``, the energy drawn from VDD and the clock source over 16
-       decisions alternating between -10 mV and +10 mV, after one
-       conditioning decision, divided by 16
+     - ``energy_fj``, the energy per decision over 16 decisions alternating
+       between -10 mV and +10 mV, after one conditioning decision. It is the
+       energy drawn from VDD (``supply_fj``) and the clock's share
+       (``clock_fj``), what the clock driver draws with the block less what
+       its unloaded twin draws (``driver_idle_fj``), with the edges of CLK
    * - offset
      - ``offset_mv``, the untrimmed trip point INP - INN
    * - trim
@@ -305,6 +324,17 @@ slow decision is expected, because the latch is close to metastable.
        ``shift_down_mv``, ``trim_range_mv`` (the smaller shift),
        ``step_mv`` (the span over 31 steps), ``hysteresis_mv`` and the
        excursion of every plate line
+
+The energy bench drives CLK through a CMOS inverter (2 um nmos, 4 um pmos) on
+its own supply, as the sampler's delay line will. A twin inverter takes the
+same input with nothing on its output, and its draw, the driver's own cost, is
+not charged to the block. ``benches/energy.py`` refuses the figure when a part
+is missing, when either driver draws nothing or the loaded one no more than
+the twin, or when Q does not follow the alternating input. On the schematic at
+tt the clock's share is 29.1 fJ against 27.6 fJ for the gate charge of the tail
+and precharge devices times VDD squared, from the PDK's gate capacitance, and
+the edges are 33 ps and 31 ps at ff_hot (``signoff sim`` of the energy bench,
+2026-12-21).
 
 The trim bench also searches the untrimmed trip point after a decision for Q
 high, and ``benches/trip.py`` refuses the trim figures when it differs from the

@@ -258,7 +258,7 @@ def _one_per_corner(runs, bench, corners, log, names):
         corner, condition = _condition(folder, corners)
         if condition:
             raise BudgetError(f"{folder}: the {bench} bench must run with the fine elements at their defaults")
-        values = read_log(folder / log, names)
+        values = read_log(folder / log(folder) if callable(log) else folder / log, names)
         if corner in found and found[corner] != values:
             raise BudgetError(f"two {bench} runs at {corner} disagree: {found[corner]} and {values}")
         found[corner] = values
@@ -304,7 +304,9 @@ def collect(runs, corners=None):
         figures.setdefault(corner, {}).update(shift)
     ranges = {"trim_range_mv": {corner: values["trim_range_mv"] for corner, values in trim.items()}}
 
-    for bench, log, name in (("decision", "post.log", "tdec_ps"), ("energy", "run.log", "energy_fj")):
+    # the energy bench printed its figure from ngspice before it had benches/energy.py
+    energy_log = lambda folder: "post.log" if (folder / "post.log").is_file() else "run.log"
+    for bench, log, name in (("decision", "post.log", "tdec_ps"), ("energy", energy_log, "energy_fj")):
         if any((Path(run) / "spec" / bench).is_dir() for run in runs):
             found = _one_per_corner(runs, bench, corners, log, (name,))
             ranges[name] = {corner: values[name] for corner, values in found.items()}

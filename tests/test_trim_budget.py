@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -283,6 +284,18 @@ def test_empty_or_missing_log_fails(case):
         trim_budget.collect([case / "fine", case / "benches"], CORNERS)
     (case / "benches/spec/trim/tt/post.log").unlink()
     with pytest.raises(BudgetError, match="cannot read"):
+        trim_budget.collect([case / "fine", case / "benches"], CORNERS)
+
+
+def test_energy_from_the_post_script_where_there_is_one(case):
+    folder = case / "benches/spec/energy/ff_hot"
+    (folder / "post.log").write_text("energy_fj = 187.5\nclock_fj = 38.1\n")
+    _, ranges = trim_budget.collect([case / "fine", case / "benches"], CORNERS)
+    assert ranges["energy_fj"]["ff_hot"] == pytest.approx(187.5)
+    assert ranges["energy_fj"]["tt"] == pytest.approx(float(re.search(
+        r"energy_fj = (\S+)", (case / "benches/spec/energy/tt/run.log").read_text()).group(1)))
+    (folder / "post.log").write_text("clock_fj = 38.1\n")
+    with pytest.raises(BudgetError, match="no energy_fj"):
         trim_budget.collect([case / "fine", case / "benches"], CORNERS)
 
 

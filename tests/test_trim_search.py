@@ -15,18 +15,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trip  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches" / "study"))
+import candidates  # noqa: E402
+
 VDD = 1.2
 CODES = (0, 1, 15)
 
 
-def run_deck(folder, title, lines):
-    """ngspice output of a deck at tt beside the bench includes."""
+def run_deck(folder, title, lines, process="tt", vdd=VDD, temp=27):
+    """ngspice output of a deck at a corner (tt unless given) beside the bench includes."""
     kit = pdk_root() / "ihp-sg13g2"
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     for include in (ROOT / "benches").glob("*.inc"):
         shutil.copy(include, folder / include.name)
-    deck = [title, f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-            f".param vdd={VDD} vcm=0.7", ".temp 27"] + lines + [".end"]
+    deck = [title, f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",
+            f".param vdd={vdd} vcm=0.7", f".temp {temp}"] + lines + [".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
                             capture_output=True, text=True, timeout=600)
@@ -123,3 +126,41 @@ def test_plate_excursion_against_a_hand_calculation(kit, block, searches, tmp_pa
     # as benches/trip.py takes it: the largest swing over the searches
     figure = max(search["plates"]["plq3"] for search in searches.values()) * 1e3
     assert 0.5 < figure / (estimate * 1e3) < 2.0
+
+
+# Searches at the slow corners, on the architecture's probe sizing with the budget's wiring
+
+@pytest.fixture(scope="module")
+def probe(kit):
+    # the probe's noise estimate misses 0.8 mV by a little, which does not bear on a search
+    chosen = sizing.size(kit, sizing.target_from(candidates.LEAN | {"noise_mv": 1.0}, "probe"))
+    return candidates.with_wiring(netlist.render_block("strongarm", chosen))
+
+
+def search_lines(block, codes, repeats):
+    return [block, ".include strongarm_bench.inc", ".control", "set num_threads=1",
+            f"set codes = ( {' '.join(map(str, codes))} )", f"set repeats = ( {' '.join(map(str, repeats))} )",
+            "set delays = 0", ".endc", ".include trip_search.inc"]
+
+
+def test_estimate_at_the_bottom_of_the_range_at_ss_hot(probe, tmp_path):
+    # The imbalance of the first period after the operating point differed from the
+    # second by more than the 4 mV probe moved it, so the first estimate here came out
+    # at +142 mV, and the window moved up and never met the trip point.
+    text = run_deck(tmp_path, "first estimate at ss_hot", search_lines(probe, [-16], []), "ss", 1.08, 125)
+    search = trip.parse(text)[-16, 0]
+    found = trip.trip_mv(search, (-16, 0), 1.08)
+    assert len(search["windows"]) == 1
+    assert abs(search["estimate"][0] * 1e3 - found) < 24.0
+    assert found < -40.0
+
+
+def test_unfinished_trials_decided_by_the_outputs_at_ss_cold(probe, tmp_path):
+    # Read on Q, trials near the trip point showed the last decision, because the
+    # latch path had not followed the outputs 1.2 ns after the edge, and the trip
+    # point looked 0.4 mV apart after Q low and after Q high.
+    text = run_deck(tmp_path, "searches at ss_cold", search_lines(probe, [0], [0]), "ss", 1.08, -40)
+    searches = trip.parse(text)
+    after_low, after_high = (trip.trip_mv(searches[key], key, 1.08) for key in ((0, 0), (0, 1)))
+    assert abs(after_low - after_high) <= trip.HYSTERESIS_MV
+    assert trip.unfinished_trials(searches, [(0, 0), (0, 1)], 1.08) > 0

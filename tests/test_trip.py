@@ -27,10 +27,10 @@ def search(code, trip_volts, window=24e-3, steps=trip.STEPS, estimate=None, plat
             middle = (low + high) / 2
             if middle > trip_volts:
                 high = middle
-                lines.append(f"trial {head} {middle!r} 1 {VDD}")
+                lines.append(f"trial {head} {middle!r} 1 {VDD} 1.1")
             else:
                 low = middle
-                lines.append(f"trial {head} {middle!r} 0 6.7e-08")
+                lines.append(f"trial {head} {middle!r} 0 6.7e-08 -1.1")
         if high == start_high:
             low, high = start_high, start_high + 2 * window
         elif low == start_low:
@@ -57,11 +57,12 @@ def test_trim_run_at_tt():
     text = (ROOT / "tests/cases/trim_tt_search.txt").read_text()
     result = trip.figures("trim", text, VDD)
     # the three trips of that run, read off its trip lines
-    assert result["trip_untrimmed_mv"] == pytest.approx(2.446, abs=0.001)
-    assert result["trip_top_mv"] == pytest.approx(78.270, abs=0.001)
-    assert result["trip_bottom_mv"] == pytest.approx(-78.310, abs=0.001)
-    assert result["trim_range_mv"] == pytest.approx(78.270 - 2.446, abs=0.002)
-    assert result["step_mv"] == pytest.approx((78.270 + 78.310) / 31, abs=0.001)
+    assert result["trip_untrimmed_mv"] == pytest.approx(2.345, abs=0.001)
+    assert result["trip_top_mv"] == pytest.approx(76.060, abs=0.001)
+    assert result["trip_bottom_mv"] == pytest.approx(-76.057, abs=0.001)
+    assert result["trim_range_mv"] == pytest.approx(76.060 - 2.345, abs=0.002)
+    assert result["step_mv"] == pytest.approx((76.060 + 76.057) / 31, abs=0.001)
+    assert result["unfinished_trials"] == 0
     assert result["plate_excursion_mv"] == pytest.approx(max(result[name] for name in result if name.startswith("excursion_")))
 
 
@@ -129,7 +130,7 @@ def test_window_moved_after_a_crossing_fails():
     lines = text.splitlines()
     first = next(k for k, line in enumerate(lines) if line.startswith("trial"))
     words = lines[first].split()
-    lines[first] = " ".join(words[:4] + ["1", words[5]])
+    lines[first] = " ".join(words[:4] + ["1", str(VDD), "1.1"])
     with pytest.raises(trip.SearchError, match="crossed the trip point"):
         trip.figures("offset", "\n".join(lines), VDD)
 
@@ -143,19 +144,64 @@ def test_window_moved_the_wrong_way_fails():
         trip.figures("offset", text.replace(second, moved), VDD)
 
 
-def test_undecided_read_away_from_the_trip_fails():
-    # the first trial sits on the estimate, 2 mV above the trip point
-    text = search(0, 1e-3, estimate=3e-3).replace(f" 1 {VDD}", " 1 0.6", 1)
-    with pytest.raises(trip.SearchError, match="not yet at a rail"):
+def with_reading(text, index, q, split):
+    """The search with trial `index` read as Q = q and OUTP - OUTN = split; its decision is kept."""
+    lines = text.splitlines()
+    trials = [k for k, line in enumerate(lines) if line.startswith("trial")]
+    words = lines[trials[index]].split()
+    lines[trials[index]] = " ".join(words[:5] + [repr(q), repr(split)])
+    return "\n".join(lines) + "\n"
+
+
+def last_decision(text):
+    return int([line for line in text.splitlines() if line.startswith("trial")][-1].split()[4])
+
+
+def test_trial_decided_by_the_outputs_before_q_follows():
+    # the first trial sits on the estimate, 2 mV above the trip point; its outputs
+    # have split for Q high, but Q still shows the low of the conditioning decision
+    text = with_reading(search(0, 1e-3, estimate=3e-3), 0, 1e-3, 0.9)
+    result = trip.figures("offset", text, VDD)
+    assert result["offset_mv"] == pytest.approx(1.0, abs=0.025)
+    assert result["unfinished_trials"] == 1
+
+
+@pytest.mark.parametrize("inside, counted", [(True, 0), (False, 1)])
+@pytest.mark.parametrize("target", [1.0e-3, 1.02e-3])
+def test_rail_bounds_a_finished_trial(target, inside, counted):
+    # the last trial, within the bracket, read with Q 1 mV inside or short of the rail it went to
+    text = search(0, target)
+    high = last_decision(text) == 1
+    rail = (1 - trip.RAIL_FRACTION) * VDD if high else trip.RAIL_FRACTION * VDD
+    q = rail + (1e-3 if high == inside else -1e-3)
+    text = with_reading(text, -1, q, 0.2 if high else -0.2)
+    assert trip.figures("offset", text, VDD)["unfinished_trials"] == counted
+
+
+@pytest.mark.parametrize("split, fails", [(1.01e-3, False), (0.99e-3, True), (-1.01e-3, False), (-0.99e-3, True)])
+def test_undecided_trial_away_from_the_trip(split, fails):
+    # the first trial is 2 mV from the trip point, so its outputs must be at least SPLIT_V apart;
+    # a trial decided low sits below the trip point, so the estimate is put there
+    estimate = 3e-3 if split > 0 else -1e-3
+    text = with_reading(search(0, 1e-3, estimate=estimate), 0, 0.6, split)
+    if fails:
+        with pytest.raises(trip.SearchError, match="is undecided"):
+            trip.figures("offset", text, VDD)
+    else:
+        assert trip.figures("offset", text, VDD)["unfinished_trials"] == 1
+
+
+def test_undecided_trial_at_the_trip_is_taken():
+    text = search(0, 1e-3)
+    text = with_reading(text, -1, 0.5, 1e-5 if last_decision(text) else -1e-5)
+    assert trip.figures("offset", text, VDD)["offset_mv"] == pytest.approx(1.0, abs=0.025)
+
+
+def test_decision_against_the_outputs_fails():
+    # the first trial decided Q high, but its outputs say low
+    text = with_reading(search(0, 1e-3, estimate=3e-3), 0, VDD, -0.3)
+    with pytest.raises(trip.SearchError, match="decided 1 against OUTP - OUTN = -300 mV"):
         trip.figures("offset", text, VDD)
-
-
-def test_undecided_read_at_the_trip_is_taken():
-    lines = search(0, 1e-3).splitlines()
-    last_trial = [k for k, line in enumerate(lines) if line.startswith("trial")][-1]
-    words = lines[last_trial].split()
-    lines[last_trial] = " ".join(words[:5] + ["0.5"])
-    assert trip.figures("offset", "\n".join(lines), VDD)["offset_mv"] == pytest.approx(1.0, abs=0.025)
 
 
 def test_short_search_fails():
@@ -166,6 +212,7 @@ def test_short_search_fails():
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("trial 0 0 ", "trial 0 0 x", 1), "cannot read"),
     (lambda text: text.replace(" 1 1.2", " 2 1.2", 1), "garbled decision"),
+    (lambda text: text.replace(" 1 1.2 1.1", " 1 1.2", 1), "garbled trial"),
     (lambda text: text.replace("trip 0", "trip zero"), "garbled code or side"),
     (lambda text: text.replace("trip 0 0", "trip 0 2"), "garbled code or side"),
     (lambda text: text.replace("estimate 0 0 ", "estimate 0 0 1 ", 1), "garbled estimate"),

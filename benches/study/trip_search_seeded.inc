@@ -1,6 +1,7 @@
 * Trim closure copy of benches/trip_search.inc. The window is centred on a seed of
 * guess * (TRIM + 1/2), with guess read from the node guess that the deck sets, in
-* place of the estimate from the integration imbalance.
+* place of the estimate from the integration imbalance. Trials are decided by the
+* sign of OUTP - OUTN, as in the product search.
 .control
 set window = 24m
 set probe = 4m
@@ -67,13 +68,15 @@ foreach side 0 1
       alterparam vid = $trial
       reset
       tran 10p 4.98n
+      let outputs = v(xdut.outp) - v(xdut.outn)
       meas tran q_read find v(q) at = 4.95n
-      if q_read gt $half
+      meas tran split find outputs at = 4.95n
+      if split gt 0
         set high = $trial
-        echo "trial $code $side $trial 1 $&q_read"
+        echo "trial $code $side $trial 1 $&q_read $&split"
       else
         set low = $trial
-        echo "trial $code $side $trial 0 $&q_read"
+        echo "trial $code $side $trial 0 $&q_read $&split"
       end
     end
     echo "trip $code $side $low $high"

@@ -1,4 +1,5 @@
-* Trim study copy of benches/trip_search.inc, with window (half width) and steps set by the deck
+* Trim study copy of benches/trip_search.inc, with window (half width) and steps set by the deck;
+* trials are decided by the sign of OUTP - OUTN, as in the product search
 .control
 set probe = 4m
 foreach side 0 1
@@ -73,13 +74,15 @@ foreach side 0 1
       alterparam vid = $trial
       reset
       tran 10p 4.98n
+      let outputs = v(xdut.outp) - v(xdut.outn)
       meas tran q_read find v(q) at = 4.95n
-      if q_read gt $half
+      meas tran split find outputs at = 4.95n
+      if split gt 0
         set high = $trial
-        echo "trial $code $side $trial 1 $&q_read"
+        echo "trial $code $side $trial 1 $&q_read $&split"
       else
         set low = $trial
-        echo "trial $code $side $trial 0 $&q_read"
+        echo "trial $code $side $trial 0 $&q_read $&split"
       end
     end
     echo "trip $code $side $low $high"
