@@ -19,7 +19,7 @@ XIn spare phase 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 XIp spare phase idle idle sg13_lv_pmos w=4u l=0.13u ng=4
 
 .control
-tran 10p 42.6n
+tran 10p 43.75n
 let supply_w = -v(vdd) * i(vdd)
 let drive_w = -v(drive) * i(vdrive)
 let idle_w = -v(idle) * i(vidle)
@@ -33,11 +33,12 @@ let high_level = 0.9 * v(vdd)[0]
 meas tran clk_rise trig v(clk) val = $&low_level rise = 2 targ v(clk) val = $&high_level rise = 2
 meas tran clk_fall trig v(clk) val = $&high_level fall = 2 targ v(clk) val = $&low_level fall = 2
 
-* Q after the conditioning decision and after each measured one
+* Q as the latch holds it just before the next rising edge, after the
+* conditioning decision and after each measured one
 let decisions = 16
 echo "decisions $&decisions"
 foreach period 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let read_time = 2.4n + $period * 2.5n
+  let read_time = 3.7n + $period * 2.5n
   meas tran q_level find v(q) at = $&read_time
   echo "q_read $period $&q_level"
 end

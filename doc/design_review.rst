@@ -3,8 +3,9 @@ Design review
 
 This table keeps the findings of "Design review of the first plan": the
 eight of the first reading, findings 9 and 10 of the second reading, which a
-later review of the plan raised again as its two cases, and findings 11 to 15
-of the review of the trim closure. Each was
+later review of the plan raised again as its two cases, findings 11 to 15
+of the review of the trim closure, and findings 16 to 19 of the review of the
+closure on the extracted block. Each was
 worked against the plan and the locked specification, and the architecture
 was fixed for every one of them before design work began. No limit was
 changed. Findings that came out of our own simulations and layout work follow in a second
@@ -267,6 +268,62 @@ table.
        period before the locked rows add a corner.
      - The trim study gives 0.36 CPU s a period on the schematic at tt. The
        calibration bench is not built yet.
+     - open
+   * - 16
+     - The budget gave CLK 32 fJ. Driven at ff_hot by a 2/4 um inverter, the
+       tail and precharge gates and 5 fF of wiring took 39.0 fJ and the
+       unloaded inverter 9.2 fJ, and the probe sizing came to 205.6 fJ
+       against 163.1 fJ with the ideal clock.
+     - high
+     - The energy bench drives CLK through that inverter from its own
+       supply and charges the block with VDD's energy plus the driver's
+       draw, less what an unloaded twin of the driver draws. CLK is priced
+       at 39 fJ, and the rest of the 188 fJ is taken from the units, the
+       latch path and the wiring.
+     - ``benches/energy.sp`` and ``benches/energy.py`` with
+       ``tests/test_energy.py``, whose run at tt puts the clock's share at
+       29.1 fJ against 27.6 fJ of gate charge times VDD squared. The energy
+       anatomy of the StrongARM block document (section Energy budget) puts
+       the probe's clock at 39.0 fJ. The energy row on the extraction is on
+       the pending list.
+     - open
+   * - 17
+     - At ss_cold the lean sizing with the budget's wiring seemed to remember
+       its last decision, its trip point 0.74 mV apart after Q low and after
+       Q high. Trials near the trip point left Q short of a rail at the read.
+     - high
+     - Trip searches decide each trial by the sign of OUTP - OUTN at the
+       read and print how many trials had Q short of the rail the outputs
+       point to. The sizing study reports the smallest input that brings Q
+       to a rail within the half period at every corner.
+     - ``benches/trip_search.inc`` and ``benches/trip.py`` with
+       ``tests/test_trip.py``, and the ss_cold search of
+       ``tests/test_trim_search.py``, whose two trip points now agree within
+       0.2 mV. Read on Q the same searches were 0.42 mV apart, because Q
+       still showed the conditioning decision while the outputs had split.
+     - closed
+   * - 18
+     - Two trnoise sources made a schematic period 6.6 times slower, so 40
+       calibration samples with device noise would take about 146 CPU
+       minutes against the 50 left for noise, calibration and kickback.
+     - high
+     - Device noise sources appear only in the noise bench. The calibration
+       votes see one input-referred offset a period from a seeded trrandom
+       source, all votes at one code run in one transient, and the
+       residual bisection is noiseless.
+     - The calibration bench, which is not built yet.
+     - open
+   * - 19
+     - With single fingers in ABBA over BAAB, every row of the input pair
+       ends on a drain, so its end dummies share INTP or INTQ. The dummies
+       of the first block cost 32 fJ on P and Q.
+     - medium
+     - The pair is drawn from two-finger units with sources at both ends,
+       ABBA over BAAB, so AABBBBAA over BBAAAABB in fingers, and every row
+       ends on TAIL.
+     - The own layout check of the pair pattern, once the pair is redrawn.
+       The energy anatomy of the block schematic with the layout rows'
+       dummies puts them at 36.2 fJ at ff_hot.
      - open
 
 Findings from our own runs

@@ -492,3 +492,333 @@ integrating nodes had run down, OUTP and OUTN sat together near 0.55 V, where
 the cross-coupled devices at 1.08 V and -40 C are barely on. Ten sizings of the
 core and unit in the trim closure (``doc/trim_study.rst``) came no closer than
 669 ps there.
+
+Energy budget
+-------------
+
+The energy row binds at ff_hot, and the architecture splits the 188 fJ that
+the block may draw there into shares by net group (duclay architecture,
+section Capacitance budget). To see where the energy goes, we charge each
+group with what its own supply branch draws in the energy bench.
+``benches/study/anatomy.py`` writes a study schematic from the block schematic
+in which every device terminal on VDD reaches VDD through a 0 V source of its
+group, and a few paths between groups get a source as well. It then runs
+``benches/study/anatomy.sp``, which is the energy bench with one more integral
+for each source over the same 16 periods, with ``signoff sim`` at ff_hot. The
+bench's own figure comes from a second run, of ``benches/energy.sp`` on the
+same schematic without the sources.
+
+Most groups are one branch, but some charge crosses between groups inside the
+block, and the script books it as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Charged with
+   * - CLK load
+     - what the clock driver draws with the block, less what its unloaded twin
+       draws
+   * - INTP and INTQ
+     - M9 and M10, and what M7 and M8 pass to the nodes through M3 and M4
+       while CLK is low, less the TAIL charge below
+   * - OUTP and OUTN
+     - M7 and M8 less that transfer, and the restore of the output that stays
+       high
+   * - TAIL
+     - the charge that reaches TAIL through the input pair while CLK is low,
+       and the pair's own source junctions over the swing of TAIL
+   * - isolating inverters, NOR latch, output inverters with their 5 fF loads,
+       plate drivers
+     - each its own VDD branch
+   * - crowbar
+     - M5 and M6, less the restore of the output that stays high
+
+The transfer through M3 and M4 is not small. On the side whose output fell,
+M3 (or M4) has its gate on the other output, which is high, so in reset M7 (or
+M8) charges the integrating node together with the output until the node is
+one threshold below VDD. On the probe sizing this moves 9.8 fJ from the output
+branches to the integrating nodes.
+
+Two parts have no terminal of their own to sense. The pair's source junctions
+fill through the pair's channel, so their charge is their capacitance from the
+PDK's device table over the measured swing of TAIL. The output that stays high
+dips during regeneration and M5 or M6 pulls it back, so that charge is the
+output's capacitance (``duclay.sizing.output_capacitance`` and the wiring) from
+its lowest level to its level at the end of evaluation. The rest of what M5
+and M6 draw is the crowbar current.
+
+INTP and INTQ are split into the trim units, the row dummies, the wiring and
+the rest (pair drains, M3/M4 sources and precharge drains). The wiring
+capacitor is exact, so it is booked as its capacitance times VDD times the
+measured swing. What the nodes draw beyond it is shared among the device parts
+by their charge over the swing, from ``duclay.sizing.node_capacitance`` and,
+for the dummies, the junction data of the same table.
+
+The script refuses a run (exit 2) whose groups do not add up to the energy
+bench's figure within 0.2 fJ, or whose sense sources do not add up to the
+deck's own VDD integral within 0.05 fJ. A device on VDD that belongs to no group is
+refused when the study schematic is written. A log with a missing or garbled
+integral or level fails, and a missing integral never counts as zero.
+
+Anatomy
+~~~~~~~
+
+We ran the anatomy on three schematics, each with the budget's wiring as
+capacitors inside the block (4 fF on each of INTP and INTQ, 2.5 fF on each of
+OUTP and OUTN, 5 fF on CLK). Run (a) is the block schematic with the sizes of
+the table in Devices above. Run (b) is the architecture's probe sizing, built by
+``duclay.sizing`` from the study's ``LEAN`` targets with the noise target at
+1.0 mV. It has a 6 um pair in four fingers, a 2 x 4 um tail, 1 um cross-coupled
+pairs, 0.5 um precharge devices, 0.15 by 0.45 um units, isolating inverters and
+NOR latch at 0.15/0.3 um and output inverters at 0.5/1 um. Run (c) is the block
+schematic with the dummy fingers of the layout rows
+(``build/netlist/strongarm_layout.spice``), which is what LVS holds the layout
+to. Every run is at the untrimmed code of the energy bench. Each code has 31
+units on, so the code moves the trim units between INTP and INTQ but not
+their sum.
+
+.. list-table:: Energy per decision at ff_hot in fJ (``python3 benches/study/anatomy.py`` with (a) ``landed_wired --wiring``, (b) ``probe_wired --probe --wiring``, (c) ``layout_wired --schematic build/netlist/strongarm_layout.spice --wiring``, 2026-12-21)
+   :header-rows: 1
+
+   * - Group
+     - (a) block
+     - (b) probe
+     - (c) layout rows
+   * - CLK load
+     - 45.76
+     - 39.02
+     - 45.75
+   * - trim units
+     - 53.78
+     - 60.68
+     - 50.43
+   * - row dummies
+     - 0.00
+     - 0.00
+     - 36.15
+   * - wiring on INTP and INTQ
+     - 13.93
+     - 13.93
+     - 13.93
+   * - pair drains, M3/M4 sources, precharge drains
+     - 30.45
+     - 22.33
+     - 28.56
+   * - OUTP and OUTN
+     - 26.76
+     - 18.22
+     - 29.59
+   * - TAIL
+     - 15.96
+     - 13.58
+     - 15.97
+   * - isolating inverters
+     - 14.66
+     - 3.56
+     - 14.66
+   * - NOR latch
+     - 34.57
+     - 9.13
+     - 34.51
+   * - output inverters and 5 fF loads
+     - 15.84
+     - 12.70
+     - 15.80
+   * - plate drivers
+     - 1.14
+     - 1.11
+     - 1.11
+   * - crowbar
+     - 4.59
+     - 3.25
+     - 4.39
+   * - sum of groups
+     - 257.44
+     - 197.50
+     - 290.85
+   * - energy bench
+     - 257.44
+     - 197.50
+     - 290.86
+
+In every run the groups and the energy bench agree within 0.001 fJ. The
+probe sizing gives 197.5 fJ, against the 196.4 fJ that the architecture
+records for the same sizing, wiring and clock driver. The corrections above
+come out as follows in the same runs.
+
+.. list-table:: Parts moved between branches, fJ per decision at ff_hot (same runs)
+   :header-rows: 1
+
+   * - Part
+     - (a) block
+     - (b) probe
+     - (c) layout rows
+   * - M7/M8 charge passed to INTP and INTQ through M3/M4
+     - 6.81
+     - 9.81
+     - 10.25
+   * - TAIL charge through the pair
+     - 6.04
+     - 5.88
+     - 6.06
+   * - pair source junctions over the swing of TAIL
+     - 9.92
+     - 7.69
+     - 9.91
+   * - M5 and M6 in all
+     - 12.17
+     - 8.52
+     - 12.18
+   * - of which the restore of the output that stays high
+     - 7.58
+     - 5.27
+     - 7.79
+
+The split of INTP and INTQ leans on the device table, so a test holds it to
+the simulation. ``tests/test_anatomy.py`` runs the anatomy deck once at ff_hot
+on the block schematic without wiring and compares what INTP and INTQ draw
+with the sum of their device parts from ``duclay.sizing.node_capacitance``
+times VDD times the measured swing. The test passes between 0.75 and 1.33,
+which catches a factor of two. The same code, run outside pytest on
+2026-12-21, gave 84.5 fJ drawn against 82.4 fJ from the capacitance.
+
+Against the shares
+~~~~~~~~~~~~~~~~~~
+
+The script prints every share with its margin and names the share with the
+smallest margin in femtojoules. The total is the binding figure. A total over 188 fJ
+is a miss (exit 1), and then every share over its figure is listed as a miss
+as well. A share over its figure while the total holds is printed as over but
+is no miss, because the architecture lets the study move energy between
+shares as long as the total stays at or under 188 fJ. The script holds the
+architecture's shares until the architecture takes the changed table below.
+
+.. list-table:: Shares of the architecture against the anatomy, fJ at ff_hot (same runs)
+   :header-rows: 1
+
+   * - Share
+     - Budget
+     - (a) block
+     - (b) probe
+     - (c) layout rows
+   * - CLK load
+     - 39
+     - 45.76
+     - 39.02
+     - 45.75
+   * - INTP and INTQ
+     - 102
+     - 98.16
+     - 96.94
+     - 129.07
+   * - OUTP and OUTN
+     - 13
+     - 26.76
+     - 18.22
+     - 29.59
+   * - TAIL
+     - 6
+     - 15.96
+     - 13.58
+     - 15.97
+   * - isolating inverters, SR latch, output inverters and loads
+     - 23
+     - 65.08
+     - 25.39
+     - 64.97
+   * - crowbar and plate drivers
+     - 5
+     - 5.72
+     - 4.36
+     - 5.50
+   * - Total
+     - 188
+     - 257.44
+     - 197.50
+     - 290.85
+
+All three runs miss the total. The block misses it by 69 fJ, and most of that
+is the latch path. Its NOR latch alone takes 34.6 fJ with 1/2 um NOR gates
+that drive 1/2 um output inverters, where the probe's NOR latch at 0.15/0.3 um
+driving 0.5/1 um inverters takes 9.1 fJ. The 1 um precharge devices
+cost the block 6.7 fJ of clock over the probe's 0.5 um devices. Run (c) shows
+what the dummy fingers of the current layout rows add, 36.2 fJ on INTP and
+INTQ. The architecture does not allow a row dummy to share diffusion with P,
+Q, OUTP or OUTN, and the layout of this commit still has the input pair's end
+dummies, the M3/M4 row's dummies and a precharge dummy on each integrating
+node.
+
+Changed budget
+~~~~~~~~~~~~~~
+
+Two shares of the architecture leave out charge that the anatomy finds in
+their groups, so they grow, and the integrating nodes give up the difference.
+The total stays at 188 fJ and the wiring column is unchanged.
+
+.. list-table:: Capacitance budget at ff_hot, changed from the anatomy (probe figures from run (b) above)
+   :header-rows: 1
+
+   * - Share
+     - Architecture
+     - Changed
+     - Probe (b)
+     - Reason
+   * - CLK load (wiring 5 fF)
+     - 39 fJ
+     - 39 fJ
+     - 39.02 fJ
+     - The probe lands on it.
+   * - INTP and INTQ (wiring 4 fF each)
+     - 102 fJ
+     - 89 fJ
+     - 96.94 fJ
+     - Gives up the 13 fJ that TAIL and the outputs need. See the note below.
+   * - OUTP and OUTN (wiring 2.5 fF each)
+     - 13 fJ
+     - 18 fJ
+     - 18.22 fJ
+     - The output that stays high dips to 0.82 V or 0.90 V during
+       regeneration, and M5 or M6 restores it, 5.3 fJ on the probe. The
+       precharge of the output that fell takes 12.9 fJ there.
+   * - TAIL
+     - 6 fJ
+     - 14 fJ
+     - 13.58 fJ
+     - The pair's source junctions fill through the pair every reset and are
+       emptied by the tail every evaluation, 7.7 fJ on the probe beside the
+       5.9 fJ that reaches the tail's drains.
+   * - isolating inverters, SR latch, output inverters and loads
+     - 23 fJ
+     - 23 fJ
+     - 25.39 fJ
+     - Unchanged. The probe is 2.4 fJ over, and the two 5 fF loads alone take
+       8.7 fJ (5 fF times 1.32 V squared, one output rising a decision), so
+       the saving has to come from the output inverters and the NOR latch
+       that drives them.
+   * - crowbar and plate drivers
+     - 5 fJ
+     - 5 fJ
+     - 4.36 fJ
+     - Unchanged. The crowbar is what M5 and M6 draw beyond the restore of the
+       output.
+   * - Total
+     - 188 fJ
+     - 188 fJ
+     - 197.50 fJ
+     -
+
+The integrating nodes are where the architecture already looked for the
+probe's missing energy, and the changed share asks 8 fJ of them on the probe
+sizing. Two changes would give about that, estimated from the device table
+(``duclay.sizing.node_capacitance`` at ff_hot over the full swing, not
+simulated). Units of 0.15 by 0.40 um instead of 0.45 um take 1.4 fF off each
+node (5.0 fJ), and a 4.5 um pair instead of 6 um takes 1.2 fF off each node
+(4.1 fJ). The shorter unit costs trim range at ss_cold and the smaller pair
+costs offset, so the closure study has to weigh them against the trim_range and
+offset_sigma rows.
+
+Only ff_hot was run, and only on schematics with the budget's wiring as lumped
+capacitors. No anatomy of the extracted block has been run, and ff_cold,
+where the sizing checks the noise target against the energy, was not looked
+at.
