@@ -70,6 +70,11 @@ class Target:
     overdrive_mv: float = 1.0
     energy_fj: float = 200.0
     load_ff: float = 5.0
+    # wiring on each integrating node, each output and CLK, in fF; the schematic carries
+    # none, so these are for studies against the capacitance budget
+    wiring_node_ff: float = 0.0
+    wiring_output_ff: float = 0.0
+    wiring_clock_ff: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -151,6 +156,7 @@ TABLE = Path(__file__).resolve().parent / "data" / "devices.json"
 MODEL_LIBRARIES = {"ihp-sg13g2": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib"}
 BOLTZMANN = 1.380649e-23
 TRIM_BITS = 5
+WIRING = ("wiring_node_ff", "wiring_output_ff", "wiring_clock_ff")
 TYPICAL = "tt"
 DECISION_CORNER = "ss_cold"
 ENERGY_CORNER = "ff_cold"
@@ -327,6 +333,7 @@ def node_capacitance(kit, sizing, data, low=None, high=None, unit=None):
         "trim units on": on * _gate(data, "nmos", "gate_on", unit, low, high),
         "trim units off": (units - on) * _gate(data, "nmos", "gate_off", unit, low, high),
         "fine element off": _gate(data, "nmos", "gate_off", sizing.fine, low, high),
+        "wiring": sizing.target.wiring_node_ff * 1e-15,
     }
 
 
@@ -340,6 +347,7 @@ def output_capacitance(kit, sizing, data, low, high, differential=False):
                        + _gate(data, "pmos", "gate_on", sizing.latch_p, low, high),
         "isolation gates": _gate(data, "nmos", "gate_on", sizing.isolate_n, low, high)
                            + _gate(data, "pmos", "gate_on", sizing.isolate_p, low, high),
+        "wiring": sizing.target.wiring_output_ff * 1e-15,
     }
     if differential:
         # the overlaps between OUTP and OUTN see twice the swing once the outputs split
@@ -440,7 +448,8 @@ def energy(kit, sizing, corner=ENERGY_CORNER, load_ff=5.0, extra_ff=0.0, table=N
     # bench source gets most of it back on the falling edge
     clock = (2 * _gate(data, "nmos", "gate_on", sizing.tail, 0, vdd)
              + 2 * _gate(data, "pmos", "gate_on", sizing.precharge_out, 0, vdd)
-             + 2 * _gate(data, "pmos", "gate_on", sizing.precharge_int, 0, vdd))
+             + 2 * _gate(data, "pmos", "gate_on", sizing.precharge_int, 0, vdd)
+             + sizing.target.wiring_clock_ff * 1e-15)
     logic = sum(_logic_loads(kit, sizing, data, load_ff * 1e-15).values())
 
     # the output that stays high dips to the latch trip point and is pulled back
@@ -652,6 +661,9 @@ def _check(target, where=None):
                 raise SizingError(f"{prefix}target dummies = {value!r} must be a whole number of 0 or more")
         elif not _finite(value):
             raise SizingError(f"{prefix}target {entry.name} = {value!r} must be a finite number")
+        elif entry.name in WIRING:
+            if value < 0:
+                raise SizingError(f"{prefix}target {entry.name} = {value} must be zero or more")
         elif not value > 0:
             raise SizingError(f"{prefix}target {entry.name} = {value} must be positive")
     if target.latch_factor < 1:

@@ -243,6 +243,69 @@ def test_unit_length_snaps_up_to_the_grid(kit, block):
     assert sizing.smallest_step(kit, block, replace(block.unit, length=round(length - kit.grid_um, 6)))[1] < 2.9
 
 
+# Wiring of the capacitance budget
+
+WIRING_TARGETS = ("wiring_node_ff", "wiring_output_ff", "wiring_clock_ff")
+
+
+def test_wiring_defaults_leave_the_sizing_alone(kit, block):
+    assert all(getattr(Target(), name) == 0.0 for name in WIRING_TARGETS)
+    assert sizing.node_capacitance(kit, block, sizing.device_table(kit)["tt"])["wiring"] == 0.0
+
+
+@pytest.mark.parametrize("name", WIRING_TARGETS)
+@pytest.mark.parametrize("value, message", [
+    ("4", "must be a finite number"),
+    (math.nan, "must be a finite number"),
+    (None, "must be a finite number"),
+    (-0.5, "must be zero or more"),
+])
+def test_wiring_that_is_no_number(kit, name, value, message):
+    with pytest.raises(SizingError, match=f"^target {name} = .* {message}$"):
+        sizing.size(kit, replace(Target(), **{name: value}))
+    with pytest.raises(SizingError, match=f"^budget: target {name} = .* {message}$"):
+        sizing.target_from({name: value}, "budget")
+
+
+def test_wiring_of_zero_and_just_above_is_taken(kit):
+    assert sizing.target_from({"wiring_node_ff": 0.0, "wiring_clock_ff": 1e-6}, "budget").wiring_clock_ff == 1e-6
+
+
+def test_node_wiring_against_a_hand_calculation(kit, block):
+    # 4 fF more on each of INTP and INTQ: the noise estimate falls at every corner, and at
+    # ff_cold (1.32 V) both nodes switch once a decision, 2 x 4 fF x 1.32 V ^ 2 = 13.9 fJ more
+    wired = replace(block, target=replace(block.target, wiring_node_ff=4.0))
+    for corner in sizing.device_table(kit):
+        assert sizing.noise(kit, wired, corner)["total"] < sizing.noise(kit, block, corner)["total"]
+    added = sizing.energy(kit, wired, "ff_cold")["total_fj"] - sizing.energy(kit, block, "ff_cold")["total_fj"]
+    assert 13.9 / 2 < added < 13.9 * 2
+    assert added == pytest.approx(13.9, rel=0.01)
+
+
+def test_output_and_clock_wiring_raise_the_energy(kit, block):
+    # the clock wiring is charged from the driver once a decision, 5 fF x 1.32 V ^ 2 = 8.7 fJ
+    clocked = replace(block, target=replace(block.target, wiring_clock_ff=5.0))
+    added = sizing.energy(kit, clocked, "ff_cold")["parts_fj"]["clock"] - sizing.energy(kit, block, "ff_cold")["parts_fj"]["clock"]
+    assert added == pytest.approx(8.7, rel=0.01)
+    loaded = replace(block, target=replace(block.target, wiring_output_ff=2.5))
+    assert sizing.energy(kit, loaded, "ff_cold")["parts_fj"]["outputs"] > sizing.energy(kit, block, "ff_cold")["parts_fj"]["outputs"]
+    assert sizing.decision_time(kit, loaded)["total_ps"] > sizing.decision_time(kit, block)["total_ps"]
+
+
+def test_probe_sizing_sizes_with_the_budget_wiring(kit):
+    # the architecture's probe sizing; without its wiring the noise estimate asks for
+    # capacitance that the decision time at ss_cold has no room for
+    probe = dict(offset_sigma_mv=7.5, pair_finger_width=1.5, tail_width=8.0, unit_width=0.15, unit_length=0.45,
+                 fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
+                 precharge_int_width=0.5, isolate_n_width=0.15, isolate_p_width=0.3, nor_n_width=0.15,
+                 nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0)
+    with pytest.raises(SizingError, match="noise target"):
+        sizing.size(kit, Target(**probe))
+    wired = sizing.size(kit, Target(**probe, wiring_node_ff=4.0, wiring_output_ff=2.5, wiring_clock_ff=5.0))
+    assert wired.notes["noise_extra_ff"] == 0.0
+    assert max(wired.notes["noise_mv"].values()) <= 0.8
+
+
 # Picks over corners
 
 @pytest.fixture(scope="module")

@@ -62,28 +62,85 @@ SETTINGS = {
                                                 latch_p_width=3.0),
 }
 
-# Sizings against the capacitance budget, with the budget's wiring on the study
-# schematics (the architecture's probe sizing first)
+# Sizings against the capacitance budget (the architecture's probe sizing first). Each
+# carries the budget's wiring as targets, so the estimates of duclay.sizing and the
+# capacitors on its study schematic come from the same figures.
+BUDGET_WIRING = dict(wiring_node_ff=4.0, wiring_output_ff=2.5, wiring_clock_ff=5.0)
 LEAN = dict(offset_sigma_mv=7.5, pair_finger_width=1.5, tail_width=8.0, unit_width=0.15, unit_length=0.45,
             fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
             precharge_int_width=0.5, driver_width=0.4, isolate_n_width=0.15, isolate_p_width=0.3,
-            nor_n_width=0.15, nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0)
+            nor_n_width=0.15, nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0) | BUDGET_WIRING
+PAIR_4U5 = dict(offset_sigma_mv=8.6, pair_finger_width=1.125)
 SETTINGS |= {
     "budget_probe": dict(LEAN),
+    "budget_pair45_unit40": LEAN | PAIR_4U5 | dict(unit_length=0.40, fine_length=0.24),
+    "budget_tail6_pair45_unit42": LEAN | PAIR_4U5 | dict(tail_width=6.0, unit_length=0.42, fine_length=0.25),
+    "budget_pair45_unit40_logic": LEAN | PAIR_4U5 | dict(unit_length=0.40, fine_length=0.24, precharge_out_width=0.4,
+                                                         buffer_n_width=0.3, buffer_p_width=0.6),
+
+    # Resolution at ss_cold only. Q falls only once the second NOR has pulled its output
+    # up through two pmos in series, one gate more than Q rising, so most of these widen
+    # the NOR and isolating pull-ups.
+    "budget_probe_nor6": LEAN | dict(nor_p_width=0.6),
+    "budget_probe_nor6_iso6": LEAN | dict(nor_p_width=0.6, isolate_p_width=0.6),
+    "budget_probe_logic2": LEAN | dict(nor_n_width=0.3, nor_p_width=0.6, isolate_n_width=0.3, isolate_p_width=0.6),
+    "budget_probe_latch15": LEAN | dict(latch_n_width=1.5, latch_p_width=1.5),
+    "budget_tail6_pair45_unit42_nor6": LEAN | PAIR_4U5 | dict(tail_width=6.0, unit_length=0.42, fine_length=0.25,
+                                                              nor_p_width=0.6),
 }
+
+# The energy that budget_tail6_pair45_unit42 leaves under the budget, spent on the
+# latch path: wider NOR and isolating pull-ups for Q falling, wider cross-coupled pairs
+# for regeneration, paid for by narrower precharge devices and output inverters
+TAIL6 = LEAN | PAIR_4U5 | dict(tail_width=6.0, unit_length=0.42, fine_length=0.25, nor_p_width=0.6,
+                               isolate_p_width=0.6)
+SETTINGS |= {
+    "budget_tail6_nor6_iso6": dict(TAIL6),
+    "budget_tail6_latch12_logic": TAIL6 | dict(latch_n_width=1.2, latch_p_width=1.2, precharge_out_width=0.4,
+                                               precharge_int_width=0.4),
+    "budget_tail6_latch15_logic": TAIL6 | dict(latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=0.4,
+                                               precharge_int_width=0.4, buffer_n_width=0.3, buffer_p_width=0.6),
+
+    # INTP and INTQ keep their 0.5 um precharge devices, because with 0.4 um on all four
+    # nodes the trip point at ss_hot depended on the last decision. Smaller output
+    # inverters load LQ and LQB less.
+    "budget_tail6_latch12_buffer3": TAIL6 | dict(latch_n_width=1.2, latch_p_width=1.2, precharge_out_width=0.4,
+                                                 buffer_n_width=0.3, buffer_p_width=0.6),
+    "budget_tail6_latch12_nor9": TAIL6 | dict(isolate_p_width=0.3, nor_p_width=0.9, latch_n_width=1.2,
+                                              latch_p_width=1.2, precharge_out_width=0.4, buffer_n_width=0.2,
+                                              buffer_p_width=0.4),
+    "budget_tail6_latch12_nor9_iso6": TAIL6 | dict(nor_p_width=0.9, latch_n_width=1.2, latch_p_width=1.2,
+                                                   precharge_out_width=0.4, buffer_n_width=0.2, buffer_p_width=0.4),
+
+    # what budget_tail6_latch12_buffer3 leaves under the budget, spent on regeneration
+    # and integration
+    "budget_tail6_latch15p_buffer3": TAIL6 | dict(latch_n_width=1.2, latch_p_width=1.5, precharge_out_width=0.4,
+                                                  buffer_n_width=0.3, buffer_p_width=0.6),
+    "budget_tail6_latch15_buffer3": TAIL6 | dict(latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=0.4,
+                                                 buffer_n_width=0.3, buffer_p_width=0.6),
+    "budget_tail72_latch12_buffer3": TAIL6 | dict(tail_width=7.2, latch_n_width=1.2, latch_p_width=1.2,
+                                                  precharge_out_width=0.4, buffer_n_width=0.3, buffer_p_width=0.6),
+}
+WIRED = {name for name in SETTINGS if name.startswith("budget_")}
 CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
 
-# wiring of each budget net in fF, added to the study schematics of the budget candidates only
-WIRING = {"INTP": 4.0, "INTQ": 4.0, "OUTP": 2.5, "OUTN": 2.5, "CLK": 5.0}
-WIRED = {name for name in SETTINGS if name.startswith("budget_")}
+
+def wiring(target):
+    """{net: fF} of the budget nets from a target's wiring fields."""
+    return {"INTP": target.wiring_node_ff, "INTQ": target.wiring_node_ff, "OUTP": target.wiring_output_ff,
+            "OUTN": target.wiring_output_ff, "CLK": target.wiring_clock_ff}
 
 
-def with_wiring(text, wiring=WIRING):
-    """The block schematic with a capacitor to VSS on each budget net, inside the subcircuit."""
+def with_wiring(text, nets=None):
+    """The block schematic with a capacitor to VSS on each budget net, inside the subcircuit.
+
+    Without nets, the budget's own wiring.
+    """
+    nets = wiring(sizing.Target(**BUDGET_WIRING)) if nets is None else nets
     if text.count(".ends strongarm") != 1:
         raise ValueError("the schematic holds no single .ends strongarm")
     lines = ["* budget wiring, study schematic only"]
-    lines += [f"Cwire_{net} {net} VSS {value:g}f" for net, value in wiring.items()]
+    lines += [f"Cwire_{net} {net} VSS {value:g}f" for net, value in nets.items() if value > 0]
     return text.replace(".ends strongarm", "\n".join(lines) + "\n.ends strongarm")
 
 
@@ -104,7 +161,7 @@ def main(argv=None):
         target = Path("build/study/candidates") / name / "strongarm.spice"
         target.parent.mkdir(parents=True, exist_ok=True)
         text = netlist.render_block("strongarm", block)
-        target.write_text(with_wiring(text) if name in WIRED else text)
+        target.write_text(with_wiring(text, wiring(block.target)) if name in WIRED else text)
         print(f"wrote {target}: pair {block.pair.width:g} um, tail 2 x {block.tail.width:g} um, "
               f"unit {block.unit.width:g} x {block.unit.length:g} um")
         if args.layout:
