@@ -344,12 +344,16 @@ Results
 -------
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
-(capacitance only), 2026-12-21, with the sizes of the table above. The run took
-56 CPU minutes in all (user time of the whole run, 10 minutes on eight cores).
-Measured while other simulations shared the machine, the offset bench's 80
-runs took 39.7 run minutes, trim 15.6, decision 17.4 and energy 4.5. The whole
-of ``.ci/run`` on a clean clone, held to two cores with ``taskset``, took
-32.6 minutes against the CI budget of 60 (commit 0f1ade1, 2026-12-21).
+(capacitance only), 2026-12-21, with the sizes of the table above, with every
+trial decided by the sign of OUTP - OUTN and CLK driven by the CMOS inverter of
+the energy bench. The energy figures at ss_hot, ss_cold and sf_cold come from
+``signoff sim`` of the energy bench on the same extraction, after the bench
+moved its reading of Q to the end of each period. Before that it read Q
+1.15 ns after each edge, where the slow corners had not finished. The spec
+part of the sign-off took 1235 s on eight cores that other simulations
+shared. The whole of ``.ci/run`` on a clean clone of commit fc28a24, on eight
+busy cores, took 35.2 minutes and 96 CPU minutes. Held to two cores with
+``taskset``, the earlier benches took 32.6 minutes (commit 0f1ade1).
 
 .. list-table::
    :header-rows: 1
@@ -364,17 +368,17 @@ of ``.ci/run`` on a clean clone, held to two cores with ``taskset``, took
      - 5.97 mV
      - at most 10 mV
    * - trim_range
-     - 27.2 mV at tt; no figure at ss_hot, ss_cold, sf_cold and fs_cold
+     - 14.6 mV at ss_cold; refused at ss_hot for 0.375 mV of hysteresis
      - at least 40 mV
    * - decision_time
-     - 773 ps at tt; no decision within the window at ss_hot, ss_cold,
-       sf_cold and fs_cold
+     - 1203 ps at sf_cold; no rising Q or QB within the window at ss_hot and
+       ss_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 385.1 fJ
+     - 435.0 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - at most 11.8 mV where the trim bench gave figures
+     - at most 11.8 mV at the six corners with trim figures
      - at most 50 mV
    * - area (stretch)
      - 4735 um2
@@ -388,53 +392,60 @@ of ``.ci/run`` on a clean clone, held to two cores with ``taskset``, took
      - Range
      - Decision time
      - Energy
+     - Unfinished trials, trim and decision
    * - tt
      - 1.81 mV
      - 27.2 mV
-     - 773 ps
-     - 301.5 fJ
+     - 772 ps
+     - 342.4 fJ
+     - 0, 0
    * - ss_hot
+     - refused
+     - refused
      - none
+     - 279.5 fJ
      - none
-     - none
-     - 248.0 fJ
    * - ss_cold
+     - 0.98 mV
+     - 14.6 mV
      - none
-     - none
-     - none
-     - 239.0 fJ
+     - 270.4 fJ
+     - 17, none
    * - ff_hot
      - 2.79 mV
      - 41.9 mV
      - 485 ps
-     - 385.1 fJ
+     - 435.0 fJ
+     - 0, 0
    * - ff_cold
      - 2.15 mV
      - 32.3 mV
-     - 524 ps
-     - 364.1 fJ
+     - 525 ps
+     - 415.0 fJ
+     - 0, 0
    * - sf_cold
-     - none
-     - none
-     - none
-     - 240.8 fJ
+     - 1.20 mV
+     - 18.1 mV
+     - 1203 ps
+     - 273.4 fJ
+     - 15, 12
    * - fs_cold
-     - none
-     - none
-     - none
-     - 243.7 fJ
+     - 1.66 mV
+     - 24.9 mV
+     - 1084 ps
+     - 276.6 fJ
+     - 14, 9
 
-The trim bench found no hysteresis at ff_hot and ff_cold and 0.05 mV, one
-bisection step, at tt.
-
-At the four slow corners a trial output was still between the rails 1.2 ns
-after the clock edge, and ``benches/trip.py`` refuses such a search, so those
-corners give no trim or decision-time figure. The decision time at tt is 773
-ps against 348 ps on the schematic of the previous sizing, and the step
-1.81 mV against 5.10 mV: the wiring doubles the capacitance of INTP and INTQ,
-which slows their discharge and dilutes the units. With the trim rows' off
-track still along the whole row (31.8 fF of wiring on each node) the same
-benches gave 799 ps and 1.63 mV at tt and 408.8 fJ at ff_hot.
+Decided by the outputs, the trim searches now close at every corner but
+ss_hot. There the untrimmed trip point is -0.050 mV after a decision for Q low
+and 0.325 mV after one for Q high, with the outputs a full supply apart on the
+trials that set the bracket, so the core itself carries the last decision into
+the next at ss_hot, and ``benches/trip.py`` refuses the range. The trim bench
+found at most 0.094 mV elsewhere. The energy is higher than with the ideal
+clock because the driver now pays for the 14.5 fF of CLK wiring and the gates.
+That wiring also slows the driver's edges, to 46 ps at ff_hot and 83 to 89 ps
+at ss_cold and ss_hot. The decision bench times the rising one of Q and QB at
+1 mV, and at ss_hot and ss_cold neither rises within the evaluation window.
 
 What holds the decision back at the slow corners shows in one transient of the
 extracted block at ss_cold, with INP - INN at 8.9 mV, 1 mV above the trip point
