@@ -278,7 +278,13 @@ the extracted block at tt took 52.8 s of CPU time and gave a trip point of
 -4.749 mV; with 25 ps steps 36.8 s and -4.740 mV, and with 50 ps steps 27.0 s
 and -4.757 mV. On the schematic of the same sample the three gave 3.916 mV,
 3.901 mV and 3.977 mV (single ngspice runs of the sign-off deck,
-2026-12-21). Each finger of the extraction is its own device, 232 against the
+2026-12-21). At the ends of the trim range the limit matters more. On the
+probe sizing with the budget's wiring at ff_hot and TRIM = -16 the trip point
+lay between -116.6 mV and -117.6 mV with 50 ps steps and between -117.6 mV
+and -118.6 mV with 5 ps steps (decision-time study, section What was
+simulated), so the decision bench's run 1 mV below it can go the wrong way.
+``benches/trip.py`` then refuses the decision figures rather than report a
+wrong one. Each finger of the extraction is its own device, 232 against the
 schematic's 68, so one time step of the extraction costs about 3.5 times as
 much.
 
