@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Energy per decision from the supply and clock-driver integrals of benches/energy.sp."""
 
-import argparse
-import math
-import os
 import re
 import sys
-from pathlib import Path
+
+import post
 
 DECISIONS = 16
 # a read within this fraction of the supply from a rail counts as a decision
@@ -19,13 +17,7 @@ class EnergyError(ValueError):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise EnergyError(f"cannot read {text!r} for {what}") from None
-    if not math.isfinite(value):
-        raise EnergyError(f"{what} is {text}, not a finite number")
-    return value
+    return post.number(text, what, EnergyError)
 
 
 def parse(text):
@@ -88,23 +80,7 @@ def figures(text, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--log", type=Path, help="default: $SIGNOFF_DIR/run.log")
-    parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
-    args = parser.parse_args(argv)
-    try:
-        log = args.log or Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        supply = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        result = figures(log.read_text(errors="replace"), supply)
-    except KeyError as error:
-        print(f"energy: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (OSError, ValueError) as error:
-        print(f"energy: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("energy", __doc__, lambda text, supply, args: figures(text, supply), argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Trip points of the offset and trim benches, from the search lines in run.log."""
 
-import argparse
-import math
-import os
 import sys
-from pathlib import Path
+
+import post
 
 # (TRIM, side): side 0 follows a decision for Q low, side 1 one for Q high
 SEARCHES = {"offset": ((0, 0),), "trim": ((0, 0), (15, 0), (-16, 0), (0, 1)), "decision": ((0, 0), (15, 0), (-16, 0))}
@@ -29,13 +27,7 @@ class SearchError(ValueError):
 
 
 def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SearchError(f"cannot read {text!r} in {line!r}") from None
-    if not math.isfinite(value):
-        raise SearchError(f"{text!r} is not a finite number in {line!r}")
-    return value
+    return post.number(text, repr(line), SearchError)
 
 
 def parse(text):
@@ -186,25 +178,8 @@ def delays(searches, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=sorted(SEARCHES))
-    parser.add_argument("--log", type=Path, help="default: $SIGNOFF_DIR/run.log")
-    parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
-    args = parser.parse_args(argv)
-    try:
-        log = args.log or Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        supply = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        text = log.read_text(errors="replace")
-        result = figures(args.mode, text, supply)
-    except KeyError as error:
-        print(f"trip: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (OSError, ValueError) as error:
-        print(f"trip: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("trip", __doc__, lambda text, supply, args: figures(args.mode, text, supply), argv,
+                     [(("mode",), {"choices": sorted(SEARCHES)})])
 
 
 if __name__ == "__main__":

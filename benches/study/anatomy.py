@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import math
 import re
 import subprocess
 import sys
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import energy  # noqa: E402
+import post  # noqa: E402
 from duclay import sizing  # noqa: E402
 from duclay.kit import load  # noqa: E402
 
@@ -150,13 +150,7 @@ MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise AnatomyError(f"cannot read {text!r} for {what}") from None
-    if not math.isfinite(value):
-        raise AnatomyError(f"{what} is {text}, not a finite number")
-    return value
+    return post.number(text, what, AnatomyError)
 
 
 def wanted():

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Smallest overdrive beyond the untrimmed trip point that brings Q to a rail by the read, from benches/study/resolution.sp."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import post  # noqa: E402
 import trip  # noqa: E402
 
 RAIL_FRACTION = trip.RAIL_FRACTION
@@ -127,23 +126,7 @@ def figures(text, supply):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--log", type=Path, help="default: $SIGNOFF_DIR/run.log")
-    parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
-    args = parser.parse_args(argv)
-    try:
-        log = args.log or Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        supply = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        result = figures(log.read_text(errors="replace"), supply)
-    except KeyError as error:
-        print(f"resolution: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (OSError, ValueError) as error:
-        print(f"resolution: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main("resolution", __doc__, lambda text, supply, args: figures(text, supply), argv)
 
 
 if __name__ == "__main__":
