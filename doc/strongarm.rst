@@ -357,9 +357,13 @@ the energy bench. The energy figures at ss_hot, ss_cold and sf_cold come from
 moved its reading of Q to the end of each period. Before that it read Q
 1.15 ns after each edge, where the slow corners had not finished. The spec
 part of the sign-off took 1235 s on eight cores that other simulations
-shared. The whole of ``.ci/run`` on a clean clone of commit fc28a24, on eight
-busy cores, took 35.2 minutes and 96 CPU minutes. Held to two cores with
-``taskset``, the earlier benches took 32.6 minutes (commit 0f1ade1).
+shared. The whole of ``.ci/run`` on a clean clone of commit 17a3144, held to
+two cores with ``taskset``, took 42.7 minutes and 78.5 CPU minutes, of which
+the spec part of the block's sign-off took 36.7 minutes. With the earlier
+benches it took 32.6 minutes (commit 0f1ade1). The searches at the slow
+corners, which used to stop early, now run to the end, and each first
+estimate takes two more runs. The share of each in the difference was not
+measured.
 
 .. list-table::
    :header-rows: 1

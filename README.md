@@ -15,6 +15,8 @@ make test
 
 `make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`: dummies, guard rings, the finger pattern of every pair and the twin nets, on the GDS and the intent file), then the whole sign-off on every configuration, then prints the extracted capacitance of the twin nets (`make twin-caps`), then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
+A whole `.ci/run` on a clean clone of commit 17a3144, held to two cores with `taskset`, took 42.7 minutes and 78.5 CPU minutes, of which the block's sign-off took 36.7 minutes (2026-12-21). CI must end within 60 minutes on two cores.
+
 ## Tools
 
 The project needs these on the machine:
