@@ -69,7 +69,7 @@ def parse(text):
     return searches
 
 
-def trip_mv(search, key, supply):
+def trip_mv(search, key):
     """Midpoint of the final bracket, after checking that the search really closed on a crossing."""
     code = f"{key[0]}" + " after Q high" * key[1]
     if search["estimate"] is None or search["trip"] is None:
@@ -124,12 +124,12 @@ def figures(mode, text, supply):
     missing = [key for key in SEARCHES[mode] if key not in searches]
     if missing:
         raise SearchError(f"no search for TRIM = {', '.join(f'{code}' + ' after Q high' * side for code, side in missing)} in the log")
-    trips = {key: trip_mv(searches[key], key, supply) for key in SEARCHES[mode]}
-    decided = {"unfinished_trials": unfinished_trials(searches, SEARCHES[mode], supply)}
+    trips = {key: trip_mv(searches[key], key) for key in SEARCHES[mode]}
+    counted = {"unfinished_trials": unfinished_trials(searches, SEARCHES[mode], supply)}
     if mode == "offset":
-        return {"offset_mv": trips[0, 0]} | decided
+        return {"offset_mv": trips[0, 0]} | counted
     if mode == "decision":
-        return delays(searches, supply) | decided
+        return delays(searches, supply) | counted
 
     untrimmed, top, bottom = trips[0, 0], trips[15, 0], trips[-16, 0]
     hysteresis = abs(trips[0, 1] - untrimmed)
@@ -155,7 +155,7 @@ def figures(mode, text, supply):
     for name in sorted(plates):
         result[f"excursion_{name}_mv"] = plates[name]
     result["plate_excursion_mv"] = max(plates.values())
-    return result | decided
+    return result | counted
 
 
 def delays(searches, supply):

@@ -149,10 +149,8 @@ def sizing_report(chosen):
     return report, "\n".join(lines) + "\n"
 
 
-def build_block(kit, out, chosen=None, block=None):
-    """The block with its netlists, LEF and sizing report; `chosen` and `block` are made here if not given."""
-    chosen = sizing.size(kit) if chosen is None else chosen
-    block = StrongArmBlock(kit, "strongarm", chosen) if block is None else block
+def build_block(kit, out, chosen, block):
+    """The block drawn at the sizing `chosen`, with its netlists, LEF and sizing report."""
     write_cell(kit, block, "strongarm", out, {"cell": "strongarm", "kind": "block"})
     # The benches simulate the schematic without the rows' dummies, as before the block
     # was drawn; LVS holds the layout to the one with them (design review finding A4).

@@ -28,7 +28,7 @@ def trips_both_sides(folder, block):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:]
     searches = trip.parse(result.stdout)
-    return [trip.trip_mv(searches[0, side], (0, side), 1.2) for side in (0, 1)]
+    return [trip.trip_mv(searches[0, side], (0, side)) for side in (0, 1)]
 
 
 def test_nand_latch_on_the_core_outputs_shows_hysteresis(kit, tmp_path):

@@ -59,7 +59,7 @@ def searches(block, tmp_path_factory):
 
 
 def test_step_over_the_range_matches_one_step(searches):
-    trips = {code: trip.trip_mv(searches[code, 0], (code, 0), VDD) for code in CODES}
+    trips = {code: trip.trip_mv(searches[code, 0], (code, 0)) for code in CODES}
     average = (trips[15] - trips[0]) / 15
     single = trips[1] - trips[0]
     # the steps grow towards the ends of the range, so the average runs a few percent high
@@ -149,7 +149,7 @@ def test_estimate_at_the_bottom_of_the_range_at_ss_hot(probe, tmp_path):
     # at +142 mV, and the window moved up and never met the trip point.
     text = run_deck(tmp_path, "first estimate at ss_hot", search_lines(probe, [-16], []), "ss", 1.08, 125)
     search = trip.parse(text)[-16, 0]
-    found = trip.trip_mv(search, (-16, 0), 1.08)
+    found = trip.trip_mv(search, (-16, 0))
     assert len(search["windows"]) == 1
     assert abs(search["estimate"][0] * 1e3 - found) < 24.0
     assert found < -40.0
@@ -161,6 +161,6 @@ def test_unfinished_trials_decided_by_the_outputs_at_ss_cold(probe, tmp_path):
     # point looked 0.4 mV apart after Q low and after Q high.
     text = run_deck(tmp_path, "searches at ss_cold", search_lines(probe, [0], [0]), "ss", 1.08, -40)
     searches = trip.parse(text)
-    after_low, after_high = (trip.trip_mv(searches[key], key, 1.08) for key in ((0, 0), (0, 1)))
+    after_low, after_high = (trip.trip_mv(searches[key], key) for key in ((0, 0), (0, 1)))
     assert abs(after_low - after_high) <= trip.HYSTERESIS_MV
     assert trip.unfinished_trials(searches, [(0, 0), (0, 1)], 1.08) > 0

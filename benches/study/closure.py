@@ -174,7 +174,7 @@ def trim_from_log(candidate, corner):
         return {}
     searches = trip.parse(log.read_text(errors="replace"))
     try:
-        untrimmed, top, bottom = (trip.trip_mv(searches[key], key, SUPPLY[corner]) for key in ((0, 0), (15, 0), (-16, 0)))
+        untrimmed, top, bottom = (trip.trip_mv(searches[key], key) for key in ((0, 0), (15, 0), (-16, 0)))
     except (KeyError, ValueError):
         return {}
     plates = [swing for key in ((0, 0), (15, 0), (-16, 0)) for swing in searches[key]["plates"].values()]

@@ -113,7 +113,7 @@ def figures(text, supply):
     searches = trip.parse(text)
     if (0, 0) not in searches:
         raise ResolutionError("no untrimmed trip search in the log")
-    result = {"trip_search_mv": trip.trip_mv(searches[0, 0], (0, 0), supply),
+    result = {"trip_search_mv": trip.trip_mv(searches[0, 0], (0, 0)),
               "unfinished_trials": trip.unfinished_trials(searches, [(0, 0)], supply)}
     edges, narrowing, narrowed, trials, smallest = parse(text)
     result["trip_mv"] = trip_point(edges, narrowing, narrowed) * 1e3

@@ -20,7 +20,7 @@ def main(argv=None):
 
     try:
         searches = trip.parse(text)
-        trips = {key: trip.trip_mv(search, key, supply) for key, search in searches.items()}
+        trips = {key: trip.trip_mv(search, key) for key, search in searches.items()}
         figures = trip.figures("trim", text, supply) if set(trip.SEARCHES["trim"]) <= set(trips) else {}
     except ValueError as error:
         print(f"trips: {error}", file=sys.stderr)
