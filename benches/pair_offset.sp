@@ -17,7 +17,7 @@ En1 gn1 cm id 0 -0.5
 Ra1 vdd da1 {rload_small}
 Rb1 vdd db1 {rload_small}
 It1 s1 vss {itail_small}
-Xsmall da1 db1 gp1 gn1 s1 vss ccpair_w1f4
+Xsmall da1 db1 gp1 gn1 s1 vss ccpair_w0p5f8
 Bd1 d1 0 V=v(da1)-v(db1)
 
 * large pair

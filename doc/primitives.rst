@@ -11,7 +11,7 @@ Device rows
 -----------
 
 A row takes a finger pattern with one letter per finger, for example
-``ddABBAdd``. ``A`` and ``B`` name devices with their gate, source and drain
+``ddAABBBBAAdd``. ``A`` and ``B`` name devices with their gate, source and drain
 nets, and ``d`` is a dummy. Neighbouring fingers share their diffusion, so two
 neighbours of different devices must have a net in common. In the input pair
 that net is the shared source. Walking the pattern from left to right, the row
@@ -19,6 +19,24 @@ orients each finger so that the shared diffusion is on the common net, and it
 stops with an error when two neighbours have none. Dummy gates sit on the off
 rail, and dummy diffusions take the net of the nearest device diffusion, so a
 dummy never connects two nets at a row end.
+
+A ``|`` in the pattern is a slot without a gate where the diffusion breaks. The
+two diffusions of a break lie one finger pitch apart, which leaves exactly the
+kit's diffusion space (``Act_b``, 0.21 um at a 0.13 um gate) between them. A
+piece of diffusion that holds only dummies is tied to the off rail through its
+own Metal2 track. A row given the nets that its dummies may share (a rail, or
+TAIL) puts a break between the devices and the dummies at each end where the
+devices end on another net, so no dummy adds junction capacitance to a net of
+the capacitance budget (architecture, Capacitance budget). The cross-coupled
+nmos pair and a single-finger precharge device are drawn so (``d|AA|d``,
+``dA|d``).
+
+Logic rows may ask for fingers narrower than a contacted finger, down to the
+kit's smallest diffusion width (``Act_a``, 0.15 um). Such a finger sits on
+dogbone diffusion: a 0.30 um pad around each contact, centred on the channel,
+held ``Gat_d`` (0.07 um) from the gate, which makes the finger pitch
+0.13 + 2 x 0.14 + 0.16 = 0.57 um. Matched rows (pairs, mirrors, cross-coupled
+pairs and the tail) keep straight diffusion and refuse such a width.
 
 Each diffusion gets a column of contacts and a Metal1 strap. Each net of the row
 gets one horizontal Metal2 track, the source and drain nets over the active area
@@ -65,14 +83,18 @@ tracks come in mirrored pairs about it and a Metal4 track runs on the axis line.
 Common-centroid pair
 --------------------
 
-The input pair has two nmos rows. The top row holds ``ddABBAdd`` (or more ABBA
-units for more fingers), and the bottom row is the same drawn row turned by 180
-degrees about the cell centre with the A and B nets swapped, which reads
-``ddBAABdd``. Both devices therefore have one centroid, at the cell centre, and
-each has two fingers next to a dummy. Because the bottom row is a turned copy,
-every wire of A has an equal wire of B at the point mirrored through the centre.
-A pattern that is not the same read both ways would lose the common centroid
-under that turn, so the number of fingers per device must be a multiple of 4.
+The input pair has two nmos rows of two-finger units, each unit with its drain
+in the middle and sources at both ends (S D S). The top row places the units
+ABBA, which is ``ddAABBBBAAdd`` in fingers (or more such groups for more
+fingers), and the bottom row is the same drawn row turned by 180 degrees about
+the cell centre with the A and B nets swapped, which reads ``ddBBAAAABBdd``.
+Both devices therefore have one centroid, at the cell centre, and each has two
+fingers next to a dummy. Every row ends on the shared source, so the end dummies
+share S (TAIL in the core) and none of them loads a drain (design review
+finding 19). Because the bottom row is a turned copy, every wire of A has an
+equal wire of B at the point mirrored through the centre. A pattern that is not
+the same read both ways would lose the common centroid under that turn, so the
+number of fingers per device must be a multiple of 8.
 
 Three Metal3 connectors over each row end tie the rows together, GA, DA and S on
 the left and their mirror images GB, DB and S on the right. A Metal4 strap on
@@ -99,9 +121,9 @@ on Metal2 to a substrate ring, whose sides lie on routing tracks.
      - Metal1
      - substrate ring and dummy gates
 
-The catalogue builds two sizes, ``ccpair_w1f4`` (4 fingers of 1 um by 0.13 um
-per device) and ``ccpair_w2f8`` (8 fingers of 2 um by 0.3 um), which the offset
-bench measures. Four more sizes at the edges of the generator go through DRC,
+The catalogue builds two sizes, ``ccpair_w0p5f8`` (8 fingers of 0.5 um by
+0.13 um per device, the 4 um of the former ``ccpair_w1f4``) and ``ccpair_w2f8``
+(8 fingers of 2 um by 0.3 um), which the offset bench measures. Four more sizes at the edges of the generator go through DRC,
 LVS and extraction in the same configuration: the narrowest contacted finger
 (0.3 um), a width and a length off the 10 nm grid (0.995 um by 0.135 um, where
 the gate centre falls between grid points), a 1 um gate and 16 fingers of
@@ -182,8 +204,12 @@ Cross-coupled pair
 ------------------
 
 The cross-coupled pair is two half rows that meet on the cell axis. The left
-half holds device A between single dummies (``dAAd`` for two fingers) and the
-right half is the same cell mirrored about the axis, holding B. A's gate goes
+half holds device A between single dummies and the right half is the same cell
+mirrored about the axis, holding B. The pmos pair's sources are VDD in the
+core, so its dummies share them (``dAAd`` for two fingers, ``dA|d`` for one).
+The nmos pair's sources are INTP and INTQ, so each of its dummies sits across a
+diffusion break on its own diffusion tied to VSS (``d|AA|d``), and both halves
+stay mirror images with the same dummy neighbours. A's gate goes
 to B's drain (DB) and B's gate to A's drain (DA), and each device keeps its own
 source (SA, SB), so the same primitive serves M3/M4, whose sources are INTP and
 INTQ, and M5/M6, whose sources are both on VDD.
@@ -287,7 +313,9 @@ Gate strips
 The trim drivers and the SR latch are static gates, drawn as strips. Each gate
 has an nmos row and a pmos row of the same width, with the nmos row above a
 substrate tap strip and the pmos row under an n-well tap strip in one well.
-The rows have no dummies. A device wider than 1 um is split into the fewest
+The rows have no dummies. A device narrower than 0.3 um (the chosen sizing's
+0.15 um nmos of the isolating inverters and the NOR latch) is one finger on
+dogbone diffusion. A device wider than 1 um is split into the fewest
 fingers of at most 1 um that fall on the 5 nm grid (6.4 um becomes eight
 fingers of 0.8 um, because seven would be 0.914 um). Every net that a gate
 shares with its other row, with another gate or with a port gets a Metal3
@@ -436,7 +464,7 @@ strap but not a capacitance difference. Mismatch is not simulated here.
      - Least
      - Greatest
      - Worst corner
-   * - ``ccpair_w1f4``
+   * - ``ccpair_w0p5f8``
      - 14 nV
      - 22 nV
      - ss_hot

@@ -19,8 +19,9 @@ Wiring in the estimates
 -----------------------
 
 ``duclay.sizing`` carries the budget's wiring as three targets. Each is a
-capacitance to ground in fF and defaults to zero, so the block's own sizing
-and its netlist do not change.
+capacitance to ground in fF. When the study ran they defaulted to zero; since
+the chosen sizing moved into the block (section In the block below) they
+default to the budget's shares, and the netlist never carries them.
 
 .. list-table::
    :header-rows: 1
@@ -2071,16 +2072,15 @@ the candidates with a measured offset, but its Q low at ss_cold needs 1.25
 mV and so does not reach the rail at 1 mV within the half period.
 
 Its sizing, as ``duclay.sizing.Target`` fields, is below. Every field not
-listed keeps its default. The three wiring fields are the budget's and
-describe the study schematic only, so the block should keep them at zero
-once its own wiring comes from the extraction.
+listed kept the default of the time. The three wiring fields are the budget's;
+in the study they also put capacitors into the study schematic.
 
-.. list-table:: Target of ``budget_tail6_latch12_buffer3``
+.. list-table:: Target of ``budget_tail6_latch12_buffer3`` as run
    :header-rows: 1
 
    * - Field
      - Value
-     - Default
+     - Default then
      - Gives
    * - ``offset_sigma_mv``
      - 8.6
@@ -2256,6 +2256,33 @@ offset row, and gave 7.56 mV (signoff's figure).
      - ff_hot
      - 7.56
      -
+
+In the block
+------------
+
+The defaults of ``duclay.sizing.Target`` are now this sizing, so ``make``
+draws the block, its schematic and its sizing report
+(``build/reports/strongarm_sizing.md``) at it. Two things differ from the run
+above:
+
+* The input pair is drawn from two-finger units in groups of 8 fingers a
+  device (the row dummies' rule of the architecture, design review finding
+  19). Four fingers of 1.125 um would be 8 fingers of 0.5625 um, off the 5 nm
+  grid, so ``pair_finger_width`` is 0.56 um and the pair 4.48 um. Its Pelgrom
+  estimate is 0.2 % above that of 4.5 um (7.65 mV). The study candidates in
+  ``benches/study/candidates.py`` that use the 4.5 um pair now give 4.48 um;
+  their runs above were made at 4.5 um and have not been repeated.
+* The wiring targets stay at the budget's 4, 2.5 and 5 fF in the block's
+  estimates. The layout must hold at least that much, and without it the noise
+  estimate of this sizing asks for capacitance that the decision time at
+  ss_cold has no room for, so ``duclay.sizing`` would refuse it.
+
+The 0.15 um nmos of the isolating inverters and the NOR latch are narrower
+than a contacted finger, so the gate strips draw them on dogbone diffusion
+(primitives document, Gate strips). The block's sign-off on the layout the
+generators draw at this sizing is in the StrongARM block document, section
+Results; that layout carries about six times the budget's wiring on the
+integrating and output nodes, so its figures do not test this study.
 
 Not run
 -------

@@ -21,9 +21,12 @@ decks and the unit tests simulate it.
 Devices
 -------
 
-The sizes below are those that ``duclay.sizing`` gives at this commit. All
-transistors are 1.2 V devices with a 0.13 um gate unless the table says
-otherwise.
+The sizes below are those that ``duclay.sizing`` gives at this commit: the
+defaults of ``duclay.sizing.Target`` are the sizing ``budget_tail6_latch12_buffer3``
+chosen in the document Sizing against the capacitance budget, with the budget's
+wiring (4 fF on each integrating node, 2.5 fF on each output, 5 fF on CLK) in
+its estimates and none in the schematic. All transistors are 1.2 V devices with
+a 0.13 um gate unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -33,38 +36,47 @@ otherwise.
      - Size
    * - M0a, M0b (tail halves)
      - TAIL, CLK
-     - nmos, 4 um each
+     - nmos, 3 um each in 8 fingers
    * - M1, M2 (input pair)
      - INTP, INTQ
-     - nmos, 8 um in 8 fingers
+     - nmos, 4.48 um in 8 fingers of 0.56 um
    * - M3, M4 (NMOS cross-coupled pair)
      - OUTN over INTP, OUTP over INTQ
-     - nmos, 1.5 um
+     - nmos, 1.2 um in 2 fingers
    * - M5, M6 (PMOS cross-coupled pair)
      - OUTN, OUTP
-     - pmos, 1.5 um
-   * - M7 to M10 (precharge)
-     - OUTN, OUTP, INTP, INTQ
-     - pmos, 1 um
+     - pmos, 1.2 um in 2 fingers
+   * - M7, M8 (output precharge)
+     - OUTN, OUTP
+     - pmos, 0.4 um
+   * - M9, M10 (integrating-node precharge)
+     - INTP, INTQ
+     - pmos, 0.5 um
    * - trim units
      - gate on INTP or INTQ, source and drain on a plate line
-     - nmos, 0.15 um by 0.4 um
+     - nmos, 0.15 um by 0.42 um
    * - TRIMQ element and its twin
      - gate on INTP or INTQ, plate PLPQ or VDD
-     - nmos, 0.15 um by 0.24 um
+     - nmos, 0.15 um by 0.25 um
    * - plate drivers
      - PLP0 to PLP4, PLPH, PLPQ, PLQ0 to PLQ4
      - 0.4 um nmos and pmos for each unit they drive
    * - latch inverters, NOR latch, output buffers
      - SET, RESET, LQ, LQB, Q, QB
-     - nmos 0.5, 1 and 1 um, pmos 1, 2 and 2 um
+     - nmos 0.15, 0.15 and 0.3 um, pmos 0.6, 0.6 and 0.6 um
 
 The pair width comes from the Pelgrom term. ``duclay.sizing`` reads the
 threshold and current-factor mismatch of ``sg13_lv_nmos`` from the PDK's MOS
 mismatch library, takes Id/gm of the pair at the start of integration from
-its device table, and rounds the width up to whole ABBA units of 1 um
-fingers. The latch factor of 1.045, which covers M3 to M6, is fitted to the
-40-sample Monte Carlo of the offset bench.
+its device table, and rounds the width up to whole groups of 8 fingers (two
+rows of two-finger units ABBA) of ``pair_finger_width``. The study chose a
+4.5 um pair in 4 fingers of 1.125 um; in groups of 8 that would be 0.5625 um
+fingers, off the 5 nm grid, so the pair is 8 fingers of 0.56 um, 4.48 um. Its
+Pelgrom estimate is 0.2 % above that of 4.5 um. The latch factor of 1.045,
+which covers M3 to M6, was fitted to the 40-sample Monte Carlo of the offset
+bench with 1.5 um cross-coupled pairs and has not been refitted for 1.2 um;
+the estimate is 7.65 mV, against 7.12 mV from the study's 40 samples of the
+chosen schematic at tt.
 
 Core layout
 -----------
@@ -75,8 +87,8 @@ vertical axis, with the P-side devices (those on INTP and OUTN) left of it and
 the Q-side devices right of it. From the bottom up it holds:
 
 * the tail halves in one row (``ddAAAAAAAABBBBBBBBdd``, M0a left and M0b
-  right) and the input pair as two rows ABBAABBA over BAABBAAB, inside a
-  substrate ring;
+  right) and the input pair as two rows of two-finger units,
+  ``ddAABBBBAAdd`` over ``ddBBAAAABBdd``, inside a substrate ring;
 * the nmos cross-coupled pair M3/M4 in a second substrate ring that stands on
   the top side of the first;
 * the pmos cross-coupled pair M5/M6 and, above it, the precharge half rows
@@ -107,20 +119,26 @@ and 1.48 fF to INN, where before it was 1.78 fF and 1.48 fF. The sources and dum
 Metal2. The ports are labelled on Metal3 (CLK, INP, INN, INTP, INTQ, OUTP,
 OUTN) and on the rings' Metal1 (VSS, VDD).
 
-The layout rows have dummy fingers whose diffusion is on INTP, INTQ, OUTN or
-OUTP, for example the input pair's end dummies on its drains. They are real
-devices, so the core's schematic (``duclay/templates/strongarm_core.spice.j2``)
-lists them after M10, and LVS matches them. They load INTP and INTQ with four
-1 um and two 0.75 um nmos fingers and one 1 um pmos finger each, and OUTN and
-OUTP with one 1 um pmos finger each. The benches simulate the extracted block, so these loads are in every
-figure of the specification.
+The row dummies follow the architecture's rule (Capacitance budget): none of
+them shares diffusion with INTP, INTQ, OUTN or OUTP. The tail row ends on VSS
+and the input pair's rows end on TAIL, so their dummies share those. The M3/M4
+half rows read ``d|AA|d``: their sources are INTP and INTQ, so each dummy sits
+across a diffusion break on its own diffusion tied to VSS. M5/M6 end on VDD.
+The single-finger M9 and M10 end on their drain on one side, where the dummy
+sits across a break (``dA|d``), and the two-finger M7 and M8 end on VDD at both
+ends. The dummies are real devices, so the core's schematic
+(``duclay/templates/strongarm_core.spice.j2``) lists them after M10, all on
+TAIL, VSS or VDD, and LVS matches them. Before this layout the dummies loaded
+INTP and INTQ with four 1 um and two 0.75 um nmos fingers and one 1 um pmos
+finger each, and OUTN and OUTP with one 1 um pmos finger each (36.2 fJ at
+ff_hot in the anatomy below).
 
 The cell report (``build/reports/strongarm_core.md``) names the placer of every
 row and route, and gives the wire length on each metal and the via counts of the
 twin nets INTP/INTQ and OUTN/OUTP, measured on the GDS by ``duclay.check``. On
-the sizing of this commit the core is 11.67 um by 23.12 um (269.8 um2), and the
+the sizing of this commit the core is 11.67 um by 25.99 um (303.3 um2), and the
 twin nets agree on every layer. Most of the width is the tail row of 16 fingers
-of 0.5 um. The core is signed off as a cell of ``signoff/primitives.toml``, with
+of 0.375 um with its four dummies. The core is signed off as a cell of ``signoff/primitives.toml``, with
 DRC, LVS and extraction clean in the run of 2026-12-21.
 
 .. list-table:: Twin nets of the extracted core (``make twin-caps`` after ``signoff run signoff/primitives.toml``, 2026-12-21)
@@ -166,8 +184,8 @@ LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
 schematic with the dummy fingers of the core rows (finding A4).
 ``signoff/strongarm.toml`` points at the GDS, that schematic and the LEF
 (``build/lef/strongarm.lef``, written by ``duclay.lef`` from the GDS), and
-every bench simulates the extraction. The block is 99.81 um by 47.44 um
-(4735 um2). Each trim row is 41.3 um long, so the rows, not the core, set the
+every bench simulates the extraction. The block is 99.81 um by 50.31 um
+(5021 um2) at the chosen sizing. Each trim row is 41.3 um long, so the rows, not the core, set the
 width (finding A5). The five planted cases of the own layout check (a dummy
 deleted, a ring opened, two input-pair fingers swapped, a dummy gate and a
 finger's outer diffusion left floating) are faults of the same configuration.
@@ -178,20 +196,28 @@ netlist, and the CI budget is 60 minutes on two cores. The extracted input
 pair's systematic offset is judged with wire resistance in
 ``signoff/primitives.toml``.
 
-Each integrating node carries 24.8 fF of wiring: 13.7 fF in the core, 9.8 fF
-in its trim row and the rest in the straps between them. OUTN and OUTP carry
+At the former sizing each integrating node carried 24.8 fF of wiring: 13.7 fF
+in the core, 9.8 fF in its trim row and the rest in the straps between them. OUTN and OUTP carry
 14.4 fF each, and the plate lines 37 to 59 fF each, of the block's 519 fF
 (``signoff extract signoff/strongarm.toml``, 2026-12-21). The schematic
 carries none of it, and every timing and trim figure moves with it (Results
 below). Before the trim rows' off track was cut back to the dummy islands
 (section Trim array of the primitives document), each node carried 31.8 fF.
+At the chosen sizing, with the taller core of two-finger pair units and
+dummies across breaks, ``make twin-caps`` after the sign-off run of
+2026-12-21 gives 26.8 fF on each integrating node and 15.5 fF on each output,
+of which the core's own extraction holds 15.5 fF and 12.3 fF; the split was
+not taken further.
 
 With the first sizing, whose precharge devices were 0.5 um, the extracted
 block's untrimmed trip point moved 3.0 mV with the last decision (-1.11 mV
 after Q low and +1.94 mV after Q high at tt). The precharge devices no longer
 brought the wired nodes back to VDD within the low half of the clock, so each
-decision started where the last one had left off. They are 1 um now, and the
-trim bench finds no hysteresis at the corners where it gives figures.
+decision started where the last one had left off. They were made 1 um, and the
+trim bench then found no hysteresis at the corners where it gave figures. The
+chosen sizing has 0.4 and 0.5 um precharge devices again, sized for the
+budget's wiring, and on this layout the trip point moves with the last decision
+again (Results below).
 
 To see where the energy goes, the extraction of that first sizing was edited
 and the energy bench run at ff_hot with ``signoff sim`` (extractions and
@@ -350,7 +376,127 @@ Results
 -------
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
-(capacitance only), 2026-12-21, with the sizes of the table above, with every
+(capacitance only), 2026-12-21, at the chosen sizing of the table above, on the
+layout that the generators draw at that sizing, with the row dummies off the
+budget's nets. The layout is the first block's, redrawn at the new sizes, not
+yet the one for the capacitance budget: each integrating node carries 26.8 fF
+of wiring and each output 15.5 fF (``make twin-caps`` after that run), against
+the budget's 4 fF and 2.5 fF. The spec part of the sign-off took 956 s on eight
+cores that other runs shared. DRC, LVS, extraction, LEF and the five planted
+faults passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted block
+     - Limit
+   * - offset_sigma (tt, 40 samples)
+     - 7.24 mV
+     - at most 10 mV
+   * - offset_sigma_ff_hot (own row, 40 samples)
+     - 7.73 mV
+     - at most 10 mV
+   * - trim_range
+     - 27.9 mV at sf_cold; refused at tt, ss_hot, ss_cold and fs_cold for
+       hysteresis
+     - at least 40 mV
+   * - decision_time
+     - 1107 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
+       sf_cold and fs_cold
+     - at most 500 ps
+   * - energy, worst corner (ff_hot)
+     - 330.0 fJ
+     - at most 200 fJ
+   * - trim_range_plate_excursion (own row)
+     - at most 10.7 mV at the three corners with trim figures
+     - at most 50 mV
+   * - area (stretch)
+     - 5021 um2
+     - at most 250 um2
+
+.. list-table:: Per corner, same run
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Range
+     - Untrimmed trip point after Q low and Q high
+     - Decision time
+     - Energy
+     - Unfinished trials, trim and decision
+   * - tt
+     - refused
+     - refused
+     - 0.812, 1.094 mV
+     - 1107 ps
+     - 255.2 fJ
+     - none, 10
+   * - ss_hot
+     - refused
+     - refused
+     - 0.316, 0.878 mV
+     - none
+     - 205.4 fJ
+     - none, none
+   * - ss_cold
+     - refused
+     - refused
+     - 0.048, 0.751 mV
+     - none
+     - Q did not follow
+     - none, none
+   * - ff_hot
+     - 4.40 mV
+     - 65.9 mV
+     - hysteresis 0.047 mV
+     - 696 ps
+     - 330.0 fJ
+     - 0, 0
+   * - ff_cold
+     - 3.33 mV
+     - 49.9 mV
+     - hysteresis 0
+     - 739 ps
+     - 312.7 fJ
+     - 0, 0
+   * - sf_cold
+     - 1.86 mV
+     - 27.9 mV
+     - hysteresis 0.141 mV
+     - none
+     - 202.2 fJ
+     - 21, none
+   * - fs_cold
+     - refused
+     - refused
+     - 0.372, 1.169 mV
+     - none
+     - 206.7 fJ
+     - none, none
+
+Against the former sizing on the first layout (below), the narrower units and
+leaner devices raise the range where the bench gives it (65.9 against 41.9 mV
+at ff_hot, 27.9 against 18.1 mV at sf_cold) and take 105 fJ off the energy at
+ff_hot, while the offset sigma rises from 5.83 to 7.24 mV with the smaller
+pair. The lean devices do not drive this layout's wiring: the decision at tt
+takes 1107 ps against 772 ps, and at tt, ss_hot, ss_cold and fs_cold the
+untrimmed trip point depends on the last decision by 0.28 to 0.80 mV, over the
+0.2 mV that the trim bench allows. The first layout showed the same with
+0.5 um precharge devices, which did not bring its wired nodes back to VDD
+within the low half of the clock (Block layout above); that this is the cause
+here was not measured. The sizing was chosen for the budget's wiring, on which
+the schematic holds trim range, energy and offset (document Sizing against the
+capacitance budget), so the rows wait for the layout of the next issues.
+
+Results of the former sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
+(capacitance only), 2026-12-21, with the former sizing (8 um pair in 8
+fingers, 2 x 4 um tail, 1.5 um cross-coupled pairs, 1 um precharge devices,
+0.15 by 0.4 um units) and the first layout, whose row dummies shared INTP,
+INTQ, OUTN and OUTP, with every
 trial decided by the sign of OUTP - OUTN and CLK driven by the CMOS inverter of
 the energy bench. The energy figures at ss_hot, ss_cold and sf_cold come from
 ``signoff sim`` of the energy bench on the same extraction, after the bench

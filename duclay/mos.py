@@ -6,6 +6,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 DUMMY = "d"
+# a pattern position with no gate, where the diffusion is broken
+BREAK = "|"
 
 
 class RowError(ValueError):
@@ -36,7 +38,7 @@ class Device:
 class Pitches:
     """Pitches and fixed sizes of a row, all in nm, from the kit's rules."""
 
-    def __init__(self, kit, length_nm):
+    def __init__(self, kit, length_nm, narrow=False):
         self.contact = kit.nm("Cnt_a")
         self.contact_space = kit.nm("Cnt_b")
         self.active_contact = kit.nm("Cnt_c")
@@ -57,9 +59,15 @@ class Pitches:
         self.metal2_space = kit.nm("Mn_b")
         self.track = self.metal2_width + self.metal2_space
         self.strap = max(self.contact, self.via + 2 * self.via_side)
-        self.finger = length_nm + 2 * self.contact_gate + self.contact
         self.poly_pitch = kit.nm("Gat_a") + 2 * self.contact_gate + self.contact
         self.min_width = max(kit.nm("Act_a"), self.contact + 2 * self.active_contact)
+        # narrower fingers sit on dogbone diffusion: a pad of the contacted width around
+        # each contact, held the poly-to-diffusion space away from the gate
+        self.narrow_min_width = kit.nm("Act_a")
+        self.pad_active = self.min_width
+        if narrow:
+            self.contact_gate = max(self.contact_gate, self.active_contact + self.poly_active)
+        self.finger = length_nm + 2 * self.contact_gate + self.contact
         self.min_length = kit.nm("Gat_a")
         self.pad = self.contact + 2 * self.poly_contact
         self.well_enclosure = kit.nm("NW_c")
@@ -79,10 +87,14 @@ class Row:
     two neighbouring fingers of different devices must share a source or drain
     net. Dummy gates sit on `off_net` and their diffusions take the net of the
     nearest device diffusion.
+
+    With `narrow`, fingers narrower than a contacted finger are drawn on dogbone
+    diffusion (logic only; a matched row keeps straight diffusion).
     """
 
     def __init__(self, kit, kind, width, length, pattern, devices, off_net,
-                 end_dummies=2, max_fingers=None, body=None, pitch_multiple=1, min_pitches=0):
+                 end_dummies=2, max_fingers=None, body=None, pitch_multiple=1, min_pitches=0, narrow=False,
+                 dummy_nets=None):
         self.kit = kit
         self.kind = kind
         self.model = kit.device(kind)
@@ -90,7 +102,10 @@ class Row:
         self.length_um = length
         self.width = kit.to_nm(width, "finger width")
         self.length = kit.to_nm(length, "gate length")
-        self.pitches = Pitches(kit, self.length)
+        contacted = Pitches(kit, self.length).min_width
+        self.narrow = bool(narrow) and self.width < contacted
+        self.allow_narrow = bool(narrow)
+        self.pitches = Pitches(kit, self.length, self.narrow)
         self.off_net = off_net
         self.body = body if body is not None else off_net
         self.pattern = pattern
@@ -102,11 +117,16 @@ class Row:
         self.min_pitches = int(min_pitches)
         self._check(max_fingers)
         self.fingers = self._resolve()
+        if dummy_nets is not None:
+            self._break_ends(set(dummy_nets), max_fingers)
 
     # parameter checks
     def _check(self, max_fingers):
         p = self.pitches
-        if self.width < p.min_width:
+        if self.allow_narrow and self.width < p.narrow_min_width:
+            raise RowError(f"finger width {self.width_um} um is below the kit minimum of "
+                           f"{p.narrow_min_width / 1000:.3f} um for a diffusion")
+        if not self.allow_narrow and self.width < p.min_width:
             raise RowError(f"finger width {self.width_um} um is below the kit minimum of "
                            f"{p.min_width / 1000:.3f} um for a contacted finger")
         if self.length < p.min_length:
@@ -114,16 +134,21 @@ class Row:
                            f"{p.min_length / 1000:.3f} um")
         if not self.pattern:
             raise RowError("the finger pattern is empty; a row needs at least one finger")
-        if DUMMY in self.devices:
-            raise RowError(f"'{DUMMY}' is reserved for dummy fingers and cannot name a device")
-        unknown = sorted(set(self.pattern) - set(self.devices) - {DUMMY})
+        for reserved in (DUMMY, BREAK):
+            if reserved in self.devices:
+                raise RowError(f"'{reserved}' is reserved for dummies and diffusion breaks and cannot name a device")
+        unknown = sorted(set(self.pattern) - set(self.devices) - {DUMMY, BREAK})
         if unknown:
             raise RowError(f"pattern {self.pattern!r} uses letters {unknown} that name no device")
-        active = [letter for letter in self.pattern if letter != DUMMY]
+        active = [letter for letter in self.pattern if letter not in (DUMMY, BREAK)]
         if not active:
             raise RowError(f"pattern {self.pattern!r} has no device finger")
-        left = len(self.pattern) - len(self.pattern.lstrip(DUMMY))
-        right = len(self.pattern) - len(self.pattern.rstrip(DUMMY))
+        for k, letter in enumerate(self.pattern):
+            if letter == BREAK and (k in (0, len(self.pattern) - 1) or self.pattern[k + 1] == BREAK):
+                raise RowError(f"pattern {self.pattern!r} has a diffusion break at a row end or next to another")
+        ends = self.pattern.replace(BREAK, "")
+        left = len(ends) - len(ends.lstrip(DUMMY))
+        right = len(ends) - len(ends.rstrip(DUMMY))
         if min(left, right) < self.end_dummies:
             raise RowError(f"pattern {self.pattern!r} has no room for its dummies: "
                            f"{self.end_dummies} are needed at each end, found {left} and {right}")
@@ -132,10 +157,19 @@ class Row:
                            f"dummies, but the row holds {max_fingers}; dummies are never dropped")
 
     # diffusion nets
+    def islands(self):
+        """(first, last) pattern positions of each piece of diffusion, left to right."""
+        found, start = [], 0
+        for k, letter in enumerate(self.pattern):
+            if letter == BREAK:
+                found.append((start, k - 1))
+                start = k + 1
+        found.append((start, len(self.pattern) - 1))
+        return found
+
     def _resolve(self):
         letters = self.pattern
-        active = [i for i, letter in enumerate(letters) if letter != DUMMY]
-        first = active[0]
+        active = [i for i, letter in enumerate(letters) if letter not in (DUMMY, BREAK)]
 
         for start_with_source in (True, False):
             nets = self._walk(letters, active, start_with_source)
@@ -146,22 +180,43 @@ class Row:
             raise RowError(f"fingers {i} and {i + 1} of {letters!r} share no source or drain net, "
                            "so they cannot share a diffusion")
 
-        # dummies take the net of the nearest device diffusion
+        # diffusion k lies left of position k; dummies take the net of the nearest device
+        # diffusion on their own piece, and a piece of dummies alone is tied to the off net
         diffusions = [None] * (len(letters) + 1)
         for i, (left, right) in nets.items():
             diffusions[i], diffusions[i + 1] = left, right
-        for i in range(first, -1, -1):
-            if diffusions[i] is None:
-                diffusions[i] = diffusions[i + 1]
-        for i in range(len(diffusions)):
-            if diffusions[i] is None:
-                diffusions[i] = diffusions[i - 1]
+        for first, last in self.islands():
+            span = range(first, last + 2)
+            known = [k for k in span if diffusions[k] is not None]
+            for k in span:
+                if diffusions[k] is None:
+                    diffusions[k] = (diffusions[min(known, key=lambda j: (abs(j - k), j))]
+                                     if known else self.off_net)
+        self.diffusions = diffusions
 
         fingers = []
         for i, letter in enumerate(letters):
+            if letter == BREAK:
+                continue
             gate = self.off_net if letter == DUMMY else self.devices[letter].gate
             fingers.append(Finger(i, letter, gate, diffusions[i], diffusions[i + 1], self._gate_x(i)))
         return fingers
+
+    def _break_ends(self, allowed, max_fingers):
+        """Put a diffusion break between the devices and the dummies at each end where they would share a net not in `allowed`."""
+        pattern = self.pattern
+        devices = [i for i, letter in enumerate(pattern) if letter not in (DUMMY, BREAK)]
+        first, last = devices[0], devices[-1]
+        left, right = pattern[:first], pattern[last + 1:]
+        if left and BREAK not in left and self.diffusions[first] not in allowed:
+            left = left + BREAK
+        if right and BREAK not in right and self.diffusions[last + 1] not in allowed:
+            right = BREAK + right
+        changed = left + pattern[first:last + 1] + right
+        if changed != pattern:
+            self.pattern = changed
+            self._check(max_fingers)
+            self.fingers = self._resolve()
 
     def _walk(self, letters, active, start_with_source):
         nets = {}
@@ -198,6 +253,11 @@ class Row:
     def dummies(self):
         return [f for f in self.fingers if f.dummy]
 
+    @property
+    def letters(self):
+        """Device letters of the pattern, in order of first use."""
+        return [letter for letter in dict.fromkeys(self.pattern) if letter not in (DUMMY, BREAK)]
+
     def _active_half(self):
         p = self.pitches
         return p.contact // 2 + p.active_contact
@@ -233,7 +293,7 @@ class Row:
         return self._first_diffusion_x() + i * self.pitches.finger
 
     def diffusion_nets(self):
-        return [self.fingers[0].left] + [f.right for f in self.fingers]
+        return list(self.diffusions)
 
     def source_drain_nets(self):
         order = []
@@ -257,7 +317,13 @@ class Row:
         active_bottom = self.kit.snap_up(p.endcap + _half_up(p.poly_space))
         if self.kind == "pmos":
             active_bottom = max(active_bottom, self.kit.snap_up(p.psd_enclosure_gate + _half_up(p.active_space)))
+        if self.narrow:
+            # the pads reach below the channel; they keep half the diffusion space to the edge
+            reach = self.kit.snap_up((p.pad_active - self.width) / 2)
+            active_bottom = max(active_bottom, self.kit.snap_up(_half_up(p.active_space) + reach))
         active_top = active_bottom + self.width
+        pads = self._pads(active_bottom)
+        low, high = (min(active_bottom, pads[0]), max(active_top, pads[1]))
 
         sd_nets = self.source_drain_nets()
         centre = (active_bottom + active_top) / 2
@@ -266,10 +332,10 @@ class Row:
         while self.track_y(first) - via_reach < _half_up(p.metal1_space):
             first += 1
         sd_tracks = {net: first + k for k, net in enumerate(sd_nets)}
-        strap_bottom = min(active_bottom, self.track_y(first) - via_reach)
-        strap_top = max(active_top, self.track_y(first + len(sd_nets) - 1) + via_reach)
+        strap_bottom = min(low, self.track_y(first) - via_reach)
+        strap_top = max(high, self.track_y(first + len(sd_nets) - 1) + via_reach)
 
-        contact_bottom = max(active_top + p.gate_contact_active,
+        contact_bottom = max(high + p.gate_contact_active,
                              strap_top + p.metal1_space + p.metal1_endcap)
         contact_bottom = self.kit.snap_up(contact_bottom)
         lowest = max(self.track_y(first + len(sd_nets)), contact_bottom + p.contact // 2)
@@ -281,12 +347,22 @@ class Row:
         height = (top_index + 1) * p.track
         return {
             "active": (active_bottom, active_top),
+            "diffusion": (low, high),
+            "pads": pads,
             "strap": (strap_bottom, strap_top),
             "contact_bottom": contact_bottom,
             "sd_tracks": sd_tracks,
             "gate_tracks": gate_tracks,
             "height": height,
         }
+
+    def _pads(self, active_bottom):
+        """Bottom and top of the contact pads of a narrow row, centred on its channel (or the channel itself)."""
+        if not self.narrow:
+            return active_bottom, active_bottom + self.width
+        pad = self.pitches.pad_active
+        bottom = self.kit.snap_down(active_bottom + self.width // 2 - pad // 2)
+        return bottom, bottom + pad
 
     def plan_height(self):
         """Height of the row cell, known before it is drawn."""
@@ -307,12 +383,21 @@ class Row:
         strap_bottom, strap_top = plan["strap"]
         left = self.diffusion_x(0) - self._active_half()
         right = self.diffusion_x(self.finger_count) + self._active_half()
-        shape("Activ", db.Box(left, active_bottom, right, active_top))
+        for first, last in self.islands():
+            shape("Activ", db.Box(self.diffusion_x(first) - self._active_half(), active_bottom,
+                                  self.diffusion_x(last + 1) + self._active_half(), active_top))
+        pad_bottom, pad_top = plan["pads"]
+        if self.narrow:
+            half_pad = p.pad_active // 2
+            for i in range(self.finger_count + 1):
+                x = self.diffusion_x(i)
+                shape("Activ", db.Box(x - half_pad, pad_bottom, x + half_pad, pad_top))
 
         # source and drain straps
-        rows = (self.width - 2 * p.active_contact + p.contact_space) // (p.contact + p.contact_space)
+        contacted = pad_top - pad_bottom
+        rows = (contacted - 2 * p.active_contact + p.contact_space) // (p.contact + p.contact_space)
         stack = rows * p.contact + (rows - 1) * p.contact_space
-        contact_start = kit.snap_down(active_bottom + (self.width - stack) // 2)
+        contact_start = kit.snap_down(pad_bottom + (contacted - stack) // 2)
         half_strap = p.strap // 2
         self.straps = []
         for i, net in enumerate(self.diffusion_nets()):
@@ -358,10 +443,13 @@ class Row:
         # implant and well
         if self.kind == "pmos":
             gate_bottom = active_bottom - p.endcap
-            shape("pSD", db.Box(left - p.psd_enclosure_active, active_bottom - p.psd_enclosure_gate,
-                                right + p.psd_enclosure_active, active_top + p.psd_enclosure_gate))
-            shape("NWell", db.Box(left - p.well_enclosure, min(gate_bottom, active_bottom - p.well_enclosure),
-                                  right + p.well_enclosure, active_top + p.well_enclosure))
+            low, high = plan["diffusion"]
+            shape("pSD", db.Box(left - p.psd_enclosure_active, min(active_bottom - p.psd_enclosure_gate,
+                                                                   low - p.psd_enclosure_active),
+                                right + p.psd_enclosure_active, max(active_top + p.psd_enclosure_gate,
+                                                                    high + p.psd_enclosure_active)))
+            shape("NWell", db.Box(left - p.well_enclosure, min(gate_bottom, low - p.well_enclosure),
+                                  right + p.well_enclosure, high + p.well_enclosure))
 
         self.bbox = db.Box(0, 0, self.cell_width, plan["height"])
         self.cell = cell

@@ -33,33 +33,40 @@ class Device:
 
 @dataclass(frozen=True)
 class Target:
-    offset_sigma_mv: float = 6.5
+    """Targets of the block. The defaults are the sizing chosen against the capacitance budget,
+    budget_tail6_latch12_buffer3 of the document Sizing against the capacitance budget."""
+
+    offset_sigma_mv: float = 8.6
     # fitted to the 40-sample Monte Carlo of the offset bench at tt, 5.73 mV against
     # 5.47 mV from the pair term (signoff sim signoff/strongarm.toml offset --schematic
     # --samples 40, 2026-12-20, 1.5 um cross-coupled pairs)
     latch_factor: float = 1.045
     pair_length: float = 0.13
-    pair_finger_width: float = 1.0
+    # 8 fingers of 0.56 um; the study's 4 fingers of 1.125 um would be 0.5625 um, off the grid
+    pair_finger_width: float = 0.56
     pair_id_over_gm: float = 0.1
-    tail_width: float = 8.0
+    tail_width: float = 6.0
     # narrow units: overlap and fringe, which never switch, scale with the width
     unit_width: float = 0.15
-    unit_length: float = 0.4
+    unit_length: float = 0.42
     # TRIMQ element: as wide as a unit and shorter, for about half a unit's effect
-    fine_length: float = 0.24
-    latch_n_width: float = 1.5
-    latch_p_width: float = 1.5
-    precharge_out_width: float = 1.0
-    precharge_int_width: float = 1.0
+    fine_length: float = 0.25
+    latch_n_width: float = 1.2
+    latch_p_width: float = 1.2
+    # INTP and INTQ keep 0.5 um: with 0.4 um on all four nodes the trip point at ss_hot
+    # depended on the last decision
+    precharge_out_width: float = 0.4
+    precharge_int_width: float = 0.5
     # plate drivers, per unit they drive
     driver_width: float = 0.4
-    # isolating inverters, NOR latch and output inverters
-    isolate_n_width: float = 0.5
-    isolate_p_width: float = 1.0
-    nor_n_width: float = 1.0
-    nor_p_width: float = 2.0
-    buffer_n_width: float = 1.0
-    buffer_p_width: float = 2.0
+    # isolating inverters, NOR latch and output inverters; the pull-ups are wide for Q
+    # falling, which waits for two pmos in series
+    isolate_n_width: float = 0.15
+    isolate_p_width: float = 0.6
+    nor_n_width: float = 0.15
+    nor_p_width: float = 0.6
+    buffer_n_width: float = 0.3
+    buffer_p_width: float = 0.6
     dummies: int = 2
     pair_max_width: float = 64.0
     unit_max_length: float = 2.0
@@ -70,11 +77,12 @@ class Target:
     overdrive_mv: float = 1.0
     energy_fj: float = 200.0
     load_ff: float = 5.0
-    # wiring on each integrating node, each output and CLK, in fF; the schematic carries
-    # none, so these are for studies against the capacitance budget
-    wiring_node_ff: float = 0.0
-    wiring_output_ff: float = 0.0
-    wiring_clock_ff: float = 0.0
+    # wiring on each integrating node, each output and CLK, in fF: the shares of the
+    # architecture's capacitance budget, which the layout must hold. The estimates carry
+    # them; the schematic carries none, since the extraction brings its own.
+    wiring_node_ff: float = 4.0
+    wiring_output_ff: float = 2.5
+    wiring_clock_ff: float = 5.0
 
 
 @dataclass(frozen=True)
@@ -156,6 +164,8 @@ TABLE = Path(__file__).resolve().parent / "data" / "devices.json"
 MODEL_LIBRARIES = {"ihp-sg13g2": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib"}
 BOLTZMANN = 1.380649e-23
 TRIM_BITS = 5
+# fingers of each input device in one ABBA over BAAB group of two-finger units
+PAIR_STEP = 8
 WIRING = ("wiring_node_ff", "wiring_output_ff", "wiring_clock_ff")
 TYPICAL = "tt"
 DECISION_CORNER = "ss_cold"
@@ -675,14 +685,15 @@ def size(kit, target=Target(), table=None):
     nmos, pmos = kit.device("nmos"), kit.device("pmos")
     length = target.pair_length
 
-    # input pair: whole ABBA units of fingers
+    # input pair: whole ABBA groups of two-finger units, 8 fingers a device
     area = pair_area(kit, target)
-    fingers = math.ceil(area / length / target.pair_finger_width / 4 - 1e-9) * 4
+    step = PAIR_STEP
+    fingers = math.ceil(area / length / target.pair_finger_width / step - 1e-9) * step
     pair = Device(nmos, fingers * target.pair_finger_width, length, fingers)
     if pair.width > target.pair_max_width + 1e-9:
-        widest = math.floor(target.pair_max_width / target.pair_finger_width / 4 + 1e-9) * 4 * target.pair_finger_width
+        widest = math.floor(target.pair_max_width / target.pair_finger_width / step + 1e-9) * step * target.pair_finger_width
         reach = (f"{widest:g} um reaches {pair_offset_sigma_mv(kit, widest, length, target.pair_id_over_gm) * target.latch_factor:.2f} mV"
-                 if widest > 0 else "it holds no whole unit of four fingers")
+                 if widest > 0 else f"it holds no whole group of {step} fingers")
         raise SizingError(f"offset target {target.offset_sigma_mv} mV needs {pair.width:g} um per input device, "
                           f"over the {target.pair_max_width:g} um maximum; {reach}")
 

@@ -90,5 +90,6 @@ def test_build_writes_netlist_and_sizing_report(tmp_path):
     assert build.main([str(tmp_path), "--cell", "strongarm"]) == 0
     assert (tmp_path / "netlist/strongarm.spice").read_text().startswith("* strongarm")
     report = json.loads((tmp_path / "reports/strongarm_sizing.json").read_text())
-    assert report["devices"]["pair"]["width"] == pytest.approx(8.0)
+    # the chosen sizing: 8 fingers of 0.56 um
+    assert report["devices"]["pair"]["width"] == pytest.approx(4.48)
     assert "offset_sigma_mv" in report["estimates"]

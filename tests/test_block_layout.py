@@ -49,7 +49,10 @@ def test_layout_schematic_lists_the_core_dummies(block):
     text = (block / "netlist" / "strongarm_layout.spice").read_text()
     assert ".subckt strongarm CLK INP INN Q QB" in text
     assert "* dummy fingers of the layout rows, gates on the off rail" in text
-    assert "XMD0 INTP VSS INTP VSS" in text
+    assert "XMD0 TAIL VSS TAIL VSS" in text
+    # no row dummy shares diffusion with a net of the budget
+    dummies = [line.split() for line in text.splitlines() if line.startswith("XMD")]
+    assert dummies and not [line for line in dummies if {"INTP", "INTQ", "OUTP", "OUTN"} & set(line[1:5])]
     # the benches' schematic stays without them (design review finding A4)
     assert "XMD0" not in (block / "netlist" / "strongarm.spice").read_text()
 

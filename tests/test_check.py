@@ -20,7 +20,7 @@ from swap_fingers import swap_fingers  # noqa: E402
 def built(kit, tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
     for entry in ({"cell": "strongarm_core", "kind": "core"},
-                  {"cell": "pair", "kind": "pair", "width": 1.0, "length": 0.13, "fingers": 4},
+                  {"cell": "pair", "kind": "pair", "width": 1.0, "length": 0.13, "fingers": 8},
                   {"cell": "mirror", "kind": "mirror", "width": 1.0, "length": 0.5, "reference": 2, "output": 2}):
         build.build_cell(kit, entry, out)
     return out

@@ -75,15 +75,22 @@ def test_schematic_has_the_sizing_and_the_dummies(kit, core):
     pair = chosen.pair
     assert f"XM1 INTP INP TAIL VSS sg13_lv_nmos w={pair.width:g}u l={pair.length:g}u ng={pair.fingers}" in text
     assert "XM3 OUTN OUTP INTP VSS" in text and "XM6 OUTP OUTN VDD VDD" in text
-    # the pair's end dummies load INTP and INTQ alike
-    assert "XMD0 INTP VSS INTP VSS" in text and "XMD1 INTQ VSS INTQ VSS" in text
+    # the pair's end dummies share its source, TAIL; no dummy touches a net of the budget
+    assert "XMD0 TAIL VSS TAIL VSS" in text
+    dummies = [line.split() for line in text.splitlines() if line.startswith("XMD")]
+    assert len(dummies) >= 5
+    assert not [line for line in dummies if {"INTP", "INTQ", "OUTP", "OUTN"} & set(line[1:5])]
 
 
 def test_precharge_devices_of_two_sizes_take_two_rows(kit):
     chosen = sizing.size(kit)
     wider = replace(chosen, precharge_out=replace(chosen.precharge_out, width=1.0, fingers=2))
     core = StrongArmCore(kit, "core", wider)
-    assert [row.pattern for row in core.precharge] == ["dAd", "dBBd"]
+    # one finger of M9 ends on INTP, so its dummy there sits across a break; two fingers of
+    # M7 (S D S) end on VDD at both ends
+    assert [row.pattern for row in core.precharge] == ["dA|d", "dBBd"]
+    assert [row.diffusion_nets() for row in core.precharge] == [["VDD", "VDD", "INTP", "VDD", "VDD"],
+                                                                ["VDD", "VDD", "OUTN", "VDD", "VDD"]]
 
 
 def test_finger_off_the_grid(kit):
@@ -111,7 +118,8 @@ def wide_core(kit, tmp_path_factory):
 def test_wide_pair_outgrows_the_tail(kit):
     chosen = sizing.size(kit, sizing.Target(**WIDE["target"]))
     core = StrongArmCore(kit, "core", chosen)
-    assert chosen.pair.width == 20 and chosen.tail.width == 8 and chosen.latch_n.width == 3
+    assert chosen.pair.width == 20 and chosen.pair.fingers == 32
+    assert chosen.tail.width == 8 and chosen.latch_n.width == 3
     assert core.pair.row.cell_width > core.tail.cell_width
 
 
@@ -134,10 +142,15 @@ def test_wide_core_passes_the_layout_check(kit, wide_core):
     assert results == {rule: [] for rule in check.RULES}
 
 
-def test_latch_too_narrow_for_the_columns(kit, tmp_path):
+def test_narrowest_latch_still_holds_the_columns(kit, tmp_path):
+    # A single 0.5 um finger of M3/M4 once left the OUTN column off its half row. With a
+    # dummy across a diffusion break at each end the half row d|A|d is five slots wide,
+    # which holds the column; the guard stays for rows that would still be too short.
     chosen = sizing.size(kit)
-    narrow = replace(chosen, latch_n=replace(chosen.latch_n, width=0.5, fingers=1))
-    with pytest.raises(LayoutError, match="strongarm_core: the OUTN column at .* misses the nmos half row"):
-        build.write_cell(kit, StrongArmCore(kit, "strongarm_core", narrow), "strongarm_core", tmp_path,
-                         {"cell": "strongarm_core", "kind": "core"})
-    assert not (tmp_path / "gds" / "strongarm_core.gds").exists()
+    narrow = replace(chosen, latch_n=replace(chosen.latch_n, width=0.3, fingers=1),
+                     latch_p=replace(chosen.latch_p, width=0.3, fingers=1))
+    core = StrongArmCore(kit, "strongarm_core", narrow)
+    assert core.nmos.pattern == "d|A|d" and core.pmos.pattern == "dA|d"
+    build.write_cell(kit, core, "strongarm_core", tmp_path, {"cell": "strongarm_core", "kind": "core"})
+    results = check.check_cell(tmp_path / "gds" / "strongarm_core.gds", tmp_path / "intent" / "strongarm_core.json", kit)
+    assert results == {rule: [] for rule in check.RULES}

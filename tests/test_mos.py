@@ -123,3 +123,92 @@ def test_bad_pitch_multiple(kit, multiple):
     with pytest.raises(RowError, match="whole multiple of placement pitches"):
         Row(kit, "nmos", 1.0, 0.13, "dAd", {"A": ("G", "S", "D")}, off_net="VSS", end_dummies=1,
             pitch_multiple=multiple)
+
+
+# dummies across a diffusion break
+
+ONE = {"A": ("G", "S", "D")}
+
+
+def test_break_puts_dummies_on_their_own_diffusion(kit):
+    row = Row(kit, "nmos", 0.6, 0.13, "d|AA|d", ONE, off_net="VSS", end_dummies=1)
+    assert [f.index for f in row.fingers] == [0, 2, 3, 5]
+    # diffusion k lies left of slot k; the breaks at slots 1 and 4 hold no gate
+    assert row.diffusion_nets() == ["VSS", "VSS", "S", "D", "S", "VSS", "VSS"]
+    assert row.islands() == [(0, 0), (2, 3), (5, 5)]
+    dummies = [d for d in row.instances() if d["name"].startswith("dummy")]
+    assert [(d["drain"], d["gate"], d["source"], d["fingers"]) for d in dummies] == [("VSS", "VSS", "VSS", 2)]
+
+
+def test_break_leaves_the_diffusion_space(kit):
+    # the two diffusions of a break lie one 510 nm slot apart, each 150 nm beyond its
+    # contact centre, so 210 nm of field between them: the kit's Act_b
+    row = Row(kit, "nmos", 0.6, 0.13, "dA|d", ONE, off_net="VSS", end_dummies=1)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = row.draw(layout, "row")
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ")))).merged()
+    boxes = sorted(polygon.bbox() for polygon in active.each())
+    assert len(boxes) == 2
+    assert boxes[1].left - boxes[0].right == kit.nm("Act_b") == 210
+
+
+@pytest.mark.parametrize("devices, pattern, changed", [
+    ({"A": ("G", "VSS", "D")}, "dAAd", "dAAd"),      # S D S on the rail: no break
+    ({"A": ("G", "VSS", "D")}, "dAd", "dA|d"),       # the drain end gets one
+    ({"A": ("G", "D", "VSS")}, "dAd", "d|Ad"),       # the same the other way round
+    ({"A": ("G", "S", "D")}, "dAAd", "d|AA|d"),      # neither end on a net dummies may share
+])
+def test_breaks_only_where_the_row_ends_off_the_allowed_nets(kit, devices, pattern, changed):
+    row = Row(kit, "nmos", 0.6, 0.13, pattern, devices, off_net="VSS", end_dummies=1, dummy_nets={"VSS"})
+    assert row.pattern == changed
+    for finger in row.dummies:
+        assert {finger.left, finger.right} == {"VSS"}
+
+
+@pytest.mark.parametrize("pattern", ["|dAAd", "dAAd|", "d||AAd"])
+def test_break_at_an_end_or_doubled(kit, pattern):
+    with pytest.raises(RowError, match="diffusion break at a row end or next to another"):
+        Row(kit, "nmos", 0.6, 0.13, pattern, ONE, off_net="VSS", end_dummies=1)
+
+
+def test_break_letter_is_reserved(kit):
+    with pytest.raises(RowError, match="reserved"):
+        Row(kit, "nmos", 0.6, 0.13, "d||d", {"|": ("G", "S", "D")}, off_net="VSS", end_dummies=1)
+
+
+def test_break_keeps_too_few_dummies_refused(kit):
+    with pytest.raises(RowError, match="no room for its dummies"):
+        Row(kit, "nmos", 0.6, 0.13, "AA|d", ONE, off_net="VSS", end_dummies=1)
+
+
+# narrow fingers on dogbone diffusion
+
+def test_narrow_fingers_only_where_asked(kit):
+    with pytest.raises(RowError, match="below the kit minimum of 0.300 um for a contacted finger"):
+        Row(kit, "nmos", 0.15, 0.13, "A", ONE, off_net="VSS", end_dummies=0)
+    with pytest.raises(RowError, match="below the kit minimum of 0.150 um for a diffusion"):
+        Row(kit, "nmos", 0.145, 0.13, "A", ONE, off_net="VSS", end_dummies=0, narrow=True)
+    # at and above the contacted width the row is drawn as before
+    wide = Row(kit, "nmos", 0.3, 0.13, "A", ONE, off_net="VSS", end_dummies=0, narrow=True)
+    assert not wide.narrow and wide.pitches.finger == 510
+
+
+def test_narrow_finger_pitch_and_pads(kit):
+    # the 300 nm pads keep Gat_d = 70 nm from the gate: contact to gate 70 + 70 = 140 nm,
+    # so a slot of 130 + 2 x 140 + 160 = 570 nm
+    row = Row(kit, "nmos", 0.15, 0.13, "AA", ONE, off_net="VSS", end_dummies=0, narrow=True)
+    assert row.narrow and row.pitches.finger == 570
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = row.draw(layout, "row")
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Activ")))).merged()
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & activ
+    assert sorted(box.bbox().height() for box in gates.each()) == [150, 150]
+    low, high = row.plan["pads"]
+    assert high - low == 300
+    assert row.plan["diffusion"] == (low, high)
+    # one contact a pad, three pads
+    contacts = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Cont")))) & activ
+    assert contacts.count() == 3
+    assert row.instances()[0]["width"] == 0.3  # two fingers of 0.15 um

@@ -31,16 +31,16 @@ def run_bench(folder, small, large):
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    assert build.main([str(folder), "--cell", "ccpair_w1f4", "--cell", "ccpair_w2f8"]) == 0
-    small = (folder / "netlist/ccpair_w1f4.spice").read_text()
+    assert build.main([str(folder), "--cell", "ccpair_w0p5f8", "--cell", "ccpair_w2f8"]) == 0
+    small = (folder / "netlist/ccpair_w0p5f8.spice").read_text()
     large = (folder / "netlist/ccpair_w2f8.spice").read_text()
     return small, large
 
 
 def test_planted_gate_offset_reads_back(netlists, tmp_path):
     small, large = netlists
-    renamed = small.replace("ccpair_w1f4", "ccpair_w1f4_schematic")
-    planted = (ROOT / "tests/cases/ccpair_w1f4_planted.spice").read_text()
+    renamed = small.replace("ccpair_w0p5f8", "ccpair_w0p5f8_schematic")
+    planted = (ROOT / "tests/cases/ccpair_w0p5f8_planted.spice").read_text()
     figures = run_bench(tmp_path, renamed + "\n" + planted, large)
     # device A sees its gate 0.5 mV low, so the pair balances at INP - INN = +0.5 mV
     assert figures["trip_small"] == pytest.approx(0.5e-3, abs=5e-6)
@@ -50,8 +50,8 @@ def test_planted_gate_offset_reads_back(netlists, tmp_path):
 
 def test_planted_offset_on_the_other_side(netlists, tmp_path):
     small, large = netlists
-    renamed = small.replace("ccpair_w1f4", "ccpair_w1f4_schematic")
-    planted = (ROOT / "tests/cases/ccpair_w1f4_planted.spice").read_text()
+    renamed = small.replace("ccpair_w0p5f8", "ccpair_w0p5f8_schematic")
+    planted = (ROOT / "tests/cases/ccpair_w0p5f8_planted.spice").read_text()
     planted = planted.replace("Vplant GA gate_a 0.5m", "Vplant GB gate_b 0.5m")
     planted = planted.replace("gate_a GB", "GA gate_b")
     figures = run_bench(tmp_path, renamed + "\n" + planted, large)
@@ -61,8 +61,8 @@ def test_planted_offset_on_the_other_side(netlists, tmp_path):
 
 def test_offset_beyond_the_sweep_prints_no_figure(netlists, tmp_path):
     small, large = netlists
-    renamed = small.replace("ccpair_w1f4", "ccpair_w1f4_schematic")
-    planted = (ROOT / "tests/cases/ccpair_w1f4_planted.spice").read_text().replace("0.5m", "5m")
+    renamed = small.replace("ccpair_w0p5f8", "ccpair_w0p5f8_schematic")
+    planted = (ROOT / "tests/cases/ccpair_w0p5f8_planted.spice").read_text().replace("0.5m", "5m")
     figures = run_bench(tmp_path, renamed + "\n" + planted, large)
     # the sweep spans +/-2 mV, so a 5 mV offset leaves the measure failed and the row unmeasured
     assert "trip_small" not in figures and "offset_small_mv" not in figures

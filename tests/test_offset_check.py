@@ -54,6 +54,9 @@ def test_missing_or_garbled_report_fails(tmp_path):
 
 
 def test_estimate_against_a_report(tmp_path):
-    # the fitted latch factor puts the estimate on the 40-sample figure it came from, 5.73 mV
-    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 5.73}))]) == 0
-    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 11.2}))]) == 1
+    # The chosen sizing's estimate is 7.65 mV; the 40 samples at tt of the study on its
+    # schematic with the budget's wiring gave 7.12 mV (document Sizing against the
+    # capacitance budget). Twice that, or half, is outside the band.
+    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 7.12}))]) == 0
+    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 2 * 7.12}))]) == 1
+    assert offset_check.main([str(report(tmp_path, {"spec.offset_sigma.schematic": 7.12 / 2}))]) == 1

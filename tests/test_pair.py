@@ -8,19 +8,28 @@ from duclay import build
 from duclay.primitives.pair import CommonCentroidPair, PairError, row_pattern
 
 
-def built_pair(kit, tmp_path, fingers=4, width=1.0, length=0.13):
+def built_pair(kit, tmp_path, fingers=8, width=1.0, length=0.13):
     entry = {"cell": "pair", "kind": "pair", "width": width, "length": length, "fingers": fingers}
     build.build_cell(kit, entry, tmp_path)
     return tmp_path
 
 
 def test_row_patterns(kit):
-    assert row_pattern(4, 2) == "ddABBAdd"
-    assert row_pattern(8, 1) == "dABBAABBAd"
-    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).bottom_pattern == "ddBAABBAABdd"
+    assert row_pattern(8, 2) == "ddAABBBBAAdd"
+    assert row_pattern(16, 1) == "dAABBBBAAAABBBBAAd"
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).bottom_pattern == "ddBBAAAABBdd"
 
 
-@pytest.mark.parametrize("fingers", [4, 8, 12])
+def test_rows_end_on_the_source(kit):
+    # two-finger units S D S: every row ends on S, and its dummies share it
+    pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, 16)
+    nets = pair.row.diffusion_nets()
+    assert nets[:3] == ["S", "S", "S"] and nets[-3:] == ["S", "S", "S"]
+    assert "|" not in pair.row.pattern
+    assert {(f.left, f.right) for f in pair.row.dummies} == {("S", "S")}
+
+
+@pytest.mark.parametrize("fingers", [8, 16, 24])
 def test_one_centroid_at_every_size(kit, fingers):
     pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
     layout = db.Layout()
@@ -31,18 +40,18 @@ def test_one_centroid_at_every_size(kit, fingers):
 
 
 def test_centroids_match_hand_calculation(kit):
-    pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, 4)
+    pair = CommonCentroidPair(kit, "pair", 1.0, 0.13, 8)
     layout = db.Layout()
     layout.dbu = 0.001
     pair.build(layout)
     # Fingers sit on a 510 nm pitch (130 nm gate, two 110 nm gaps, 160 nm contact) in a
-    # 9-pitch row, so finger i of the top row is at 510 (i + 1). The bottom row is turned
-    # about x = 4590 with A and B swapped.
-    top_a, top_b = [1530, 3060], [2040, 2550]
-    bottom_a = [4590 - x for x in top_b]
-    bottom_b = [4590 - x for x in top_a]
-    expected_x = sum(top_a + bottom_a) / 4
-    assert expected_x == sum(top_b + bottom_b) / 4 == 2295
+    # 13-pitch row of 6630 nm, so finger i of the top row ddAABBBBAAdd is at 510 (i + 1).
+    # The bottom row is turned about x = 6630 with A and B swapped.
+    top_a, top_b = [1530, 2040, 4590, 5100], [2550, 3060, 3570, 4080]
+    bottom_a = [6630 - x for x in top_b]
+    bottom_b = [6630 - x for x in top_a]
+    expected_x = sum(top_a + bottom_a) / 8
+    assert expected_x == sum(top_b + bottom_b) / 8 == 3315
     centroids = pair.centroids()
     height = pair.row.bbox.height()
     assert centroids["A"] == pytest.approx((expected_x, height), abs=0.01)
@@ -85,9 +94,9 @@ def test_schematic_matches_parameters(kit, tmp_path):
     assert "XMB DB GB S VSS sg13_lv_nmos w=16u l=0.3u ng=8" in lines
 
 
-@pytest.mark.parametrize("fingers", [0, 2, 6, -4, 4.5, "4", math.nan, math.inf, True, None])
+@pytest.mark.parametrize("fingers", [0, 2, 4, 6, 12, -8, 4.5, "8", math.nan, math.inf, True, None])
 def test_bad_finger_counts(kit, fingers):
-    with pytest.raises(PairError, match=rf"^pair: fingers per device must be a multiple of 4 .*, not {fingers!r}$"):
+    with pytest.raises(PairError, match=rf"^pair: fingers per device must be a multiple of 8 .*, not {fingers!r}$"):
         CommonCentroidPair(kit, "pair", 1.0, 0.13, fingers)
 
 
@@ -100,11 +109,11 @@ def test_whole_float_finger_count_is_taken(kit):
 def test_sizes_that_are_no_number(kit, parameter, words, value):
     sizes = {"width": 1.0, "length": 0.13, parameter: value}
     with pytest.raises(PairError, match=rf"^pair: {words} must be a finite number of um, not {value!r}$"):
-        CommonCentroidPair(kit, "pair", sizes["width"], sizes["length"], 4)
+        CommonCentroidPair(kit, "pair", sizes["width"], sizes["length"], 8)
 
 
 def test_build_refuses_a_width_in_text(tmp_path, capsys, monkeypatch):
-    entry = {"cell": "ccpair_text", "kind": "pair", "width": "1.0", "length": 0.13, "fingers": 4}
+    entry = {"cell": "ccpair_text", "kind": "pair", "width": "1.0", "length": 0.13, "fingers": 8}
     monkeypatch.setattr(build.catalog, "PRIMITIVES", [entry])
     assert build.main([str(tmp_path / "build")]) == 2
     assert capsys.readouterr().err == "duclay: ccpair_text: finger width must be a finite number of um, not '1.0'\n"
@@ -113,26 +122,25 @@ def test_build_refuses_a_width_in_text(tmp_path, capsys, monkeypatch):
 
 def test_narrow_fingers(kit):
     with pytest.raises(PairError, match="below the kit minimum"):
-        CommonCentroidPair(kit, "pair", 0.2, 0.13, 4)
+        CommonCentroidPair(kit, "pair", 0.2, 0.13, 8)
 
 
 def test_same_number_of_fingers_next_to_a_dummy(kit):
-    # top row ddABBAdd puts both A fingers against a dummy, the bottom row ddBAABdd both B fingers
-    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 4).next_to_dummy() == {"A": 2, "B": 2}
+    # top row ddAABBBBAAdd puts two A fingers against a dummy, the bottom row ddBBAAAABBdd two B fingers
     assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).next_to_dummy() == {"A": 2, "B": 2}
+    assert CommonCentroidPair(kit, "pair", 1.0, 0.13, 16).next_to_dummy() == {"A": 2, "B": 2}
 
 
-def test_dummies_tie_to_their_own_drain(kit):
-    devices = CommonCentroidPair(kit, "pair", 1.0, 0.13, 4).devices()
+def test_dummies_share_the_source(kit):
+    devices = CommonCentroidPair(kit, "pair", 1.0, 0.13, 8).devices()
     dummies = [d for d in devices if d["name"].startswith("dummy")]
-    assert [d["name"] for d in dummies] == ["dummy0", "dummy1"]
-    assert {(d["drain"], d["source"], d["gate"], d["fingers"]) for d in dummies} == {
-        ("DA", "DA", "VSS", 4), ("DB", "DB", "VSS", 4)}
+    assert [d["name"] for d in dummies] == ["dummy0"]
+    assert [(d["drain"], d["source"], d["gate"], d["fingers"]) for d in dummies] == [("S", "S", "VSS", 8)]
 
 
 def test_width_off_the_grid(kit):
     with pytest.raises(PairError, match="not on the 0.005 um grid"):
-        CommonCentroidPair(kit, "pair", 1.002, 0.13, 4)
+        CommonCentroidPair(kit, "pair", 1.002, 0.13, 8)
 
 
 def test_rows_padded_to_even_pitches(kit):

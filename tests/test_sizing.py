@@ -26,6 +26,18 @@ def block(kit):
     return sizing.size(kit)
 
 
+# the defaults before the capacitance budget, for the figures worked out for them
+FORMER = dict(offset_sigma_mv=6.5, pair_finger_width=1.0, tail_width=8.0, unit_length=0.4, fine_length=0.24,
+              latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=1.0, precharge_int_width=1.0,
+              isolate_n_width=0.5, isolate_p_width=1.0, nor_n_width=1.0, nor_p_width=2.0, buffer_n_width=1.0,
+              buffer_p_width=2.0, wiring_node_ff=0.0, wiring_output_ff=0.0, wiring_clock_ff=0.0)
+
+
+@pytest.fixture(scope="module")
+def former(kit):
+    return sizing.size(kit, Target(**FORMER))
+
+
 @pytest.fixture(scope="module")
 def wide_unit_block(kit):
     """The sizing the hand calculations below were worked for: tail 16 um, unit 0.3 um by 0.3 um."""
@@ -44,9 +56,12 @@ def test_pelgrom_term_against_a_hand_calculation(kit):
 
 
 def test_offset_sigma_is_the_pair_term_times_the_latch_factor(kit, block):
-    # the current-factor term adds sqrt(2) x 0.5 % / sqrt(1.04) x Id/gm, about 0.9 mV at Id/gm = 0.13 V
+    # the chosen pair, 8 fingers of 0.56 um: W L = 4.48 um x 0.13 um = 0.5824 um2, and
+    # sqrt(2) x 3.9 / sqrt(0.5824) = 7.227 mV for the threshold term; the current-factor
+    # term adds sqrt(2) x 0.5 % / sqrt(0.5824) x Id/gm, about 1.2 mV at Id/gm = 0.13 V
+    assert block.pair.width == pytest.approx(4.48) and block.pair.fingers == 8
     id_over_gm = sizing.start_bias(block, sizing.device_table(kit)["tt"])["id_over_gm"]
-    pair = math.hypot(5.408, math.sqrt(2) * 0.005 / math.sqrt(1.04) * id_over_gm * 1e3)
+    pair = math.hypot(7.227, math.sqrt(2) * 0.005 / math.sqrt(0.5824) * id_over_gm * 1e3)
     assert sizing.offset_sigma_mv(kit, block) == pytest.approx(pair * block.target.latch_factor, rel=1e-3)
 
 
@@ -206,10 +221,17 @@ def test_pair_offset_of_sizes_that_cannot_be(kit, width, length, id_over_gm, mes
 
 
 def test_pair_just_past_its_maximum_width(kit):
-    assert sizing.size(kit, Target(pair_max_width=8.0)).pair.width == 8.0
+    # 6.5 mV needs 16 fingers of 0.5 um, two groups of 8; one group is 4 um
+    narrow = dict(offset_sigma_mv=6.5, pair_finger_width=0.5)
+    assert sizing.size(kit, Target(**narrow, pair_max_width=8.0)).pair.width == 8.0
     with pytest.raises(SizingError, match=r"offset target 6.5 mV needs 8 um per input device, over the 7.99 um maximum; "
                                           r"4 um reaches \d+\.\d+ mV"):
-        sizing.size(kit, Target(pair_max_width=7.99))
+        sizing.size(kit, Target(**narrow, pair_max_width=7.99))
+    # the chosen sizing's one group of 8 fingers of 0.56 um, under a maximum that holds no group
+    assert sizing.size(kit, Target(pair_max_width=4.48)).pair.width == pytest.approx(4.48)
+    with pytest.raises(SizingError, match=r"needs 4.48 um per input device, over the 4.47 um maximum; "
+                                          r"it holds no whole group of 8 fingers"):
+        sizing.size(kit, Target(pair_max_width=4.47))
 
 
 def test_step_just_past_the_longest_unit(kit, block):
@@ -220,14 +242,16 @@ def test_step_just_past_the_longest_unit(kit, block):
 
 
 def test_noise_just_past_what_the_decision_time_allows(kit):
-    # the estimate is about 820 ps at ss_cold, so a 900 ps limit leaves room for some capacitance
+    # the former defaults estimate about 820 ps at ss_cold, so a 900 ps limit leaves room
+    # for some capacitance
     with pytest.raises(SizingError, match="the nearest reachable is") as refused:
-        sizing.size(kit, Target(noise_mv=0.45, decision_time_ps=900.0))
+        sizing.size(kit, Target(**FORMER | dict(noise_mv=0.45, decision_time_ps=900.0)))
     reach = float(re.search(r"nearest reachable is ([0-9.]+) mV", str(refused.value)).group(1))
     assert 0.45 < reach < 0.66
-    assert sizing.size(kit, Target(noise_mv=reach * 1.01, decision_time_ps=900.0)).notes["decision_time_ps"] <= 900.0
+    assert sizing.size(kit, Target(**FORMER | dict(noise_mv=reach * 1.01, decision_time_ps=900.0))
+                       ).notes["decision_time_ps"] <= 900.0
     with pytest.raises(SizingError, match="decision time at ss_cold leaves room"):
-        sizing.size(kit, Target(noise_mv=reach * 0.99, decision_time_ps=900.0))
+        sizing.size(kit, Target(**FORMER | dict(noise_mv=reach * 0.99, decision_time_ps=900.0)))
 
 
 def test_noise_below_the_latch_term(kit, block):
@@ -248,9 +272,13 @@ def test_unit_length_snaps_up_to_the_grid(kit, block):
 WIRING_TARGETS = ("wiring_node_ff", "wiring_output_ff", "wiring_clock_ff")
 
 
-def test_wiring_defaults_leave_the_sizing_alone(kit, block):
-    assert all(getattr(Target(), name) == 0.0 for name in WIRING_TARGETS)
-    assert sizing.node_capacitance(kit, block, sizing.device_table(kit)["tt"])["wiring"] == 0.0
+def test_wiring_defaults_are_the_budget_shares(kit, block, former):
+    # 4 fF on each integrating node, 2.5 fF on each output, 5 fF on CLK (architecture,
+    # Capacitance budget); a target without wiring leaves the estimates without it
+    assert [getattr(Target(), name) for name in WIRING_TARGETS] == [4.0, 2.5, 5.0]
+    tt = sizing.device_table(kit)["tt"]
+    assert sizing.node_capacitance(kit, block, tt)["wiring"] == pytest.approx(4e-15)
+    assert sizing.node_capacitance(kit, former, tt)["wiring"] == 0.0
 
 
 @pytest.mark.parametrize("name", WIRING_TARGETS)
@@ -271,9 +299,10 @@ def test_wiring_of_zero_and_just_above_is_taken(kit):
     assert sizing.target_from({"wiring_node_ff": 0.0, "wiring_clock_ff": 1e-6}, "budget").wiring_clock_ff == 1e-6
 
 
-def test_node_wiring_against_a_hand_calculation(kit, block):
+def test_node_wiring_against_a_hand_calculation(kit, former):
     # 4 fF more on each of INTP and INTQ: the noise estimate falls at every corner, and at
     # ff_cold (1.32 V) both nodes switch once a decision, 2 x 4 fF x 1.32 V ^ 2 = 13.9 fJ more
+    block = former
     wired = replace(block, target=replace(block.target, wiring_node_ff=4.0))
     for corner in sizing.device_table(kit):
         assert sizing.noise(kit, wired, corner)["total"] < sizing.noise(kit, block, corner)["total"]
@@ -282,7 +311,8 @@ def test_node_wiring_against_a_hand_calculation(kit, block):
     assert added == pytest.approx(13.9, rel=0.01)
 
 
-def test_output_and_clock_wiring_raise_the_energy(kit, block):
+def test_output_and_clock_wiring_raise_the_energy(kit, former):
+    block = former
     # the clock wiring is charged from the driver once a decision, 5 fF x 1.32 V ^ 2 = 8.7 fJ
     clocked = replace(block, target=replace(block.target, wiring_clock_ff=5.0))
     added = sizing.energy(kit, clocked, "ff_cold")["parts_fj"]["clock"] - sizing.energy(kit, block, "ff_cold")["parts_fj"]["clock"]
@@ -295,13 +325,13 @@ def test_output_and_clock_wiring_raise_the_energy(kit, block):
 def test_probe_sizing_sizes_with_the_budget_wiring(kit):
     # the architecture's probe sizing; without its wiring the noise estimate asks for
     # capacitance that the decision time at ss_cold has no room for
-    probe = dict(offset_sigma_mv=7.5, pair_finger_width=1.5, tail_width=8.0, unit_width=0.15, unit_length=0.45,
+    probe = dict(offset_sigma_mv=7.5, pair_finger_width=0.75, tail_width=8.0, unit_width=0.15, unit_length=0.45,
                  fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
                  precharge_int_width=0.5, isolate_n_width=0.15, isolate_p_width=0.3, nor_n_width=0.15,
                  nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0)
     with pytest.raises(SizingError, match="noise target"):
-        sizing.size(kit, Target(**probe))
-    wired = sizing.size(kit, Target(**probe, wiring_node_ff=4.0, wiring_output_ff=2.5, wiring_clock_ff=5.0))
+        sizing.size(kit, Target(**probe, wiring_node_ff=0.0, wiring_output_ff=0.0, wiring_clock_ff=0.0))
+    wired = sizing.size(kit, Target(**probe))
     assert wired.notes["noise_extra_ff"] == 0.0
     assert max(wired.notes["noise_mv"].values()) <= 0.8
 

@@ -79,10 +79,10 @@ def built(kit, tmp_path_factory):
 def test_schematic(built):
     lines = (built / "netlist" / "trimarray_q.spice").read_text().splitlines()
     assert ".subckt trimarray_q INTQ PLQ0 PLQ1 PLQ2 PLQ3 PLQ4 VDD VSS" in lines
-    assert "XMC4 PLQ4 INTQ PLQ4 VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 m=16" in lines
-    assert "XMCH VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.4u ng=1" in lines
-    assert "XMCQ VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.24u ng=1" in lines
-    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 m=4" in lines
+    assert "XMC4 PLQ4 INTQ PLQ4 VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=16" in lines
+    assert "XMCH VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.42u ng=1" in lines
+    assert "XMCQ VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.25u ng=1" in lines
+    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=4" in lines
 
 
 def test_gates_where_the_intent_says(built, kit):

@@ -24,28 +24,45 @@ def gate_centres(gds, kit):
 
 
 def test_mirror_relation_matches_hand_calculation(kit, tmp_path):
-    # A half row dAAd of 0.75 um fingers spans 4 fingers of 510 nm plus 150 nm of diffusion
-    # at each end (2340 nm), padded to 5 placement pitches (2550 nm). Its first diffusion
-    # centre is at 105 + 150 = 255 nm and finger i sits 190 + 65 nm to the right of
-    # diffusion i, so at 510 (i + 1). The axis is the half row's right edge, x = 2550.
+    # The nmos sources are not a rail, so each dummy sits across a diffusion break: the half
+    # row d|AA|d of 0.75 um fingers spans 6 slots of 510 nm plus 150 nm of diffusion at each
+    # end (3360 nm), padded to 7 placement pitches (3570 nm). Its first diffusion centre is at
+    # 105 + 150 = 255 nm and slot i sits 190 + 65 nm to the right of diffusion i, so at
+    # 510 (i + 1); the breaks at 1020 and 2550 hold no gate. The axis is the half row's right
+    # edge, x = 3570.
     pair = CrossCoupledPair(kit, "xc", "nmos", 0.75, 0.13, 2)
+    assert pair.pattern == "d|AA|d"
     layout = db.Layout()
     layout.dbu = 0.001
     pair.build(layout)
-    assert pair.axis_x == 2550
+    assert pair.axis_x == 3570
     positions = pair.finger_positions()
     xs = lambda device: sorted(p["x"] for p in positions if p["device"] == device)
-    assert xs("A") == [1020, 1530]
-    assert xs("B") == [2 * 2550 - 1530, 2 * 2550 - 1020] == [3570, 4080]
-    assert xs("d") == [510, 2040, 3060, 4590]
+    assert xs("A") == [1530, 2040]
+    assert xs("B") == [2 * 3570 - 2040, 2 * 3570 - 1530] == [5100, 5610]
+    assert xs("d") == [510, 3060, 4080, 6630]
 
     out = built(kit, tmp_path)
-    assert gate_centres(out / "gds" / "xc.gds", kit) == [510, 1020, 1530, 2040, 3060, 3570, 4080, 4590]
+    assert gate_centres(out / "gds" / "xc.gds", kit) == [510, 1530, 2040, 3060, 4080, 5100, 5610, 6630]
     intent = json.loads((out / "intent" / "xc.json").read_text())
     entry = intent["pairs"][0]
     assert entry["kind"] == "mirror"
-    assert entry["fingers_x_um"] == {"A": [1.02, 1.53], "B": [3.57, 4.08]}
+    assert entry["fingers_x_um"] == {"A": [1.53, 2.04], "B": [5.1, 5.61]}
     assert len(intent["dummies"]) == 4
+
+
+def test_dummies_share_no_net_of_the_pair(kit):
+    # nmos: the dummies' diffusion is its own and tied to VSS; pmos: the sources are VDD in
+    # the core, so the dummies share them and need no break
+    nmos = CrossCoupledPair(kit, "xc", "nmos", 0.75, 0.13, 2)
+    assert nmos.row.diffusion_nets() == ["VSS", "VSS", "S", "D", "S", "VSS", "VSS"]
+    assert [(d["drain"], d["gate"], d["source"]) for d in nmos.devices() if d["name"].startswith("dummy")] == [
+        ("VSS", "VSS", "VSS"), ("VSS", "VSS", "VSS")]
+    pmos = CrossCoupledPair(kit, "xc", "pmos", 0.75, 0.13, 2)
+    assert pmos.pattern == "dAAd" and pmos.row.diffusion_nets() == ["S", "S", "D", "S", "S"]
+    odd = CrossCoupledPair(kit, "xc", "pmos", 0.75, 0.13, 1)
+    assert odd.pattern == "dA|d"
+    assert CrossCoupledPair(kit, "xc", "pmos", 0.75, 0.13, 2, source_on_rail=False).pattern == "d|AA|d"
 
 
 def test_schematic_crosses_the_gates(kit, tmp_path):

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
@@ -13,9 +14,16 @@ from duclay.kit import load  # noqa: E402
 
 # The sizing the study started from, written out so that the candidates keep their
 # sizes when the defaults of duclay.sizing move.
-STARTING = dict(tail_width=16.0, offset_sigma_mv=6.5, unit_width=0.3, unit_length=0.3, fine_length=0.19,
-                latch_n_width=2.0, latch_p_width=2.0, precharge_out_width=1.0, precharge_int_width=1.0,
-                driver_width=0.4)
+STARTING = dict(tail_width=16.0, offset_sigma_mv=6.5, pair_finger_width=1.0, unit_width=0.3, unit_length=0.3,
+                fine_length=0.19, latch_n_width=2.0, latch_p_width=2.0, precharge_out_width=1.0,
+                precharge_int_width=1.0, driver_width=0.4, isolate_n_width=0.5, isolate_p_width=1.0,
+                nor_n_width=1.0, nor_p_width=2.0, buffer_n_width=1.0, buffer_p_width=2.0, wiring_node_ff=0.0,
+                wiring_output_ff=0.0, wiring_clock_ff=0.0)
+# The input pair is now drawn in groups of 8 fingers (two-finger units, ABBA over BAAB)
+# where the study's runs had groups of 4. A 4 mV target at 1 um fingers would round up to
+# 24 um instead of 20 um, so those candidates take 1.25 um fingers, which gives the 20 um
+# they were run with.
+PAIR16 = dict(offset_sigma_mv=4.0, pair_finger_width=1.25)
 
 
 def candidate(**changes):
@@ -28,8 +36,8 @@ SETTINGS = {
     "probe_tail4": candidate(tail_width=4.0, unit_width=0.5, unit_length=0.13, fine_length=0.13),
     "probe_tail8": candidate(tail_width=8.0),
     "probe_tail16": candidate(),
-    "pair16": candidate(offset_sigma_mv=4.0),
-    "pair16_tail8": candidate(tail_width=8.0, offset_sigma_mv=4.0),
+    "pair16": candidate(**PAIR16),
+    "pair16_tail8": candidate(tail_width=8.0, **PAIR16),
     "small_unit": candidate(tail_width=8.0, unit_length=0.25, latch_n_width=1.0, latch_p_width=1.0,
                             precharge_out_width=0.5),
 
@@ -41,7 +49,7 @@ SETTINGS = {
     "narrow_unit_lean": candidate(tail_width=8.0, unit_width=0.15, unit_length=0.4, fine_length=0.24,
                                   latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=0.5,
                                   precharge_int_width=0.5),
-    "narrow_unit_pair16": candidate(offset_sigma_mv=4.0, unit_width=0.15, unit_length=0.6, fine_length=0.33,
+    "narrow_unit_pair16": candidate(**PAIR16, unit_width=0.15, unit_length=0.6, fine_length=0.33,
                                     latch_n_width=4.0, latch_p_width=4.0, precharge_out_width=0.5),
 
     # On the extracted block (with --layout). The first is the sizing of the block when
@@ -55,9 +63,9 @@ SETTINGS = {
                                   latch_n_width=3.0, latch_p_width=3.0),
     "extracted_tail16_latch3": candidate(unit_width=0.15, unit_length=0.4, fine_length=0.24,
                                          latch_n_width=3.0, latch_p_width=3.0),
-    "extracted_pair16_tail16_latch3": candidate(offset_sigma_mv=4.0, unit_width=0.15, unit_length=0.4,
+    "extracted_pair16_tail16_latch3": candidate(**PAIR16, unit_width=0.15, unit_length=0.4,
                                                 fine_length=0.24, latch_n_width=3.0, latch_p_width=3.0),
-    "extracted_pair16_tail32_latch3": candidate(offset_sigma_mv=4.0, tail_width=32.0, unit_width=0.15,
+    "extracted_pair16_tail32_latch3": candidate(**PAIR16, tail_width=32.0, unit_width=0.15,
                                                 unit_length=0.4, fine_length=0.24, latch_n_width=3.0,
                                                 latch_p_width=3.0),
 }
@@ -66,11 +74,14 @@ SETTINGS = {
 # carries the budget's wiring as targets, so the estimates of duclay.sizing and the
 # capacitors on its study schematic come from the same figures.
 BUDGET_WIRING = dict(wiring_node_ff=4.0, wiring_output_ff=2.5, wiring_clock_ff=5.0)
-LEAN = dict(offset_sigma_mv=7.5, pair_finger_width=1.5, tail_width=8.0, unit_width=0.15, unit_length=0.45,
+# pair_finger_width: 8 fingers of 0.75 um, the 6 um of the architecture's probe
+LEAN = dict(offset_sigma_mv=7.5, pair_finger_width=0.75, tail_width=8.0, unit_width=0.15, unit_length=0.45,
             fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
             precharge_int_width=0.5, driver_width=0.4, isolate_n_width=0.15, isolate_p_width=0.3,
             nor_n_width=0.15, nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0) | BUDGET_WIRING
-PAIR_4U5 = dict(offset_sigma_mv=8.6, pair_finger_width=1.125)
+# 4.48 um in 8 fingers of 0.56 um; the runs of the study were made with 4 fingers of
+# 1.125 um (4.5 um), which the groups of 8 fingers would put off the grid
+PAIR_4U5 = dict(offset_sigma_mv=8.6, pair_finger_width=0.56)
 SETTINGS |= {
     "budget_probe": dict(LEAN),
     "budget_pair45_unit40": LEAN | PAIR_4U5 | dict(unit_length=0.40, fine_length=0.24),
@@ -121,6 +132,10 @@ SETTINGS |= {
     "budget_tail72_latch12_buffer3": TAIL6 | dict(tail_width=7.2, latch_n_width=1.2, latch_p_width=1.2,
                                                   precharge_out_width=0.4, buffer_n_width=0.3, buffer_p_width=0.6),
 }
+
+# the block's own sizing, the defaults of duclay.sizing (budget_tail6_latch12_buffer3
+# with the input pair in groups of 8 fingers), to run it again as the block draws it
+SETTINGS["budget_block"] = asdict(sizing.Target())
 WIRED = {name for name in SETTINGS if name.startswith("budget_")}
 CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
 

@@ -46,7 +46,7 @@ class StrongArmCore:
             self.tail = Row(kit, "nmos", tail, s.tail.length,
                             "dd" + "A" * s.tail.fingers + "B" * s.tail.fingers + "dd",
                             {"A": ("CLK", "VSS", "TAIL"), "B": ("CLK", "VSS", "TAIL")}, off_net="VSS",
-                            pitch_multiple=2)
+                            pitch_multiple=2, dummy_nets={"VSS", "TAIL"})
             self.pair = CommonCentroidPair(kit, f"{name}_pair", per_finger(s.pair, "input pair"), s.pair.length,
                                            s.pair.fingers, pitch_multiple=2)
             self.nmos = CrossCoupledPair(kit, f"{name}_xcn", "nmos", per_finger(s.latch_n, "M3/M4"),
@@ -65,12 +65,13 @@ class StrongArmCore:
         if (out.width, out.length, out.fingers) == (internal.width, internal.length, internal.fingers):
             width = per_finger(out, "precharge")
             pattern = "d" + "A" * out.fingers + "B" * out.fingers + "d"
-            return [Row(self.kit, "pmos", width, out.length, pattern, devices, off_net="VDD", end_dummies=1)]
+            return [Row(self.kit, "pmos", width, out.length, pattern, devices, off_net="VDD", end_dummies=1,
+                        dummy_nets={"VDD"})]
         rows = []
         for letter, device in (("A", internal), ("B", out)):
             rows.append(Row(self.kit, "pmos", per_finger(device, "precharge"), device.length,
                             "d" + letter * device.fingers + "d", {letter: devices[letter]}, off_net="VDD",
-                            end_dummies=1))
+                            end_dummies=1, dummy_nets={"VDD"}))
         return rows
 
     def build(self, layout):
@@ -191,9 +192,13 @@ class StrongArmCore:
             strap_to_ring(cell, ring1, y, tail_box)
         for y in pair["off"]:
             strap_to_ring(cell, ring1, y, pair["off_track"])
-        strap_to_ring(cell, ring2, nmos["tracks"]["off"], nmos["left_track"], ("left",))
-        strap_to_ring(cell, ring2, nmos["tracks"]["off"], nmos["right_track"], ("right",))
-        for key in ("off", "S"):
+        for key in ("off", "off_diffusion"):
+            if key in nmos["tracks"]:
+                strap_to_ring(cell, ring2, nmos["tracks"][key], nmos["left_track"], ("left",))
+                strap_to_ring(cell, ring2, nmos["tracks"][key], nmos["right_track"], ("right",))
+        for key in ("off", "S", "off_diffusion"):
+            if key not in pmos["tracks"]:
+                continue
             strap_to_ring(cell, ring3, pmos["tracks"][key], pmos["left_track"], ("left",))
             strap_to_ring(cell, ring3, pmos["tracks"][key], pmos["right_track"], ("right",))
         for entry in precharge:
@@ -340,7 +345,7 @@ class StrongArmCore:
             row = entry["row"]
             left = axis - row.cell_width
             y = entry["y"] + sum(row.plan["active"]) / 2
-            for k, letter in enumerate(sorted(set(row.pattern) - {"d"})):
+            for k, letter in enumerate(sorted(row.letters)):
                 name, first, second, drain, twin = names[letter]
                 xs = [left + f.x for f in row.fingers_of(letter)]
                 fingers = [finger("A", x, y) for x in xs] + [finger("B", 2 * axis - x, y) for x in xs]
@@ -404,7 +409,7 @@ class StrongArmCore:
     def dummy_devices(self):
         """The dummy fingers of every row as schematic devices, with the block's nets."""
         found = []
-        pair_nets = {"DA": "INTP", "DB": "INTQ"}
+        pair_nets = {"DA": "INTP", "DB": "INTQ", "S": "TAIL"}
         for entry in self.pair.devices():
             if entry["name"].startswith("dummy"):
                 found.append(dict(entry, drain=pair_nets.get(entry["drain"], entry["drain"]),

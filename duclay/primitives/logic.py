@@ -83,9 +83,9 @@ class LogicStrip:
             for gate in gates:
                 gate.rows = {
                     "nmos": Row(kit, "nmos", gate.nmos_width, gate.length, gate.nmos_pattern, gate.nmos,
-                                off_net="VSS", end_dummies=0),
+                                off_net="VSS", end_dummies=0, narrow=True),
                     "pmos": Row(kit, "pmos", gate.pmos_width, gate.length, gate.pmos_pattern, gate.pmos,
-                                off_net="VDD", end_dummies=0),
+                                off_net="VDD", end_dummies=0, narrow=True),
                 }
         except (RowError, KitError) as error:
             raise LogicError(f"{name}: {error}") from None
@@ -167,7 +167,7 @@ class LogicStrip:
                         CellTemplate(row_cell, row.bbox, row.tracks), f"{gate.name}_{kind}",
                         [x0 // pitch_x, y // pitch_y], reason=f"{kind} row of {gate.name}")
         cell.note("gate rows", KLAYOUT, "fingers on shared diffusion, which laygo2 cannot draw")
-        well_bottom = y_p + min(gate.rows["pmos"].plan["active"][0] for gate in self.gates) - kit.nm("NW_c")
+        well_bottom = y_p + min(gate.rows["pmos"].plan["diffusion"][0] for gate in self.gates) - kit.nm("NW_c")
         cell.shape("NWell", db.Box(0, well_bottom, width, y_t + top.active.center().y))
         cell.note("n-well", KLAYOUT, "one well under the pmos rows and the VDD strip")
 

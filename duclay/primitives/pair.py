@@ -1,4 +1,4 @@
-"""2D common-centroid input pair: ABBA over BAAB with a shared source and end dummies."""
+"""2D common-centroid input pair: two-finger units ABBA over BAAB with a shared source and end dummies."""
 
 import numbers
 
@@ -17,20 +17,31 @@ class PairError(ValueError):
     pass
 
 
+# A unit is two fingers with the drain in the middle and sources at both ends (S D S),
+# so a row of units ends on the source and its dummies share it.
+UNIT = 2
+GROUP = "ABBA"
+# fingers of each device in one group of both rows
+STEP = 2 * GROUP.count("A") * UNIT
+
+
 def _fingers(name, value):
-    """Fingers per device as an int, in whole ABBA units; a whole float such as 8.0 is taken."""
+    """Fingers per device as an int, in whole ABBA groups of two-finger units; a whole float such as 8.0 is taken."""
+    step = STEP
     if isinstance(value, float) and value.is_integer():
         value = int(value)
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 4 or value % 4:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < step or value % step:
         # the bottom row is the top row turned by 180 degrees, which keeps one centroid
-        # only for rows that read the same both ways, so whole ABBA units
-        raise PairError(f"{name}: fingers per device must be a multiple of 4 (ABBA over BAAB), not {value!r}")
+        # only for rows that read the same both ways, so whole ABBA groups in each row
+        raise PairError(f"{name}: fingers per device must be a multiple of {step} (two-finger units ABBA over "
+                        f"BAAB), not {value!r}")
     return int(value)
 
 
 def row_pattern(fingers, end_dummies):
-    """Top row of a pair with `fingers` per device: ABBA repeated, dummies at both ends."""
-    return "d" * end_dummies + "ABBA" * (fingers // 4) + "d" * end_dummies
+    """Top row of a pair with `fingers` per device: AABBBBAA repeated, dummies at both ends."""
+    group = "".join(letter * UNIT for letter in GROUP)
+    return "d" * end_dummies + group * (fingers // STEP) + "d" * end_dummies
 
 
 class CommonCentroidPair:
@@ -54,7 +65,7 @@ class CommonCentroidPair:
         devices = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
         try:
             self.row = Row(kit, "nmos", width, length, self.pattern, devices, off_net="VSS",
-                           end_dummies=end_dummies, pitch_multiple=pitch_multiple)
+                           end_dummies=end_dummies, pitch_multiple=pitch_multiple, dummy_nets={"S"})
         except (RowError, KitError) as error:
             raise PairError(f"{name}: {error}") from None
 

@@ -42,7 +42,10 @@ class CrossCoupledPair:
 
     kind = "mirror"
 
-    def __init__(self, kit, name, device, width, length, fingers, end_dummies=1):
+    def __init__(self, kit, name, device, width, length, fingers, end_dummies=1, source_on_rail=None):
+        """`source_on_rail`: the sources are a supply where the pair is used, so dummies may
+        share them (the default for pmos, whose sources are VDD in the StrongARM core).
+        Elsewhere a dummy sits across a diffusion break on diffusion tied to the body."""
         if device not in BODY:
             raise CrossCoupledError(f"{name}: device kind '{device}' is not one of {sorted(BODY)}")
         count, dummies = _whole(fingers), _whole(end_dummies)
@@ -63,11 +66,15 @@ class CrossCoupledPair:
         self.ports = ["DA", "DB", "SA", "SB", self.body]
         self.title = (f"cross-coupled {device} pair, {self.fingers} fingers of {width} um by {length} um "
                       "per device, mirrored about the cell axis")
+        if source_on_rail is None:
+            source_on_rail = device == "pmos"
+        shared = {self.body} | ({"S"} if source_on_rail else set())
         try:
             self.row = Row(kit, device, width, length, self.pattern, {"A": ("G", "S", "D")},
-                           off_net=self.body, end_dummies=dummies)
+                           off_net=self.body, end_dummies=dummies, dummy_nets=shared)
         except (RowError, KitError) as error:
             raise CrossCoupledError(f"{name}: {error}") from None
+        self.pattern = self.row.pattern
 
     @property
     def half_width(self):
@@ -108,6 +115,9 @@ class CrossCoupledPair:
                                                                     if side == "right" else ""))
 
         tracks = {key: y0 + self.track_y(key) for key in ("S", "D", "G", "off")}
+        if self.body in row.plan["sd_tracks"]:
+            # the diffusion of dummies across a break, tied to the body
+            tracks["off_diffusion"] = y0 + row.track_y(row.plan["sd_tracks"][self.body])
         if tracks["G"] - tracks["D"] < 2 * grids.metal["Metal4"].pitch:
             raise LayoutError(f"{self.name}: the drain and gate tracks are too close for two Metal4 crossings")
 
@@ -162,10 +172,13 @@ class CrossCoupledPair:
         placed = self.place(cell, half_cell, width, 0)
 
         ring = guard(cell, axis, kind=TAP[self.device])
-        y = placed["tracks"]["off"]
-        strap_to_ring(cell, ring, y, placed["left_track"], ("left",))
-        strap_to_ring(cell, ring, y, placed["right_track"], ("right",))
-        cell.note("dummy gate straps", LAYGO2, "Metal2 from the dummy gate tracks to the ring on the Metal1/Metal2 grid")
+        for key in ("off", "off_diffusion"):
+            if key in placed["tracks"]:
+                y = placed["tracks"][key]
+                strap_to_ring(cell, ring, y, placed["left_track"], ("left",))
+                strap_to_ring(cell, ring, y, placed["right_track"], ("right",))
+        cell.note("dummy straps", LAYGO2, "Metal2 from the dummy gate and diffusion tracks to the ring on the "
+                  "Metal1/Metal2 grid")
 
         # ports on the outer ends of the tracks
         metal2 = cell.grids.metal["Metal2"]

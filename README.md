@@ -34,7 +34,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | Cell | What it is |
 |---|---|
-| `ccpair_w1f4` | common-centroid nmos pair, 4 fingers of 1 um by 0.13 um per device, inside a substrate ring |
+| `ccpair_w0p5f8` | common-centroid nmos pair, 8 fingers of 0.5 um by 0.13 um per device in two-finger units, inside a substrate ring |
 | `ccpair_w2f8` | the same with 8 fingers of 2 um by 0.3 um |
 | `taprow_p` | substrate tap row under the nmos row whose body it ties |
 | `taprow_n` | n-well tap row under the pmos row whose body it ties |
@@ -42,14 +42,14 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `cmirror_1to1` | nmos current mirror 1:1, 4 reference and 4 output fingers of 1 um by 0.5 um in one row, inside a substrate ring |
 | `cmirror_1to2` | the same at 1:2, with 2 reference and 4 output fingers |
 | `nwring` | n-well guard ring around a pmos row |
-| `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring |
-| `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.4 um nmos units each, every bit centred on the row, inside a substrate ring |
-| `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips |
+| `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring; the nmos pair's dummies sit across a diffusion break on VSS |
+| `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.42 um nmos units each, every bit centred on the row, inside a substrate ring |
+| `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips; fingers under 0.3 um on dogbone diffusion |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
-| `strongarm_core_pair20` | the same core with 20 um input devices, a 2 x 8 um tail and 3 um latch devices, so that a pair wider than the tail row is signed off too |
-| `ccpair_w0p3f4`, `ccpair_w0p995f4`, `ccpair_w2l1f4`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
+| `strongarm_core_pair20` | the same core with 20 um input devices (32 fingers of 0.625 um), a 2 x 8 um tail and 3 um latch devices, so that a pair wider than the tail row is signed off too |
+| `ccpair_w0p3f8`, `ccpair_w0p995f8`, `ccpair_w2l1f8`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
 
-The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds `ddABBAdd` and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid and the wiring is point-symmetric.
+The pair's ports are `DA DB GA GB S VSS`: drains, gates, the shared source and the substrate. The top row holds two-finger units (S D S) placed ABBA, `ddAABBBBAAdd`, and the bottom row is the same row turned by 180 degrees with A and B swapped, so both devices share one centroid, the wiring is point-symmetric, and every row ends on the shared source, which its dummies share.
 
 The cross-coupled pair's ports are `DA DB SA SB` and its body rail. Device A sits left of the axis with its gate on DB, and B is its mirror image with its gate on DA.
 
