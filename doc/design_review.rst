@@ -321,10 +321,16 @@ table.
      - The pair is drawn from two-finger units with sources at both ends,
        ABBA over BAAB, so AABBBBAA over BBAAAABB in fingers, and every row
        ends on TAIL.
-     - The own layout check of the pair pattern, once the pair is redrawn.
-       The energy anatomy of the block schematic with the layout rows'
-       dummies puts them at 36.2 fJ at ff_hot.
-     - open
+     - The intent file declares ``ddAABBBBAAdd`` over ``ddBBAAAABBdd`` and
+       the own layout check holds the pair finger by finger, with the
+       swapped_fingers case caught (``tests/test_check.py`` and the
+       sign-off fault). ``tests/test_pair.py`` holds every row end on the
+       source, and ``tests/test_core.py`` and ``tests/test_block_layout.py``
+       hold no layout-schematic dummy on INTP, INTQ, OUTP or OUTN. The energy
+       anatomy put the layout rows' dummies at 36.2 fJ at ff_hot before; on
+       the redrawn rows at the chosen sizing they cost 3.9 fJ, all on TAIL
+       (StrongARM block document, section Anatomy of the chosen sizing).
+     - closed
 
 Findings from our own runs
 --------------------------

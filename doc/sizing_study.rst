@@ -2277,6 +2277,79 @@ above:
   estimate of this sizing asks for capacitance that the decision time at
   ss_cold has no room for, so ``duclay.sizing`` would refuse it.
 
+The candidate ``budget_block`` in ``benches/study/candidates.py`` is the
+block's own targets, so its study schematic is ``build/netlist/strongarm.spice``
+with the budget's wiring capacitors added. It holds every condition on that
+schematic:
+
+.. list-table:: ``budget_block`` per corner (``benches/study/closure.py run budget_block`` with every bench and the offset, 2026-12-21; ``closure.py table budget_block --full``)
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Range (mV)
+     - TRIMH, TRIMQ (steps)
+     - Decision time (ps)
+     - Energy (fJ)
+     - Q high, Q low at the read (mV)
+   * - tt
+     - 5.07
+     - 76.0
+     - 0.480, 0.245
+     - 468
+     - 137.3
+     - 0.0001, 0.0003
+   * - ss_hot
+     - 4.64
+     - 69.5
+     - 0.476, 0.231
+     - 686
+     - 108.5
+     - 0.0003, 0.0001
+   * - ss_cold
+     - 3.00
+     - 45.0
+     - 0.483, 0.239
+     - 995
+     - 104.0
+     - 0.41, 0.86
+   * - ff_hot
+     - 7.42
+     - 111.4
+     - 0.470, 0.245
+     - 308
+     - 180.7
+     - 0.0001, 0.0019
+   * - ff_cold
+     - 5.73
+     - 86.1
+     - 0.482, 0.245
+     - 339
+     - 171.9
+     - 0.0001, 0.0010
+   * - sf_cold
+     - 3.57
+     - 53.6
+     - 0.482, 0.234
+     - 705
+     - 107.3
+     - 0.0023, 0.0112
+   * - fs_cold
+     - 4.67
+     - 70.0
+     - 0.469, 0.243
+     - 601
+     - 111.9
+     - 0.0009, 0.0001
+
+The offset sigma over 40 samples at tt is 7.17 mV, against 7.12 mV with the
+4.5 um pair. The range at ss_cold is 45.0 mV against 46.0 mV, and the energy
+at ff_hot 180.7 fJ against 181.5 fJ. Q low at ss_cold needs 0.86 mV where the
+4.5 um pair needed 0.64 mV, so the 0.05 mV aim stays out of reach. The decision
+bench's runs at 1 mV miss the 500 ps row at ss_hot, ss_cold, sf_cold and
+fs_cold, as they did for every candidate, and signoff exits with 1 on that
+run.
+
 The 0.15 um nmos of the isolating inverters and the NOR latch are narrower
 than a contacted finger, so the gate strips draw them on dogbone diffusion
 (primitives document, Gate strips). The block's sign-off on the layout the

@@ -733,8 +733,10 @@ Anatomy
 
 We ran the anatomy on three schematics, each with the budget's wiring as
 capacitors inside the block (4 fF on each of INTP and INTQ, 2.5 fF on each of
-OUTP and OUTN, 5 fF on CLK). Run (a) is the block schematic with the sizes of
-the table in Devices above. Run (b) is the architecture's probe sizing, built by
+OUTP and OUTN, 5 fF on CLK). Run (a) is the block schematic at the former
+sizing (8 um pair, 2 x 4 um tail, 1.5 um cross-coupled pairs, 1 um precharge
+devices, 0.15 by 0.4 um units, isolating inverters, NOR latch and output
+inverters at 0.5/1, 1/2 and 1/2 um). Run (b) is the architecture's probe sizing, built by
 ``duclay.sizing`` from the study's ``LEAN`` targets with the noise target at
 1.0 mV. It has a 6 um pair in four fingers, a 2 x 4 um tail, 1 um cross-coupled
 pairs, 0.5 um precharge devices, 0.15 by 0.45 um units, isolating inverters and
@@ -984,6 +986,69 @@ node (5.0 fJ), and a 4.5 um pair instead of 6 um takes 1.2 fF off each node
 (4.1 fJ). The shorter unit costs trim range at ss_cold and the smaller pair
 costs offset, so the closure study has to weigh them against the trim_range and
 offset_sigma rows.
+
+Anatomy of the chosen sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same script on the block schematic at the chosen sizing (Devices above),
+with the budget's wiring, run (d), and on its layout schematic with the row
+dummies of the redrawn rows, run (e):
+
+.. list-table:: Energy per decision at ff_hot in fJ (``python3 benches/study/anatomy.py`` with (d) ``chosen_wired --wiring`` and (e) ``chosen_layout_wired --schematic build/netlist/strongarm_layout.spice --wiring``, 2026-12-21)
+   :header-rows: 1
+
+   * - Group
+     - (d) block
+     - (e) layout rows
+   * - CLK load
+     - 32.55
+     - 32.53
+   * - trim units
+     - 56.51
+     - 56.25
+   * - row dummies
+     - 0.00
+     - 0.00
+   * - wiring on INTP and INTQ
+     - 13.93
+     - 13.93
+   * - pair drains, M3/M4 sources, precharge drains
+     - 18.47
+     - 18.39
+   * - OUTP and OUTN
+     - 19.84
+     - 19.80
+   * - TAIL
+     - 9.80
+     - 14.09
+   * - isolating inverters
+     - 5.66
+     - 5.68
+   * - NOR latch
+     - 9.28
+     - 9.27
+   * - output inverters and 5 fF loads
+     - 10.94
+     - 10.94
+   * - plate drivers
+     - 1.06
+     - 1.08
+   * - crowbar
+     - 2.70
+     - 2.71
+   * - sum of groups, and the energy bench
+     - 180.74
+     - 184.68
+
+The row dummies now draw nothing from P, Q or the outputs: against the 36.2 fJ
+of run (c), the dummies of the redrawn rows cost 3.9 fJ in all, the junctions
+of the input pair's eight end dummies on TAIL (4.3 fJ more on TAIL, less what
+the groups shift by). Both runs stay under the 188 fJ total, (e) by 3.3 fJ.
+The script still prints the architecture's shares, against which OUTP and
+OUTN (19.8 against 13 fJ), TAIL and the latch path are over, within the
+total. Against the changed table above, OUTP and OUTN are 1.8 fJ over their
+18 fJ in both runs, and TAIL is 4.2 fJ under its 14 fJ in (d) and 0.1 fJ over
+it in (e).
 
 Only ff_hot was run, and only on schematics with the budget's wiring as lumped
 capacitors. No anatomy of the extracted block has been run, and ff_cold,
