@@ -34,7 +34,8 @@ signoff: gds
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/strongarm.toml
 
-# wiring capacitance of the twin nets, from the netlists that sign-off has just extracted
+# wiring capacitance of the twin nets, and of the budget nets against their shares, from the
+# netlists that sign-off has just extracted
 twin-caps: $(VENV)/installed
 	$(PY) -m duclay.twincap $(BUILD)/signoff/primitives/netlists $(BUILD)/signoff/strongarm/netlists $(BUILD)/intent
 

@@ -41,7 +41,14 @@ pairs and the tail) keep straight diffusion and refuse such a width.
 Each diffusion gets a column of contacts and a Metal1 strap. Each net of the row
 gets one horizontal Metal2 track, the source and drain nets over the active area
 and the gate nets above the gate contacts. A strap or gate stub drops a Via1 on
-its own net's track only. Tracks sit half a Metal2 pitch off the row origin,
+its own net's track only, and a strap reaches only as far as its own track (or
+as far as the Metal1 area rule asks), so straps of different nets run side by
+side over the diffusion and not along the whole stack of tracks. A row may
+give the order of its tracks, with free tracks between nets that should not
+run side by side: the input pair orders its drain and source tracks DA, free,
+S, free, DB, which together with the shorter straps took 3.1 fF off each drain
+in the core (StrongARM block document, section Budget nets of the cells).
+Tracks sit half a Metal2 pitch off the row origin,
 so a row placed on the placement grid, turned or not, has its tracks on the
 routing grid.
 
@@ -265,47 +272,83 @@ fail.
 Trim array
 ----------
 
-A trim array is one row of nmos MOS capacitors on one integrating node. Each
-unit has its gate on the node and both diffusions on its plate line, so a unit
-adds its channel to the node when its plate is low and only its overlap when
-the plate is high. Units of different plates cannot share a diffusion, so the
-row is cut into islands, one per group of units on one plate. The islands run
-from the row ends inwards: two dummies, half of bit 4, half of bit 3, half of
-bit 2, one unit of bit 1, the TRIMH unit, bit 0 in the middle, the TRIMQ
-element, and the same bits again in mirror order. Bit 0 sits on the row
-centre, and every other bit has two islands at mirrored places, so each bit's
-centroid is the row centre. TRIMH and TRIMQ are single elements beside bit 0.
-Their islands are the same width, which keeps the bits centred.
+A trim array holds the nmos MOS capacitors of one integrating node. Each unit
+has its gate on the node and both diffusions on its plate line, so a unit adds
+its channel to the node when its plate is low and only its overlap when the
+plate is high. Units of different plates cannot share a diffusion, so the
+units sit in islands, one per group of neighbouring units on one plate.
+
+The catalogue's arrays are folded into five short rows inside one substrate
+ring. The middle row holds bit 0 on the array centre, TRIMH left and TRIMQ
+right of it, and one unit of bit 1 at each end. Bits 2 to 4 fill the two rows
+above in pairs mirrored about the centre column, with bit 2 on the column, and
+the two rows below repeat them in mirror order, so every bit has its centroid
+on the array centre in both directions (``trimarray_p``, top row first, ``d`` a
+dummy and ``|`` a diffusion break)::
+
+    d | 4 4 | 3 | 2 | 3 | 4 4 | d
+    d | 3 | 4 4 | 2 | 4 4 | 3 | d
+    d | 1 | H | 0 | Q | 1 | d
+    d | 3 | 4 4 | 2 | 4 4 | 3 | d
+    d | 4 4 | 3 | 2 | 3 | 4 4 | d
+
+The middle row is shorter, so its breaks are widened to the other rows'
+length. Every row ends on a dummy unit at each end, with gate and plates on
+VSS. The unit gates of a row join a poly strap 0.07 um from the diffusion, two
+facing rows share one strap, and each strap has one contact under a Metal2
+spine on the node side. A Metal1 strap would need a poly pad and a contact on
+every gate, and that field poly costs the node more than the strap saves. The
+plate lines leave on the other side. ``trimarray_q`` is the mirror image, with
+the node on the left and the held-off twins of TRIMH and TRIMQ on one VDD
+column.
 
 The units are 0.15 um wide (from ``duclay.sizing``), narrower than the 0.3 um
 that a contact needs, so each diffusion is widened to a 0.3 um pad around its
 contact and the gate keeps ``Cnt_c`` + ``Gat_d`` (0.14 um) from the contact.
-A 0.4 um unit then takes 0.84 um of row. The 0.24 um TRIMQ element takes
-0.19 um from contact to gate, so that its plate strap clears its gate stub.
-The gates are contacted below the row and reach the node track on Metal2, and
-the plate straps rise to one Metal2 track per plate line above it. The two
-dummy islands have their gates and plates on VSS. The VSS track that holds the
-dummy gates lies under the node track and stops at the dummy islands, each
-piece strapped to the nearer side of the ring. Run along the whole row, it sat
-beside the node track and gave the row's node 16.7 fF of wiring; cut back to
-the ends, 9.8 fF (``signoff extract`` of the row alone, 2026-12-21).
 
-.. list-table:: Catalogued trim arrays
+.. list-table:: Catalogued trim arrays (``signoff run signoff/primitives.toml`` and ``make twin-caps``, 2026-12-21)
    :header-rows: 1
 
    * - Cell
-     - Node
-     - Plates
+     - Node, plates
+     - Size
+     - Node wiring
    * - ``trimarray_p``
-     - INTP
-     - PLP0 to PLP4, PLPH (TRIMH unit), PLPQ (TRIMQ element)
+     - INTP; PLP0 to PLP4, PLPH (TRIMH unit), PLPQ (TRIMQ element)
+     - 14.01 um by 12.30 um
+     - 5.25 fF
    * - ``trimarray_q``
-     - INTQ
-     - PLQ0 to PLQ4, and VDD for the held-off twins of TRIMH and TRIMQ
+     - INTQ; PLQ0 to PLQ4, and VDD for the held-off twins of TRIMH and TRIMQ
+     - 13.62 um by 12.30 um
+     - 5.25 fF
+   * - ``trimarray_p_w0p3l0p3``
+     - as ``trimarray_p``, with 0.3 by 0.3 um units and a 0.3 by 0.19 um TRIMQ
+       element
+     - 12.84 um by 13.05 um
+     - 4.95 fF
 
-The intent file gives each bit as a ``common_centroid`` group with the row
-centre, and ``duclay.check`` holds the centroid of its units to that centre
-within the 5 nm grid. Each row is 41.31 um long on the sizing of this commit.
+Of the 5.25 fF on INTP, 4.14 fF goes to VSS and 1.11 fF to the plate lines,
+most of it the edges of the poly straps and the gate end caps. The node's
+share of the capacitance budget is 4 fF, so the array alone is over it. Three
+and seven rows came to 6.40 and 6.47 fF.
+
+The intent file gives each bit as a ``common_centroid`` group with the array
+centre in x and y, and ``duclay.check`` holds the centroid of its units to that
+centre within the 5 nm grid in both directions. Two planted cases go with the
+folded array in ``tests/test_folded.py``: ``tests/faults/swap_trim_plates.py``
+swaps the plates of one bit-2 unit and one bit-3 unit, which LVS cannot see
+because the unit counts stay the same, and ``tests/faults/delete_row_dummy.py``
+cuts the gate of a row dummy. The own layout check catches both.
+
+The block still uses the earlier single row (``duclay.primitives.trim.TrimArray``)
+until the compact floorplan places the folded arrays beside the core. There
+the islands run from the row ends inwards: two dummies, half of bit 4, half of
+bit 3, half of bit 2, one unit of bit 1, the TRIMH unit, bit 0 in the middle,
+the TRIMQ element, and the same bits again in mirror order. The gates are
+contacted below the row and reach the node track on Metal2, and the plate straps
+rise to one Metal2 track per plate line above it. Its node carries 9.8 fF of
+wiring (``signoff extract`` of the row alone, 2026-12-21), and each row is
+41.31 um long.
 
 Gate strips
 -----------

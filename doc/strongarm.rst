@@ -97,13 +97,15 @@ the Q-side devices right of it. From the bottom up it holds:
 
 Metal3 columns join the groups, each mirrored about the axis. INTP runs from
 the pair's drain tracks to the sources of M3 and the drain of M9, OUTN from the
-drains of M3 and M5 to the drain of M7, TAIL from the tail's drains to the
-pair's Metal4 source strap beside the axis, and CLK from the tail gates to the
-precharge gates just outside the pair.
+drains of M3 and M5 to the drain of M7, and TAIL from the tail's drains to the
+pair's Metal4 source strap, one column out from the axis. OUTN starts above
+the pair, so its column keeps one free column between it and INTP. CLK is one
+Metal3 spine on the axis, from the tail's gate track to the precharge rows,
+whose left and right CLK tracks a short Metal2 bridge joins across the axis.
+The axis lies between two tracks of the Metal3 grid, so klayout.db draws the
+spine and its vias.
 
-An input pair wider than the tail row puts the CLK columns beyond the ends of
-the tail's CLK track, and the track is then carried out to them on Metal2. The
-catalogue cell ``strongarm_core_pair20`` is built at such a sizing (the pair,
+The catalogue cell ``strongarm_core_pair20`` is built at such a sizing (the pair,
 tail and latch of the study candidate ``extracted_pair16_tail16_latch3``), so
 that ``signoff/primitives.toml`` signs off a second core size.
 
@@ -114,9 +116,8 @@ unequal lengths and gave INTP 0.9 % more capacitance than INTQ. The TAIL
 columns therefore sit next to the axis, each of the pair's Metal3 connectors
 spans the tracks of its own net and its twin's so that the two are mirror
 images, and the tail row is turned so that its VSS track, not CLK, lies under
-the pair's bottom gate tracks. With the last change CLK couples 1.49 fF to INP
-and 1.48 fF to INN, where before it was 1.78 fF and 1.48 fF. The sources and dummy gates go out to the rings on
-Metal2. The ports are labelled on Metal3 (CLK, INP, INN, INTP, INTQ, OUTP,
+the pair's bottom gate tracks. The sources and dummy gates go out to the rings
+on Metal2. The ports are labelled on Metal3 (CLK, INP, INN, INTP, INTQ, OUTP,
 OUTN) and on the rings' Metal1 (VSS, VDD).
 
 The row dummies follow the architecture's rule (Capacitance budget): none of
@@ -136,7 +137,7 @@ ff_hot in the anatomy below).
 The cell report (``build/reports/strongarm_core.md``) names the placer of every
 row and route, and gives the wire length on each metal and the via counts of the
 twin nets INTP/INTQ and OUTN/OUTP, measured on the GDS by ``duclay.check``. On
-the sizing of this commit the core is 11.67 um by 25.99 um (303.3 um2), and the
+the sizing of this commit the core is 11.67 um by 30.50 um (355.9 um2), and the
 twin nets agree on every layer. Most of the width is the tail row of 16 fingers
 of 0.375 um with its four dummies. The core is signed off as a cell of ``signoff/primitives.toml``, with
 DRC, LVS and extraction clean in the run of 2026-12-21.
@@ -157,6 +158,86 @@ DRC, LVS and extraction clean in the run of 2026-12-21.
 The split of the drain-to-gate coupling still follows the pair's point
 symmetry. INTP couples 0.92 fF to INP and 0.16 fF to INN, INTQ 0.98 fF to INN
 and 0.10 fF to INP, so the totals agree but the two sides differ by 0.06 fF.
+
+Budget nets of the cells
+------------------------
+
+``make twin-caps`` prints, after the sign-off, the extracted capacitance of
+every net of the capacitance budget in the core, in each folded trim array and
+in the block, each against its wiring share (the wiring targets of
+``duclay.sizing``), and names the nets that are over. The figures count every
+capacitor of the net, its coupling to other nets included. A net over its
+share is reported and does not stop the run. A missing extraction, a missing
+budget net or an unreadable capacitor line stops it with exit 2.
+
+.. list-table:: Budget nets on each cell's own extraction, in fF (``signoff run signoff/primitives.toml`` and ``make twin-caps``, 2026-12-21)
+   :header-rows: 1
+
+   * - Cell
+     - INTP, INTQ
+     - OUTP, OUTN
+     - CLK
+   * - share
+     - 4.0
+     - 2.5
+     - 5.0
+   * - ``strongarm_core``
+     - 10.59, 10.57
+     - 10.05, 10.04
+     - 11.32
+   * - ``trimarray_p``, ``trimarray_q``
+     - 5.25, 5.25
+     -
+     -
+
+Every net is over its share. The core was rerouted for the budget in steps,
+each measured by ``signoff extract`` of the core alone (2026-12-21):
+
+.. list-table:: Core wiring after each step, in fF
+   :header-rows: 1
+
+   * - Step
+     - INTP
+     - OUTN
+     - CLK
+     - TAIL
+   * - row dummies off the budget nets, at the chosen sizing
+     - 15.53
+     - 12.32
+     - 17.45
+     - 14.98
+   * - CLK as one spine on the axis instead of two columns outside the pair
+     - 15.70
+     - 12.50
+     - 13.94
+     - 16.08
+   * - one free column between INTP and OUTN
+     - 14.48
+     - 11.27
+     - 13.91
+     - 16.08
+   * - the pair's tracks DA, S and DB a track apart, and each strap only up
+       to its own track
+     - 11.38
+     - 11.02
+     - 14.09
+     - 14.68
+   * - a free track between source and drain in M3 to M10, and between the
+       off rail and CLK in the tail and precharge rows
+     - 10.59
+     - 10.04
+     - 11.32
+     - 14.68
+
+Before the steps, a third of INTP's wiring was coupling to TAIL, INTQ and
+OUTN, each about 3.7 fF, and two thirds of CLK's went to the rails. What is
+left on INTP is 3.3 fF to TAIL, 2.1 fF to VSS, 1.8 fF to OUTN and 1.3 fF to
+INP, and OUTN keeps 3.1 fF to VDD and 2.3 fF to OUTP. We expect most of the
+TAIL coupling in the pair's alternating source and drain straps and most of
+the OUTP coupling in the cross wires, but the split by layer was not
+extracted. The steps made the core 4.5 um taller (30.50 um), and
+the block with this core is in Results below. The core's nets stay on
+signoff/pending through the energy row, whose reason gives these figures.
 
 Block layout
 ------------
@@ -184,8 +265,8 @@ LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
 schematic with the dummy fingers of the core rows (finding A4).
 ``signoff/strongarm.toml`` points at the GDS, that schematic and the LEF
 (``build/lef/strongarm.lef``, written by ``duclay.lef`` from the GDS), and
-every bench simulates the extraction. The block is 99.81 um by 50.31 um
-(5021 um2) at the chosen sizing. Each trim row is 41.3 um long, so the rows, not the core, set the
+every bench simulates the extraction. The block is 5472 um2 at the chosen
+sizing with the rerouted core. Each trim row is 41.3 um long, so the rows, not the core, set the
 width (finding A5). The five planted cases of the own layout check (a dummy
 deleted, a ring opened, two input-pair fingers swapped, a dummy gate and a
 finger's outer diffusion left floating) are faults of the same configuration.
@@ -205,9 +286,9 @@ below). Before the trim rows' off track was cut back to the dummy islands
 (section Trim array of the primitives document), each node carried 31.8 fF.
 At the chosen sizing, with the taller core of two-finger pair units and
 dummies across breaks, ``make twin-caps`` after the sign-off run of
-2026-12-21 gives 26.8 fF on each integrating node and 15.5 fF on each output,
-of which the core's own extraction holds 15.5 fF and 12.3 fF; the split was
-not taken further.
+2026-12-21 gave 26.8 fF on each integrating node and 15.5 fF on each output,
+of which the core's own extraction held 15.5 fF and 12.3 fF. With the
+rerouted core the block carries 21.9 fF and 13.1 fF (Results below).
 
 With the first sizing, whose precharge devices were 0.5 um, the extracted
 block's untrimmed trip point moved 3.0 mV with the last decision (-1.11 mV
@@ -376,13 +457,12 @@ Results
 -------
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
-(capacitance only), 2026-12-21, at the chosen sizing of the table above, on the
-layout that the generators draw at that sizing, with the row dummies off the
-budget's nets. The layout is the first block's, redrawn at the new sizes, not
-yet the one for the capacitance budget: each integrating node carries 26.8 fF
-of wiring and each output 15.5 fF (``make twin-caps`` after that run), against
-the budget's 4 fF and 2.5 fF. The spec part of the sign-off took 956 s on eight
-cores that other runs shared. DRC, LVS, extraction, LEF and the five planted
+(capacitance only), 2026-12-21, at the chosen sizing of the table above, with
+the rerouted core (section Budget nets of the cells) and the row dummies off
+the budget's nets. The block still places the single-row trim arrays of the
+first layout, so each integrating node carries 21.9 fF of wiring, each output
+13.1 fF and CLK 11.4 fF (``make twin-caps`` after that run), against the
+budget's 4, 2.5 and 5 fF. DRC, LVS, extraction, LEF and the five planted
 faults passed.
 
 .. list-table::
@@ -392,27 +472,27 @@ faults passed.
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 7.24 mV
+     - 7.57 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 7.73 mV
+     - 7.54 mV
      - at most 10 mV
    * - trim_range
-     - 27.9 mV at sf_cold; refused at tt, ss_hot, ss_cold and fs_cold for
+     - 29.4 mV at sf_cold; refused at ss_hot, ss_cold and fs_cold for
        hysteresis
      - at least 40 mV
    * - decision_time
-     - 1107 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
+     - 1053 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
        sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 330.0 fJ
+     - 318.9 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - at most 10.7 mV at the three corners with trim figures
+     - at most 10.9 mV at the four corners with trim figures
      - at most 50 mV
    * - area (stretch)
-     - 5021 um2
+     - 5472 um2
      - at most 250 um2
 
 .. list-table:: Per corner, same run
@@ -426,68 +506,74 @@ faults passed.
      - Energy
      - Unfinished trials, trim and decision
    * - tt
-     - refused
-     - refused
-     - 0.812, 1.094 mV
-     - 1107 ps
-     - 255.2 fJ
-     - none, 10
+     - 2.87 mV
+     - 43.0 mV
+     - hysteresis 0.094 mV
+     - 1053 ps
+     - 247.6 fJ
+     - 14, 7
    * - ss_hot
      - refused
      - refused
-     - 0.316, 0.878 mV
+     - 0.415, 1.024 mV
      - none
-     - 205.4 fJ
+     - 199.1 fJ
      - none, none
    * - ss_cold
      - refused
      - refused
-     - 0.048, 0.751 mV
+     - 0.264, 0.732 mV
      - none
      - Q did not follow
      - none, none
    * - ff_hot
-     - 4.40 mV
-     - 65.9 mV
-     - hysteresis 0.047 mV
-     - 696 ps
-     - 330.0 fJ
+     - 4.42 mV
+     - 66.2 mV
+     - hysteresis 0
+     - 673 ps
+     - 318.9 fJ
      - 0, 0
    * - ff_cold
-     - 3.33 mV
-     - 49.9 mV
+     - 3.37 mV
+     - 50.6 mV
      - hysteresis 0
-     - 739 ps
-     - 312.7 fJ
+     - 714 ps
+     - 302.8 fJ
      - 0, 0
    * - sf_cold
-     - 1.86 mV
-     - 27.9 mV
-     - hysteresis 0.141 mV
+     - 1.96 mV
+     - 29.4 mV
+     - hysteresis 0.047 mV
      - none
-     - 202.2 fJ
-     - 21, none
+     - 195.8 fJ
+     - 20, none
    * - fs_cold
      - refused
      - refused
-     - 0.372, 1.169 mV
+     - 0.621, 1.137 mV
      - none
-     - 206.7 fJ
+     - 200.9 fJ
      - none, none
 
+The same sizing on the unrouted core of the first layout (26.8 fF on each
+integrating node, 15.5 fF on each output, run of the same day) gave 330.0 fJ at
+ff_hot, 1107 ps at tt and no trim figure at tt. The rerouted core takes 4.9 fF
+off each node and 2.4 fF off each output, which brings the tt range to
+43.0 mV and the energy at ff_hot down by 11 fJ.
+
 Against the former sizing on the first layout (below), the narrower units and
-leaner devices raise the range where the bench gives it (65.9 against 41.9 mV
-at ff_hot, 27.9 against 18.1 mV at sf_cold) and take 105 fJ off the energy at
-ff_hot, while the offset sigma rises from 5.83 to 7.24 mV with the smaller
+leaner devices raise the range where the bench gives it (66.2 against 41.9 mV
+at ff_hot, 29.4 against 18.1 mV at sf_cold) and take 116 fJ off the energy at
+ff_hot, while the offset sigma rises from 5.83 to 7.57 mV with the smaller
 pair. The lean devices do not drive this layout's wiring: the decision at tt
-takes 1107 ps against 772 ps, and at tt, ss_hot, ss_cold and fs_cold the
-untrimmed trip point depends on the last decision by 0.28 to 0.80 mV, over the
-0.2 mV that the trim bench allows. The first layout showed the same with
-0.5 um precharge devices, which did not bring its wired nodes back to VDD
-within the low half of the clock (Block layout above); that this is the cause
-here was not measured. The sizing was chosen for the budget's wiring, on which
-the schematic holds trim range, energy and offset (document Sizing against the
-capacitance budget), so the rows wait for the layout of the next issues.
+takes 1053 ps against 772 ps, and at ss_hot, ss_cold and fs_cold the untrimmed
+trip point depends on the last decision by 0.47 to 0.61 mV, over the 0.2 mV
+that the trim bench allows. The first layout showed the same with 0.5 um
+precharge devices, which did not bring its wired nodes back to VDD within the
+low half of the clock (Block layout above); that this is the cause here was
+not measured. The sizing was chosen for the budget's wiring, on which the
+schematic holds trim range, energy and offset (document Sizing against the
+capacitance budget), so the rows wait for the compact floorplan.
 
 Results of the former sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,7 +21,8 @@ from .primitives.xcpair import CrossCoupledError, CrossCoupledPair
 from .blocks.core import CoreError, StrongArmCore
 from .blocks.strongarm import BlockError, StrongArmBlock
 from .primitives.logic import LogicError, SRLatch, TrimDrivers
-from .primitives.trim import TrimArray, TrimError
+from .primitives.folded import FoldedTrimArray
+from .primitives.trim import TrimError
 from .sizing import SizingError
 
 
@@ -33,7 +34,7 @@ class BuildError(ValueError):
 KEYS = {
     "pair": (("width", "length", "fingers"), ()),
     "core": ((), ("target",)),
-    "trim": (("node", "plates", "half", "quarter"), ()),
+    "trim": (("node", "plates", "half", "quarter"), ("unit", "fine", "rows", "side")),
     "latch": ((), ()),
     "drivers": ((), ()),
     "xcpair": (("device", "width", "length", "fingers"), ()),
@@ -79,10 +80,15 @@ def primitive(kit, entry):
         target = sizing.target_from(entry.get("target", {}), entry["cell"])
         return StrongArmCore(kit, entry["cell"], sizing.size(kit, target))
     if kind == "trim":
-        chosen = sizing.size(kit)
-        size = lambda device: (device.width, device.length)
-        return TrimArray(kit, entry["cell"], size(chosen.unit), size(chosen.fine), node=entry["node"],
-                         plates=entry["plates"], half=entry["half"], quarter=entry["quarter"])
+        if "unit" in entry and "fine" in entry:
+            unit, fine = entry["unit"], entry["fine"]
+        else:
+            chosen = sizing.size(kit)
+            unit = entry.get("unit", (chosen.unit.width, chosen.unit.length))
+            fine = entry.get("fine", (chosen.fine.width, chosen.fine.length))
+        return FoldedTrimArray(kit, entry["cell"], unit, fine, rows=entry.get("rows", 5),
+                               node=entry["node"], plates=entry["plates"], half=entry["half"],
+                               quarter=entry["quarter"], side=entry.get("side", "right"))
     if kind == "latch":
         return SRLatch(kit, entry["cell"], sizing.size(kit))
     if kind == "drivers":

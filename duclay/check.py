@@ -352,13 +352,17 @@ def check_pairs(fingers, intent):
                     failures.append(f"{pair['name']}: no finger of {letter} found")
                     continue
                 centres[letter] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
-            if "centre_x_um" in pair:
-                # a group of units, such as a trim bit, centred on its row
-                centre = _um(pair["centre_x_um"])
-                for letter, (x, _) in centres.items():
-                    if abs(x - centre) > TOLERANCE_NM:
-                        failures.append(f"{pair['name']}: centroid at {x / 1000:.4f} um, more than the grid "
-                                        f"from the row centre at {centre / 1000:.4f} um")
+            if "centre_x_um" in pair or "centre_y_um" in pair:
+                # a group of units, such as a trim bit, centred on its row or on a folded array
+                for axis, key, where in ((0, "centre_x_um", "row centre at"), (1, "centre_y_um", "array centre at y")):
+                    if key not in pair:
+                        continue
+                    centre = _um(pair[key])
+                    for letter, point in centres.items():
+                        if abs(point[axis] - centre) > TOLERANCE_NM:
+                            at = "" if axis == 0 else "y "
+                            failures.append(f"{pair['name']}: centroid at {at}{point[axis] / 1000:.4f} um, more than "
+                                            f"the grid from the {where} {centre / 1000:.4f} um")
             elif len(centres) == 2:
                 (a, b) = centres.values()
                 if abs(a[0] - b[0]) > TOLERANCE_NM or abs(a[1] - b[1]) > TOLERANCE_NM:

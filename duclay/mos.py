@@ -94,7 +94,7 @@ class Row:
 
     def __init__(self, kit, kind, width, length, pattern, devices, off_net,
                  end_dummies=2, max_fingers=None, body=None, pitch_multiple=1, min_pitches=0, narrow=False,
-                 dummy_nets=None):
+                 dummy_nets=None, track_order=None, gate_order=None):
         self.kit = kit
         self.kind = kind
         self.model = kit.device(kind)
@@ -115,6 +115,8 @@ class Row:
             raise RowError(f"a row spans a whole multiple of placement pitches, not {pitch_multiple}")
         self.pitch_multiple = int(pitch_multiple)
         self.min_pitches = int(min_pitches)
+        self.track_order = list(track_order or [])
+        self.gate_order = list(gate_order or [])
         self._check(max_fingers)
         self.fingers = self._resolve()
         if dummy_nets is not None:
@@ -326,12 +328,16 @@ class Row:
         low, high = (min(active_bottom, pads[0]), max(active_top, pads[1]))
 
         sd_nets = self.source_drain_nets()
+        if self.track_order:
+            # an empty name in the order leaves a track free, to keep two nets apart
+            rest = [net for net in sd_nets if net not in self.track_order]
+            sd_nets = [net for net in self.track_order if net in sd_nets or not net] + rest
         centre = (active_bottom + active_top) / 2
         first = round(centre / p.track - 0.5 - (len(sd_nets) - 1) / 2)
         via_reach = p.via // 2 + p.via_endcap
         while self.track_y(first) - via_reach < _half_up(p.metal1_space):
             first += 1
-        sd_tracks = {net: first + k for k, net in enumerate(sd_nets)}
+        sd_tracks = {net: first + k for k, net in enumerate(sd_nets) if net}
         strap_bottom = min(low, self.track_y(first) - via_reach)
         strap_top = max(high, self.track_y(first + len(sd_nets) - 1) + via_reach)
 
@@ -342,8 +348,12 @@ class Row:
         gate_first = first + len(sd_nets)
         while self.track_y(gate_first) < lowest:
             gate_first += 1
-        gate_tracks = {net: gate_first + k for k, net in enumerate(self.gate_nets())}
-        top_index = gate_first + len(gate_tracks)
+        gate_nets = self.gate_nets()
+        if self.gate_order:
+            rest = [net for net in gate_nets if net not in self.gate_order]
+            gate_nets = [net for net in self.gate_order if net in gate_nets or not net] + rest
+        gate_tracks = {net: gate_first + k for k, net in enumerate(gate_nets) if net}
+        top_index = gate_first + len(gate_nets)
         height = (top_index + 1) * p.track
         return {
             "active": (active_bottom, active_top),
@@ -399,13 +409,24 @@ class Row:
         stack = rows * p.contact + (rows - 1) * p.contact_space
         contact_start = kit.snap_down(pad_bottom + (contacted - stack) // 2)
         half_strap = p.strap // 2
+        strap_min = kit.snap_up(math.ceil(p.metal1_area * 1e6 / p.strap))
         self.straps = []
         for i, net in enumerate(self.diffusion_nets()):
             x = self.diffusion_x(i)
             for r in range(rows):
                 y = contact_start + r * (p.contact + p.contact_space)
                 shape("Cont", db.Box(x - p.contact // 2, y, x + p.contact // 2, y + p.contact))
-            box = db.Box(x - half_strap, strap_bottom, x + half_strap, strap_top)
+            # each strap reaches its own track only, so straps of different nets run side by side
+            # over the diffusion and not along the whole stack of tracks
+            track = self.track_y(plan["sd_tracks"][net])
+            via_reach = p.via // 2 + p.via_endcap
+            own_bottom = min(pad_bottom + p.active_contact - p.metal1_endcap, track - via_reach)
+            own_top = max(pad_top - p.active_contact + p.metal1_endcap, track + via_reach)
+            lower, upper = max(strap_bottom, own_bottom), min(strap_top, own_top)
+            # grow a short strap to the Metal1 area rule, within the span the tracks allow
+            upper = min(strap_top, max(upper, lower + strap_min))
+            lower = max(strap_bottom, min(lower, upper - strap_min))
+            box = db.Box(x - half_strap, lower, x + half_strap, upper)
             shape("Metal1", box)
             self.straps.append((net, box))
             shape("Via1", self._via(x, self.track_y(plan["sd_tracks"][net])))

@@ -1,4 +1,4 @@
-"""Wiring capacitance of the twin nets, read from the netlists that sign-off extracted."""
+"""Wiring capacitance of the twin nets and the budget nets, read from the netlists that sign-off extracted."""
 
 import argparse
 import json
@@ -6,8 +6,16 @@ import re
 import sys
 from pathlib import Path
 
+from . import sizing
+
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([afpnum]?)(?:[fF])?$")
+
+# Budget nets with their share's field in sizing.Target, and the cells held to the budget
+SHARES = {"INTP": "wiring_node_ff", "INTQ": "wiring_node_ff", "OUTP": "wiring_output_ff",
+          "OUTN": "wiring_output_ff", "CLK": "wiring_clock_ff"}
+BUDGET = {"strongarm_core": tuple(SHARES), "trimarray_p": ("INTP",), "trimarray_q": ("INTQ",),
+          "strongarm": tuple(SHARES)}
 
 
 class TwinCapError(ValueError):
@@ -66,6 +74,30 @@ def report(path, twins):
     return rows
 
 
+def shares():
+    """Wiring share of each budget net in fF."""
+    target = sizing.Target()
+    return {net: getattr(target, name) for net, name in SHARES.items()}
+
+
+def budget(path, nets):
+    """Rows of net, extracted C, share and margin in fF, and whether the net is over its share."""
+    totals = capacitances(path)
+    missing = [net for net in nets if net not in totals]
+    if missing:
+        raise TwinCapError(f"{path}: no capacitance on {', '.join(missing)}, which the cell must carry")
+    allowed = shares()
+    return [(net, totals[net], allowed[net], allowed[net] - totals[net], totals[net] > allowed[net])
+            for net in nets]
+
+
+def find(name, folders):
+    for folder in folders:
+        if (folder / f"{name}.spice").is_file():
+            return folder / f"{name}.spice"
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlists", type=Path, nargs="+",
@@ -87,13 +119,37 @@ def main(argv=None):
             raise TwinCapError(f"{args.intent}: no cell declares twin nets")
         print("| Cell | Nets | C (fF) | Difference |")
         print("|---|---|---|---|")
+        searched = ", ".join(str(folder) for folder in args.netlists)
         for name, twins in cells:
-            found = [folder / f"{name}.spice" for folder in args.netlists if (folder / f"{name}.spice").is_file()]
-            if not found:
+            path = find(name, args.netlists)
+            if path is None:
                 raise TwinCapError(f"{name}: declares twin nets but no folder holds its extracted netlist "
-                                   f"({', '.join(str(folder) for folder in args.netlists)})")
-            for first, second, a, b, difference in report(found[0], twins):
+                                   f"({searched})")
+            for first, second, a, b, difference in report(path, twins):
                 print(f"| {name} | {first} / {second} | {a:.3f} / {b:.3f} | {difference:.1f} % |")
+
+        # budget cells, all read before their table is printed
+        tables = []
+        for name, nets in BUDGET.items():
+            path = find(name, args.netlists)
+            if path is None:
+                raise TwinCapError(f"{name} is held to the capacitance budget, but no folder holds its "
+                                   f"extracted netlist ({searched})")
+            tables.append((name, budget(path, nets)))
+        print()
+        print("| Cell | Net | C (fF) | Share (fF) | Margin (fF) | Over |")
+        print("|---|---|---|---|---|---|")
+        for name, rows in tables:
+            for net, extracted, share, margin, over in rows:
+                flag = "over" if over else ""
+                print(f"| {name} | {net} | {extracted:.3f} | {share:.3f} | {margin:.3f} | {flag} |")
+        print()
+        for name, rows in tables:
+            over = [row[0] for row in rows if row[4]]
+            if over:
+                print(f"{name}: over the share on {', '.join(over)}")
+            else:
+                print(f"{name}: no net over its share")
     except (TwinCapError, json.JSONDecodeError) as error:
         print(f"duclay.twincap: {error}", file=sys.stderr)
         return 2

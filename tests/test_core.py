@@ -1,6 +1,8 @@
 import json
 from dataclasses import replace
 
+import klayout.db as db
+
 import pytest
 
 from duclay import build, catalog, check, sizing
@@ -154,3 +156,25 @@ def test_narrowest_latch_still_holds_the_columns(kit, tmp_path):
     build.write_cell(kit, core, "strongarm_core", tmp_path, {"cell": "strongarm_core", "kind": "core"})
     results = check.check_cell(tmp_path / "gds" / "strongarm_core.gds", tmp_path / "intent" / "strongarm_core.json", kit)
     assert results == {rule: [] for rule in check.RULES}
+
+
+def test_clk_is_one_spine_on_the_axis(kit, core):
+    layout, cell = check.read_gds(core / "gds" / "strongarm_core.gds")
+    report = json.loads((core / "reports" / "strongarm_core.json").read_text())
+    axis = round(json.loads((core / "intent" / "strongarm_core.json").read_text())["axis_um"][0] * 1000)
+    metal3 = layout.layer(*kit.layer("Metal3"))
+    clk = [port for port in report["ports"] if port["net"] == "CLK"]
+    assert clk
+    # every Metal3 shape that crosses the tail's and the precharge rows' CLK tracks is the spine
+    spine = [shape.bbox() for shape in cell.each_shape(metal3) if shape.bbox().left < axis < shape.bbox().right]
+    assert len(spine) == 1 and spine[0].center().x == axis
+    assert spine[0].height() > 15000
+
+
+def test_outputs_keep_a_column_from_the_integrating_nodes(kit):
+    core = StrongArmCore(kit, "strongarm_core", sizing.size(kit))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core.build(layout)
+    pitch = core.assembly.grids.metal["Metal3"].pitch
+    assert core.routes["INTP"][0] - core.routes["OUTN"][0] == 2 * pitch

@@ -212,3 +212,36 @@ def test_narrow_finger_pitch_and_pads(kit):
     contacts = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer("Cont")))) & activ
     assert contacts.count() == 3
     assert row.instances()[0]["width"] == 0.3  # two fingers of 0.15 um
+
+
+# track order and straps
+
+def spaced_pair_row(kit):
+    row = Row(kit, "nmos", 1.0, 0.13, "ddAABBBBAAdd", {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")},
+              off_net="VSS", track_order=["DA", "", "S", "", "DB"])
+    layout = db.Layout()
+    layout.dbu = 0.001
+    row.draw(layout, "row")
+    return row
+
+
+def test_track_order_leaves_a_free_track(kit):
+    row = spaced_pair_row(kit)
+    tracks = row.plan["sd_tracks"]
+    assert tracks["S"] - tracks["DA"] == 2 and tracks["DB"] - tracks["S"] == 2
+
+
+def test_each_strap_reaches_its_own_track_only(kit):
+    row = spaced_pair_row(kit)
+    area = kit.rule("M1_d") * 1e6
+    reach = kit.nm("V1_a") // 2 + kit.nm("V1_c1")
+    low, high = row.plan["pads"]
+    y = {net: row.track_y(index) for net, index in row.plan["sd_tracks"].items()}
+    for net, box in row.straps:
+        assert box.width() * box.height() >= area
+        assert box.bottom >= min(low, y[net] - reach) - 1 and box.top <= max(high, y[net] + reach) + 1, net
+    # DA's track lies over the diffusion and DB's above it, so DA's straps stop short of DB's
+    # track (before, every strap spanned the whole stack of tracks)
+    assert y["DA"] < high < y["DB"]
+    for box in (box for strap, box in row.straps if strap == "DA"):
+        assert not box.overlaps(row.tracks["DB"][0])

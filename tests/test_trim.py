@@ -4,7 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from duclay import build, check
+from duclay import build, catalog, check
 from duclay.primitives.trim import TrimArray, TrimError, island_order
 
 UNIT, FINE = (0.15, 0.4), (0.15, 0.24)
@@ -65,14 +65,13 @@ def test_off_island_inside_the_row_is_refused(kit):
         trim.draw(db.Layout())
 
 
+# the catalogue's trim arrays are folded (tests/test_folded.py); these hold them as built here
 @pytest.fixture(scope="module")
 def built(kit, tmp_path_factory):
     out = tmp_path_factory.mktemp("trim")
-    for entry in ({"cell": "trimarray_p", "kind": "trim", "node": "INTP", "plates": [f"PLP{b}" for b in range(5)],
-                   "half": "PLPH", "quarter": "PLPQ"},
-                  {"cell": "trimarray_q", "kind": "trim", "node": "INTQ", "plates": [f"PLQ{b}" for b in range(5)],
-                   "half": "VDD", "quarter": "VDD"}):
-        build.build_cell(kit, entry, out)
+    for entry in catalog.PRIMITIVES:
+        if entry["cell"] in ("trimarray_p", "trimarray_q"):
+            build.build_cell(kit, entry, out)
     return out
 
 
@@ -82,7 +81,7 @@ def test_schematic(built):
     assert "XMC4 PLQ4 INTQ PLQ4 VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=16" in lines
     assert "XMCH VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.42u ng=1" in lines
     assert "XMCQ VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.25u ng=1" in lines
-    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=4" in lines
+    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=10" in lines
 
 
 def test_gates_where_the_intent_says(built, kit):
@@ -90,12 +89,12 @@ def test_gates_where_the_intent_says(built, kit):
     layout.read(str(built / "gds" / "trimarray_p.gds"))
     top = layout.top_cell()
     region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
-    gates = sorted(round(p.bbox().center().x) for p in (region("GatPoly") & region("Activ")).merged().each())
-    assert len(gates) == 31 + 2 + 4
+    gates = {(p.bbox().center().x, p.bbox().center().y) for p in (region("GatPoly") & region("Activ")).merged().each()}
+    assert len(gates) == 31 + 2 + 10
     intent = json.loads((built / "intent" / "trimarray_p.json").read_text())
-    declared = [round(f["x_um"] * 1000) for group in intent["pairs"] for f in group["fingers"]]
-    declared += [round(d["x_um"] * 1000) for d in intent["dummies"]]
-    assert set(declared) <= set(gates) and len(declared) == 35
+    declared = [(f["x_um"], f["y_um"]) for group in intent["pairs"] for f in group["fingers"]]
+    declared += [(d["x_um"], d["y_um"]) for d in intent["dummies"]]
+    assert {(round(x * 1000), round(y * 1000)) for x, y in declared} <= gates and len(declared) == 41
 
 
 def test_layout_check_passes(built, kit):

@@ -46,7 +46,7 @@ class StrongArmCore:
             self.tail = Row(kit, "nmos", tail, s.tail.length,
                             "dd" + "A" * s.tail.fingers + "B" * s.tail.fingers + "dd",
                             {"A": ("CLK", "VSS", "TAIL"), "B": ("CLK", "VSS", "TAIL")}, off_net="VSS",
-                            pitch_multiple=2, dummy_nets={"VSS", "TAIL"})
+                            pitch_multiple=2, dummy_nets={"VSS", "TAIL"}, gate_order=["VSS", "", "CLK"])
             self.pair = CommonCentroidPair(kit, f"{name}_pair", per_finger(s.pair, "input pair"), s.pair.length,
                                            s.pair.fingers, pitch_multiple=2)
             self.nmos = CrossCoupledPair(kit, f"{name}_xcn", "nmos", per_finger(s.latch_n, "M3/M4"),
@@ -66,12 +66,12 @@ class StrongArmCore:
             width = per_finger(out, "precharge")
             pattern = "d" + "A" * out.fingers + "B" * out.fingers + "d"
             return [Row(self.kit, "pmos", width, out.length, pattern, devices, off_net="VDD", end_dummies=1,
-                        dummy_nets={"VDD"})]
+                        dummy_nets={"VDD"}, track_order=["VDD", ""], gate_order=["VDD", "", "CLK"])]
         rows = []
         for letter, device in (("A", internal), ("B", out)):
             rows.append(Row(self.kit, "pmos", per_finger(device, "precharge"), device.length,
                             "d" + letter * device.fingers + "d", {letter: devices[letter]}, off_net="VDD",
-                            end_dummies=1, dummy_nets={"VDD"}))
+                            end_dummies=1, dummy_nets={"VDD"}, track_order=["VDD", ""], gate_order=["VDD", "", "CLK"]))
         return rows
 
     def build(self, layout):
@@ -223,7 +223,20 @@ class StrongArmCore:
             raise LayoutError(f"{self.name}: the input pair leaves no two Metal3 columns between the cross wires "
                               "and its connectors")
         k_intp, k_outn = free[0], free[1]
-        k_clk = max(taken) + 1
+
+        # OUTN starts above the pair, so its column may pass the pair's connector columns.
+        # One free column between it and INTP takes a third of their coupling off.
+        def fits(x):
+            rows = [(self.nmos.row, self.nmos.half_width), (self.pmos.row, self.pmos.half_width)]
+            rows += [(row, row.cell_width) for row in self.precharge]
+            for row, width in rows:
+                box = row.tracks[row.off_net][0]
+                if not axis - width + box.left + metal2.reach <= x <= axis - width + box.right - metal2.reach:
+                    return False
+            return True
+
+        if fits(column(k_intp + 2)):
+            k_outn = k_intp + 2
 
         def precharge_track(net):
             for entry in precharge:
@@ -247,9 +260,10 @@ class StrongArmCore:
 
         # Tail drain up to the pair's source strap, next to the axis. A column beside the
         # pair's drain connectors would run along DA and DB for unequal lengths, because
-        # the pair is point-symmetric, and load INTP and INTQ unequally.
+        # the pair is point-symmetric, and load INTP and INTQ unequally. Column 0 on
+        # either side stays free for the CLK spine on the axis.
         y_tail_drain = tracks_of(tail, "TAIL")[0]
-        x_tail = column(0)
+        x_tail = column(1)
         m4 = grids.routing["m3m4"]
         for x in (x_tail, mirror(x_tail)):
             # the column ends on a Metal4 line, off the Metal2 tracks, so klayout.db draws it
@@ -276,31 +290,26 @@ class StrongArmCore:
             within(x_intp, entry["row"], entry["row"].cell_width, "INTP")
             within(x_outn, entry["row"], entry["row"].cell_width, "OUTN")
 
-        # CLK outside the pair, from the tail gates to the precharge gates
-        x_clk = column(k_clk)
+        # CLK as one spine on the axis, from the tail gates to the precharge gates
         y_clk_tail = tracks_of(tail, "CLK")[0]
-        y_clk_top = max(y for entry in precharge for y in tracks_of(entry["left"], "CLK"))
-        column_route(x_clk, y_clk_tail, y_clk_top, [y_clk_tail, y_clk_top])
-
-        def clk_jog(y, inner):
-            for at, end in ((x_clk, inner), (mirror(x_clk), mirror(inner))):
-                cell.route("m3m2", sorted([grid_point(m3, at, y), grid_point(m3, end, y)]))
-
-        # A pair wider than the tail puts the column beyond the ends of the tail's CLK
-        # track, so the track is carried out to the column on Metal2.
-        clk_left = min(int(x) for track in tail.pins.values() if track.netname == "CLK"
-                       for x, _ in track.bbox.tolist())
-        if x_clk - metal2.reach < clk_left:
-            clk_jog(y_clk_tail, column(index(clk_left + metal2.reach)))
+        clk_stops = [y_clk_tail]
         for entry in precharge:
             row = entry["row"]
-            inner = column(index(axis - row.cell_width + row.tracks["CLK"][0].left + metal2.reach))
             for y in tracks_of(entry["left"], "CLK"):
-                if y != y_clk_top:
-                    for at in (x_clk, mirror(x_clk)):
-                        cell.via("m3m2", grid_point(m3, at, y))
-                clk_jog(y, inner)
-        cell.note("Metal3 columns", LAYGO2, "INTP, OUTN, TAIL and CLK on the Metal3/Metal2 grid, mirrored about the axis")
+                # the two halves' tracks stop short of the axis, so a Metal2 bridge joins them
+                inner = axis - row.cell_width + row.tracks["CLK"][0].right
+                cell.shape("Metal2", db.Box(inner - metal2.reach, y - metal2.width // 2,
+                                            mirror(inner) + metal2.reach, y + metal2.width // 2))
+                clk_stops.append(y)
+        y_clk_top = max(clk_stops)
+        half_via = metal2.via // 2
+        cell.shape("Metal3", db.Box(axis - metal3.width // 2, y_clk_tail - metal3.reach,
+                                    axis + metal3.width // 2, y_clk_top + metal3.reach))
+        for y in clk_stops:
+            cell.shape("Via2", db.Box(axis - half_via, y - half_via, axis + half_via, y + half_via))
+        cell.note("CLK spine", KLAYOUT, "Metal3 on the axis, which lies between two tracks of the Metal3 grid")
+
+        cell.note("Metal3 columns", LAYGO2, "INTP and OUTN on the Metal3/Metal2 grid, mirrored about the axis")
 
         # ports
         pin = metal3.width // 2
@@ -316,7 +325,7 @@ class StrongArmCore:
         middle = (nmos["tracks"]["G"] + pmos["tracks"]["S"]) // 2
         for net, x in (("INTP", x_intp), ("INTQ", mirror(x_intp)), ("OUTN", x_outn), ("OUTP", mirror(x_outn))):
             label(net, "Metal3", x, middle)
-        label("CLK", "Metal3", x_clk, (y_clk_tail + y_clk_top) // 2)
+        label("CLK", "Metal3", axis, (y_clk_tail + y_clk_top) // 2)
         for net, ring in (("VSS", ring1), ("VDD", ring3)):
             side = ring["sides"][2]
             y = snap(side.center().y)

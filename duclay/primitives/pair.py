@@ -65,7 +65,8 @@ class CommonCentroidPair:
         devices = {"A": ("GA", "S", "DA"), "B": ("GB", "S", "DB")}
         try:
             self.row = Row(kit, "nmos", width, length, self.pattern, devices, off_net="VSS",
-                           end_dummies=end_dummies, pitch_multiple=pitch_multiple, dummy_nets={"S"})
+                           end_dummies=end_dummies, pitch_multiple=pitch_multiple, dummy_nets={"S"},
+                           track_order=["DA", "", "S", "", "DB"])
         except (RowError, KitError) as error:
             raise PairError(f"{name}: {error}") from None
 

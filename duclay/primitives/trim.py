@@ -51,6 +51,28 @@ class TrimRules:
         self.placement = kit.nm("Gat_a") + 2 * self.contact_gate + self.contact
 
 
+def plate_lines(name, bits, plates):
+    """One plate line a bit, PLP0 up by default."""
+    plates = list(plates) if plates is not None else [f"PLP{bit}" for bit in range(bits)]
+    if len(plates) != bits:
+        raise TrimError(f"{name}: {bits} bits need {bits} plate lines, not {len(plates)}")
+    return plates
+
+
+def unit_size(kit, rules, name, size, what):
+    """(width, length) in nm of a unit or fine element given as [width, length] in um."""
+    if isinstance(size, (str, bytes)) or not hasattr(size, "__len__") or len(size) != 2:
+        raise TrimError(f"{name}: the {what} size is a width and a length in um, not {size!r}")
+    width, length = (kit.to_nm(value, f"{what} size") for value in size)
+    if width < rules.min_width:
+        raise TrimError(f"{name}: {what} width {size[0]} um is below the kit minimum of "
+                        f"{rules.min_width / 1000:.3f} um")
+    if length < rules.min_length:
+        raise TrimError(f"{name}: {what} length {size[1]} um is below the kit minimum of "
+                        f"{rules.min_length / 1000:.3f} um")
+    return width, length
+
+
 class TrimArray:
     """One node's trim row: units with their gate on the node and both diffusions on their plate line."""
 
@@ -63,9 +85,7 @@ class TrimArray:
         self.name = name
         self.bits = int(bits)
         self.node = node
-        self.plates = list(plates) if plates is not None else [f"PLP{bit}" for bit in range(self.bits)]
-        if len(self.plates) != self.bits:
-            raise TrimError(f"{name}: {self.bits} bits need {self.bits} plate lines, not {len(self.plates)}")
+        self.plates = plate_lines(name, self.bits, plates)
         self.half, self.quarter = half, quarter
         self.rules = TrimRules(kit)
         try:
@@ -81,14 +101,7 @@ class TrimArray:
         self.islands = self._islands()
 
     def _size(self, size, what):
-        width, length = (self.kit.to_nm(value, f"{what} size") for value in size)
-        if width < self.rules.min_width:
-            raise TrimError(f"{self.name}: {what} width {size[0]} um is below the kit minimum of "
-                            f"{self.rules.min_width / 1000:.3f} um")
-        if length < self.rules.min_length:
-            raise TrimError(f"{self.name}: {what} length {size[1]} um is below the kit minimum of "
-                            f"{self.rules.min_length / 1000:.3f} um")
-        return width, length
+        return unit_size(self.kit, self.rules, self.name, size, what)
 
     def _islands(self):
         islands = []

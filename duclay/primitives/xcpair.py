@@ -71,7 +71,8 @@ class CrossCoupledPair:
         shared = {self.body} | ({"S"} if source_on_rail else set())
         try:
             self.row = Row(kit, device, width, length, self.pattern, {"A": ("G", "S", "D")},
-                           off_net=self.body, end_dummies=dummies, dummy_nets=shared)
+                           off_net=self.body, end_dummies=dummies, dummy_nets=shared,
+                           track_order=[self.body, "S", "", "D"])
         except (RowError, KitError) as error:
             raise CrossCoupledError(f"{name}: {error}") from None
         self.pattern = self.row.pattern

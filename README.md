@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`: dummies, guard rings, the finger pattern of every pair and the twin nets, on the GDS and the intent file), then the whole sign-off on every configuration, then prints the extracted capacitance of the twin nets (`make twin-caps`), then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
+`make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`: dummies, guard rings, the finger pattern of every pair and the twin nets, on the GDS and the intent file), then the whole sign-off on every configuration, then prints the extracted capacitance of the twin nets and of the capacitance budget's nets in the core, the trim arrays and the block against their shares (`make twin-caps`), then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
 A whole `.ci/run` on a clean clone of commit 17a3144, held to two cores with `taskset`, took 42.7 minutes and 78.5 CPU minutes, of which the block's sign-off took 36.7 minutes (2026-12-21). CI must end within 60 minutes on two cores.
 
@@ -43,7 +43,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `cmirror_1to2` | the same at 1:2, with 2 reference and 4 output fingers |
 | `nwring` | n-well guard ring around a pmos row |
 | `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring; the nmos pair's dummies sit across a diffusion break on VSS |
-| `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, one row of 0.15 um by 0.42 um nmos units each, every bit centred on the row, inside a substrate ring |
+| `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, 0.15 um by 0.42 um nmos units folded into five rows with their gates on poly straps, every bit centred on the array in both directions, inside a substrate ring; `trimarray_p_w0p3l0p3` is the same at 0.3 um by 0.3 um units |
 | `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips; fingers under 0.3 um on dogbone diffusion |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
 | `strongarm_core_pair20` | the same core with 20 um input devices (32 fingers of 0.625 um), a 2 x 8 um tail and 3 um latch devices, so that a pair wider than the tail row is signed off too |
