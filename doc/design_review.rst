@@ -416,9 +416,11 @@ Findings from our own runs
        99.81 um wide and 4735 um2 in area, against the 250 um2 of the area
        stretch row.
      - medium
-     - None yet. Folding each array into rows above and below the input
-       pair, with every bit still centred, is the next layout step.
-     - The area stretch row of ``signoff/strongarm.toml``.
+     - Each array is folded into five rows of about 8.4 um with every bit
+       centred in both directions, and the two arrays sit against the core.
+       The block is 41.50 um by 51.95 um, 2156 um2.
+     - The area stretch row of ``signoff/strongarm.toml``, which still
+       misses 250 um2; ``tests/test_folded.py`` for the folded pattern.
      - open
    * - A6
      - On the first extracted block the untrimmed trip point moved 3.0 mV

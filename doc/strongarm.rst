@@ -189,6 +189,10 @@ budget net or an unreadable capacitor line stops it with exit 2.
      - 5.25, 5.25
      -
      -
+   * - ``strongarm`` (the compact block, ``signoff run signoff/strongarm.toml``)
+     - 16.43, 16.41
+     - 13.12, 13.11
+     - 11.38
 
 Every net is over its share. The core was rerouted for the budget in steps,
 each measured by ``signoff extract`` of the core alone (2026-12-21):
@@ -235,41 +239,61 @@ left on INTP is 3.3 fF to TAIL, 2.1 fF to VSS, 1.8 fF to OUTN and 1.3 fF to
 INP, and OUTN keeps 3.1 fF to VDD and 2.3 fF to OUTP. We expect most of the
 TAIL coupling in the pair's alternating source and drain straps and most of
 the OUTP coupling in the cross wires, but the split by layer was not
-extracted. The steps made the core 4.5 um taller (30.50 um), and
-the block with this core is in Results below. The core's nets stay on
+extracted. The steps made the core 4.5 um taller (30.50 um). The block with
+this core is in Results below. The core's nets stay on
 signoff/pending through the energy row, whose reason gives these figures.
 
 Block layout
 ------------
 
-``duclay.blocks.strongarm`` builds the block from its parts. The core sits on
-the block axis. The INTP trim array lies left of it at the height of the input
-pair, and the INTQ array is its mirror image on the right, each in a substrate
-ring tied to the core's ring by Metal1. A Metal3 jog and a Metal4 strap, mirrored
-about the axis, join each array's node track to the core's INTP or INTQ column
-over the input pair. The plate drivers lie under the core, and a channel of
-Metal4 lines carries each plate line from its driver to a Metal3 column over its
-array. The SR latch lies over the core, turned upside down, so that its VDD
-strip meets the core's n-well ring, and Metal4 links mirrored about the axis
-take OUTN and OUTP up to its isolating inverters. The parts lose their own port
-labels, and the block labels its ports on metal in its top cell.
+``duclay.blocks.strongarm`` builds the block from its parts in named steps:
+the parts, their places, the array rings, the integrating nodes, the outputs,
+the plate lines, the supplies and the ports. The block is 41.50 um by 51.95 um
+(2156 um2), against 5472 um2 for the first floorplan with its 41 um trim rows::
 
-Two Metal3 links join the drivers' supply rails to the latch's, VDD left of the
-core and VSS right of it. The VSS link also lands on the INTQ array's ring or,
-where a wide core has pushed the arrays out, on the Metal1 bridge to it,
-because it is the only metal path between the core's VSS and the rest of the
-block. A core wider than the latch's rails moves both links out beside its
-first ring, and the rails are carried out to them on Metal2.
+     latch, upside down:  BQ  IS  L1 | L2  IR  BQB
+                            core n-well ring: M5/M6, M7 to M10
+                            nmos ring: M3/M4
+     INTP array (5 rows) | core ring: tail and pair | INTQ array (5 rows)
+     plate channel: PLP lines left of the axis, PLQ lines right
+     drivers: DQa DHa D4b D3a D2a D1a D0a | D0b D1b D2b D3b D4a
+
+The core sits on the block axis. The folded trim arrays sit against the core's
+first ring at the height of the input pair, the INTP array left with its node
+spine on the core side and the INTQ array right, its units the mirror images of
+the INTP array's. Each array's ring stands on the side and lines of the core's
+first ring, so the tail, the pair and both arrays lie in one tap rectangle,
+with the two shared bars left inside it. A short Metal3 jog and a Metal4 strap,
+mirrored about the axis, join each spine to the core's INTP or INTQ column.
+
+The plate drivers lie under the arrays, the PLP drivers under the INTP array
+and the PLQ drivers under the INTQ array, and a channel of Metal4 lines under
+each array takes each plate line to its column. The second inverter of bits 0
+to 3 is driven from PLP and that of bit 4 from PLQ, so those five plate lines
+still cross the axis inside the driver strip. The SR latch lies over the core,
+turned upside down so that its VDD strip meets the core's n-well ring, with
+the NOR latch on the axis, each isolating inverter beside it under its output
+and the output inverters at the ends. Metal4 links about 2 um long, mirrored
+about the axis, take OUTN and OUTP up to the isolating inverters. The parts
+lose their own port labels, and the block labels its ports on metal in its
+top cell. Metal3 links beside the block join the supply rails of the drivers,
+the core and the latch.
+
+Against the architecture's floorplan, two rules are not held yet. The core
+keeps its own three rings, so the nmos cross-coupled pair has a ring of its
+own and the substrate rectangle of the tail, pair and arrays keeps two inner
+bars. And the plate lines of the second inverters cross the axis inside the
+driver strip, as above.
 
 LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
-schematic with the dummy fingers of the core rows (finding A4).
-``signoff/strongarm.toml`` points at the GDS, that schematic and the LEF
-(``build/lef/strongarm.lef``, written by ``duclay.lef`` from the GDS), and
-every bench simulates the extraction. The block is 5472 um2 at the chosen
-sizing with the rerouted core. Each trim row is 41.3 um long, so the rows, not the core, set the
-width (finding A5). The five planted cases of the own layout check (a dummy
-deleted, a ring opened, two input-pair fingers swapped, a dummy gate and a
-finger's outer diffusion left floating) are faults of the same configuration.
+schematic with the dummy fingers of the core rows and the ten dummy units of
+each folded array (finding A4). ``signoff/strongarm.toml`` points at the GDS,
+that schematic and the LEF (``build/lef/strongarm.lef``, written by
+``duclay.lef`` from the GDS), and every bench simulates the extraction. The
+five planted cases of the own layout check (a dummy deleted, a ring opened,
+two input-pair fingers swapped, a dummy gate and a finger's outer diffusion
+left floating) are faults of the same configuration, and all five are caught
+on this block.
 
 The extraction is capacitance only. No resistance extraction of the block has
 been run: its benches take about an hour of CPU time on the capacitance-only
@@ -320,8 +344,9 @@ u = TRIM + 16, bit i of u puts the 2^i units of INTP on and the 2^i units of
 INTQ off, or the reverse. Every code therefore has 31 binary units on, and the
 difference between the nodes is 2u - 31 units, so one TRIM step is two units.
 At TRIM = 0 INTP carries one on unit more than INTQ, which puts the untrimmed
-trip point about half a step positive (2.45 mV at tt). Two dummy units close
-each row end.
+trip point about half a step positive (2.45 mV at tt). Each array is folded
+into five rows, each closed by a dummy unit at both ends (primitives document,
+Trim array).
 
 Each bit has two inverters in a chain. The first drives one plate line from the
 TRIM pin and the second drives the other plate line from the first, so both
@@ -331,7 +356,7 @@ units flows through the driver every cycle. With one fixed 1 um driver for
 every group, the 16-unit group lagged the small groups and the first estimate
 of the untrimmed trip point changed sign. TRIMH drives its unit's plate through
 one inverter, and so does TRIMQ. The TRIMQ element is as wide as a unit and
-0.24 um long, so its channel is 0.6 of a unit's. Its effect is smaller than
+0.25 um long, so its channel is 0.6 of a unit's. Its effect is smaller than
 that, because the overlap and fringe parts, which do not switch, are the same
 as a unit's, and it moves the trip point by about a quarter step.
 
@@ -339,7 +364,7 @@ The units are 0.15 um wide, the smallest width of the PDK. The overlap and
 fringe capacitance scales with the width and the channel with the area, so a
 narrow unit longer than minimum switches more of its capacitance than a wide
 one. A 0.15 um diffusion is narrower than a contact with its enclosure, so the
-trim array row will need contacts on widened diffusion at each end of a unit.
+units sit on dogbone diffusion, widened around each contact.
 
 ``doc/trim_study.rst`` gives the step over the corners and the choice of
 trim mode.
@@ -456,14 +481,12 @@ one after Q low by more than 0.2 mV.
 Results
 -------
 
-Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
-(capacitance only), 2026-12-21, at the chosen sizing of the table above, with
-the rerouted core (section Budget nets of the cells) and the row dummies off
-the budget's nets. The block still places the single-row trim arrays of the
-first layout, so each integrating node carries 21.9 fF of wiring, each output
-13.1 fF and CLK 11.4 fF (``make twin-caps`` after that run), against the
-budget's 4, 2.5 and 5 fF. DRC, LVS, extraction, LEF and the five planted
-faults passed.
+Figures from ``signoff run signoff/strongarm.toml`` on the extracted compact
+block (capacitance only, Block layout above), 2026-12-21, at the chosen sizing
+of the table above. Each integrating node carries 16.4 fF of wiring, each
+output 13.1 fF and CLK 11.4 fF (``make twin-caps`` after that run), against
+the budget's 4, 2.5 and 5 fF. DRC, LVS, extraction, LEF and the five planted
+faults passed, and the spec part took 655 s on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -472,27 +495,26 @@ faults passed.
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 7.57 mV
+     - 8.07 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 7.54 mV
+     - 8.45 mV
      - at most 10 mV
    * - trim_range
-     - 29.4 mV at sf_cold; refused at ss_hot, ss_cold and fs_cold for
-       hysteresis
+     - 27.2 mV at ss_cold; refused at ss_hot for hysteresis
      - at least 40 mV
    * - decision_time
-     - 1053 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
+     - 1021 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
        sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 318.9 fJ
+     - 297.8 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - at most 10.9 mV at the four corners with trim figures
+     - 13.0 mV at ff_hot
      - at most 50 mV
    * - area (stretch)
-     - 5472 um2
+     - 2156 um2
      - at most 250 um2
 
 .. list-table:: Per corner, same run
@@ -501,79 +523,93 @@ faults passed.
    * - Corner
      - Step
      - Range
-     - Untrimmed trip point after Q low and Q high
+     - Hysteresis
      - Decision time
      - Energy
      - Unfinished trials, trim and decision
    * - tt
-     - 2.87 mV
-     - 43.0 mV
-     - hysteresis 0.094 mV
-     - 1053 ps
-     - 247.6 fJ
-     - 14, 7
+     - 3.33 mV
+     - 49.9 mV
+     - 0.047 mV
+     - 1021 ps
+     - 230.0 fJ
+     - 16, 8
    * - ss_hot
      - refused
      - refused
-     - 0.415, 1.024 mV
+     - 1.498 and 1.076 mV after Q low and Q high
      - none
-     - 199.1 fJ
+     - 186.0 fJ
      - none, none
    * - ss_cold
-     - refused
-     - refused
-     - 0.264, 0.732 mV
+     - 1.82 mV
+     - 27.2 mV
+     - 0
      - none
-     - Q did not follow
-     - none, none
+     - 179.5 fJ
+     - 21, none
    * - ff_hot
-     - 4.42 mV
-     - 66.2 mV
-     - hysteresis 0
-     - 673 ps
-     - 318.9 fJ
+     - 5.08 mV
+     - 76.3 mV
+     - 0
+     - 651 ps
+     - 297.8 fJ
      - 0, 0
    * - ff_cold
-     - 3.37 mV
-     - 50.6 mV
-     - hysteresis 0
-     - 714 ps
-     - 302.8 fJ
+     - 3.86 mV
+     - 58.0 mV
+     - 0
+     - 689 ps
+     - 281.4 fJ
      - 0, 0
    * - sf_cold
-     - 1.96 mV
-     - 29.4 mV
-     - hysteresis 0.047 mV
+     - 2.27 mV
+     - 34.1 mV
+     - 0
      - none
-     - 195.8 fJ
-     - 20, none
+     - 181.1 fJ
+     - 21, none
    * - fs_cold
-     - refused
-     - refused
-     - 0.621, 1.137 mV
+     - 3.04 mV
+     - 45.5 mV
+     - 0.094 mV
      - none
-     - 200.9 fJ
-     - none, none
+     - 186.9 fJ
+     - 15, none
 
-The same sizing on the unrouted core of the first layout (26.8 fF on each
-integrating node, 15.5 fF on each output, run of the same day) gave 330.0 fJ at
-ff_hot, 1107 ps at tt and no trim figure at tt. The rerouted core takes 4.9 fF
-off each node and 2.4 fF off each output, which brings the tt range to
-43.0 mV and the energy at ff_hot down by 11 fJ.
+Against the same sizing on the first floorplan with the rerouted core (21.9 fF
+on each integrating node, run of the same day), the folded arrays take 5.5 fF
+off each node, which raises the range by 6.9 mV at tt and 10.1 mV at ff_hot and
+gives a trim figure at ss_cold and fs_cold again, and the energy at ff_hot
+falls from 318.9 to 297.8 fJ. The trim bench now closes at every corner but
+ss_hot, where the untrimmed trip point still depends on the last decision by
+0.42 mV. The energy row is met at the four slow corners and missed at tt,
+ff_hot and ff_cold. The offset sigma rose from 7.57 to 8.07 mV at tt. The
+decision stays slow: the outputs keep 13.1 fF of wiring, 10.0 fF of it inside
+the core.
 
-Against the former sizing on the first layout (below), the narrower units and
-leaner devices raise the range where the bench gives it (66.2 against 41.9 mV
-at ff_hot, 29.4 against 18.1 mV at sf_cold) and take 116 fJ off the energy at
-ff_hot, while the offset sigma rises from 5.83 to 7.57 mV with the smaller
-pair. The lean devices do not drive this layout's wiring: the decision at tt
-takes 1053 ps against 772 ps, and at ss_hot, ss_cold and fs_cold the untrimmed
-trip point depends on the last decision by 0.47 to 0.61 mV, over the 0.2 mV
-that the trim bench allows. The first layout showed the same with 0.5 um
-precharge devices, which did not bring its wired nodes back to VDD within the
-low half of the clock (Block layout above); that this is the cause here was
-not measured. The sizing was chosen for the budget's wiring, on which the
-schematic holds trim range, energy and offset (document Sizing against the
-capacitance budget), so the rows wait for the compact floorplan.
+The sizing was chosen for the budget's wiring, on which the schematic holds
+trim range, energy and offset (document Sizing against the capacitance budget).
+On the extraction the nodes still carry four to five times their shares, so
+trim range, decision time and energy stay on signoff/pending with these
+figures.
+
+Intermediate runs
+~~~~~~~~~~~~~~~~~
+
+Two runs of the same day led here, both at the chosen sizing on the first
+floorplan with the single-row trim arrays. With the core as first drawn (26.8
+fF on each integrating node, 15.5 fF on each output), the block took 330.0 fJ
+at ff_hot and 1107 ps at tt, and the trim bench refused tt, ss_hot, ss_cold
+and fs_cold for hysteresis. With the rerouted core (21.9 and 13.1 fF) it took
+318.9 fJ and 1053 ps, the range was 43.0 mV at tt and 29.4 mV at sf_cold, and
+the bench refused ss_hot, ss_cold and fs_cold. Against the former sizing
+(below), the narrower units and leaner devices raised the range where the
+bench gave it and took over 100 fJ off the energy at ff_hot, while the offset
+sigma rose from 5.83 mV with the smaller pair. The lean devices did not bring
+the wired nodes back within the low half of the clock at the slow corners,
+as the first layout's 0.5 um precharge devices had not (Block layout above);
+that this is the cause was not measured.
 
 Results of the former sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

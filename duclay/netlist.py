@@ -18,9 +18,13 @@ def render(name, title, ports, devices, template="cell.spice.j2"):
 BLOCK_PORTS = ("CLK", "INP", "INN", "Q", "QB", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TRIMH", "TRIMQ", "VDD", "VSS")
 
 
-def render_block(name, sizing, bits=5, dummies=()):
+def render_block(name, sizing, bits=5, dummies=(), trim_dummies=None):
+    """The block schematic; `trim_dummies` is the dummy unit count of each drawn trim array."""
+    if trim_dummies is None:
+        trim_dummies = 2 * sizing.dummies
     template = _environment.get_template("strongarm.spice.j2")
-    return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits, dummies=dummies)
+    return template.render(name=name, ports=BLOCK_PORTS, s=sizing, bits=bits, dummies=dummies,
+                           trim_dummies=trim_dummies)
 
 
 CORE_PORTS = ("CLK", "INP", "INN", "INTP", "INTQ", "OUTP", "OUTN", "VDD", "VSS")

@@ -93,3 +93,14 @@ def test_build_writes_netlist_and_sizing_report(tmp_path):
     # the chosen sizing: 8 fingers of 0.56 um
     assert report["devices"]["pair"]["width"] == pytest.approx(4.48)
     assert "offset_sigma_mv" in report["estimates"]
+
+
+def test_layout_schematic_differs_only_in_the_array_dummies(kit, block):
+    chosen = sizing.size(kit)
+    drawn = netlist.render_block("strongarm", chosen, trim_dummies=10)
+    dummies = [entry for entry in devices(drawn) if entry[0].startswith("XCD")]
+    assert [entry[6] for entry in dummies] == [10, 10]
+    others = lambda text: [entry for entry in devices(text) if not entry[0].startswith("XCD")]
+    assert others(drawn) == others(block)
+    levels = plate_levels(drawn, 5, 1, 1)
+    assert units_on(drawn, "INTP", levels) == units_on(block, "INTP", plate_levels(block, 5, 1, 1))

@@ -57,6 +57,55 @@ def test_layout_schematic_lists_the_core_dummies(block):
     assert "XMD0" not in (block / "netlist" / "strongarm.spice").read_text()
 
 
+def test_layout_schematic_has_the_dummy_units_of_each_drawn_array(block):
+    intent = json.loads((block / "intent" / "strongarm.json").read_text())
+    drawn = {side: sum(1 for d in intent["dummies"] if d["row"].startswith(f"trim_{side}_")) for side in "pq"}
+    assert drawn == {"p": 10, "q": 10}
+    layout_text = (block / "netlist" / "strongarm_layout.spice").read_text()
+    bench_text = (block / "netlist" / "strongarm.spice").read_text()
+    for side in "PQ":
+        line = next(line for line in layout_text.splitlines() if line.startswith(f"XCD{side} "))
+        assert line.split()[1:5] == ["VSS"] * 4 and line.endswith(f"m={drawn[side.lower()]}")
+        # the benches keep the dummy count of the sizing
+        line = next(line for line in bench_text.splitlines() if line.startswith(f"XCD{side} "))
+        assert line.endswith(f"m={2 * sizing.Target().dummies}")
+
+
+def test_arrays_share_the_core_ring_side(block):
+    intent = json.loads((block / "intent" / "strongarm.json").read_text())
+    rings = {ring.get("name"): ring for ring in intent["rings"]}
+    core = rings["tail_and_pair"]
+    p, q = rings["trim_p"], rings["trim_q"]
+    # the INTP array's ring ends on the core ring's left side, the INTQ one starts on its right side
+    assert p["outer_um"][2] == core["inner_um"][0] and p["inner_um"][2] == core["outer_um"][0]
+    assert q["outer_um"][0] == core["inner_um"][2] and q["inner_um"][0] == core["outer_um"][2]
+    for ring in (p, q):
+        assert ring["outer_um"][1] == core["outer_um"][1] and ring["outer_um"][3] == core["outer_um"][3]
+    axis = intent["axis_um"][0]
+    assert round(p["outer_um"][0] + q["outer_um"][2], 4) == round(2 * axis, 4)
+
+
+def test_plate_lines_and_latch_inputs_stay_on_their_side(kit):
+    block = StrongArmBlock(kit, "strongarm", sizing.size(kit))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    block.build(layout)
+    axis = block.axis
+    for key, left in (("trim_p", True), ("trim_q", False)):
+        for net, (x_out, x_array, _) in block.channel[key].items():
+            xs = [x_array] + ([x_out] if x_out is not None else [])
+            assert all((x < axis) == left for x in xs), (net, xs)
+    # the NOR latch on the axis with an isolating inverter on each side of it
+    names = [gate.name for gate in block.latch.gates]
+    assert names[names.index("L1"):names.index("L2") + 1] == ["L1", "L2"]
+    assert names.index("IS") == names.index("L1") - 1 and names.index("IR") == names.index("L2") + 1
+    x_latch, _ = block.placed["latch"]
+    (x_set, _), = block.latch.columns["OUTN"]
+    (x_reset, _), = block.latch.columns["OUTP"]
+    assert x_latch + x_set < axis < x_latch + x_reset
+    assert x_latch + x_set + x_latch + x_reset == 2 * axis
+
+
 def test_lef_pins_and_size(block):
     text = (block / "lef" / "strongarm.lef").read_text()
     report = json.loads((block / "reports" / "strongarm.json").read_text())

@@ -128,6 +128,7 @@ class LogicStrip:
             placements.append((gate, x, columns))
             x += pitches * pitch_x
         width = x + pitch_x
+        self.gate_x = {gate.name: x0 for gate, x0, _ in placements}
 
         # Metal3 columns symmetric about the strip's middle, so mirrored gates stay on the grid
         cell = Assembly(kit, layout, self.name, origin=(width // 2, 0))
@@ -271,17 +272,20 @@ class SRLatch(LogicStrip):
 
     PORTS = ["OUTP", "OUTN", "Q", "QB", "VDD", "VSS"]
 
-    def __init__(self, kit, name, sizing):
+    def __init__(self, kit, name, sizing, buffers_outside=False):
         s = sizing
         total = lambda device: device.width
-        gates = [
-            inverter(kit, "IS", "OUTN", "SET", total(s.isolate_n), total(s.isolate_p)),
-            nor2(kit, "L1", "SET", "LQ", "LQB", total(s.nor_n), total(s.nor_p), "L1"),
-            inverter(kit, "BQ", "LQB", "Q", total(s.buffer_n), total(s.buffer_p)),
-            inverter(kit, "BQB", "LQ", "QB", total(s.buffer_n), total(s.buffer_p)),
-            nor2(kit, "L2", "RESET", "LQB", "LQ", total(s.nor_n), total(s.nor_p), "L2"),
-            inverter(kit, "IR", "OUTP", "RESET", total(s.isolate_n), total(s.isolate_p)),
-        ]
+        set_inverter = inverter(kit, "IS", "OUTN", "SET", total(s.isolate_n), total(s.isolate_p))
+        first_nor = nor2(kit, "L1", "SET", "LQ", "LQB", total(s.nor_n), total(s.nor_p), "L1")
+        buffer_q = inverter(kit, "BQ", "LQB", "Q", total(s.buffer_n), total(s.buffer_p))
+        buffer_qb = inverter(kit, "BQB", "LQ", "QB", total(s.buffer_n), total(s.buffer_p))
+        second_nor = nor2(kit, "L2", "RESET", "LQB", "LQ", total(s.nor_n), total(s.nor_p), "L2")
+        reset_inverter = inverter(kit, "IR", "OUTP", "RESET", total(s.isolate_n), total(s.isolate_p))
+        if buffers_outside:
+            # the NOR latch in the middle, each isolating inverter beside it and the buffers at the ends
+            gates = [buffer_q, set_inverter, first_nor, second_nor, reset_inverter, buffer_qb]
+        else:
+            gates = [set_inverter, first_nor, buffer_q, buffer_qb, second_nor, reset_inverter]
         # the right half mirrors the left, so OUTN and OUTP see the same input
         for gate in gates[3:]:
             gate.mirror = True
@@ -298,7 +302,7 @@ class SRLatch(LogicStrip):
 class TrimDrivers(LogicStrip):
     """Two inverters a trim bit, scaled with the bit, and one each for TRIMH and TRIMQ."""
 
-    def __init__(self, kit, name, sizing, bits=5):
+    def __init__(self, kit, name, sizing, bits=5, by_side=False):
         s = sizing
         gates = []
         for bit in range(bits):
@@ -309,6 +313,14 @@ class TrimDrivers(LogicStrip):
             gates.append(inverter(kit, f"D{bit}b", first, second, s.driver_n.width * scale, s.driver_p.width * scale))
         gates.append(inverter(kit, "DHa", "TRIMH", "PLPH", s.driver_n.width, s.driver_p.width))
         gates.append(inverter(kit, "DQa", "TRIMQ", "PLPQ", s.driver_n.width, s.driver_p.width))
+        self.q_side = []
+        if by_side:
+            # PLP drivers left and PLQ drivers right, so that each half sits under its own array
+            by_name = {gate.name: gate for gate in gates}
+            p_names = ["DQa", "DHa", f"D{bits - 1}b"] + [f"D{bit}a" for bit in range(bits - 2, -1, -1)]
+            q_names = [f"D{bit}b" for bit in range(bits - 1)] + [f"D{bits - 1}a"]
+            self.q_side = q_names
+            gates = [by_name[name] for name in p_names + q_names]
         self.ports_order = ([f"TRIM{bit}" for bit in range(bits - 1, -1, -1)] + ["TRIMH", "TRIMQ"]
                             + [f"PLP{bit}" for bit in range(bits)] + [f"PLQ{bit}" for bit in range(bits)]
                             + ["PLPH", "PLPQ", "VDD", "VSS"])

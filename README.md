@@ -17,6 +17,8 @@ make test
 
 A whole `.ci/run` on a clean clone of commit 17a3144, held to two cores with `taskset`, took 42.7 minutes and 78.5 CPU minutes, of which the block's sign-off took 36.7 minutes (2026-12-21). CI must end within 60 minutes on two cores.
 
+One clock period of the extracted compact block takes 1.62 CPU seconds at tt and 2.20 at ss_cold in ngspice on one thread (`set num_threads=1`): the energy bench's deck on the extraction of the sign-off run of 2026-12-21, run to two and to six periods, the difference in user time over four periods. ngspice otherwise takes two threads for these decks.
+
 ## Tools
 
 The project needs these on the machine:
