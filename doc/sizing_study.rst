@@ -2262,7 +2262,7 @@ In the block
 
 The defaults of ``duclay.sizing.Target`` are now this sizing, so ``make``
 draws the block, its schematic and its sizing report
-(``build/reports/strongarm_sizing.md``) at it. Two things differ from the run
+(``build/reports/strongarm_sizing.md``) at it. Besides the precharge devices (below), two things differ from the run
 above:
 
 * The input pair is drawn from two-finger units in groups of 8 fingers a
@@ -2279,8 +2279,17 @@ above:
 
 The candidate ``budget_block`` in ``benches/study/candidates.py`` is the
 block's own targets, so its study schematic is ``build/netlist/strongarm.spice``
-with the budget's wiring capacitors added. It holds every condition on that
-schematic:
+with the budget's wiring capacitors added. The block's precharge devices are
+wider than the study's: 0.6 um on the outputs and 0.75 um on INTP and INTQ,
+where the study had 0.4 um and 0.5 um. With the narrower devices the extracted
+compact block's trip point at ss_hot moved 0.42 mV with the last decision,
+because its nodes carry about four times the budget's wiring (StrongARM block
+document, Results). The block's targets with the narrower devices are
+``budget_block_narrow_precharge``; on the schematic they gave 45.0 mV at
+ss_cold, 180.7 fJ at ff_hot and 7.17 mV of offset sigma over 40 samples at tt
+(``closure.py run`` of 2026-12-21, run under the name ``budget_block`` before
+the precharge devices were widened). The block's own targets hold every
+condition on the schematic:
 
 .. list-table:: ``budget_block`` per corner (``benches/study/closure.py run budget_block`` with every bench and the offset, 2026-12-21; ``closure.py table budget_block --full``)
    :header-rows: 1
@@ -2293,62 +2302,62 @@ schematic:
      - Energy (fJ)
      - Q high, Q low at the read (mV)
    * - tt
-     - 5.07
-     - 76.0
-     - 0.480, 0.245
-     - 468
-     - 137.3
-     - 0.0001, 0.0003
+     - 5.01
+     - 75.1
+     - 0.482, 0.241
+     - 476
+     - 141.2
+     - 0.0001, 0.0010
    * - ss_hot
      - 4.64
-     - 69.5
-     - 0.476, 0.231
+     - 69.7
+     - 0.476, 0.241
      - 686
-     - 108.5
-     - 0.0003, 0.0001
+     - 111.6
+     - 0.0004, 0.0072
    * - ss_cold
      - 3.00
-     - 45.0
-     - 0.483, 0.239
-     - 995
-     - 104.0
-     - 0.41, 0.86
+     - 45.1
+     - 0.474, 0.234
+     - 989
+     - 107.0
+     - 0.39, 0.84
    * - ff_hot
-     - 7.42
-     - 111.4
-     - 0.470, 0.245
-     - 308
-     - 180.7
+     - 7.29
+     - 109.3
+     - 0.479, 0.223
+     - 310
+     - 185.2
      - 0.0001, 0.0019
    * - ff_cold
-     - 5.73
-     - 86.1
-     - 0.482, 0.245
-     - 339
-     - 171.9
+     - 5.64
+     - 84.7
+     - 0.460, 0.244
+     - 342
+     - 176.6
      - 0.0001, 0.0010
    * - sf_cold
-     - 3.57
-     - 53.6
-     - 0.482, 0.234
-     - 705
-     - 107.3
-     - 0.0023, 0.0112
+     - 3.54
+     - 53.1
+     - 0.472, 0.229
+     - 706
+     - 110.4
+     - 0.0025, 0.0122
    * - fs_cold
-     - 4.67
-     - 70.0
-     - 0.469, 0.243
-     - 601
-     - 111.9
-     - 0.0009, 0.0001
+     - 4.62
+     - 69.4
+     - 0.475, 0.241
+     - 595
+     - 115.0
+     - 0.0009, 0.0037
 
-The offset sigma over 40 samples at tt is 7.17 mV, against 7.12 mV with the
-4.5 um pair. The range at ss_cold is 45.0 mV against 46.0 mV, and the energy
-at ff_hot 180.7 fJ against 181.5 fJ. Q low at ss_cold needs 0.86 mV where the
-4.5 um pair needed 0.64 mV, so the 0.05 mV aim stays out of reach. The decision
-bench's runs at 1 mV miss the 500 ps row at ss_hot, ss_cold, sf_cold and
-fs_cold, as they did for every candidate, and signoff exits with 1 on that
-run.
+The offset sigma over 40 samples at tt is 7.18 mV, against 7.12 mV with the
+4.5 um pair and 0.4/0.5 um precharge devices. The range at ss_cold is 45.1 mV
+against 46.0 mV, and the energy at ff_hot 185.2 fJ against 181.5 fJ, 2.8 fJ
+under the budget's total. Q low at ss_cold needs 0.84 mV where the 4.5 um pair
+needed 0.64 mV, so the 0.05 mV aim stays out of reach. The decision bench's
+runs at 1 mV miss the 500 ps row at ss_hot, ss_cold, sf_cold and fs_cold, as
+they did for every candidate, and signoff exits with 1 on that run.
 
 The 0.15 um nmos of the isolating inverters and the NOR latch are narrower
 than a contacted finger, so the gate strips draw them on dogbone diffusion

@@ -25,7 +25,12 @@ The sizes below are those that ``duclay.sizing`` gives at this commit: the
 defaults of ``duclay.sizing.Target`` are the sizing ``budget_tail6_latch12_buffer3``
 chosen in the document Sizing against the capacitance budget, with the budget's
 wiring (4 fF on each integrating node, 2.5 fF on each output, 5 fF on CLK) in
-its estimates and none in the schematic. All transistors are 1.2 V devices with
+its estimates and none in the schematic, and with wider precharge devices. The
+study's 0.4 um and 0.5 um precharge devices restored the nodes with the
+budget's wiring, but on the extracted compact block, whose nodes carry about
+four times that, the untrimmed trip point at ss_hot moved 0.42 mV with the last
+decision. With 0.6 um and 0.75 um it does not move at any corner (Results
+below). All transistors are 1.2 V devices with
 a 0.13 um gate unless the table says otherwise.
 
 .. list-table::
@@ -48,10 +53,10 @@ a 0.13 um gate unless the table says otherwise.
      - pmos, 1.2 um in 2 fingers
    * - M7, M8 (output precharge)
      - OUTN, OUTP
-     - pmos, 0.4 um
+     - pmos, 0.6 um
    * - M9, M10 (integrating-node precharge)
      - INTP, INTQ
-     - pmos, 0.5 um
+     - pmos, 0.75 um
    * - trim units
      - gate on INTP or INTQ, source and drain on a plate line
      - nmos, 0.15 um by 0.42 um
@@ -182,17 +187,17 @@ budget net or an unreadable capacitor line stops it with exit 2.
      - 2.5
      - 5.0
    * - ``strongarm_core``
-     - 10.59, 10.57
-     - 10.05, 10.04
-     - 11.32
+     - 10.63, 10.62
+     - 10.07, 10.07
+     - 11.24
    * - ``trimarray_p``, ``trimarray_q``
      - 5.25, 5.25
      -
      -
    * - ``strongarm`` (the compact block, ``signoff run signoff/strongarm.toml``)
-     - 16.43, 16.41
-     - 13.12, 13.11
-     - 11.38
+     - 16.47, 16.45
+     - 13.14, 13.13
+     - 11.30
 
 Every net is over its share. The core was rerouted for the budget in steps,
 each measured by ``signoff extract`` of the core alone (2026-12-21):
@@ -233,6 +238,8 @@ each measured by ``signoff extract`` of the core alone (2026-12-21):
      - 11.32
      - 14.68
 
+The steps were taken with the 0.4 and 0.5 um precharge devices, and the wider
+ones of the table above add 0.04 fF to INTP and 0.03 fF to OUTN.
 Before the steps, a third of INTP's wiring was coupling to TAIL, INTQ and
 OUTN, each about 3.7 fF, and two thirds of CLK's went to the rails. What is
 left on INTP is 3.3 fF to TAIL, 2.1 fF to VSS, 1.8 fF to OUTN and 1.3 fF to
@@ -301,6 +308,18 @@ netlist, and the CI budget is 60 minutes on two cores. The extracted input
 pair's systematic offset is judged with wire resistance in
 ``signoff/primitives.toml``.
 
+The capacitance-only extraction books some nets' Metal1 as junction area on one
+device. The kit's Magic extraction rules have the ndiff and pdiff resistance
+classes commented out, which is the likely cause; the rules belong to the kit
+and to signoff, and the block is judged with them as they are. On the first
+block a dummy on INTQ carried as = 7.19 um2 and ps = 88.6 um, about 6.6 fF on
+that node. On the compact block no device on INTP, INTQ, OUTP or OUTN carries
+such a lump; the largest sit on VSS (83.3 um2), VDD (46.8 um2), the plate lines
+of bits 2 to 4 and, with 6.35 um2 and 71.4 um on one input-pair device, on
+TAIL (the extraction of ``signoff run signoff/strongarm.toml``, 2026-12-21).
+No row is missed by as little as such a lump adds, so none of the pending
+reasons starts with 'tool:'.
+
 At the former sizing each integrating node carried 24.8 fF of wiring: 13.7 fF
 in the core, 9.8 fF in its trim row and the rest in the straps between them. OUTN and OUTP carry
 14.4 fF each, and the plate lines 37 to 59 fF each, of the block's 519 fF
@@ -312,7 +331,7 @@ At the chosen sizing, with the taller core of two-finger pair units and
 dummies across breaks, ``make twin-caps`` after the sign-off run of
 2026-12-21 gave 26.8 fF on each integrating node and 15.5 fF on each output,
 of which the core's own extraction held 15.5 fF and 12.3 fF. With the
-rerouted core the block carries 21.9 fF and 13.1 fF (Results below).
+rerouted core the block carries 21.9 fF and 13.1 fF (Results below, Intermediate runs).
 
 With the first sizing, whose precharge devices were 0.5 um, the extracted
 block's untrimmed trip point moved 3.0 mV with the last decision (-1.11 mV
@@ -320,9 +339,9 @@ after Q low and +1.94 mV after Q high at tt). The precharge devices no longer
 brought the wired nodes back to VDD within the low half of the clock, so each
 decision started where the last one had left off. They were made 1 um, and the
 trim bench then found no hysteresis at the corners where it gave figures. The
-chosen sizing has 0.4 and 0.5 um precharge devices again, sized for the
-budget's wiring, and on this layout the trip point moves with the last decision
-again (Results below).
+chosen sizing first had 0.4 and 0.5 um precharge devices, sized for the
+budget's wiring, and the trip point moved with the last decision again on the
+extracted blocks; it has 0.6 and 0.75 um now (Devices above, Results below).
 
 To see where the energy goes, the extraction of that first sizing was edited
 and the energy bench run at ff_hot with ``signoff sim`` (extractions and
@@ -482,11 +501,12 @@ Results
 -------
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted compact
-block (capacitance only, Block layout above), 2026-12-21, at the chosen sizing
-of the table above. Each integrating node carries 16.4 fF of wiring, each
-output 13.1 fF and CLK 11.4 fF (``make twin-caps`` after that run), against
-the budget's 4, 2.5 and 5 fF. DRC, LVS, extraction, LEF and the five planted
-faults passed, and the spec part took 655 s on eight cores.
+block (capacitance only, Block layout above), 2026-12-21, at the sizing of the
+table in Devices, with 0.6 um and 0.75 um precharge devices. Each integrating
+node carries 16.5 fF of wiring, each output 13.1 fF and CLK 11.3 fF (``make
+twin-caps`` after that run), against the budget's 4, 2.5 and 5 fF. DRC, LVS,
+extraction, LEF and the five planted faults passed, and the spec part took
+1098 s on six cores that the study runs shared.
 
 .. list-table::
    :header-rows: 1
@@ -495,29 +515,29 @@ faults passed, and the spec part took 655 s on eight cores.
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 8.07 mV
+     - 8.05 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 8.45 mV
+     - 8.43 mV
      - at most 10 mV
    * - trim_range
-     - 27.2 mV at ss_cold; refused at ss_hot for hysteresis
+     - 28.1 mV at ss_cold
      - at least 40 mV
    * - decision_time
-     - 1021 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
+     - 1023 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
        sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 297.8 fJ
+     - 300.5 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - 13.0 mV at ff_hot
+     - 12.9 mV at ff_hot
      - at most 50 mV
    * - area (stretch)
      - 2156 um2
      - at most 250 um2
 
-.. list-table:: Per corner, same run
+.. list-table:: Per corner, same run, and the resolution bench on the same layout
    :header-rows: 1
 
    * - Corner
@@ -526,79 +546,102 @@ faults passed, and the spec part took 655 s on eight cores.
      - Hysteresis
      - Decision time
      - Energy
-     - Unfinished trials, trim and decision
+     - Trials decided by OUTP - OUTN, trim and decision
+     - Smallest input that brings Q to a rail
    * - tt
-     - 3.33 mV
-     - 49.9 mV
-     - 0.047 mV
-     - 1021 ps
-     - 230.0 fJ
-     - 16, 8
+     - 3.31 mV
+     - 49.7 mV
+     - 0
+     - 1023 ps
+     - 232.4 fJ
+     - 14, 8
+     - over 10 mV for Q low
    * - ss_hot
-     - refused
-     - refused
-     - 1.498 and 1.076 mV after Q low and Q high
+     - 3.01 mV
+     - 45.1 mV
+     - 0
      - none
-     - 186.0 fJ
-     - none, none
+     - 188.9 fJ
+     - 20, none
+     - over 10 mV for Q high
    * - ss_cold
-     - 1.82 mV
-     - 27.2 mV
-     - 0
-     - none
-     - 179.5 fJ
-     - 21, none
-   * - ff_hot
-     - 5.08 mV
-     - 76.3 mV
-     - 0
-     - 651 ps
-     - 297.8 fJ
-     - 0, 0
-   * - ff_cold
-     - 3.86 mV
-     - 58.0 mV
-     - 0
-     - 689 ps
-     - 281.4 fJ
-     - 0, 0
-   * - sf_cold
-     - 2.27 mV
-     - 34.1 mV
+     - 1.88 mV
+     - 28.1 mV
      - 0
      - none
      - 181.1 fJ
-     - 21, none
-   * - fs_cold
-     - 3.04 mV
-     - 45.5 mV
-     - 0.094 mV
+     - 17, none
+     - over 10 mV for Q high
+   * - ff_hot
+     - 5.04 mV
+     - 75.6 mV
+     - 0.047 mV
+     - 654 ps
+     - 300.5 fJ
+     - 0, 0
+     - 0.0019 mV
+   * - ff_cold
+     - 3.82 mV
+     - 57.3 mV
+     - 0
+     - 691 ps
+     - 284.1 fJ
+     - 0, 0
+     - 0.0011 mV
+   * - sf_cold
+     - 2.27 mV
+     - 34.0 mV
+     - 0
      - none
-     - 186.9 fJ
-     - 15, none
+     - 183.3 fJ
+     - 20, none
+     - over 10 mV for Q high
+   * - fs_cold
+     - 3.09 mV
+     - 46.3 mV
+     - 0
+     - none
+     - 189.1 fJ
+     - 20, none
+     - over 10 mV for Q low
 
-Against the same sizing on the first floorplan with the rerouted core (21.9 fF
-on each integrating node, run of the same day), the folded arrays take 5.5 fF
-off each node, which raises the range by 6.9 mV at tt and 10.1 mV at ff_hot and
-gives a trim figure at ss_cold and fs_cold again, and the energy at ff_hot
-falls from 318.9 to 297.8 fJ. The trim bench now closes at every corner but
-ss_hot, where the untrimmed trip point still depends on the last decision by
-0.42 mV. The energy row is met at the four slow corners and missed at tt,
-ff_hot and ff_cold. The offset sigma rose from 7.57 to 8.07 mV at tt. The
-decision stays slow: the outputs keep 13.1 fF of wiring, 10.0 fF of it inside
-the core.
+The trials decided by OUTP - OUTN are those whose Q was still short of the rail
+that the outputs pointed to at the read (``unfinished_trials`` of
+``benches/trip.py``); "none" is a search that gave no figure. The last column
+comes from the study's resolution bench (``benches/study/resolution.sp``),
+which brings the input down from 10 mV to find the smallest that still takes
+Q to its rail by the read, 1.2 ns after the clock edge, in both directions.
+It was run by ``signoff sim benches/study/layout_candidate.toml resolution -D
+candidate=budget_block`` on the extraction of the same layout (2026-12-21),
+and gave the same picture with the 0.4/0.5 um precharge devices. Only the fast
+corners resolve a small input within the half period. At tt
+and at the slow corners one direction does not reach its rail even 10 mV
+beyond the trip point (design review finding 17), which is what the decision
+bench shows too, since it times only the rising one of Q and QB.
+
+The wider precharge devices remove the trip point's memory of the last
+decision: on the same layout with 0.4 and 0.5 um devices, the trim bench found
+0.42 mV of hysteresis at ss_hot and refused the range there (run of the same
+day, below), and now it finds at most 0.047 mV at every corner. They cost 2.7
+fJ at ff_hot and raised the range at ss_cold from 27.2 to 28.1 mV. The trim
+range is now met at every corner but ss_cold and sf_cold. The energy row is
+met at the four slow corners and missed at tt, ff_hot and ff_cold. The decision
+stays slow: the outputs keep 13.1 fF of wiring, 10.1 fF of it inside the core.
 
 The sizing was chosen for the budget's wiring, on which the schematic holds
-trim range, energy and offset (document Sizing against the capacitance budget).
-On the extraction the nodes still carry four to five times their shares, so
-trim range, decision time and energy stay on signoff/pending with these
-figures.
+trim range, energy and offset (document Sizing against the capacitance budget,
+section In the block). On the extraction the nodes still carry four to five
+times their shares, so trim range, decision time and energy stay on
+signoff/pending with these figures.
 
 Intermediate runs
 ~~~~~~~~~~~~~~~~~
 
-Two runs of the same day led here, both at the chosen sizing on the first
-floorplan with the single-row trim arrays. With the core as first drawn (26.8
+The compact block with 0.4 and 0.5 um precharge devices (run of the same day)
+gave 297.8 fJ at ff_hot, 1021 ps at tt, a range of 27.2 mV at ss_cold and
+49.9 mV at tt, and 0.42 mV of hysteresis at ss_hot, where the trim bench
+refused the range; its offset sigma was 8.07 mV. Two runs before it were at
+the same sizing on the first floorplan with the single-row trim arrays. With the core as first drawn (26.8
 fF on each integrating node, 15.5 fF on each output), the block took 330.0 fJ
 at ff_hot and 1107 ps at tt, and the trim bench refused tt, ss_hot, ss_cold
 and fs_cold for hysteresis. With the rerouted core (21.9 and 13.1 fF) it took

@@ -34,7 +34,8 @@ class Device:
 @dataclass(frozen=True)
 class Target:
     """Targets of the block. The defaults are the sizing chosen against the capacitance budget,
-    budget_tail6_latch12_buffer3 of the document Sizing against the capacitance budget."""
+    budget_tail6_latch12_buffer3 of the document Sizing against the capacitance budget, with
+    wider precharge devices for the extracted block."""
 
     offset_sigma_mv: float = 8.6
     # fitted to the 40-sample Monte Carlo of the offset bench at tt, 5.73 mV against
@@ -53,10 +54,11 @@ class Target:
     fine_length: float = 0.25
     latch_n_width: float = 1.2
     latch_p_width: float = 1.2
-    # INTP and INTQ keep 0.5 um: with 0.4 um on all four nodes the trip point at ss_hot
-    # depended on the last decision
-    precharge_out_width: float = 0.4
-    precharge_int_width: float = 0.5
+    # Wider than the study's 0.4 and 0.5 um, which restored the nodes with the budget's
+    # wiring but not on the extracted block, where the trip point at ss_hot moved 0.42 mV
+    # with the last decision
+    precharge_out_width: float = 0.6
+    precharge_int_width: float = 0.75
     # plate drivers, per unit they drive
     driver_width: float = 0.4
     # isolating inverters, NOR latch and output inverters; the pull-ups are wide for Q

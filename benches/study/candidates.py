@@ -136,6 +136,12 @@ SETTINGS |= {
 # the block's own sizing, the defaults of duclay.sizing (budget_tail6_latch12_buffer3
 # with the input pair in groups of 8 fingers), to run it again as the block draws it
 SETTINGS["budget_block"] = asdict(sizing.Target())
+# budget_block with the precharge devices of budget_tail6_latch12_buffer3, as the block
+# was first drawn, and with the wider ones it has now, against the trip point's memory of
+# the last decision at ss_hot on the extracted compact block
+SETTINGS["budget_block_narrow_precharge"] = asdict(sizing.Target()) | dict(precharge_out_width=0.4,
+                                                                          precharge_int_width=0.5)
+SETTINGS["budget_block_precharge"] = asdict(sizing.Target()) | dict(precharge_out_width=0.6, precharge_int_width=0.75)
 WIRED = {name for name in SETTINGS if name.startswith("budget_")}
 CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
 
