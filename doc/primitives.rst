@@ -384,6 +384,11 @@ Sources reach Metal2 rails that lie over the tap strips.
 Their schematics come from the same template macros as the block's
 (``duclay/templates/logic.j2``), so LVS holds the layout to the block's own
 devices.
+In the block the same gates are placed in another order: the latch with the
+output inverters at the ends and the NOR latch on the axis, each isolating
+inverter beside it (``SRLatch(buffers_outside=True)``), and the drivers with
+the PLP drivers on the left and the PLQ drivers on the right
+(``TrimDrivers(by_side=True)``), under their arrays.
 
 Own layout check
 ----------------
