@@ -290,7 +290,11 @@ Against the architecture's floorplan, two rules are not held yet. The core
 keeps its own three rings, so the nmos cross-coupled pair has a ring of its
 own and the substrate rectangle of the tail, pair and arrays keeps two inner
 bars. And the plate lines of the second inverters cross the axis inside the
-driver strip, as above.
+driver strip, as above. We drew the drivers the other way once: each bit's second
+plate line driven from its TRIM pin through a small inverter and the scaled
+one, so that only the static TRIM lines cross. DRC and LVS were clean, but the
+strip grew by five gates and the block to 2681 um2, against 2156 um2, so the
+crossing stays at the bottom edge, away from the integrating nodes.
 
 LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
 schematic with the dummy fingers of the core rows and the ten dummy units of
