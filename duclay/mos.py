@@ -75,6 +75,14 @@ class Pitches:
         self.psd_enclosure_active = kit.nm("pSD_c")
 
 
+def _ordered(nets, order):
+    """`nets` in the given order, the rest after it; an empty name in the order leaves a track free,
+    to keep two nets apart."""
+    if not order:
+        return nets
+    return [net for net in order if net in nets or not net] + [net for net in nets if net not in order]
+
+
 def _half_up(value):
     return int(math.ceil(value / 2))
 
@@ -327,11 +335,7 @@ class Row:
         pads = self._pads(active_bottom)
         low, high = (min(active_bottom, pads[0]), max(active_top, pads[1]))
 
-        sd_nets = self.source_drain_nets()
-        if self.track_order:
-            # an empty name in the order leaves a track free, to keep two nets apart
-            rest = [net for net in sd_nets if net not in self.track_order]
-            sd_nets = [net for net in self.track_order if net in sd_nets or not net] + rest
+        sd_nets = _ordered(self.source_drain_nets(), self.track_order)
         centre = (active_bottom + active_top) / 2
         first = round(centre / p.track - 0.5 - (len(sd_nets) - 1) / 2)
         via_reach = p.via // 2 + p.via_endcap
@@ -348,10 +352,7 @@ class Row:
         gate_first = first + len(sd_nets)
         while self.track_y(gate_first) < lowest:
             gate_first += 1
-        gate_nets = self.gate_nets()
-        if self.gate_order:
-            rest = [net for net in gate_nets if net not in self.gate_order]
-            gate_nets = [net for net in self.gate_order if net in gate_nets or not net] + rest
+        gate_nets = _ordered(self.gate_nets(), self.gate_order)
         gate_tracks = {net: gate_first + k for k, net in enumerate(gate_nets) if net}
         top_index = gate_first + len(gate_nets)
         height = (top_index + 1) * p.track
@@ -410,6 +411,7 @@ class Row:
         contact_start = kit.snap_down(pad_bottom + (contacted - stack) // 2)
         half_strap = p.strap // 2
         strap_min = kit.snap_up(math.ceil(p.metal1_area * 1e6 / p.strap))
+        via_reach = p.via // 2 + p.via_endcap
         self.straps = []
         for i, net in enumerate(self.diffusion_nets()):
             x = self.diffusion_x(i)
@@ -419,7 +421,6 @@ class Row:
             # each strap reaches its own track only, so straps of different nets run side by side
             # over the diffusion and not along the whole stack of tracks
             track = self.track_y(plan["sd_tracks"][net])
-            via_reach = p.via // 2 + p.via_endcap
             own_bottom = min(pad_bottom + p.active_contact - p.metal1_endcap, track - via_reach)
             own_top = max(pad_top - p.active_contact + p.metal1_endcap, track + via_reach)
             lower, upper = max(strap_bottom, own_bottom), min(strap_top, own_top)
@@ -429,7 +430,7 @@ class Row:
             box = db.Box(x - half_strap, lower, x + half_strap, upper)
             shape("Metal1", box)
             self.straps.append((net, box))
-            shape("Via1", self._via(x, self.track_y(plan["sd_tracks"][net])))
+            shape("Via1", self._via(x, track))
 
         # gates, contacts and stubs
         contact_bottom = plan["contact_bottom"]

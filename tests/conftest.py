@@ -35,3 +35,11 @@ def catalogue(tmp_path_factory):
     out = tmp_path_factory.mktemp("catalogue")
     assert build.main([str(out)]) == 0
     return out
+
+
+@pytest.fixture
+def copy(built, tmp_path):
+    """The gds and intent folders of the module's own `built` fixture, copied for a planted case."""
+    for folder in ("gds", "intent"):
+        shutil.copytree(built / folder, tmp_path / folder)
+    return tmp_path

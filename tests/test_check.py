@@ -26,13 +26,6 @@ def built(kit, tmp_path_factory):
     return out
 
 
-@pytest.fixture
-def copy(built, tmp_path):
-    for folder in ("gds", "intent"):
-        shutil.copytree(built / folder, tmp_path / folder)
-    return tmp_path
-
-
 def results(folder, name, kit):
     return check.check_cell(folder / "gds" / f"{name}.gds", folder / "intent" / f"{name}.json", kit)
 

@@ -1,5 +1,4 @@
 import json
-import shutil
 import sys
 from pathlib import Path
 
@@ -36,13 +35,6 @@ def built(kit, tmp_path_factory):
         if entry["cell"] in CELLS:
             build.build_cell(kit, entry, out)
     return out
-
-
-@pytest.fixture
-def copy(built, tmp_path):
-    for folder in ("gds", "intent"):
-        shutil.copytree(built / folder, tmp_path / folder)
-    return tmp_path
 
 
 def intent_of(folder, name):

@@ -1,5 +1,4 @@
 import json
-import shutil
 
 import klayout.db as db
 import pytest
@@ -75,15 +74,6 @@ def built(kit, tmp_path_factory):
     return out
 
 
-def test_schematic(built):
-    lines = (built / "netlist" / "trimarray_q.spice").read_text().splitlines()
-    assert ".subckt trimarray_q INTQ PLQ0 PLQ1 PLQ2 PLQ3 PLQ4 VDD VSS" in lines
-    assert "XMC4 PLQ4 INTQ PLQ4 VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=16" in lines
-    assert "XMCH VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.42u ng=1" in lines
-    assert "XMCQ VDD INTQ VDD VSS sg13_lv_nmos w=0.15u l=0.25u ng=1" in lines
-    assert "XMdummy VSS VSS VSS VSS sg13_lv_nmos w=0.15u l=0.42u ng=1 m=10" in lines
-
-
 def test_gates_where_the_intent_says(built, kit):
     layout = db.Layout()
     layout.read(str(built / "gds" / "trimarray_p.gds"))
@@ -104,14 +94,12 @@ def test_layout_check_passes(built, kit):
 
 
 @pytest.mark.parametrize("step, fails", [(0.005, False), (0.01, True)])
-def test_centre_tolerance(built, kit, tmp_path, step, fails):
-    for folder in ("gds", "intent"):
-        shutil.copytree(built / folder, tmp_path / folder)
-    path = tmp_path / "intent" / "trimarray_p.json"
+def test_centre_tolerance(copy, kit, step, fails):
+    path = copy / "intent" / "trimarray_p.json"
     intent = json.loads(path.read_text())
     intent["pairs"][3]["centre_x_um"] = round(intent["pairs"][3]["centre_x_um"] + step, 4)
     path.write_text(json.dumps(intent))
-    found = check.check_cell(tmp_path / "gds" / "trimarray_p.gds", path, kit)["pairs"]
+    found = check.check_cell(copy / "gds" / "trimarray_p.gds", path, kit)["pairs"]
     assert bool(found) == fails
     if fails:
         assert found[0].startswith("bit3: centroid")

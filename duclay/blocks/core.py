@@ -224,18 +224,17 @@ class StrongArmCore:
                               "and its connectors")
         k_intp, k_outn = free[0], free[1]
 
+        def span(row, width):
+            """Left and right ends, in the cell, of the tracks of a left half row `width` wide."""
+            box = row.tracks[row.off_net][0]
+            return axis - width + box.left + metal2.reach, axis - width + box.right - metal2.reach
+
         # OUTN starts above the pair, so its column may pass the pair's connector columns.
         # One free column between it and INTP takes a third of their coupling off.
-        def fits(x):
-            rows = [(self.nmos.row, self.nmos.half_width), (self.pmos.row, self.pmos.half_width)]
-            rows += [(row, row.cell_width) for row in self.precharge]
-            for row, width in rows:
-                box = row.tracks[row.off_net][0]
-                if not axis - width + box.left + metal2.reach <= x <= axis - width + box.right - metal2.reach:
-                    return False
-            return True
-
-        if fits(column(k_intp + 2)):
+        upper_rows = [(self.nmos.row, self.nmos.half_width), (self.pmos.row, self.pmos.half_width)]
+        upper_rows += [(row, row.cell_width) for row in self.precharge]
+        spans = [span(row, width) for row, width in upper_rows]
+        if all(low <= column(k_intp + 2) <= high for low, high in spans):
             k_outn = k_intp + 2
 
         def precharge_track(net):
@@ -246,8 +245,7 @@ class StrongArmCore:
             raise LayoutError(f"{self.name}: no precharge track carries {net}")
 
         def within(x, row, width, what):
-            box = row.tracks[row.off_net][0]
-            low, high = axis - width + box.left + metal2.reach, axis - width + box.right - metal2.reach
+            low, high = span(row, width)
             if not low <= x <= high:
                 raise LayoutError(f"{self.name}: the {what} column at {x} nm misses the {row.kind} half row "
                                   f"({low} to {high} nm)")

@@ -27,13 +27,12 @@ STEP = 2 * GROUP.count("A") * UNIT
 
 def _fingers(name, value):
     """Fingers per device as an int, in whole ABBA groups of two-finger units; a whole float such as 8.0 is taken."""
-    step = STEP
     if isinstance(value, float) and value.is_integer():
         value = int(value)
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < step or value % step:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < STEP or value % STEP:
         # the bottom row is the top row turned by 180 degrees, which keeps one centroid
         # only for rows that read the same both ways, so whole ABBA groups in each row
-        raise PairError(f"{name}: fingers per device must be a multiple of {step} (two-finger units ABBA over "
+        raise PairError(f"{name}: fingers per device must be a multiple of {STEP} (two-finger units ABBA over "
                         f"BAAB), not {value!r}")
     return int(value)
 
