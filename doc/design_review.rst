@@ -418,7 +418,8 @@ Findings from our own runs
      - medium
      - Each array is folded into five rows of about 8.4 um with every bit
        centred in both directions, and the two arrays sit against the core.
-       The block is 41.50 um by 51.95 um, 2156 um2.
+       The block is 42.01 um by 53.59 um, 2251 um2, with every plate line
+       driven on its own side of the axis.
      - The area stretch row of ``signoff/strongarm.toml``, which still
        misses 250 um2; ``tests/test_folded.py`` for the folded pattern.
      - open

@@ -376,19 +376,20 @@ Sources reach Metal2 rails that lie over the tap strips.
        to QB, NOR (RESET, LQB) to LQ, inverter OUTP to RESET
      - OUTP OUTN Q QB VDD VSS
    * - ``trimdrivers``
-     - two inverters for each trim bit, scaled by 2^i, then one for TRIMH and
-       one for TRIMQ
+     - inverters for TRIMQ and TRIMH, then the PLP drivers from bit 4 down
+       to bit 0 and the PLQ drivers from bit 0 up to bit 4, scaled by 2^i; a
+       plate line that follows its TRIM input takes a buffer
      - TRIM4 to TRIM0, TRIMH, TRIMQ, PLP0 to PLP4, PLQ0 to PLQ4, PLPH, PLPQ,
        VDD VSS
 
 Their schematics come from the same template macros as the block's
 (``duclay/templates/logic.j2``), so LVS holds the layout to the block's own
 devices.
-In the block the same gates are placed in another order: the latch with the
-output inverters at the ends and the NOR latch on the axis, each isolating
-inverter beside it (``SRLatch(buffers_outside=True)``), and the drivers with
-the PLP drivers on the left and the PLQ drivers on the right
-(``TrimDrivers(by_side=True)``), under their arrays.
+In the block the latch's gates are placed in another order, with the output
+inverters at the ends and the NOR latch on the axis, each isolating inverter
+beside it (``SRLatch(buffers_outside=True)``). The drivers keep their order,
+so the PLP drivers lie under the INTP array and the PLQ drivers under the
+INTQ array.
 
 Own layout check
 ----------------
@@ -396,7 +397,7 @@ Own layout check
 Every generator writes an intent file next to its GDS (``build/intent``). It
 lists each pair with its kind, the nets of both devices and every finger with
 its gate centre, each dummy with its off rail, each guard ring with its outer
-and inner box, and the twin nets. ``duclay.check`` holds the built GDS to that
+and inner outline, and the twin nets. ``duclay.check`` holds the built GDS to that
 file alone, so it can run before sign-off and in a copy of the project.
 It extracts the labelled nets with klayout.db and applies four rules:
 
@@ -409,8 +410,9 @@ It extracts the labelled nets with klayout.db and applies four rules:
      - a gate lies within the 5 nm grid of every declared dummy, and its poly
        is on the declared off rail
    * - rings
-     - the band between a ring's outer and inner box is covered by diffusion
-       and by Metal1 without a gap
+     - the band between a ring's outer and inner outline (a box, or a
+       polygon for a loop such as the block's T-shaped substrate ring) is
+       covered by diffusion and by Metal1 without a gap
    * - pairs
      - every finger is where the intent puts it, with its gate and both
        diffusions on the nets of its device. The centroids of a

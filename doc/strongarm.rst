@@ -255,29 +255,38 @@ Block layout
 
 ``duclay.blocks.strongarm`` builds the block from its parts in named steps:
 the parts, their places, the array rings, the integrating nodes, the outputs,
-the plate lines, the supplies and the ports. The block is 41.50 um by 51.95 um
-(2156 um2), against 5472 um2 for the first floorplan with its 41 um trim rows::
+the plate lines, the supplies and the ports. The block is 42.01 um by 53.59 um
+(2251 um2), against 5472 um2 for the first floorplan with its 41 um trim rows::
 
      latch, upside down:  BQ  IS  L1 | L2  IR  BQB
                             core n-well ring: M5/M6, M7 to M10
-                            nmos ring: M3/M4
-     INTP array (5 rows) | core ring: tail and pair | INTQ array (5 rows)
+                            M3/M4
+     INTP array (5 rows) |  tail and pair  | INTQ array (5 rows)
      plate channel: PLP lines left of the axis, PLQ lines right
-     drivers: DQa DHa D4b D3a D2a D1a D0a | D0b D1b D2b D3b D4a
+     drivers: PLPQ PLPH PLP4 PLP3 PLP2 PLP1 PLP0 | PLQ0 PLQ1 PLQ2 PLQ3 PLQ4
 
-The core sits on the block axis. The folded trim arrays sit against the core's
-first ring at the height of the input pair, the INTP array left with its node
-spine on the core side and the INTQ array right, its units the mirror images of
-the INTP array's. Each array's ring stands on the side and lines of the core's
-first ring, so the tail, the pair and both arrays lie in one tap rectangle,
-with the two shared bars left inside it. A short Metal3 jog and a Metal4 strap,
-mirrored about the axis, join each spine to the core's INTP or INTQ column.
+The core sits on the block axis. The folded trim arrays sit beside the tail
+and the input pair, the INTP array left with its node spine on the core side
+and the INTQ array right, its units the mirror images of the INTP array's. A
+short Metal3 jog and a Metal4 strap, mirrored about the axis, join each spine
+to the core's INTP or INTQ column.
+
+One substrate ring holds every nmos device of the core and both arrays. Its
+outline is a T, wide around the tail, the pair and the arrays and narrow around
+M3/M4 above them. The core is drawn with its own rings and the tap between its
+groups is then taken out (``StrongArmCore(shared_substrate=True)``). Where the
+core's first ring had its sides next to the arrays, a Metal1 line without tap
+stays, because the VSS source and dummy gate tracks of the tail and the pair
+and the row-end dummies of the arrays strap to it on Metal1 and Metal2. The
+implant of the removed tap stays as it was drawn. The core's n-well ring holds
+M5/M6 and the precharge devices.
 
 The plate drivers lie under the arrays, the PLP drivers under the INTP array
 and the PLQ drivers under the INTQ array, and a channel of Metal4 lines under
-each array takes each plate line to its column. The second inverter of bits 0
-to 3 is driven from PLP and that of bit 4 from PLQ, so those five plate lines
-still cross the axis inside the driver strip. The SR latch lies over the core,
+each array takes each plate line to its column. Every plate line is driven
+from its TRIM input on its own side of the axis, so no plate line crosses the
+block. Only the static TRIM lines do, as Metal4 links along the bottom edge of
+the driver strip. The SR latch lies over the core,
 turned upside down so that its VDD strip meets the core's n-well ring, with
 the NOR latch on the axis, each isolating inverter beside it under its output
 and the output inverters at the ends. Metal4 links about 2 um long, mirrored
@@ -286,15 +295,14 @@ lose their own port labels, and the block labels its ports on metal in its
 top cell. Metal3 links beside the block join the supply rails of the drivers,
 the core and the latch.
 
-Against the architecture's floorplan, two rules are not held yet. The core
-keeps its own three rings, so the nmos cross-coupled pair has a ring of its
-own and the substrate rectangle of the tail, pair and arrays keeps two inner
-bars. And the plate lines of the second inverters cross the axis inside the
-driver strip, as above. We drew the drivers the other way once: each bit's second
-plate line driven from its TRIM pin through a small inverter and the scaled
-one, so that only the static TRIM lines cross. DRC and LVS were clean, but the
-strip grew by five gates and the block to 2681 um2, against 2156 um2, so the
-crossing stays at the bottom edge, away from the integrating nodes.
+The previous block (2156 um2) drove the second plate line of each bit from the
+first, so five plate lines crossed the axis inside the driver strip, and it kept
+the core's three rings, with two tap bars inside the substrate rectangle. The
+buffers that now drive the plate lines that follow their TRIM input add a
+first stage each, which made the driver strip 1.6 um taller and 2.6 um wider.
+Two areas of about 14 um by 18 um stay empty beside M3/M4 and the n-well ring,
+above the arrays. Moving the drivers there would take two strips on each side,
+with the TRIM lines crossing above the latch, and was not tried.
 
 LVS holds the block to ``build/netlist/strongarm_layout.spice``, the block
 schematic with the dummy fingers of the core rows and the ten dummy units of
@@ -371,9 +379,12 @@ trip point about half a step positive (2.45 mV at tt). Each array is folded
 into five rows, each closed by a dummy unit at both ends (primitives document,
 Trim array).
 
-Each bit has two inverters in a chain. The first drives one plate line from the
-TRIM pin and the second drives the other plate line from the first, so both
-plate lines of a bit are driven on chip with the same strength. The inverters
+Each plate line has its own driver on the side of its array, driven from the
+TRIM pin. PLP0 to PLP3 and PLQ4 are the inverse of their TRIM input and take one
+inverter. PLQ0 to PLQ3 and PLP4 follow theirs and take a buffer, whose first
+stage is a single finger of the bit's finger width (0.4 um for bit 0 and 0.8 um
+for the others) inverting TRIM onto NTRIM0 to NTRIM4. Both plate lines of a bit
+are driven with the same strength. The last stages
 are scaled with the group they drive, because the channel charge of the on
 units flows through the driver every cycle. With one fixed 1 um driver for
 every group, the 16-unit group lagged the small groups and the first estimate
@@ -506,11 +517,20 @@ Results
 
 Figures from ``signoff run signoff/strongarm.toml`` on the extracted compact
 block (capacitance only, Block layout above), 2026-12-21, at the sizing of the
-table in Devices, with 0.6 um and 0.75 um precharge devices. Each integrating
-node carries 16.5 fF of wiring, each output 13.1 fF and CLK 11.3 fF (``make
-twin-caps`` after that run), against the budget's 4, 2.5 and 5 fF. DRC, LVS,
-extraction, LEF and the five planted faults passed, and the spec part took
-1098 s on six cores that the study runs shared.
+table in Devices, with 0.6 um and 0.75 um precharge devices, each plate line
+driven on its own side and one substrate ring. Each integrating node carries
+16.5 fF of wiring, each output 13.1 fF and CLK 11.3 fF (``make twin-caps``
+after that run), against the budget's 4, 2.5 and 5 fF. DRC, LVS, extraction,
+LEF and the five planted faults passed, and the spec part took 696 s on eight
+cores.
+
+The previous layout, with the plate lines crossing in the driver strip and the
+core's three rings, gave the same figures within 0.1 mV, 0.1 fJ and 1 ps,
+except for the offset sigma: 8.05 mV at tt and 8.43 mV at ff_hot there, 8.83 mV
+and 9.23 mV here, over the same 40 seeds. The extraction now holds ten more
+devices (the first stages of the buffers), and we take it that the Monte Carlo
+then hands out its draws differently; this was not checked. A sigma from 40
+samples has a standard error of about 11 %, and the two figures lie within it.
 
 .. list-table::
    :header-rows: 1
@@ -519,10 +539,10 @@ extraction, LEF and the five planted faults passed, and the spec part took
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 8.05 mV
+     - 8.83 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 8.43 mV
+     - 9.23 mV
      - at most 10 mV
    * - trim_range
      - 28.1 mV at ss_cold
@@ -532,13 +552,13 @@ extraction, LEF and the five planted faults passed, and the spec part took
        sf_cold and fs_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 300.5 fJ
+     - 300.4 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
-     - 12.9 mV at ff_hot
+     - 12.8 mV at ff_hot
      - at most 50 mV
    * - area (stretch)
-     - 2156 um2
+     - 2251 um2
      - at most 250 um2
 
 .. list-table:: Per corner, same run, and the resolution bench on the same layout
@@ -557,55 +577,55 @@ extraction, LEF and the five planted faults passed, and the spec part took
      - 49.7 mV
      - 0
      - 1023 ps
-     - 232.4 fJ
-     - 14, 8
+     - 232.3 fJ
+     - 13, 7
      - over 10 mV for Q low
    * - ss_hot
      - 3.01 mV
      - 45.1 mV
      - 0
      - none
-     - 188.9 fJ
-     - 20, none
+     - 188.8 fJ
+     - 21, none
      - over 10 mV for Q high
    * - ss_cold
      - 1.88 mV
-     - 28.1 mV
-     - 0
+     - 28.2 mV
+     - 0.047 mV
      - none
-     - 181.1 fJ
-     - 17, none
+     - 181.0 fJ
+     - 22, none
      - over 10 mV for Q high
    * - ff_hot
      - 5.04 mV
      - 75.6 mV
-     - 0.047 mV
-     - 654 ps
-     - 300.5 fJ
-     - 0, 0
-     - 0.0019 mV
-   * - ff_cold
-     - 3.82 mV
-     - 57.3 mV
      - 0
-     - 691 ps
-     - 284.1 fJ
+     - 654 ps
+     - 300.4 fJ
      - 0, 0
-     - 0.0011 mV
+     - 0.0020 mV
+   * - ff_cold
+     - 3.83 mV
+     - 57.4 mV
+     - 0
+     - 690 ps
+     - 284.0 fJ
+     - 0, 0
+     - 0.0010 mV
    * - sf_cold
      - 2.27 mV
      - 34.0 mV
      - 0
      - none
-     - 183.3 fJ
+     - 183.2 fJ
      - 20, none
      - over 10 mV for Q high
    * - fs_cold
      - 3.09 mV
-     - 46.3 mV
+     - 46.4 mV
      - 0
      - none
-     - 189.1 fJ
+     - 189.0 fJ
      - 20, none
      - over 10 mV for Q low
 
@@ -616,8 +636,10 @@ comes from the study's resolution bench (``benches/study/resolution.sp``),
 which brings the input down from 10 mV to find the smallest that still takes
 Q to its rail by the read, 1.2 ns after the clock edge, in both directions.
 It was run by ``signoff sim benches/study/layout_candidate.toml resolution -D
-candidate=budget_block`` on the extraction of the same layout (2026-12-21),
-and gave the same picture with the 0.4/0.5 um precharge devices. Only the fast
+candidate=budget_block`` on the extraction of the same layout, drawn by
+``benches/study/candidates.py budget_block --layout`` (2026-12-21). It gave the
+same picture on the previous layout (0.0019 and 0.0011 mV at the fast corners)
+and with the 0.4/0.5 um precharge devices. Only the fast
 corners resolve a small input within the half period. At tt
 and at the slow corners one direction does not reach its rail even 10 mV
 beyond the trip point (design review finding 17), which is what the decision

@@ -257,15 +257,25 @@ def check_dummies(fingers, intent):
     return failures
 
 
+def _outline(value):
+    """A declared ring outline: a box as (left, bottom, right, top) or a polygon as [[x, y], ...], in um."""
+    if isinstance(value, list) and len(value) == 4 and all(isinstance(v, (int, float)) for v in value):
+        return db.Region(db.Box(*[_um(v) for v in value]))
+    if (isinstance(value, list) and len(value) >= 4
+            and all(isinstance(p, list) and len(p) == 2 and all(isinstance(v, (int, float)) for v in p) for p in value)):
+        return db.Region(db.Polygon([db.Point(_um(x), _um(y)) for x, y in value]))
+    raise CheckError(f"a ring outline must be four numbers or a list of points, not {value!r}")
+
+
 def check_rings(layout, cell, kit, intent):
-    """Each ring's band, between its outer and inner box, fully covered by diffusion and by Metal1."""
+    """Each ring's band, between its outer and inner outline, fully covered by diffusion and by Metal1."""
     failures = []
     for ring in intent.get("rings", []):
         name = ring.get("name", ring["kind"])
-        outer, inner = (db.Box(*[_um(v) for v in ring[key]]) for key in ("outer_um", "inner_um"))
-        band = db.Region(outer) - db.Region(inner)
-        if band.is_empty() or not outer.contains(inner.p1) or not outer.contains(inner.p2):
-            failures.append(f"ring {name}: its declared boxes hold no band")
+        outer, inner = (_outline(ring[key]) for key in ("outer_um", "inner_um"))
+        band = outer - inner
+        if band.is_empty() or not (inner - outer).is_empty():
+            failures.append(f"ring {name}: its declared outlines hold no band")
             continue
         for layer in ("Activ", "Metal1"):
             drawn = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(layer))))

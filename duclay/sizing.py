@@ -19,6 +19,23 @@ class SizingError(ValueError):
     pass
 
 
+# logic fingers no wider than this, so that a plate driver scaled by 16 stays one row
+MAX_FINGER_UM = 1.0
+
+
+def split_fingers(kit, total, name):
+    """Finger count and width for a logic device of `total` um: the fewest fingers of at most 1 um on the grid."""
+    count = max(1, math.ceil(total / MAX_FINGER_UM - 1e-9))
+    while count <= 64:
+        width = total / count
+        try:
+            kit.to_nm(round(width, 6), "finger width")
+            return count, round(width, 4)
+        except KitError:
+            count += 1
+    raise SizingError(f"{name}: {total:g} um splits into no fingers on the 5 nm grid")
+
+
 @dataclass(frozen=True)
 class Device:
     model: str
@@ -106,8 +123,15 @@ class Sizing:
     buffer_n: Device
     buffer_p: Device
     dummies: int = 2
+    # finger width of each bit's plate driver, which the first stage of a buffered bit takes too
+    driver_fingers: tuple = ()
     target: Target = Target()
     notes: dict = field(default_factory=dict)
+
+    def driver_first(self, kind, bit):
+        """The one-finger first stage of bit `bit`'s buffered plate driver."""
+        device = self.driver_n if kind == "nmos" else self.driver_p
+        return Device(device.model, self.driver_fingers[bit], device.length, 1)
 
     def devices(self):
         return {entry.name: getattr(self, entry.name) for entry in fields(self) if isinstance(getattr(self, entry.name), Device)}
@@ -723,6 +747,8 @@ def size(kit, target=Target(), table=None):
         buffer_n=device(nmos, target.buffer_n_width, 1),
         buffer_p=device(pmos, target.buffer_p_width, 1),
         dummies=target.dummies,
+        driver_fingers=tuple(split_fingers(kit, target.driver_width * 2 ** bit, f"plate driver {bit}")[1]
+                             for bit in range(5)),
         target=target,
     )
     sizing.notes.update(estimates(kit, sizing, table))

@@ -71,18 +71,24 @@ def test_layout_schematic_has_the_dummy_units_of_each_drawn_array(block):
         assert line.endswith(f"m={2 * sizing.Target().dummies}")
 
 
-def test_arrays_share_the_core_ring_side(block):
+def test_one_substrate_ring_around_core_and_arrays(block, kit):
     intent = json.loads((block / "intent" / "strongarm.json").read_text())
     rings = {ring.get("name"): ring for ring in intent["rings"]}
-    core = rings["tail_and_pair"]
-    p, q = rings["trim_p"], rings["trim_q"]
-    # the INTP array's ring ends on the core ring's left side, the INTQ one starts on its right side
-    assert p["outer_um"][2] == core["inner_um"][0] and p["inner_um"][2] == core["outer_um"][0]
-    assert q["outer_um"][0] == core["inner_um"][2] and q["inner_um"][0] == core["outer_um"][2]
-    for ring in (p, q):
-        assert ring["outer_um"][1] == core["outer_um"][1] and ring["outer_um"][3] == core["outer_um"][3]
+    assert sorted(rings) == ["pmos_and_precharge", "substrate"]
+    outer = [tuple(point) for point in rings["substrate"]["outer_um"]]
+    # a T: the wide part holds the tail, the input pair and both arrays, the narrow one the nmos pair
+    assert len(outer) == 8
     axis = intent["axis_um"][0]
-    assert round(p["outer_um"][0] + q["outer_um"][2], 4) == round(2 * axis, 4)
+    assert sorted(round(2 * axis - x, 4) for x, _ in outer) == sorted(x for x, _ in outer)
+
+    # inside the loop no tap is left, so the core's and the arrays' own rings are gone
+    layout, top = check.read_gds(block / "gds" / "strongarm.gds")
+    tap = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
+    inner = db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in rings["substrate"]["inner_um"]])
+    devices = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & tap
+    psd = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD"))))
+    inside = (tap & db.Region(inner)) - devices.sized(1000)
+    assert (inside & psd).is_empty()
 
 
 def test_plate_lines_and_latch_inputs_stay_on_their_side(kit):

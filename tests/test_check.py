@@ -241,3 +241,47 @@ def test_floating_diffusion(catalogue, kit, tmp_path, name):
     where = f"finger at ({finger['x_um']}, {finger['y_um']}) um should be {finger['device']}"
     assert any(where in failure and "floating net" in failure for failure in found["pairs"])
     assert found["dummies"] == [] and found["rings"] == []
+
+
+# a T-shaped tap loop, as two rings standing on each other form it
+T_OUTER = [[0, 0], [0, 5], [3, 5], [3, 8], [7, 8], [7, 5], [10, 5], [10, 0]]
+T_INNER = [[0.3, 0.3], [0.3, 4.7], [3.3, 4.7], [3.3, 7.7], [6.7, 7.7], [6.7, 4.7], [9.7, 4.7], [9.7, 0.3]]
+
+
+def t_ring(folder, kit, outer=T_OUTER, inner=T_INNER, slot=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("loop")
+    to_nm = lambda points: db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in points])
+    band = db.Region(to_nm(T_OUTER)) - db.Region(to_nm(T_INNER))
+    if slot is not None:
+        band -= db.Region(slot)
+    for name in ("Activ", "Metal1"):
+        top.shapes(layout.layer(*kit.layer(name))).insert(band)
+    (folder / "gds").mkdir(exist_ok=True)
+    (folder / "intent").mkdir(exist_ok=True)
+    layout.write(str(folder / "gds" / "loop.gds"))
+    ring = {"kind": "substrate", "net": "VSS", "name": "loop", "outer_um": outer, "inner_um": inner}
+    (folder / "intent" / "loop.json").write_text(json.dumps({"cell": "loop", "rings": [ring]}))
+    return results(folder, "loop", kit)["rings"]
+
+
+def test_polygon_ring_closed(tmp_path, kit):
+    assert t_ring(tmp_path, kit) == []
+
+
+@pytest.mark.parametrize("slot", [db.Box(3000, 6000, 3305, 6005), db.Box(6500, 7600, 6505, 9000)])
+def test_polygon_ring_opened(tmp_path, kit, slot):
+    # 5 nm slots through the neck's left side and through its top
+    found = t_ring(tmp_path, kit, slot=slot)
+    assert len(found) == 2 and "ring loop: Activ open" in found[0] and "Metal1 open" in found[1]
+
+
+def test_polygon_ring_outline_outside_its_inner_one(tmp_path, kit):
+    assert "hold no band" in t_ring(tmp_path, kit, outer=T_INNER, inner=T_OUTER)[0]
+
+
+@pytest.mark.parametrize("outline", [[0, 0, 10], [[0, 0], [0, 5], [3]], "T", [[0, 0], [0, 5], ["x", 1], [10, 0]]])
+def test_garbled_ring_outline(tmp_path, kit, outline):
+    with pytest.raises(check.CheckError, match="ring outline"):
+        t_ring(tmp_path, kit, outer=outline)

@@ -70,6 +70,28 @@ def test_three_rings(core):
     assert rings[1]["outer_um"][1] == pytest.approx(rings[0]["inner_um"][3])
 
 
+def test_core_in_a_block_leaves_its_substrate_rings_to_the_block(kit):
+    core = StrongArmCore(kit, "core", sizing.size(kit), shared_substrate=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = core.build(layout).cell
+    assert [ring["name"] for ring in core.intent()["rings"]] == ["pmos_and_precharge"]
+    ring1, ring2 = core.routes["rings"]["tail_and_pair"], core.routes["rings"]["nmos_cross_coupled"]
+    region = lambda name: db.Region(cell.shapes(layout.layer(*kit.layer(name))))
+    # the sides next to the arrays keep their Metal1 and lose their tap
+    for side in ring1["sides"][2:]:
+        middle = db.Region(db.Box(side.left, ring1["inner"].bottom, side.right, ring1["inner"].top))
+        assert (region("Activ") & middle).is_empty() and (region("Cont") & middle).is_empty()
+        assert (middle - region("Metal1")).is_empty()
+    # nothing is left between the input pair and the nmos pair
+    shared = db.Region(db.Box(ring2["inner"].left, ring1["inner"].top, ring2["inner"].right, ring1["outer"].top))
+    for name in ("Activ", "Metal1", "Cont"):
+        assert (region(name) & shared).is_empty(), name
+    # the bottom side, the corners and the nmos pair's ring keep theirs
+    for box in (ring1["sides"][0], ring2["sides"][1], ring2["sides"][2], ring2["sides"][3]):
+        assert (db.Region(box) - region("Activ")).is_empty()
+
+
 def test_schematic_has_the_sizing_and_the_dummies(kit, core):
     chosen = sizing.size(kit)
     text = read(core, "netlist", "spice")

@@ -26,11 +26,36 @@ def test_nor_patterns(kit):
 def test_driver_scaled_by_its_bit(kit):
     drivers = TrimDrivers(kit, "drivers", sizing.size(kit))
     by_name = {gate.name: gate for gate in drivers.gates}
-    assert by_name["D4a"].nmos_pattern == "A" * 8 and by_name["D4a"].nmos_width == 0.8
-    assert by_name["D0a"].nmos_pattern == "A" and by_name["D0a"].nmos_width == 0.4
-    # bit 4 counts the other way, so its first inverter drives the Q plate
-    assert by_name["D4a"].nmos["A"] == ("TRIM4", "VSS", "PLQ4")
-    assert by_name["D3a"].nmos["A"] == ("TRIM3", "VSS", "PLP3")
+    assert by_name["DPLQ4"].nmos_pattern == "A" * 8 and by_name["DPLQ4"].nmos_width == 0.8
+    assert by_name["DPLP0"].nmos_pattern == "A" and by_name["DPLP0"].nmos_width == 0.4
+    # bit 4 counts the other way, so its inverter drives the Q plate and its buffer the P plate
+    assert by_name["DPLQ4"].nmos["A"] == ("TRIM4", "VSS", "PLQ4")
+    assert by_name["DPLP4"].nmos == {"A": ("TRIM4", "VSS", "NTRIM4"), "B": ("NTRIM4", "VSS", "PLP4")}
+    assert by_name["DPLP4"].nmos_pattern == "A" + "B" * 8
+    assert by_name["DPLP3"].nmos["A"] == ("TRIM3", "VSS", "PLP3")
+    assert by_name["DPLQ3"].nmos["B"] == ("NTRIM3", "VSS", "PLQ3")
+
+
+def test_each_plate_driven_on_its_own_side(kit):
+    drivers = TrimDrivers(kit, "drivers", sizing.size(kit))
+    names = [gate.name for gate in drivers.gates]
+    middle = names.index(drivers.q_side[0])
+    assert all("PLP" in name for name in names[:middle])
+    assert all("PLQ" in name for name in names[middle:])
+    # every input of a gate is a TRIM port or the gate's own first stage, never another plate
+    for gate in drivers.gates:
+        inputs = {device[0] for row in (gate.nmos, gate.pmos) for device in row.values()}
+        assert not any(net.startswith("PL") for net in inputs), gate.name
+
+
+def test_driver_netlist_matches_the_strip(kit):
+    chosen = sizing.size(kit)
+    text = TrimDrivers(kit, "drivers", chosen).netlist()
+    assert "XIDPLP4an NTRIM4 TRIM4 VSS VSS sg13_lv_nmos w=0.8u" in text
+    assert "XIDPLP4bn PLP4 NTRIM4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=16" in text
+    assert "XIDPLQ0an NTRIM0 TRIM0 VSS VSS sg13_lv_nmos w=0.4u" in text
+    assert "XIDPLQ4n PLQ4 TRIM4 VSS VSS" in text
+    assert chosen.driver_fingers == (0.4, 0.8, 0.8, 0.8, 0.8)
 
 
 def test_port_of_no_gate(kit):

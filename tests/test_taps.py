@@ -6,7 +6,7 @@ import pytest
 
 from duclay import build, catalog
 from duclay.build import BuildError
-from duclay.primitives.ring import TapError, TapRow, substrate_ring
+from duclay.primitives.ring import TapError, TapRow, TapRules, clear_tap, merged_ring, substrate_ring
 from duclay.primitives.tied import RingedRow, TappedRow
 
 
@@ -21,6 +21,50 @@ def test_ring_is_one_closed_loop(kit):
         assert list(merged.each())[0].holes() == 1
     contacts = db.Region(cell.shapes(layout.layer(*kit.layer("Cont"))))
     assert contacts.space_check(kit.nm("Cnt_b")).is_empty()
+
+
+def two_rings(kit, second):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rings")
+    first = substrate_ring(kit, layout, cell, db.Box(0, 0, 8000, 3000))
+    return layout, cell, first, substrate_ring(kit, layout, cell, second)
+
+
+def test_rings_on_each_other_merge_into_one_loop(kit):
+    width = TapRules(kit).width
+    layout, cell, first, second = two_rings(kit, db.Box(2000, 3000 + width, 6000, 6000))
+    loop = merged_ring(kit, [first, second])
+    assert loop["outer"].num_points() == 8 and loop["inner"].num_points() == 8
+    assert loop["outer"].bbox() == db.Box(-width, -width, 8000 + width, 6000 + width)
+
+    # with the shared stretch taken out, the tap is exactly the loop's band
+    clear_tap(kit, layout, cell, db.Box(second["inner"].left, first["inner"].top, second["inner"].right,
+                                        first["outer"].top))
+    band = db.Region(loop["outer"]) - db.Region(loop["inner"])
+    for name in ("Activ", "Metal1"):
+        drawn = db.Region(cell.shapes(layout.layer(*kit.layer(name)))).merged()
+        assert (drawn ^ band).is_empty(), name
+    contacts = db.Region(cell.shapes(layout.layer(*kit.layer("Cont"))))
+    assert (contacts - band).is_empty()
+
+
+def test_rings_apart_are_not_one_loop(kit):
+    _, _, first, second = two_rings(kit, db.Box(0, 5000, 8000, 7000))
+    with pytest.raises(TapError, match="do not join into one loop"):
+        merged_ring(kit, [first, second])
+
+
+def test_cleared_side_keeps_its_metal(kit):
+    layout, cell, first, _ = two_rings(kit, db.Box(0, 5000, 8000, 7000))
+    side = first["sides"][2]
+    clear_tap(kit, layout, cell, db.Box(side.left, first["inner"].bottom, side.right, first["inner"].top), ("Activ",))
+    metal = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1")))).merged()
+    active = db.Region(cell.shapes(layout.layer(*kit.layer("Activ")))).merged()
+    assert (metal & db.Region(side)).area() == side.area()
+    assert (active & db.Region(side)).area() < side.area()
+    contacts = db.Region(cell.shapes(layout.layer(*kit.layer("Cont"))))
+    assert (contacts & db.Region(side) - active).is_empty()
 
 
 def test_tap_row_counts(kit):

@@ -8,7 +8,7 @@ from .. import netlist
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Row, RowError
 from ..primitives.pair import CommonCentroidPair, PairError
-from ..primitives.ring import TapRules, draw_ring, keepout, ring_intent, strap_to_ring, um
+from ..primitives.ring import TapRules, clear_tap, draw_ring, keepout, ring_intent, strap_to_ring, um
 from ..primitives.xcpair import DRAIN_COLUMN, CrossCoupledError, CrossCoupledPair
 
 # nets of the block on the primitives' ports
@@ -34,10 +34,11 @@ def per_finger(device, what):
 class StrongArmCore:
     """M0 to M10, symmetric about the vertical axis, P side left and Q side right."""
 
-    def __init__(self, kit, name, sizing):
+    def __init__(self, kit, name, sizing, shared_substrate=False):
         self.kit = kit
         self.name = name
         self.sizing = sizing
+        self.shared_substrate = shared_substrate
         self.ports = list(netlist.CORE_PORTS)
         self.title = "StrongARM core, tail to precharge"
         s = sizing
@@ -178,6 +179,16 @@ class StrongArmCore:
         ring3 = draw_ring(cell, (left3, bottom3, right3, top3), "ntap")
         self.rings = [("tail_and_pair", ring1, "VSS"), ("nmos_cross_coupled", ring2, "VSS"),
                       ("pmos_and_precharge", ring3, "VDD")]
+        self.own_rings = self.rings
+        if self.shared_substrate:
+            # In a block the substrate rings join the arrays' into one loop. The tap between the
+            # tail and pair group and the arrays goes, and its Metal1 stays to take the straps
+            # of the VSS tracks; the tap between the input pair and the nmos pair goes entirely.
+            inner1, inner2 = ring1["inner"], ring2["inner"]
+            for side in ring1["sides"][2:]:
+                clear_tap(kit, layout, cell.cell, db.Box(side.left, inner1.bottom, side.right, inner1.top), ("Activ",))
+            clear_tap(kit, layout, cell.cell, db.Box(inner2.left, inner1.top, inner2.right, ring1["outer"].top))
+            self.own_rings = [self.rings[2]]
 
         # off rails and supplies out to the rings
         def tracks_of(instance, net):
@@ -398,7 +409,7 @@ class StrongArmCore:
             "axis_um": [um(self.axis), None],
             "pairs": [pair, nmos, pmos] + self._mirror_pairs(),
             "dummies": pair_dummies + nmos_dummies + pmos_dummies + self._dummies(),
-            "rings": [ring_intent(ring, net, name) for name, ring, net in self.rings],
+            "rings": [ring_intent(ring, net, name) for name, ring, net in self.own_rings],
             "twins": TWINS,
         }
 

@@ -9,7 +9,8 @@ from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..primitives.folded import FoldedTrimArray
 from ..primitives.logic import LogicError, SRLatch, TrimDrivers
-from ..primitives.ring import TapRules, keepout, ring_inner, ring_intent, substrate_ring, um
+from ..primitives.ring import (TapRules, clear_tap, keepout, merged_ring, ring_inner, ring_intent, substrate_ring,
+                               um)
 from ..primitives.trim import TrimError
 from .core import CoreError, StrongArmCore
 
@@ -42,12 +43,12 @@ class StrongArmBlock:
         unit, fine = sizing.unit, sizing.fine
         size = ((unit.width, unit.length), (fine.width, fine.length))
         try:
-            self.core = StrongArmCore(kit, f"{name}_core", sizing)
+            self.core = StrongArmCore(kit, f"{name}_core", sizing, shared_substrate=True)
             self.trim_p = FoldedTrimArray(kit, f"{name}_trim_p", *size, node="INTP", plates=P_PLATES,
                                           half="PLPH", quarter="PLPQ", side="right")
             self.trim_q = FoldedTrimArray(kit, f"{name}_trim_q", *size, node="INTQ", plates=Q_PLATES,
                                           half="VDD", quarter="VDD", side="left")
-            self.drivers = TrimDrivers(kit, f"{name}_drivers", sizing, by_side=True)
+            self.drivers = TrimDrivers(kit, f"{name}_drivers", sizing)
             self.latch = SRLatch(kit, f"{name}_latch", sizing, buffers_outside=True)
         except (CoreError, TrimError, LogicError, KitError) as error:
             raise BlockError(f"{name}: {error}") from None
@@ -205,6 +206,9 @@ class StrongArmBlock:
             shared = right if key == "trim_p" else left
             ring_cell = self.layout.create_cell(f"{self.name}_{key}_ring")
             ring = substrate_ring(kit, self.layout, ring_cell, ring_inner(kit, lines))
+            side = ring["sides"][3] if key == "trim_p" else ring["sides"][2]
+            clear_tap(kit, self.layout, ring_cell, db.Box(side.left, ring["inner"].bottom, side.right,
+                                                          ring["inner"].top), ("Activ",))
             for shape in list(ring_cell.shapes(contacts).each()):
                 if abs(shape.bbox().center().x - shared) < contact:
                     ring_cell.shapes(contacts).erase(shape)
@@ -223,8 +227,12 @@ class StrongArmBlock:
                     cell.shape("Metal1", db.Box(inner.left - overlap, blob.bottom, blob.left, blob.top))
                 else:
                     cell.shape("Metal1", db.Box(blob.right, blob.bottom, inner.right + overlap, blob.top))
-        cell.note("array rings", KLAYOUT, "substrate rings on the core's first ring's side and lines, a closed "
-                                          "loop is not a laygo2 object")
+        core_rings = self.core.routes["rings"]
+        parts = [dict(core_rings[name], outer=core_rings[name]["outer"].moved(x_core, y_core))
+                 for name in ("tail_and_pair", "nmos_cross_coupled")]
+        self.substrate = merged_ring(kit, parts + [self.rings[key] for key in ("trim_p", "trim_q")])
+        cell.note("array rings", KLAYOUT, "substrate rings on the core's first ring's lines, which with the core's "
+                                          "form one loop; a closed loop is not a laygo2 object")
         cell.note("dummy straps", KLAYOUT, "Metal1 from every row-end dummy of the arrays out to their rings")
 
     # INTP and INTQ: each array's spine to the core's column on a Metal4 line over the pair
@@ -436,7 +444,7 @@ class StrongArmBlock:
         for key, entries in arrays.items():
             pairs += [dict(entry, name=f"{key}_{entry['name']}") for entry in entries["pairs"]]
             dummies += [dict(entry, row=f"{key}_{entry['row']}") for entry in entries["dummies"]]
-        rings = core["rings"] + [ring_intent(self.rings[key], "VSS", key) for key in ("trim_p", "trim_q")]
+        rings = [ring_intent(self.substrate, "VSS", "substrate")] + core["rings"]
         return {
             "cell": self.name,
             "axis_um": [um(self.axis), None],

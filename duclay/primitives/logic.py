@@ -10,11 +10,10 @@ from ..grids import Metal
 from ..kit import KitError
 from ..layout import KLAYOUT, LAYGO2, Assembly, CellTemplate, LayoutError, grid_point
 from ..mos import Pitches, Row, RowError
+from ..sizing import SizingError, split_fingers
 from .ring import TapRow
 
 SUPPLIES = ("VSS", "VDD")
-# fingers no wider than this, so that a driver scaled by 16 stays one row
-MAX_FINGER_UM = 1.0
 
 
 class LogicError(ValueError):
@@ -39,15 +38,10 @@ class Gate:
 
 def fingers_for(total, name, kit):
     """Finger count and width for a device of `total` um: the fewest fingers of at most 1 um on the grid."""
-    count = max(1, math.ceil(total / MAX_FINGER_UM - 1e-9))
-    while count <= 64:
-        width = total / count
-        try:
-            kit.to_nm(round(width, 6), "finger width")
-            return count, round(width, 4)
-        except KitError:
-            count += 1
-    raise LogicError(f"{name}: {total:g} um splits into no fingers on the 5 nm grid")
+    try:
+        return split_fingers(kit, total, name)
+    except SizingError as error:
+        raise LogicError(str(error)) from None
 
 
 def inverter(kit, name, source, output, n_total, p_total, length=0.13):
@@ -65,6 +59,18 @@ def nor2(kit, name, first, second, output, n_total, p_total, internal, length=0.
     return Gate(name, {"A": (first, "VSS", output), "B": (second, "VSS", output)}, "A" * n_count + "B" * n_count,
                 n_width, {"A": (first, "VDD", internal), "B": (second, internal, output)},
                 "A" * p_count + "B" * p_count, p_width, length)
+
+
+def buffer(kit, name, source, output, n_total, p_total, internal, length=0.13):
+    """Buffer: one finger inverts `source` onto `internal`, the rest drive `output` from it.
+
+    The first stage has the finger width of the second, which is more than it needs but
+    keeps both stages in one row."""
+    n_count, n_width = fingers_for(n_total, name, kit)
+    p_count, p_width = fingers_for(p_total, name, kit)
+    return Gate(name, {"A": (source, "VSS", internal), "B": (internal, "VSS", output)}, "A" + "B" * n_count,
+                n_width, {"A": (source, "VDD", internal), "B": (internal, "VDD", output)}, "A" + "B" * p_count,
+                p_width, length)
 
 
 class LogicStrip:
@@ -300,27 +306,30 @@ class SRLatch(LogicStrip):
 
 
 class TrimDrivers(LogicStrip):
-    """Two inverters a trim bit, scaled with the bit, and one each for TRIMH and TRIMQ."""
+    """PLP drivers left and PLQ drivers right, so that each half sits under its own array.
 
-    def __init__(self, kit, name, sizing, bits=5, by_side=False):
+    Each plate line is driven from its TRIM input on its own side. A line that follows its
+    input takes a buffer, whose first stage is one finger of the bit's finger width."""
+
+    def __init__(self, kit, name, sizing, bits=5):
         s = sizing
-        gates = []
+        top = bits - 1
+        n_width, p_width = s.driver_n.width, s.driver_p.width
+        p_side, q_side = [], []
         for bit in range(bits):
-            first, second = (f"PLQ{bit}", f"PLP{bit}") if bit == bits - 1 else (f"PLP{bit}", f"PLQ{bit}")
             scale = 2 ** bit
-            gates.append(inverter(kit, f"D{bit}a", f"TRIM{bit}", first, s.driver_n.width * scale,
-                                  s.driver_p.width * scale))
-            gates.append(inverter(kit, f"D{bit}b", first, second, s.driver_n.width * scale, s.driver_p.width * scale))
-        gates.append(inverter(kit, "DHa", "TRIMH", "PLPH", s.driver_n.width, s.driver_p.width))
-        gates.append(inverter(kit, "DQa", "TRIMQ", "PLPQ", s.driver_n.width, s.driver_p.width))
-        self.q_side = []
-        if by_side:
-            # PLP drivers left and PLQ drivers right, so that each half sits under its own array
-            by_name = {gate.name: gate for gate in gates}
-            p_names = ["DQa", "DHa", f"D{bits - 1}b"] + [f"D{bit}a" for bit in range(bits - 2, -1, -1)]
-            q_names = [f"D{bit}b" for bit in range(bits - 1)] + [f"D{bits - 1}a"]
-            self.q_side = q_names
-            gates = [by_name[name] for name in p_names + q_names]
+            # bit 4 is inverted in the offset-binary code, so its PLP line follows TRIM4
+            follows, inverts = (p_side, q_side) if bit == top else (q_side, p_side)
+            plate, twin = (f"PLP{bit}", f"PLQ{bit}") if bit == top else (f"PLQ{bit}", f"PLP{bit}")
+            follows.append(buffer(kit, f"D{plate}", f"TRIM{bit}", plate, n_width * scale, p_width * scale,
+                                  f"NTRIM{bit}"))
+            inverts.append(inverter(kit, f"D{twin}", f"TRIM{bit}", twin, n_width * scale, p_width * scale))
+        fine = [inverter(kit, "DPLPQ", "TRIMQ", "PLPQ", n_width, p_width),
+                inverter(kit, "DPLPH", "TRIMH", "PLPH", n_width, p_width)]
+        by_plate = lambda gate: int(gate.name[-1])
+        # the order of the arrays' plate columns, the MSB outermost on each side
+        gates = fine + sorted(p_side, key=by_plate, reverse=True) + sorted(q_side, key=by_plate)
+        self.q_side = [gate.name for gate in sorted(q_side, key=by_plate)]
         self.ports_order = ([f"TRIM{bit}" for bit in range(bits - 1, -1, -1)] + ["TRIMH", "TRIMQ"]
                             + [f"PLP{bit}" for bit in range(bits)] + [f"PLQ{bit}" for bit in range(bits)]
                             + ["PLPH", "PLPQ", "VDD", "VSS"])

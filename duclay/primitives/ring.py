@@ -160,10 +160,16 @@ def um(value):
     return round(value / 1000.0, 4)
 
 
+def _outline_um(shape):
+    if isinstance(shape, db.Box):
+        return [um(v) for v in (shape.left, shape.bottom, shape.right, shape.top)]
+    return [[um(point.x), um(point.y)] for point in shape.each_point_hull()]
+
+
 def ring_intent(ring, net, name=None):
+    """A ring's entry in the intent file: its outer and inner outline, each a box or a polygon's points."""
     entry = {"kind": RING_KINDS[ring.get("kind", "ptap")], "net": net,
-             "outer_um": [um(v) for v in (ring["outer"].left, ring["outer"].bottom, ring["outer"].right, ring["outer"].top)],
-             "inner_um": [um(v) for v in (ring["inner"].left, ring["inner"].bottom, ring["inner"].right, ring["inner"].top)]}
+             "outer_um": _outline_um(ring["outer"]), "inner_um": _outline_um(ring["inner"])}
     if name:
         entry["name"] = name
     return entry
@@ -187,6 +193,39 @@ def draw_ring(assembly, lines, kind="ptap", shared=()):
     ring["kind"] = kind
     assembly.note(RING_NAMES.get(kind, kind), KLAYOUT, "a closed loop is not a laygo2 object")
     return ring
+
+
+def merged_ring(kit, rings):
+    """Outer and inner outline of the one loop that rings standing on each other's sides form.
+
+    The rings' outer boxes must join into one polygon without holes."""
+    width = TapRules(kit).width
+    outer = db.Region()
+    for ring in rings:
+        outer.insert(ring["outer"])
+    outer.merge()
+    inner = outer.sized(-width)
+    if outer.count() != 1 or inner.count() != 1 or outer[0].holes() or inner[0].holes():
+        raise TapError(f"the rings {[str(ring['outer']) for ring in rings]} do not join into one loop")
+    return {"outer": outer[0], "inner": inner[0], "kind": rings[0].get("kind", "ptap")}
+
+
+def clear_tap(kit, layout, cell, box, layers=("Activ", "Metal1")):
+    """Take a stretch of tap out of a ring: `layers` cut back to `box`'s edges and every contact touching it removed.
+
+    The implant stays, as it was drawn around the tap before."""
+    for name in layers:
+        shapes = cell.shapes(layout.layer(*kit.layer(name)))
+        touched = [shape for shape in shapes.each() if not shape.is_text() and shape.bbox().overlaps(box)]
+        cut = db.Region()
+        for shape in touched:
+            cut.insert(shape.polygon)
+            shapes.erase(shape)
+        shapes.insert(cut - db.Region(box))
+    contacts = cell.shapes(layout.layer(*kit.layer("Cont")))
+    for shape in list(contacts.each()):
+        if shape.bbox().overlaps(box):
+            contacts.erase(shape)
 
 
 def strap_to_ring(assembly, ring, y, track, sides=("left", "right")):

@@ -4,16 +4,19 @@
 {{ mos("XI" ~ name ~ "p", output, input, "VDD", "VDD", p, multiplier) }}
 {%- endmacro -%}
 {%- macro drivers(s, bits) -%}
-* plate drivers: two inverters a bit, so both plate lines of a bit are driven on chip.
+* plate drivers, each on the side of its array and driven from its TRIM input there.
 * Each is scaled with its group, because the channel charge of the on units flows
-* through the driver every cycle and a weak driver lets the plate bounce.
+* through the driver every cycle and a weak driver lets the plate bounce. The plate
+* that follows its input (PLQ0 to PLQ3, PLP4) takes a buffer, whose first stage is one
+* finger of the bit's finger width.
 {% for bit in range(bits) -%}
-{% set first, second = ("PLQ" ~ bit, "PLP" ~ bit) if bit == bits - 1 else ("PLP" ~ bit, "PLQ" ~ bit) -%}
-{{ inverter("D" ~ bit ~ "a", "TRIM" ~ bit, first, s.driver_n, s.driver_p, 2 ** bit) }}
-{{ inverter("D" ~ bit ~ "b", first, second, s.driver_n, s.driver_p, 2 ** bit) }}
+{% set follows, inverts = ("PLP" ~ bit, "PLQ" ~ bit) if bit == bits - 1 else ("PLQ" ~ bit, "PLP" ~ bit) -%}
+{{ inverter("D" ~ inverts, "TRIM" ~ bit, inverts, s.driver_n, s.driver_p, 2 ** bit) }}
+{{ inverter("D" ~ follows ~ "a", "TRIM" ~ bit, "NTRIM" ~ bit, s.driver_first("nmos", bit), s.driver_first("pmos", bit)) }}
+{{ inverter("D" ~ follows ~ "b", "NTRIM" ~ bit, follows, s.driver_n, s.driver_p, 2 ** bit) }}
 {% endfor -%}
-{{ inverter("DHa", "TRIMH", "PLPH", s.driver_n, s.driver_p) }}
-{{ inverter("DQa", "TRIMQ", "PLPQ", s.driver_n, s.driver_p) }}
+{{ inverter("DPLPH", "TRIMH", "PLPH", s.driver_n, s.driver_p) }}
+{{ inverter("DPLPQ", "TRIMQ", "PLPQ", s.driver_n, s.driver_p) }}
 {%- endmacro -%}
 {%- macro latch(s) -%}
 * SR latch behind input inverters. The inverters give OUTP and OUTN the same load

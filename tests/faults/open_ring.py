@@ -12,8 +12,16 @@ from gds_damage import cut, nm, open_cell, save
 def open_ring(build, name, width=500):
     layout, top, intent, kit = open_cell(build, name)
     ring = intent["rings"][0]
-    left, bottom, _, top_edge = (nm(v) for v in ring["outer_um"])
-    inner_left = nm(ring["inner_um"][0])
+    outer, inner = ring["outer_um"], ring["inner_um"]
+    if isinstance(outer[0], list):
+        # a polygon outline: the middle of its leftmost side
+        left = min(nm(x) for x, _ in outer)
+        ys = [nm(y) for x, y in outer if nm(x) == left]
+        bottom, top_edge = min(ys), max(ys)
+        inner_left = min(nm(x) for x, _ in inner)
+    else:
+        left, bottom, _, top_edge = (nm(v) for v in outer)
+        inner_left = nm(inner[0])
     middle = (bottom + top_edge) // 2 // kit.grid * kit.grid
     slot = db.Box(left - 1000, middle, inner_left + 1, middle + width)
     cut(layout, top, kit, ["Activ", "Metal1", "Cont", "pSD"], slot)
