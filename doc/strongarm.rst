@@ -66,6 +66,9 @@ a 0.13 um gate unless the table says otherwise.
    * - plate drivers
      - PLP0 to PLP4, PLPH, PLPQ, PLQ0 to PLQ4
      - 0.4 um nmos and pmos for each unit they drive
+   * - first stages of the buffered plate drivers
+     - NTRIM0 to NTRIM4
+     - one finger of 0.4 um (bit 0) or 0.8 um, nmos and pmos
    * - latch inverters, NOR latch, output buffers
      - SET, RESET, LQ, LQB, Q, QB
      - nmos 0.15, 0.15 and 0.3 um, pmos 0.6, 0.6 and 0.6 um
