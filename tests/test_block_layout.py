@@ -83,12 +83,23 @@ def test_one_substrate_ring_around_core_and_arrays(block, kit):
 
     # inside the loop no tap is left, so the core's and the arrays' own rings are gone
     layout, top = check.read_gds(block / "gds" / "strongarm.gds")
-    tap = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
-    inner = db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in rings["substrate"]["inner_um"]])
-    devices = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & tap
-    psd = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD"))))
-    inside = (tap & db.Region(inner)) - devices.sized(1000)
-    assert (inside & psd).is_empty()
+    assert tap_inside(kit, layout, top, rings["substrate"]).is_empty()
+
+    # a tap bar put back where the core's first ring had its left side is found
+    x_bar = round(min(x for x, _ in rings["substrate"]["inner_um"]) * 1000) + 12900
+    bottom = round(min(y for _, y in rings["substrate"]["inner_um"]) * 1000)
+    top.shapes(layout.layer(*kit.layer("Activ"))).insert(db.Box(x_bar, bottom + 200, x_bar + 300, bottom + 12000))
+    top.shapes(layout.layer(*kit.layer("pSD"))).insert(db.Box(x_bar - 30, bottom + 170, x_bar + 330, bottom + 12030))
+    assert not tap_inside(kit, layout, top, rings["substrate"]).is_empty()
+
+
+def tap_inside(kit, layout, top, ring):
+    """p+ tap inside a ring's inner outline, away from the gates of the devices it holds."""
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
+    tap = region("Activ")
+    inner = db.Polygon([db.Point(round(x * 1000), round(y * 1000)) for x, y in ring["inner_um"]])
+    devices = region("GatPoly") & tap
+    return (tap & db.Region(inner)) - devices.sized(1000) & region("pSD")
 
 
 def test_plate_lines_and_latch_inputs_stay_on_their_side(kit):
