@@ -326,10 +326,9 @@ class TrimDrivers(LogicStrip):
             inverts.append(inverter(kit, f"D{twin}", f"TRIM{bit}", twin, n_width * scale, p_width * scale))
         fine = [inverter(kit, "DPLPQ", "TRIMQ", "PLPQ", n_width, p_width),
                 inverter(kit, "DPLPH", "TRIMH", "PLPH", n_width, p_width)]
-        by_plate = lambda gate: int(gate.name[-1])
         # the order of the arrays' plate columns, the MSB outermost on each side
-        gates = fine + sorted(p_side, key=by_plate, reverse=True) + sorted(q_side, key=by_plate)
-        self.q_side = [gate.name for gate in sorted(q_side, key=by_plate)]
+        gates = fine + p_side[::-1] + q_side
+        self.q_side = [gate.name for gate in q_side]
         self.ports_order = ([f"TRIM{bit}" for bit in range(bits - 1, -1, -1)] + ["TRIMH", "TRIMQ"]
                             + [f"PLP{bit}" for bit in range(bits)] + [f"PLQ{bit}" for bit in range(bits)]
                             + ["PLPH", "PLPQ", "VDD", "VSS"])
