@@ -80,7 +80,7 @@ The outputs of the StrongARM core drive the SR latch through two inverters, so t
 | File | Holds |
 |---|---|
 | `signoff/primitives.toml` | the cells above with DRC, LVS, extraction, the systematic offset of each extracted pair, the current ratio error of each extracted mirror, and the planted fault of a cross-coupled gate on the wrong drain, which LVS must catch |
-| `signoff/strongarm.toml` | the block layout with the locked specification, its benches run on the capacitance-only extraction; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, deciding each trial by the sign of OUTP - OUTN, and `benches/trip.py` reads their searches; the energy bench (`benches/energy.sp`) drives CLK through a CMOS inverter, and `benches/energy.py` charges the block with the supply's energy and the driver's draw less that of an unloaded twin; the planted faults of the own layout check (a deleted dummy, an opened ring, two swapped input-pair fingers, a floating dummy gate and a floating finger diffusion), which `make check` must catch |
+| `signoff/strongarm.toml` | the block layout with the locked specification, its benches run on the capacitance-only extraction; the offset and trim benches (`benches/offset.sp`, `benches/trim.sp`) find trip points by bisection, deciding each trial by the sign of OUTP - OUTN, and `benches/trip.py` reads their searches; the energy bench (`benches/energy.sp`) drives CLK through a CMOS inverter, and `benches/energy.py` charges the block with the supply's energy and the driver's draw less that of an unloaded twin; the lost-decision bench (`benches/lost.sp`, read by `benches/lost.py`) alternates the input about the trip point at 30, 10, 5 and 3 mV and counts the periods whose Q or QB ends on the wrong side of half supply, with CLK from the bench source and from the energy bench's driver, for the own row `lost_decisions`, and prints the same count behind 5 kOhm per input beside it; the planted faults of the own layout check (a deleted dummy, an opened ring, two swapped input-pair fingers, a floating dummy gate and a floating finger diffusion), which `make check` must catch |
 | `signoff/corners.toml`, `signoff/strongarm.limits.toml` | the locked kit, corners and limits, copied unchanged |
 
 More on the design is in `doc/`.
