@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Decisions that do not reach Q, from the trip search and the reads of benches/lost.sp."""
 
+import argparse
 import sys
 
 import post
@@ -23,8 +24,13 @@ def expected(period):
     return 1 if period % 2 else -1
 
 
-def amplitude_mv(period):
-    return AMPLITUDES_MV[(period - 1) // 4]
+def amplitude_mv(period, amplitudes=AMPLITUDES_MV):
+    return amplitudes[(period - 1) // 4]
+
+
+def label(amplitude):
+    """A figure name's part for an amplitude in mV: 3 gives 3mv and 2.5 gives 2p5mv."""
+    return f"{amplitude:g}".replace(".", "p") + "mv"
 
 
 def parse(text):
@@ -55,7 +61,7 @@ def right(q, qb, sense, supply):
     return sense * (q - half) > 0 and sense * (half - qb) > 0
 
 
-def figures(text, supply):
+def figures(text, supply, amplitudes=AMPLITUDES_MV):
     try:
         searches = trip.parse(text)
         if (0, 0) not in searches:
@@ -65,7 +71,9 @@ def figures(text, supply):
         raise LostError(f"trip search: {error}") from None
     reads = parse(text)
     result = {"trip_mv": trip_point}
-    lost = {run: {amplitude: 0 for amplitude in AMPLITUDES_MV} for run in RUNS}
+    if len(amplitudes) != len(AMPLITUDES_MV) or len(set(amplitudes)) != len(amplitudes):
+        raise LostError(f"the bench has {len(AMPLITUDES_MV)} different amplitudes, not {list(amplitudes)}")
+    lost = {run: {amplitude: 0 for amplitude in amplitudes} for run in RUNS}
     splits = {}
     for run in RUNS:
         if run not in reads:
@@ -78,20 +86,29 @@ def figures(text, supply):
             # what the core decided, 1.2 ns after the edge, beside what Q kept
             splits[run] = min(splits.get(run, expected(period) * split), expected(period) * split)
             if not right(q, qb, expected(period), supply):
-                lost[run][amplitude_mv(period)] += 1
+                lost[run][amplitude_mv(period, amplitudes)] += 1
 
     # the row counts ideal inputs with both clocks; 5 kOhm is printed beside it
-    for source, label in ((0, ""), (1, "_5kohm")):
+    for source, suffix in ((0, ""), (1, "_5kohm")):
         runs = [run for run in RUNS if run[0] == source]
-        result[f"lost_decisions{label}"] = sum(sum(lost[run].values()) for run in runs)
-        for amplitude in AMPLITUDES_MV:
-            result[f"lost{label}_at_{amplitude}mv"] = sum(lost[run][amplitude] for run in runs)
-        result[f"core_split{label}_mv"] = min(splits[run] for run in runs) * 1e3
+        result[f"lost_decisions{suffix}"] = sum(sum(lost[run].values()) for run in runs)
+        for amplitude in amplitudes:
+            result[f"lost{suffix}_at_{label(amplitude)}"] = sum(lost[run][amplitude] for run in runs)
+        result[f"core_split{suffix}_mv"] = min(splits[run] for run in runs) * 1e3
     return result
 
 
+def amplitude_list(text):
+    try:
+        return tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no list of amplitudes in mV") from None
+
+
 def main(argv=None):
-    return post.main("lost", __doc__, lambda text, supply, args: figures(text, supply), argv)
+    return post.main("lost", __doc__, lambda text, supply, args: figures(text, supply, args.amplitudes), argv,
+                     [(("--amplitudes",), {"type": amplitude_list, "default": AMPLITUDES_MV,
+                                           "help": "mV of the four groups of periods, as the deck sets them"})])
 
 
 if __name__ == "__main__":

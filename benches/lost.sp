@@ -3,91 +3,9 @@ Decisions that reach Q: the input alternating in sign about the trip point
 * the input alternates in sign every period about it, four periods each at 30, 10, 5
 * and 3 mV after a conditioning decision of -30 mV, and Q and QB are read just before
 * each next rising edge of CLK. OUTP - OUTN is read 1.2 ns after each rising edge, as the
-* trip search reads it, to tell what the core decided. That runs four times: CLK from the bench source and
-* from the energy bench's CMOS driver, with INP and INN from ideal sources and behind
-* 5 kOhm each. benches/lost.py reads run.log.
-
-.param t4=0 t3=0 t2=0 t1=0 t0=0 th=0 tq=0
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vt4 trim4 0 {t4 * vdd}
-Vt3 trim3 0 {t3 * vdd}
-Vt2 trim2 0 {t2 * vdd}
-Vt1 trim1 0 {t1 * vdd}
-Vt0 trim0 0 {t0 * vdd}
-Vth trimh 0 {th * vdd}
-Vtq trimq 0 {tq * vdd}
-Xdut clk inp inn q qb trim4 trim3 trim2 trim1 trim0 trimh trimq vdd vss strongarm
-Cq q 0 5f
-Cqb qb 0 5f
-
-* inputs: the search's levels (vid, vcond as in benches/strongarm_bench.inc), the
-* alternating pattern times swing on top, and the source resistance
-.param vid=0 vcond=0 swing=0 rsource=1m
-Vinp inp_level 0 pwl(0 {vcm + vcond / 2} 2.5n {vcm + vcond / 2} 2.53n {vcm + vid / 2})
-Vinn inn_level 0 pwl(0 {vcm - vcond / 2} 2.5n {vcm - vcond / 2} 2.53n {vcm - vid / 2})
-Vpatp inp_source inp_level pwl(0 {-swing * 15m}
-+ 2.5n {-swing * 15m} 2.53n {swing * 15m} 5n {swing * 15m} 5.03n {-swing * 15m}
-+ 7.5n {-swing * 15m} 7.53n {swing * 15m} 10n {swing * 15m} 10.03n {-swing * 15m}
-+ 12.5n {-swing * 15m} 12.53n {swing * 5m} 15n {swing * 5m} 15.03n {-swing * 5m}
-+ 17.5n {-swing * 5m} 17.53n {swing * 5m} 20n {swing * 5m} 20.03n {-swing * 5m}
-+ 22.5n {-swing * 5m} 22.53n {swing * 2.5m} 25n {swing * 2.5m} 25.03n {-swing * 2.5m}
-+ 27.5n {-swing * 2.5m} 27.53n {swing * 2.5m} 30n {swing * 2.5m} 30.03n {-swing * 2.5m}
-+ 32.5n {-swing * 2.5m} 32.53n {swing * 1.5m} 35n {swing * 1.5m} 35.03n {-swing * 1.5m}
-+ 37.5n {-swing * 1.5m} 37.53n {swing * 1.5m} 40n {swing * 1.5m} 40.03n {-swing * 1.5m})
-Epatn inn_source inn_level inp_source inp_level -1
-Rinp inp_source inp {rsource}
-Rinn inn_source inn {rsource}
-
-* CLK from the bench source or from the energy bench's driver; the other one is cut off
-.param rbench=1m rdriven=1t
-Vclk clk_bench 0 pulse(0 {vdd} 1.25n 30p 30p 1.22n 2.5n)
-Rbench clk_bench clk {rbench}
-Vphase phase 0 pulse({vdd} 0 1.25n 30p 30p 1.22n 2.5n)
-Vdrive drive 0 {vdd}
-XDn clk_driven phase 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-XDp clk_driven phase drive drive sg13_lv_pmos w=4u l=0.13u ng=4
-Rdriven clk_driven clk {rdriven}
-
-.control
-set codes = ( 0 )
-set repeats = ( )
-set delays = 0
-.endc
-.include trip_search.inc
-.control
-let trip_point = ($low + $high) / 2
-set trip = $&trip_point
-alterparam vcond = $trip
-alterparam vid = $trip
-alterparam swing = 1
-foreach source 0 1
-  if $source = 0
-    alterparam rsource = 1m
-  else
-    alterparam rsource = 5000
-  end
-  foreach clock 0 1
-    if $clock = 0
-      alterparam rbench = 1m
-      alterparam rdriven = 1e12
-    else
-      alterparam rbench = 1e12
-      alterparam rdriven = 1m
-    end
-    destroy all
-    reset
-    tran 10p 43.72n 0 50p
-    let outputs = v(xdut.outp) - v(xdut.outn)
-    foreach period 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-      let split_time = 2.45n + $period * 2.5n
-      meas tran split find outputs at = $&split_time
-      let read_time = 3.7n + $period * 2.5n
-      meas tran q_level find v(q) at = $&read_time
-      meas tran qb_level find v(qb) at = $&read_time
-      echo "read $source $clock $period $&split $&q_level $&qb_level"
-    end
-  end
-end
-.endc
+* trip search reads it, to tell what the core decided. That runs four times: CLK from
+* the bench source and from the energy bench's CMOS driver, with INP and INN from ideal
+* sources and behind 5 kOhm each. benches/lost.py reads run.log.
+.param step1=30m step2=10m step3=5m step4=3m
+.include lost_bench.inc
 .end

@@ -17,7 +17,10 @@ What was simulated
 
 Every figure here is from the block schematic as built on 2026-12-21
 (``build/netlist/strongarm.spice``, 07:15 UTC, the sizes of StrongARM block,
-section Devices), not from the extraction. The study decks add the wiring of
+section Devices, with the NOR latch and output inverters that the block then
+had), not from the extraction. The block has since taken another SR latch
+(StrongARM block document, section SR latch), so the scripts of this study
+now build their baselines with that latch. The study decks add the wiring of
 the capacitance budget as capacitors to ground inside a copy of the block
 subcircuit: 4 fF on each of INTP and INTQ, 2.5 fF on each of OUTP and OUTN and
 5 fF on CLK. Two sizings serve as baselines:

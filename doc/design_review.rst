@@ -355,7 +355,7 @@ Findings from our own runs
        transistor of each NAND it was still 0.7 mV.
      - high
      - OUTP and OUTN each drive one inverter, and the inverters set and
-       reset a NOR latch with output inverters. Both inverters are in the
+       reset the latch. Both inverters are in the
        same state during evaluation, so the load no longer depends on the
        last decision. The trip point after either decision then agreed to
        within the 0.03 mV resolution of the search.
@@ -462,6 +462,15 @@ Findings from our own runs
      - The trim_range, decision_time and energy rows of
        ``signoff/strongarm.toml``, on the pending list with these figures.
      - open
+
+   * - A8
+     - At ss_cold the NOR latch lost 3 to 5 mV decisions that the core had
+       made.
+     - high
+     - Direct pull-downs, second inverters, weak holding pair, skewed
+       isolating inverters, dense strip.
+     - Row lost_decisions.
+     - closed
 
 A row is closed when the test or run it names exists in the repository and
 runs in CI. Until then its status stays open and the matching item stands on

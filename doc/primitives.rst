@@ -357,7 +357,7 @@ The trim drivers and the SR latch are static gates, drawn as strips. Each gate
 has an nmos row and a pmos row of the same width, with the nmos row above a
 substrate tap strip and the pmos row under an n-well tap strip in one well.
 The rows have no dummies. A device narrower than 0.3 um (the chosen sizing's
-0.15 um nmos of the isolating inverters and the NOR latch) is one finger on
+0.15 um nmos of the isolating inverters and the holding pair) is one finger on
 dogbone diffusion. A device wider than 1 um is split into the fewest
 fingers of at most 1 um that fall on the 5 nm grid (6.4 um becomes eight
 fingers of 0.8 um, because seven would be 0.914 um). Every net that a gate
@@ -372,8 +372,10 @@ Sources reach Metal2 rails that lie over the tap strips.
      - Gates, left to right
      - Ports
    * - ``srlatch``
-     - inverter OUTN to SET, NOR (SET, LQ) to LQB, inverters LQB to Q and LQ
-       to QB, NOR (RESET, LQB) to LQ, inverter OUTP to RESET
+     - inverter SET to SETB, QB stage (pull-down from SET, pull-up from
+       RESETB), holding inverter Q to QB, inverter OUTN to SET, then the
+       mirror image: inverter OUTP to RESET, holding inverter QB to Q, Q stage
+       (pull-down from RESET, pull-up from SETB), inverter RESET to RESETB
      - OUTP OUTN Q QB VDD VSS
    * - ``trimdrivers``
      - inverters for TRIMQ and TRIMH, then the PLP drivers from bit 4 down
@@ -384,12 +386,24 @@ Sources reach Metal2 rails that lie over the tap strips.
 
 Their schematics come from the same template macros as the block's
 (``duclay/templates/logic.j2``), so LVS holds the layout to the block's own
-devices.
-In the block the latch's gates are placed in another order, with the output
-inverters at the ends and the NOR latch on the axis, each isolating inverter
-beside it (``SRLatch(buffers_outside=True)``). The drivers keep their order,
-so the PLP drivers lie under the INTP array and the PLQ drivers under the
-INTQ array.
+devices. The block places both strips as they are catalogued, so the PLP
+drivers lie under the INTP array and the PLQ drivers under the INTQ array.
+
+The latch strip is drawn dense. Each Metal2 track of its rows is cut back to
+its outermost via, a Via1 of its own fingers or the Via2 of a column, where the
+drivers' tracks run the whole row. The isolating inverters meet on the axis,
+so every Metal4 line that crosses it passes OUTN and OUTP alike, and SET and
+RESET stay within their halves. The Metal4 lines are placed by a fixed plan
+with a free track between any two of them. Q and QB lie in the band between
+the nmos gate tracks and the pmos drain tracks, which every column of theirs
+reaches into, so the two nets have the same length on every layer although
+their lines are at different heights. SET and RESET share one line two tracks
+under the band, and SETB and RESETB lie over the pmos gate tracks. On the
+extraction of the block (``signoff extract signoff/strongarm.toml``,
+2026-12-22, capacitors summed by net) SET carries 4.7 fF, SETB 4.2 fF and Q
+5.6 fF of wiring, and RESET, RESETB and QB 4.6, 4.6 and 5.9 fF. QB's line
+lies nearer the SET line than Q's lies to RESET, which accounts for most of
+the difference between the twins.
 
 Own layout check
 ----------------

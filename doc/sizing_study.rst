@@ -13,7 +13,11 @@ as capacitors inside the block, that still holds the trim range, the fine
 trim, the offset and a decision within the half period at every corner.
 
 Every figure here is from the schematic. None of the candidates has been
-drawn, so the wiring is the budget's and not an extraction.
+drawn, so the wiring is the budget's and not an extraction. The study ran with
+the NOR latch and output inverters that the block then had, and its
+candidates keep those widths in ``benches/study/candidates.py``. The block has
+since taken another SR latch (StrongARM block document, section SR latch),
+with which the candidates now build, so a rerun differs in the latch path.
 
 Wiring in the estimates
 -----------------------

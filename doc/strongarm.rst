@@ -25,13 +25,14 @@ The sizes below are those that ``duclay.sizing`` gives at this commit: the
 defaults of ``duclay.sizing.Target`` are the sizing ``budget_tail6_latch12_buffer3``
 chosen in the document Sizing against the capacitance budget, with the budget's
 wiring (4 fF on each integrating node, 2.5 fF on each output, 5 fF on CLK) in
-its estimates and none in the schematic, and with wider precharge devices. The
-study's 0.4 um and 0.5 um precharge devices restored the nodes with the
-budget's wiring, but on the extracted compact block, whose nodes carry about
-four times that, the untrimmed trip point at ss_hot moved 0.42 mV with the last
-decision. With 0.6 um and 0.75 um it does not move at any corner (Results
-below). All transistors are 1.2 V devices with
-a 0.13 um gate unless the table says otherwise.
+its estimates and none in the schematic, with wider precharge devices and with
+the SR latch of section SR latch below. The study's 0.4 um and 0.5 um precharge
+devices restored the nodes with the budget's wiring, but on the extracted
+compact block, whose nodes carry about four times that, the core's untrimmed
+trip point at ss_hot moved 0.42 mV with the last decision. With 0.6 um and
+0.75 um the core's trip point, with every trial decided by the sign of OUTP -
+OUTN, does not move at any corner (Results below). All transistors are 1.2 V
+devices with a 0.13 um gate unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +70,21 @@ a 0.13 um gate unless the table says otherwise.
    * - first stages of the buffered plate drivers
      - NTRIM0 to NTRIM4
      - one finger of 0.4 um (bit 0) or 0.8 um, nmos and pmos
-   * - latch inverters, NOR latch, output buffers
-     - SET, RESET, LQ, LQB, Q, QB
-     - nmos 0.15, 0.15 and 0.3 um, pmos 0.6, 0.6 and 0.6 um
+   * - isolating inverters
+     - OUTN to SET, OUTP to RESET
+     - nmos 0.15 um, pmos 1.2 um in 2 fingers
+   * - second inverters
+     - SET to SETB, RESET to RESETB
+     - nmos 0.3 um, pmos 0.6 um
+   * - pull-downs of QB and Q
+     - gates on SET and RESET
+     - nmos, 0.3 um
+   * - pull-ups of Q and QB
+     - gates on SETB and RESETB
+     - pmos, 0.6 um
+   * - holding pair
+     - Q to QB and QB to Q
+     - nmos and pmos, 0.15 um by 0.26 um
 
 The pair width comes from the Pelgrom term. ``duclay.sizing`` reads the
 threshold and current-factor mismatch of ``sg13_lv_nmos`` from the PDK's MOS
@@ -258,10 +271,10 @@ Block layout
 
 ``duclay.blocks.strongarm`` builds the block from its parts in named steps:
 the parts, their places, the array rings, the integrating nodes, the outputs,
-the plate lines, the supplies and the ports. The block is 42.01 um by 53.59 um
-(2251 um2), against 5472 um2 for the first floorplan with its 41 um trim rows::
+the plate lines, the supplies and the ports. The block is 42.01 um by 52.19 um
+(2193 um2), against 5472 um2 for the first floorplan with its 41 um trim rows::
 
-     latch, upside down:  BQ  IS  L1 | L2  IR  BQB
+     latch, upside down:  SB  OQB  HQB  IS | IR  HQ  OQ  RB
                             core n-well ring: M5/M6, M7 to M10
                             M3/M4
      INTP array (5 rows) |  tail and pair  | INTQ array (5 rows)
@@ -291,19 +304,15 @@ from its TRIM input on its own side of the axis, so no plate line crosses the
 block. Only the static TRIM lines do, as Metal4 links along the bottom edge of
 the driver strip. The SR latch lies over the core,
 turned upside down so that its VDD strip meets the core's n-well ring, with
-the NOR latch on the axis, each isolating inverter beside it under its output
-and the output inverters at the ends. Metal4 links about 2 um long, mirrored
-about the axis, take OUTN and OUTP up to the isolating inverters. The parts
+the isolating inverters on the axis (primitives document, Gate strips). Metal4
+links, mirrored about the axis and two tracks clear of the latch's own Metal4
+lines, take OUTN and OUTP up to the isolating inverters. The parts
 lose their own port labels, and the block labels its ports on metal in its
 top cell. Metal3 links beside the block join the supply rails of the drivers,
 the core and the latch.
 
-The previous block (2156 um2) drove the second plate line of each bit from the
-first, so five plate lines crossed the axis inside the driver strip, and it kept
-the core's three rings, with two tap bars inside the substrate rectangle. The
-buffers that now drive the plate lines that follow their TRIM input add a
-first stage each, which made the driver strip 1.6 um taller and 2.6 um wider.
-Two areas of about 14 um by 18 um stay empty beside M3/M4 and the n-well ring,
+The buffers that drive the plate lines that follow their TRIM input add a
+first stage each to the driver strip. Two areas of about 14 um by 18 um stay empty beside M3/M4 and the n-well ring,
 above the arrays. Moving the drivers there would take two strips on each side,
 with the TRIM lines crossing above the latch, and was not tried.
 
@@ -409,13 +418,79 @@ trim mode.
 SR latch
 --------
 
-OUTP and OUTN each drive one inverter, and the inverters set and reset a NOR
-latch, which drives Q and QB through output inverters. Both inverters are in
-the same state while the core evaluates, so the load on OUTP and OUTN does not
-depend on what the latch holds. A NAND latch driven straight from OUTP and OUTN
-gave the trip point 5.9 mV of hysteresis at tt, because the NAND input whose
-output is low shows its full gate capacitance. The design review table keeps
-this as finding A1.
+OUTP and OUTN each drive one isolating inverter, whose output (SET for OUTN,
+RESET for OUTP) is low in reset and rises when its input falls. SET pulls QB
+down through an nmos and, through the second inverter, pulls Q up through a
+pmos, and RESET does the same the other way round. In reset all four output
+devices are off, and a holding pair of inverters with 0.26 um gates keeps Q
+and QB. So the falling output moves one stage after the isolating inverter and
+the rising output two stages after it. Both isolating inverters are in the
+same state while the core evaluates, so the load on OUTP and OUTN does not
+depend on what the latch holds. A NAND latch driven straight from OUTP and
+OUTN gave the trip point 5.9 mV of hysteresis at tt, because the NAND input
+whose output is low shows its full gate capacitance. The design review table
+keeps this as finding A1.
+
+A decision that the core finishes late in the clock's high half leaves only a
+short pulse on SET or RESET, because the precharge lifts OUTP and OUTN as soon
+as CLK falls. The latch has to flip on that pulse. The output devices act on Q
+and QB directly against the weak holding pair, which completes the flip once
+the pulse has moved Q and QB past its own threshold. How small a decision
+still reaches Q is then set by how early SET rises on a slowly falling
+output. At ss_cold OUTN falls from about 0.6 V, where the isolating inverter is
+barely on, so its pmos is 1.2 um against a 0.15 um nmos and SET rises while
+OUTN is still well above a threshold from VSS. The skew has a limit at ff_hot,
+where both outputs dip together at the start of each evaluation and the
+losing side's inverter output rises to 0.44 V. In a decision that repeats the
+last one, that pulse turns on the pull-down of the output held high, and the
+held outputs moved by at most 83 mV there, against 132 mV for 10 % of the
+supply (a deck of repeated decisions at 30, 3 and 1 mV on the extraction of the
+sign-off run of 2026-12-22, with CLK from the bench source and from the energy
+bench's driver; the deck is not committed). At the other corners they moved by
+at most 75 mV.
+
+The latch strip is drawn dense, with every track cut back to its outermost via
+(primitives document, Gate strips). On the block's extraction SET and RESET
+carry 4.7 and 4.6 fF of wiring, SETB and RESETB 4.2 and 4.6 fF, and Q and QB
+5.6 and 5.9 fF beside their 5 fF loads.
+
+.. list-table:: Decisions that reach Q, input alternating in sign about the trip point (lost-decision bench in ``signoff run signoff/strongarm.toml`` and ``signoff sim benches/study/latch.toml follow``, 2026-12-22)
+   :header-rows: 1
+
+   * - Corner
+     - Lost of the row's 32 periods, ideal inputs
+     - OUTP - OUTN 1.2 ns after the edge, least
+     - Smallest input that reaches Q, ideal inputs
+     - Lost behind 5 kOhm
+   * - tt, ss_hot, ff_hot, ff_cold, sf_cold, fs_cold
+     - 0
+     - 1.07 V or more
+     - 1.5 mV or less
+     - 0, down to 1.5 mV
+   * - ss_cold
+     - 0
+     - 0.45 V, at 3 mV with CLK from the driver
+     - 2.5 mV
+     - 4 of 32 (the 3 mV periods); 3 mV and less are lost
+
+Q follows every decision of the row's bench at every corner. At ss_cold a
+decision 2 mV or less from the trip point is lost, and behind 5 kOhm one of
+3 mV or less. There the core's outputs are still less than about 0.35 V apart
+1.2 ns after the edge, and the precharge ends the pulse before it has moved
+the holding pair. Those decisions are not finished by the core within the half
+period, which is what the decision_time row shows at ss_cold (Results below).
+
+Over 1.08 V and 1.32 V and -40 C and 125 C at each of the five process corners
+(``signoff sim signoff/strongarm.toml lost --at vdd=1.08,1.32 --at
+temp=-40,125``, 2026-12-22) no period is lost with ideal inputs. Behind
+5 kOhm only ss at 1.08 V and -40 C loses the 3 mV periods. With mismatch, 40
+samples at ss_cold (``signoff sim signoff/strongarm.toml lost --corner ss_cold
+--samples 40``, same day) lose no period except one sample, which loses its
+four 3 mV periods. Its core's outputs are 0.32 V apart 1.2 ns after the edge,
+the least of the 40, against 0.45 V without mismatch.
+
+The lost-decision bench with 10 ps steps in place of its 50 ps at ss_cold
+gave the same counts (one ngspice run of the sign-off deck, same day).
 
 Benches
 -------
@@ -486,6 +561,15 @@ slow decision is expected, because the latch is close to metastable.
      - the trip points at TRIM = 0, +15 and -16 and, 1 mV beyond each in
        both directions, the time from CLK rising to Q or QB rising, with the
        worst as ``tdec_ps``
+   * - lost
+     - ``lost_decisions``, the periods whose Q or QB is on the wrong side of
+       half supply just before the next rising edge while the input
+       alternates in sign about the untrimmed trip point, four periods each
+       at 30, 10, 5 and 3 mV after a -30 mV conditioning decision, with CLK
+       from the bench source and from the energy bench's driver, counted
+       apart by amplitude; ``core_split_mv``, the least OUTP - OUTN 1.2 ns
+       after an edge with the input's sign; and the same figures behind
+       5 kOhm per input with ``_5kohm`` in their names, which no row judges
    * - energy
      - ``energy_fj``, the energy per decision over 16 decisions alternating
        between -10 mV and +10 mV, after one conditioning decision. It is the
@@ -518,22 +602,15 @@ one after Q low by more than 0.2 mV.
 Results
 -------
 
-Figures from ``signoff run signoff/strongarm.toml`` on the extracted compact
-block (capacitance only, Block layout above), 2026-12-21, at the sizing of the
-table in Devices, with 0.6 um and 0.75 um precharge devices, each plate line
-driven on its own side and one substrate ring. Each integrating node carries
-16.5 fF of wiring, each output 13.1 fF and CLK 11.3 fF (``make twin-caps``
-after that run), against the budget's 4, 2.5 and 5 fF. DRC, LVS, extraction,
-LEF and the five planted faults passed, and the spec part took 696 s on eight
-cores.
-
-The previous layout, with the plate lines crossing in the driver strip and the
-core's three rings, gave the same figures within 0.1 mV, 0.1 fJ and 1 ps,
-except for the offset sigma: 8.05 mV at tt and 8.43 mV at ff_hot there, 8.83 mV
-and 9.23 mV here, over the same 40 seeds. The extraction now holds ten more
-devices (the first stages of the buffers), and we take it that the Monte Carlo
-then hands out its draws differently; this was not checked. A sigma from 40
-samples has a standard error of about 11 %, and the two figures lie within it.
+Figures from ``signoff run signoff/strongarm.toml`` on the extracted block
+(capacitance only, Block layout above), 2026-12-22, at the sizing of the table
+in Devices. Each integrating node carries 16.5 fF of wiring, each output
+12.8 fF and CLK 11.3 fF (``make twin-caps`` after that run), against the
+budget's 4, 2.5 and 5 fF. DRC, LVS, extraction, LEF and the five planted faults
+passed, and the spec part took 274 s on eight cores. The Monte Carlo hands
+out its draws device by device, so a change to any device of the extraction,
+the latch's included, gives the offset samples other draws. A sigma from 40
+samples has a standard error of about 11 %.
 
 .. list-table::
    :header-rows: 1
@@ -542,26 +619,29 @@ samples has a standard error of about 11 %, and the two figures lie within it.
      - Extracted block
      - Limit
    * - offset_sigma (tt, 40 samples)
-     - 8.83 mV
+     - 8.41 mV
      - at most 10 mV
    * - offset_sigma_ff_hot (own row, 40 samples)
-     - 9.23 mV
+     - 8.58 mV
      - at most 10 mV
    * - trim_range
      - 28.1 mV at ss_cold
      - at least 40 mV
    * - decision_time
-     - 1023 ps at tt; no rising Q or QB within the window at ss_hot, ss_cold,
-       sf_cold and fs_cold
+     - 787 ps at tt, 480 ps at ff_hot; no rising Q or QB within the window at
+       some codes at ss_hot and sf_cold and at every code at ss_cold
      - at most 500 ps
    * - energy, worst corner (ff_hot)
-     - 300.4 fJ
+     - 288.6 fJ
      - at most 200 fJ
    * - trim_range_plate_excursion (own row)
      - 12.8 mV at ff_hot
      - at most 50 mV
+   * - lost_decisions (own row)
+     - 0 at every corner
+     - at most 0
    * - area (stretch)
-     - 2251 um2
+     - 2193 um2
      - at most 250 um2
 
 .. list-table:: Per corner, same run, and the resolution bench on the same layout
@@ -570,68 +650,70 @@ samples has a standard error of about 11 %, and the two figures lie within it.
    * - Corner
      - Step
      - Range
-     - Hysteresis
+     - Hysteresis of the core's trip point
      - Decision time
      - Energy
      - Trials decided by OUTP - OUTN, trim and decision
-     - Smallest input that brings Q to a rail
+     - Smallest input that brings Q to a rail by the read
    * - tt
      - 3.31 mV
      - 49.7 mV
      - 0
-     - 1023 ps
-     - 232.3 fJ
-     - 13, 7
-     - over 10 mV for Q low
+     - 787 ps
+     - 220.8 fJ
+     - 2, 2
+     - 0.0070 mV
    * - ss_hot
      - 3.01 mV
      - 45.1 mV
      - 0
      - none
-     - 188.8 fJ
-     - 21, none
-     - over 10 mV for Q high
+     - 178.7 fJ
+     - 17, none
+     - 3.40 mV
    * - ss_cold
      - 1.88 mV
-     - 28.2 mV
-     - 0.047 mV
+     - 28.1 mV
+     - 0
      - none
-     - 181.0 fJ
-     - 22, none
+     - 169.8 fJ
+     - 21, none
      - over 10 mV for Q high
    * - ff_hot
-     - 5.04 mV
-     - 75.6 mV
+     - 5.03 mV
+     - 75.5 mV
      - 0
-     - 654 ps
-     - 300.4 fJ
+     - 480 ps
+     - 288.6 fJ
      - 0, 0
-     - 0.0020 mV
+     - 0.0038 mV
    * - ff_cold
-     - 3.83 mV
-     - 57.4 mV
+     - 3.82 mV
+     - 57.3 mV
      - 0
-     - 690 ps
-     - 284.0 fJ
+     - 537 ps
+     - 270.9 fJ
      - 0, 0
-     - 0.0010 mV
+     - 0.0023 mV
    * - sf_cold
      - 2.27 mV
      - 34.0 mV
      - 0
      - none
-     - 183.2 fJ
-     - 20, none
-     - over 10 mV for Q high
+     - 173.5 fJ
+     - 14, none
+     - 2.17 mV
    * - fs_cold
      - 3.09 mV
      - 46.4 mV
      - 0
-     - none
-     - 189.0 fJ
-     - 20, none
-     - over 10 mV for Q low
+     - 1111 ps
+     - 179.4 fJ
+     - 13, 11
+     - 0.96 mV
 
+The hysteresis is that of the core's trip point, with every trial decided by
+the sign of OUTP - OUTN; what Q keeps at ss_cold is in section SR latch above.
 The trials decided by OUTP - OUTN are those whose Q was still short of the rail
 that the outputs pointed to at the read (``unfinished_trials`` of
 ``benches/trip.py``); "none" is a search that gave no figure. The last column
@@ -640,22 +722,19 @@ which brings the input down from 10 mV to find the smallest that still takes
 Q to its rail by the read, 1.2 ns after the clock edge, in both directions.
 It was run by ``signoff sim benches/study/layout_candidate.toml resolution -D
 candidate=budget_block`` on the extraction of the same layout, drawn by
-``benches/study/candidates.py budget_block --layout`` (2026-12-21). It gave the
-same picture on the previous layout (0.0019 and 0.0011 mV at the fast corners)
-and with the 0.4/0.5 um precharge devices. Only the fast
-corners resolve a small input within the half period. At tt
-and at the slow corners one direction does not reach its rail even 10 mV
-beyond the trip point (design review finding 17), which is what the decision
-bench shows too, since it times only the rising one of Q and QB.
+``benches/study/candidates.py budget_block --layout`` (2026-12-22). Q reaches
+its rail within the read at 1 mV at tt, ff_hot, ff_cold and fs_cold. At
+ss_hot and sf_cold it needs 2 to 3.4 mV, and at ss_cold the rising Q does
+not reach its rail by the read even 10 mV beyond the trip point, although it
+does before the next edge (section SR latch). The decision bench times the
+rising one of Q and QB, two stages after the isolating inverter, so it gives
+no figure where that output is not at half supply within the window.
 
-The wider precharge devices remove the trip point's memory of the last
-decision: on the same layout with 0.4 and 0.5 um devices, the trim bench found
-0.42 mV of hysteresis at ss_hot and refused the range there (run of the same
-day, below), and now it finds at most 0.047 mV at every corner. They cost 2.7
-fJ at ff_hot and raised the range at ss_cold from 27.2 to 28.1 mV. The trim
-range is now met at every corner but ss_cold and sf_cold. The energy row is
-met at the four slow corners and missed at tt, ff_hot and ff_cold. The decision
-stays slow: the outputs keep 13.1 fF of wiring, 10.1 fF of it inside the core.
+The wider precharge devices remove the core trip point's memory of the last
+decision, and the trim bench finds none at any corner. The trim range is met
+at every corner but ss_cold and sf_cold. The energy row is met at the four
+slow corners and missed at tt, ff_hot and ff_cold. The decision stays slow:
+the outputs keep 12.8 fF of wiring, 10.1 fF of it inside the core.
 
 The sizing was chosen for the budget's wiring, on which the schematic holds
 trim range, energy and offset (document Sizing against the capacitance budget,
@@ -666,7 +745,7 @@ signoff/pending with these figures.
 Intermediate runs
 ~~~~~~~~~~~~~~~~~
 
-The compact block with 0.4 and 0.5 um precharge devices (run of the same day)
+The compact block with 0.4 and 0.5 um precharge devices and the NOR latch (run of 2026-12-21)
 gave 297.8 fJ at ff_hot, 1021 ps at tt, a range of 27.2 mV at ss_cold and
 49.9 mV at tt, and 0.42 mV of hysteresis at ss_hot, where the trim bench
 refused the range; its offset sigma was 8.07 mV. Two runs before it were at
@@ -889,8 +968,8 @@ block, and the script books it as follows.
    * - TAIL
      - the charge that reaches TAIL through the input pair while CLK is low,
        and the pair's own source junctions over the swing of TAIL
-   * - isolating inverters, NOR latch, output inverters with their 5 fF loads,
-       plate drivers
+   * - isolating inverters, second inverters, output stages and holding pair
+       with the 5 fF loads, plate drivers
      - each its own VDD branch
    * - crowbar
      - M5 and M6, less the restore of the output that stays high
@@ -925,7 +1004,8 @@ integral or level fails, and a missing integral never counts as zero.
 Anatomy
 ~~~~~~~
 
-We ran the anatomy on three schematics, each with the budget's wiring as
+We ran the anatomy on three schematics with the NOR latch and output
+inverters that the block then had, each with the budget's wiring as
 capacitors inside the block (4 fF on each of INTP and INTQ, 2.5 fF on each of
 OUTP and OUTN, 5 fF on CLK). Run (a) is the block schematic at the former
 sizing (8 um pair, 2 x 4 um tail, 1.5 um cross-coupled pairs, 1 um precharge
@@ -1188,18 +1268,18 @@ The same script on the block schematic at the chosen sizing (Devices above),
 with the budget's wiring, run (d), and on its layout schematic with the row
 dummies of the redrawn rows, run (e):
 
-.. list-table:: Energy per decision at ff_hot in fJ (``python3 benches/study/anatomy.py`` with (d) ``chosen_wired --wiring`` and (e) ``chosen_layout_wired --schematic build/netlist/strongarm_layout.spice --wiring``, 2026-12-21)
+.. list-table:: Energy per decision at ff_hot in fJ (``python3 benches/study/anatomy.py`` with (d) ``chosen_wired --wiring`` and (e) ``chosen_layout_wired --schematic build/netlist/strongarm_layout.spice --wiring``, 2026-12-22)
    :header-rows: 1
 
    * - Group
      - (d) block
      - (e) layout rows
    * - CLK load
-     - 32.55
-     - 32.53
+     - 35.58
+     - 35.57
    * - trim units
-     - 56.51
-     - 56.25
+     - 56.91
+     - 56.63
    * - row dummies
      - 0.00
      - 0.00
@@ -1207,42 +1287,46 @@ dummies of the redrawn rows, run (e):
      - 13.93
      - 13.93
    * - pair drains, M3/M4 sources, precharge drains
-     - 18.47
-     - 18.39
+     - 19.30
+     - 19.21
    * - OUTP and OUTN
-     - 19.84
-     - 19.80
+     - 22.31
+     - 22.27
    * - TAIL
-     - 9.80
-     - 14.09
+     - 9.85
+     - 14.20
    * - isolating inverters
-     - 5.66
-     - 5.68
-   * - NOR latch
-     - 9.28
-     - 9.27
-   * - output inverters and 5 fF loads
-     - 10.94
-     - 10.94
+     - 9.48
+     - 9.49
+   * - second inverters
+     - 4.13
+     - 4.12
+   * - output stages, holding pair and 5 fF loads
+     - 14.39
+     - 14.40
    * - plate drivers
-     - 1.06
-     - 1.08
+     - 1.14
+     - 1.16
    * - crowbar
-     - 2.70
-     - 2.71
+     - 3.48
+     - 3.48
    * - sum of groups, and the energy bench
-     - 180.74
-     - 184.68
+     - 190.51
+     - 194.46
 
-The row dummies now draw nothing from P, Q or the outputs: against the 36.2 fJ
-of run (c), the dummies of the redrawn rows cost 3.9 fJ in all, the junctions
-of the input pair's eight end dummies on TAIL (4.3 fJ more on TAIL, less what
-the groups shift by). Both runs stay under the 188 fJ total, (e) by 3.3 fJ.
-The script still prints the architecture's shares, against which OUTP and
-OUTN (19.8 against 13 fJ), TAIL and the latch path are over, within the
-total. Against the changed table above, OUTP and OUTN are 1.8 fJ over their
-18 fJ in both runs, and TAIL is 4.2 fJ under its 14 fJ in (d) and 0.1 fJ over
-it in (e).
+The row dummies draw nothing from P, Q or the outputs: against the 36.2 fJ of
+run (c), the dummies of the redrawn rows cost the junctions of the input
+pair's eight end dummies on TAIL (4.4 fJ more on TAIL in (e)). Both runs miss
+the 188 fJ total, (d) by 2.5 fJ and (e) by 6.5 fJ. These schematics carry no
+wiring on the latch's nets, so they show the latch's devices alone: the
+skewed isolating inverters, the second inverters and the output stages take
+28.0 fJ, and the isolating pmos loads OUTP and OUTN. The latch nets' wiring
+on the extraction (section SR latch) adds to that, and the block draws 288.6 fJ
+there (Results above). The script prints the architecture's shares, against
+which OUTP and OUTN (22.3 against 13 fJ), TAIL and the latch path are over.
+Against the changed table above, OUTP and OUTN are 4.3 fJ over their 18 fJ
+in both runs, and TAIL is 4.2 fJ under its 14 fJ in (d) and 0.2 fJ over it in
+(e).
 
 Only ff_hot was run, and only on schematics with the budget's wiring as lumped
 capacitors. No anatomy of the extracted block has been run, and ff_cold,

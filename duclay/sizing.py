@@ -52,7 +52,7 @@ class Device:
 class Target:
     """Targets of the block. The defaults are the sizing chosen against the capacitance budget,
     budget_tail6_latch12_buffer3 of the document Sizing against the capacitance budget, with
-    wider precharge devices for the extracted block."""
+    wider precharge devices for the extracted block and the block's SR latch."""
 
     offset_sigma_mv: float = 8.6
     # fitted to the 40-sample Monte Carlo of the offset bench at tt, 5.73 mV against
@@ -78,14 +78,19 @@ class Target:
     precharge_int_width: float = 0.75
     # plate drivers, per unit they drive
     driver_width: float = 0.4
-    # isolating inverters, NOR latch and output inverters; the pull-ups are wide for Q
-    # falling, which waits for two pmos in series
+    # SR latch: isolating inverters on OUTN and OUTP, second inverters, the pull-ups and
+    # pull-downs of Q and QB, and a holding pair long enough to lose against them. The
+    # isolating pmos is wide so that SET rises early on the slowly falling output at
+    # ss_cold, where a decision finished late leaves SET only a short pulse.
     isolate_n_width: float = 0.15
-    isolate_p_width: float = 0.6
-    nor_n_width: float = 0.15
-    nor_p_width: float = 0.6
-    buffer_n_width: float = 0.3
-    buffer_p_width: float = 0.6
+    isolate_p_width: float = 1.2
+    second_n_width: float = 0.3
+    second_p_width: float = 0.6
+    pull_up_width: float = 0.6
+    pull_down_width: float = 0.3
+    hold_n_width: float = 0.15
+    hold_p_width: float = 0.15
+    hold_length: float = 0.26
     dummies: int = 2
     pair_max_width: float = 64.0
     unit_max_length: float = 2.0
@@ -118,10 +123,12 @@ class Sizing:
     driver_p: Device
     isolate_n: Device
     isolate_p: Device
-    nor_n: Device
-    nor_p: Device
-    buffer_n: Device
-    buffer_p: Device
+    second_n: Device
+    second_p: Device
+    pull_up: Device
+    pull_down: Device
+    hold_n: Device
+    hold_p: Device
     dummies: int = 2
     # finger width of each bit's plate driver, which the first stage of a buffered bit takes too
     driver_fingers: tuple = ()
@@ -393,14 +400,15 @@ def output_capacitance(kit, sizing, data, low, high, differential=False):
 
 
 def _logic_loads(kit, sizing, data, load):
+    """Capacitance on one side's SET, SETB and Q of the SR latch."""
     vdd = data["vdd"]
+    drains = lambda *devices: sum(_terminal(kit, data, device, "drain", 0, vdd) for device in devices)
+    gates = lambda *devices: sum(_gate(data, _kind(kit, device), "gate_on", device, 0, vdd) for device in devices)
     return {
-        "set": _terminal(kit, data, sizing.isolate_n, "drain", 0, vdd) + _terminal(kit, data, sizing.isolate_p, "drain", 0, vdd)
-               + _gate(data, "nmos", "gate_on", sizing.nor_n, 0, vdd) + _gate(data, "pmos", "gate_on", sizing.nor_p, 0, vdd),
-        "latch": 2 * _terminal(kit, data, sizing.nor_n, "drain", 0, vdd) + _terminal(kit, data, sizing.nor_p, "drain", 0, vdd)
-                 + _gate(data, "nmos", "gate_on", sizing.nor_n, 0, vdd) + _gate(data, "pmos", "gate_on", sizing.nor_p, 0, vdd)
-                 + _gate(data, "nmos", "gate_on", sizing.buffer_n, 0, vdd) + _gate(data, "pmos", "gate_on", sizing.buffer_p, 0, vdd),
-        "output": load + _terminal(kit, data, sizing.buffer_n, "drain", 0, vdd) + _terminal(kit, data, sizing.buffer_p, "drain", 0, vdd),
+        "set": drains(sizing.isolate_n, sizing.isolate_p) + gates(sizing.pull_down, sizing.second_n, sizing.second_p),
+        "inner": drains(sizing.second_n, sizing.second_p) + gates(sizing.pull_up),
+        "output": load + drains(sizing.pull_up, sizing.pull_down, sizing.hold_n, sizing.hold_p)
+                  + gates(sizing.hold_n, sizing.hold_p),
     }
 
 
@@ -431,7 +439,7 @@ def latch_trip(sizing, data):
 
 
 def decision_time(kit, sizing, corner=DECISION_CORNER, overdrive_mv=1.0, load_ff=5.0, extra_ff=0.0, table=None):
-    """CLK to Q estimate in ps: integration, regeneration and the SR latch with its buffer."""
+    """CLK to Q estimate in ps: integration, regeneration and the SR latch to its rising output."""
     data = _corner(kit, corner, table)
     vdd = data["vdd"]
     swing = integration_swing(data)
@@ -454,11 +462,11 @@ def decision_time(kit, sizing, corner=DECISION_CORNER, overdrive_mv=1.0, load_ff
     gain = max(vdd / 2 / spread, 1.0)
     regeneration = tau * math.log(gain)
 
-    # isolation inverter up, NOR down, buffer up, each to half the supply
+    # the rising output: isolating inverter up, second inverter down, pull-up, each to half the supply
     loads = _logic_loads(kit, sizing, data, load_ff * 1e-15)
     logic = vdd / 2 * (loads["set"] / _drive(data, "pmos", sizing.isolate_p)
-                       + loads["latch"] / _drive(data, "nmos", sizing.nor_n)
-                       + loads["output"] / _drive(data, "pmos", sizing.buffer_p))
+                       + loads["inner"] / _drive(data, "nmos", sizing.second_n)
+                       + loads["output"] / _drive(data, "pmos", sizing.pull_up))
     total = integration + common_mode + regeneration + logic
     return {
         "corner": corner, "integration_ps": integration * 1e12, "common_mode_ps": common_mode * 1e12,
@@ -742,10 +750,12 @@ def size(kit, target=Target(), table=None):
         driver_p=device(pmos, target.driver_width, 1),
         isolate_n=device(nmos, target.isolate_n_width, 1),
         isolate_p=device(pmos, target.isolate_p_width, 1),
-        nor_n=device(nmos, target.nor_n_width, 1),
-        nor_p=device(pmos, target.nor_p_width, 1),
-        buffer_n=device(nmos, target.buffer_n_width, 1),
-        buffer_p=device(pmos, target.buffer_p_width, 1),
+        second_n=device(nmos, target.second_n_width, 1),
+        second_p=device(pmos, target.second_p_width, 1),
+        pull_up=device(pmos, target.pull_up_width, 1),
+        pull_down=device(nmos, target.pull_down_width, 1),
+        hold_n=device(nmos, target.hold_n_width, 1, target.hold_length),
+        hold_p=device(pmos, target.hold_p_width, 1, target.hold_length),
         dummies=target.dummies,
         driver_fingers=tuple(split_fingers(kit, target.driver_width * 2 ** bit, f"plate driver {bit}")[1]
                              for bit in range(5)),

@@ -28,7 +28,7 @@ def joules(fj):
 def branch_split(supply_fj):
     """Branch energies in fJ that add up to supply_fj, weighted roughly like the block."""
     weights = {"intp": 25, "intq": 25, "outn": 5, "outp": 5, "regeneration": 4, "twins": 0.5, "dummies": 0.5,
-               "plates": 1, "isolating": 4, "latch": 6, "buffers": 6}
+               "plates": 1, "isolating": 4, "second": 6, "outputs": 6}
     scale = supply_fj / sum(weights.values())
     return {name: weight * scale for name, weight in weights.items()}
 
@@ -143,14 +143,14 @@ def test_groups_within_tolerance_of_the_bench_pass(tmp_path):
 
 def test_unsensed_branch_fails(tmp_path, capsys):
     branches = branch_split(150.0)
-    branches["latch"] -= 1.0
+    branches["second"] -= 1.0
     run_folder(tmp_path, anatomy_log(150.0, 39.0, branches), bench_log(150.0, 39.0))
     assert reread(tmp_path) == 2
     assert "not sensed" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: re.sub(r"(?m)^branch_latch\s*=.*\n", "", text), "no branch_latch"),
+    (lambda text: re.sub(r"(?m)^branch_second\s*=.*\n", "", text), "no branch_second"),
     (lambda text: re.sub(r"(?m)^reset_tail\s*=.*\n", "", text), "no reset_tail"),
     (lambda text: re.sub(r"(?m)^(branch_plates\s*=\s*)\S+", r"\1x", text), "cannot read 'x'"),
     (lambda text: re.sub(r"(?m)^(branch_plates\s*=\s*)\S+", r"\1nan", text), "not a finite"),
@@ -174,7 +174,7 @@ def test_missing_log_fails(tmp_path, capsys, missing):
 
 
 def test_missing_integral_never_counts_as_zero():
-    text = anatomy_log(150.0, 39.0, drop=("branch_buffers",))
+    text = anatomy_log(150.0, 39.0, drop=("branch_outputs",))
     with pytest.raises(anatomy.AnatomyError, match="never counts as zero"):
         anatomy.parse(text)
 

@@ -112,10 +112,10 @@ def test_plate_lines_and_latch_inputs_stay_on_their_side(kit):
         for net, (x_out, x_array, _) in block.channel[key].items():
             xs = [x_array] + ([x_out] if x_out is not None else [])
             assert all((x < axis) == left for x in xs), (net, xs)
-    # the NOR latch on the axis with an isolating inverter on each side of it
+    # the isolating inverters meet on the axis
     names = [gate.name for gate in block.latch.gates]
-    assert names[names.index("L1"):names.index("L2") + 1] == ["L1", "L2"]
-    assert names.index("IS") == names.index("L1") - 1 and names.index("IR") == names.index("L2") + 1
+    assert names[names.index("IS"):names.index("IR") + 1] == ["IS", "IR"]
+    assert names.index("IS") == len(names) // 2 - 1
     x_latch, _ = block.placed["latch"]
     (x_set, _), = block.latch.columns["OUTN"]
     (x_reset, _), = block.latch.columns["OUTP"]

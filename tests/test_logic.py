@@ -3,7 +3,8 @@ import json
 import pytest
 
 from duclay import build, sizing
-from duclay.primitives.logic import LogicError, LogicStrip, SRLatch, TrimDrivers, fingers_for, inverter, nor2
+from duclay.layout import LayoutError
+from duclay.primitives.logic import LogicError, LogicStrip, SRLatch, TrimDrivers, fingers_for, inverter, output_stage
 
 
 @pytest.mark.parametrize("total, expected", [
@@ -17,10 +18,10 @@ def test_fingers(kit, total, expected):
     assert fingers_for(total, "gate", kit) == expected
 
 
-def test_nor_patterns(kit):
-    gate = nor2(kit, "L1", "SET", "LQ", "LQB", 1.0, 2.0, "L1")
-    assert gate.nmos_pattern == "AB" and gate.pmos_pattern == "AABB"
-    assert gate.pmos == {"A": ("SET", "VDD", "L1"), "B": ("LQ", "L1", "LQB")}
+def test_output_stage_gates(kit):
+    gate = output_stage(kit, "OQ", "RESET", "SETB", "Q", 0.3, 1.5)
+    assert gate.nmos == {"A": ("RESET", "VSS", "Q")} and gate.nmos_pattern == "A"
+    assert gate.pmos == {"A": ("SETB", "VDD", "Q")} and gate.pmos_pattern == "AA" and gate.pmos_width == 0.75
 
 
 def test_driver_scaled_by_its_bit(kit):
@@ -69,11 +70,49 @@ def test_repeated_gate_names(kit):
         LogicStrip(kit, "strip", gates, ["A", "Z"], "two inverters")
 
 
-def test_internal_nets_get_no_column(kit):
+def test_latch_devices_and_halves(kit):
     latch = SRLatch(kit, "latch", sizing.size(kit))
+    names = [gate.name for gate in latch.gates]
+    # the isolating inverters meet on the axis and the right half is the mirror of the left
+    assert names == ["SB", "OQB", "HQB", "IS", "IR", "HQ", "OQ", "RB"]
+    assert [gate.mirror for gate in latch.gates] == [False] * 4 + [True] * 4
     by_name = {gate.name: gate for gate in latch.gates}
-    assert "L1" not in latch.columns_of(by_name["L1"])
-    assert set(latch.columns_of(by_name["L1"])) == {"SET", "LQ", "LQB", "VSS", "VDD"}
+    assert by_name["OQB"].nmos["A"] == ("SET", "VSS", "QB") and by_name["OQB"].pmos["A"] == ("RESETB", "VDD", "QB")
+    assert by_name["OQ"].nmos["A"] == ("RESET", "VSS", "Q") and by_name["OQ"].pmos["A"] == ("SETB", "VDD", "Q")
+    assert by_name["HQ"].length == by_name["HQB"].length == 0.26
+    assert set(latch.columns_of(by_name["IS"])) == {"OUTN", "SET", "VSS", "VDD"}
+
+
+@pytest.fixture(scope="module")
+def built_latch(kit):
+    import klayout.db as db
+    latch = SRLatch(kit, "latch", sizing.size(kit))
+    latch.build(db.Layout())
+    return latch
+
+
+def test_latch_lines_keep_switching_nets_apart(built_latch):
+    links = built_latch.links
+    assert links["SET"] == links["RESET"]
+    lines = sorted(set(links.values()))
+    assert all(upper - lower >= 2 * 410 for lower, upper in zip(lines, lines[1:]))
+    # every column of Q and QB reaches the band the two lines lie in
+    for net in ("Q", "QB"):
+        assert all(min(stops) < links[net] < max(stops) for _, stops in built_latch.columns[net])
+
+
+def test_latch_tracks_end_at_their_vias(built_latch, kit):
+    # the isolating inverter's rows are one finger wide, so no track spans the whole row
+    row = {gate.name: gate for gate in built_latch.gates}["IS"].rows["nmos"]
+    assert all(box.width() < row.cell_width - 2 * 105 for boxes in row.tracks.values() for box in boxes)
+
+
+def test_latch_plan_that_misses_a_net_is_refused(kit, monkeypatch):
+    import klayout.db as db
+    latch = SRLatch(kit, "latch", sizing.size(kit))
+    monkeypatch.setattr(latch, "OVER", (None, ["SETB"]))
+    with pytest.raises(LayoutError, match="Metal4 plan"):
+        latch.build(db.Layout())
 
 
 @pytest.mark.parametrize("entry, ports", [

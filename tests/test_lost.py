@@ -117,3 +117,24 @@ def test_command_line_reads_the_log(tmp_path):
     assert lost.main(["--log", str(path), "--vdd", str(VDD)]) == 0
     path.write_text(reads())
     assert lost.main(["--log", str(path), "--vdd", str(VDD)]) == 1
+
+
+def test_study_amplitudes_name_the_figures():
+    result = lost.figures(log(changes={(0, 0, 9): (0.3, 0.0, VDD)}), VDD, (3, 2.5, 2, 1.5))
+    assert (result["lost_at_2mv"], result["lost_at_2p5mv"], result["lost_at_3mv"]) == (1, 0, 0)
+    assert "lost_5kohm_at_1p5mv" in result
+
+
+@pytest.mark.parametrize("amplitudes", [(3, 2.5, 2), (3, 3, 2, 1.5)])
+def test_amplitudes_that_do_not_fit_the_deck_fail(amplitudes):
+    with pytest.raises(lost.LostError, match="different amplitudes"):
+        lost.figures(log(), VDD, amplitudes)
+
+
+def test_command_line_takes_the_amplitudes(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log())
+    assert lost.main(["--log", str(path), "--vdd", str(VDD), "--amplitudes", "3,2.5,2,1.5"]) == 0
+    assert "lost_at_1p5mv = 0" in capsys.readouterr().out
+    with pytest.raises(SystemExit):
+        lost.main(["--log", str(path), "--vdd", str(VDD), "--amplitudes", "3,x"])

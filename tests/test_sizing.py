@@ -29,8 +29,7 @@ def block(kit):
 # the defaults before the capacitance budget, for the figures worked out for them
 FORMER = dict(offset_sigma_mv=6.5, pair_finger_width=1.0, tail_width=8.0, unit_length=0.4, fine_length=0.24,
               latch_n_width=1.5, latch_p_width=1.5, precharge_out_width=1.0, precharge_int_width=1.0,
-              isolate_n_width=0.5, isolate_p_width=1.0, nor_n_width=1.0, nor_p_width=2.0, buffer_n_width=1.0,
-              buffer_p_width=2.0, wiring_node_ff=0.0, wiring_output_ff=0.0, wiring_clock_ff=0.0)
+              isolate_n_width=0.5, isolate_p_width=1.0, wiring_node_ff=0.0, wiring_output_ff=0.0, wiring_clock_ff=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -327,8 +326,7 @@ def test_probe_sizing_sizes_with_the_budget_wiring(kit):
     # capacitance that the decision time at ss_cold has no room for
     probe = dict(offset_sigma_mv=7.5, pair_finger_width=0.75, tail_width=8.0, unit_width=0.15, unit_length=0.45,
                  fine_length=0.26, latch_n_width=1.0, latch_p_width=1.0, precharge_out_width=0.5,
-                 precharge_int_width=0.5, isolate_n_width=0.15, isolate_p_width=0.3, nor_n_width=0.15,
-                 nor_p_width=0.3, buffer_n_width=0.5, buffer_p_width=1.0)
+                 precharge_int_width=0.5, isolate_n_width=0.15, isolate_p_width=0.3)
     with pytest.raises(SizingError, match="noise target"):
         sizing.size(kit, Target(**probe, wiring_node_ff=0.0, wiring_output_ff=0.0, wiring_clock_ff=0.0))
     wired = sizing.size(kit, Target(**probe))

@@ -84,7 +84,7 @@ meas tran t_clock when v(clk) = 0.54 rise = 2
 meas tran t_integration when common = 0.5 fall = 1 td = 3.7n
 meas tran t_output when v(xdut.outn) = 0.54 fall = 1 td = 3.7n
 meas tran t_inverter when v(xdut.set) = 0.54 rise = 1 td = 3.7n
-meas tran t_latch when v(xdut.lqb) = 0.54 fall = 1 td = 3.7n
+meas tran t_latch when v(xdut.setb) = 0.54 fall = 1 td = 3.7n
 meas tran t_q when v(q) = 0.54 rise = 1 td = 3.7n
 wrdata outputs.txt v(xdut.outn) v(xdut.outp)
 .endc

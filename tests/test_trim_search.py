@@ -133,7 +133,7 @@ def test_plate_excursion_against_a_hand_calculation(kit, block, searches, tmp_pa
 @pytest.fixture(scope="module")
 def probe(kit):
     # the probe's noise estimate misses 0.8 mV by a little, which does not bear on a search
-    chosen = sizing.size(kit, sizing.target_from(candidates.LEAN | {"noise_mv": 1.0}, "probe"))
+    chosen = sizing.size(kit, sizing.target_from(candidates.present(candidates.LEAN) | {"noise_mv": 1.0}, "probe"))
     return candidates.with_wiring(netlist.render_block("strongarm", chosen))
 
 

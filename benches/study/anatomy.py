@@ -31,7 +31,7 @@ BUDGET = {
     "INTP and INTQ": (102.0, ("trim units", "row dummies", "wiring", "pair drains, M3/M4 sources, precharge drains")),
     "OUTP and OUTN": (13.0, ("OUTP and OUTN",)),
     "TAIL": (6.0, ("TAIL",)),
-    "latch path": (23.0, ("isolating inverters", "NOR latch", "output inverters and loads")),
+    "latch path": (23.0, ("isolating inverters", "second inverters", "output stages, holding pair and loads")),
     "crowbar and plate drivers": (5.0, ("crowbar", "plate drivers")),
 }
 
@@ -53,8 +53,8 @@ BRANCHES = {
     "dummies": r"XMD\d+|XCD\w*",
     "plates": r"XID\w+",
     "isolating": r"XI[SR][np]",
-    "latch": r"XL\d\w",
-    "buffers": r"XIB\w+",
+    "second": r"XI[SR]B[np]",
+    "outputs": r"XO\w+|XIH\w+",
 }
 # sense sources on the paths that carry precharge charge between groups
 PATHS = {"tail": ("TAIL", ("XM1", "XM2")), "m3": ("INTP", ("XM3",)), "m4": ("INTQ", ("XM4",))}
@@ -359,8 +359,8 @@ def anatomy(measures, charge, vdd, bench_fj):
         "OUTP and OUTN": fj("branch_outn") + fj("branch_outp") - transfer + dip,
         "TAIL": tail,
         "isolating inverters": fj("branch_isolating"),
-        "NOR latch": fj("branch_latch"),
-        "output inverters and loads": fj("branch_buffers"),
+        "second inverters": fj("branch_second"),
+        "output stages, holding pair and loads": fj("branch_outputs"),
         "plate drivers": fj("branch_plates"),
         "crowbar": crowbar,
     }

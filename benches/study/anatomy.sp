@@ -31,7 +31,7 @@ meas tran clk_rise trig v(clk) val = $&low_level rise = 2 targ v(clk) val = $&hi
 meas tran clk_fall trig v(clk) val = $&high_level fall = 2 targ v(clk) val = $&low_level fall = 2
 
 * supply branches
-foreach branch intp intq outn outp regeneration twins dummies plates isolating latch buffers
+foreach branch intp intq outn outp regeneration twins dummies plates isolating second outputs
   let branch_w = v(vdd) * i(v.xdut.vsense_$branch)
   meas tran branch_$branch integ branch_w from = 2.5n to = 42.5n
 end

@@ -143,7 +143,19 @@ SETTINGS["budget_block_narrow_precharge"] = asdict(sizing.Target()) | dict(prech
                                                                           precharge_int_width=0.5)
 SETTINGS["budget_block_precharge"] = asdict(sizing.Target()) | dict(precharge_out_width=0.6, precharge_int_width=0.75)
 WIRED = {name for name in SETTINGS if name.startswith("budget_")}
-CANDIDATES = {name: sizing.target_from(targets, f"candidate {name}") for name, targets in SETTINGS.items()}
+# The study ran with the NOR latch and output inverters that the block had then, and the
+# settings above keep their widths as they were run. That latch is gone, so a candidate
+# now builds with the block's present SR latch, and a rerun differs from the study's
+# figures in the latch path.
+FORMER_LATCH = ("nor_n_width", "nor_p_width", "buffer_n_width", "buffer_p_width")
+
+
+def present(targets):
+    """`targets` without the widths of the former latch."""
+    return {key: value for key, value in targets.items() if key not in FORMER_LATCH}
+
+
+CANDIDATES = {name: sizing.target_from(present(targets), f"candidate {name}") for name, targets in SETTINGS.items()}
 
 
 def wiring(target):

@@ -406,8 +406,8 @@ def budget_table(candidates):
               f"unit {block.unit.width:g} x {block.unit.length:g} um, TRIMQ {block.fine.width:g} x {block.fine.length:g} um, "
               f"M3/M4 {block.latch_n.width:g} um, M5/M6 {block.latch_p.width:g} um, "
               f"precharge {block.precharge_out.width:g}/{block.precharge_int.width:g} um, "
-              f"isolating {block.isolate_n.width:g}/{block.isolate_p.width:g} um, NOR {block.nor_n.width:g}/{block.nor_p.width:g} um, "
-              f"output {block.buffer_n.width:g}/{block.buffer_p.width:g} um, drivers {block.driver_n.width:g} um a unit")
+              f"isolating {block.isolate_n.width:g}/{block.isolate_p.width:g} um, second {block.second_n.width:g}/{block.second_p.width:g} um, "
+              f"pull-up {block.pull_up.width:g} um, pull-down {block.pull_down.width:g} um, drivers {block.driver_n.width:g} um a unit")
         wiring = block.target
         print(f"  wiring {wiring.wiring_node_ff:g} fF on INTP and INTQ, {wiring.wiring_output_ff:g} fF on OUTP and OUTN, "
               f"{wiring.wiring_clock_ff:g} fF on CLK; Pelgrom estimate {guess['offset_sigma_mv']:.2f} mV, "

@@ -30,7 +30,7 @@ DECKS = {
 
 # nodes of the stage after the isolating inverter, on the Q and the QB side
 LATCH_NODES = {"nm_buffered": ("setb", "resetb"), "nm_direct": None}
-SR_NODES = ("lqb", "lq")
+SR_NODES = ("setb", "resetb")
 
 # device widths of M3/M4 and M5/M6 for the threshold runs
 THRESHOLD_SIZES = {"landed": ("1.5u", "1.5u"), "lean": ("1u", "1u")}

@@ -49,7 +49,7 @@ class StrongArmBlock:
             self.trim_q = FoldedTrimArray(kit, f"{name}_trim_q", *size, node="INTQ", plates=Q_PLATES,
                                           half="VDD", quarter="VDD", side="left")
             self.drivers = TrimDrivers(kit, f"{name}_drivers", sizing)
-            self.latch = SRLatch(kit, f"{name}_latch", sizing, buffers_outside=True)
+            self.latch = SRLatch(kit, f"{name}_latch", sizing)
         except (CoreError, TrimError, LogicError, KitError) as error:
             raise BlockError(f"{name}: {error}") from None
 
@@ -279,8 +279,10 @@ class StrongArmBlock:
         x_column, stops = self.latch.columns["OUTN"][0]
         x_input = x_latch + x_column
         y_input = min(latch_y(y) for y in stops)
-        y_link = (y_input - track) // track * track
-        if y_link <= y_outn:
+        # under the latch's own Metal4 lines, with a free track below the lowest
+        lowest = min(latch_y(y) for y in self.latch.links.values())
+        y_link = (min(y_input, lowest) - 2 * track) // track * track
+        if y_link - y_outn < 2 * track:
             raise LayoutError(f"{self.name}: no room for the OUTN and OUTP links under the latch")
         for x_from, x_to in ((x_outn, x_input), (self.mirror(x_outn), self.mirror(x_input))):
             cell.shape("Metal3", db.Box(x_from - metal3.width // 2, y_outn, x_from + metal3.width // 2,

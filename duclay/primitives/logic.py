@@ -52,15 +52,6 @@ def inverter(kit, name, source, output, n_total, p_total, length=0.13):
                 {"A": (source, "VDD", output)}, "A" * p_count, p_width, length)
 
 
-def nor2(kit, name, first, second, output, n_total, p_total, internal, length=0.13):
-    """Two-input NOR: parallel nmos, series pmos through `internal`."""
-    n_count, n_width = fingers_for(n_total, name, kit)
-    p_count, p_width = fingers_for(p_total, name, kit)
-    return Gate(name, {"A": (first, "VSS", output), "B": (second, "VSS", output)}, "A" * n_count + "B" * n_count,
-                n_width, {"A": (first, "VDD", internal), "B": (second, internal, output)},
-                "A" * p_count + "B" * p_count, p_width, length)
-
-
 def buffer(kit, name, source, output, n_total, p_total, internal, length=0.13):
     """Buffer: one finger inverts `source` onto `internal`, the rest drive `output` from it.
 
@@ -76,12 +67,13 @@ def buffer(kit, name, source, output, n_total, p_total, internal, length=0.13):
 class LogicStrip:
     """Gates side by side over a VSS tap strip and under a VDD tap strip, wired on Metal3 and Metal4."""
 
-    def __init__(self, kit, name, gates, ports, title):
+    def __init__(self, kit, name, gates, ports, title, dense=False):
         self.kit = kit
         self.name = name
         self.gates = gates
         self.ports = list(ports)
         self.title = title
+        self.dense = dense
         names = [gate.name for gate in gates]
         if len(set(names)) != len(names):
             raise LogicError(f"{name}: gate names {names} repeat")
@@ -195,6 +187,7 @@ class LogicStrip:
 
         # a Metal3 column for every net a gate shares, landing on its tracks
         self.columns = {}
+        self.gate_columns = {}
         for gate, x0, columns in placements:
             gate_width = gate.rows["nmos"].cell_width
             # a mirrored gate takes the mirror image, about the strip's middle, of the columns
@@ -212,24 +205,23 @@ class LogicStrip:
                 if net in rails:
                     stops.append(rails[net])
                 self.columns.setdefault(net, []).append((xc, sorted(stops)))
-        self.links = {}
-        lines = iter(range(pitch_y, height, pitch_y))
-        for net, entries in self.columns.items():
-            if len(entries) > 1 and net not in SUPPLIES:
-                try:
-                    self.links[net] = next(lines)
-                except StopIteration:
-                    raise LayoutError(f"{self.name}: no Metal4 line is left for {net}") from None
+                self.gate_columns.setdefault(gate.name, {})[net] = xc
+        linked = [net for net, entries in self.columns.items() if len(entries) > 1 and net not in SUPPLIES]
+        self.links = self.link_lines(linked, pitch_y, height)
         for net, entries in self.columns.items():
             for xc, stops in entries:
                 ys = list(stops) + ([self.links[net]] if net in self.links else [])
                 low, high = min(ys), max(ys)
                 if high > low:
-                    cell.shape("Metal3", db.Box(xc - metal3.width // 2, low - metal3.reach,
-                                                xc + metal3.width // 2, high + metal3.reach))
+                    column = db.Box(xc - metal3.width // 2, low - metal3.reach, xc + metal3.width // 2,
+                                    high + metal3.reach)
                 else:
-                    cell.shape("Metal3", db.Box(xc - metal3.width // 2, low - 2 * metal3.reach,
-                                                xc + metal3.width // 2, low + 2 * metal3.reach))
+                    column = db.Box(xc - metal3.width // 2, low - 2 * metal3.reach, xc + metal3.width // 2,
+                                    low + 2 * metal3.reach)
+                if column.area() < metal3.area * 1e6:
+                    raise LayoutError(f"{self.name}: the Metal3 column of {net} at x = {xc} nm is under the "
+                                      f"{metal3.area} um2 area rule")
+                cell.shape("Metal3", column)
                 for y in stops:
                     cell.via("m3m2", grid_point(m3, xc, y))
                 if net in self.links:
@@ -239,6 +231,9 @@ class LogicStrip:
                 cell.route("m3m4", [grid_point(m4, min(xs), self.links[net]), grid_point(m4, max(xs), self.links[net])])
         cell.note("Metal3 columns", KLAYOUT, "each column spans tracks and a Metal4 line, which share no one grid")
         cell.note("Metal4 links", LAYGO2, "one Metal4 line a net between gates")
+        if self.dense:
+            self._clip_tracks(layout, placements, metal2)
+            cell.note("row tracks", KLAYOUT, "each Metal2 track cut back to its outermost via")
 
         # ports on the first column of each net
         pin = metal3.width // 2
@@ -258,6 +253,47 @@ class LogicStrip:
         self.assembly = cell
         return cell
 
+    def _clip_tracks(self, layout, placements, metal2):
+        """Cut every Metal2 track of the gate rows back to its outermost via, a Via1 of its own
+        or the Via2 of a column, and no shorter than the Metal2 area rule allows."""
+        layer = layout.layer(*self.kit.layer("Metal2"))
+        shortest = int(math.ceil(metal2.area * 1e6 / metal2.width))
+        for gate, x0, _ in placements:
+            for row in gate.rows.values():
+                # the columns of this gate in the row's own x
+                local = {net: [x0 + row.cell_width - xc if gate.mirror else xc - x0]
+                         for net, xc in self.gate_columns[gate.name].items()}
+                vias = {}
+                for net, box in row.straps + row.stubs:
+                    vias.setdefault(net, []).append(box.center().x)
+                reach = max(metal2.reach, row.pitches.via // 2 + row.pitches.via_endcap)
+                shapes = row.cell.shapes(layer)
+                for net, boxes in row.tracks.items():
+                    xs = vias.get(net, []) + local.get(net, [])
+                    low, high = self.kit.snap_down(min(xs) - reach), self.kit.snap_up(max(xs) + reach)
+                    if high - low < shortest:
+                        low = self.kit.snap_down((low + high - shortest) // 2)
+                        high = self.kit.snap_up(low + shortest)
+                    for index, box in enumerate(boxes):
+                        clipped = db.Box(max(box.left, low), box.bottom, min(box.right, high), box.top)
+                        if clipped.width() < shortest:
+                            raise LayoutError(f"{self.name}: the {net} track of {gate.name} is under the Metal2 "
+                                              "area rule once cut back")
+                        shapes.erase(next(shape for shape in shapes.each() if shape.is_box() and shape.box == box))
+                        shapes.insert(clipped)
+                        boxes[index] = clipped
+
+    def link_lines(self, linked, pitch, height):
+        """The height of each linked net's Metal4 line: one line a net, from the bottom up."""
+        lines = iter(range(pitch, height, pitch))
+        links = {}
+        for net in linked:
+            try:
+                links[net] = next(lines)
+            except StopIteration:
+                raise LayoutError(f"{self.name}: no Metal4 line is left for {net}") from None
+        return links
+
     def devices(self):
         found = []
         for gate in self.gates:
@@ -273,30 +309,71 @@ class LogicStrip:
         return {}
 
 
+def output_stage(kit, name, pull_down_gate, pull_up_gate, output, n_total, p_total):
+    """An output driven by an nmos pull-down and a pmos pull-up with gates of their own."""
+    n_count, n_width = fingers_for(n_total, name, kit)
+    p_count, p_width = fingers_for(p_total, name, kit)
+    return Gate(name, {"A": (pull_down_gate, "VSS", output)}, "A" * n_count, n_width,
+                {"A": (pull_up_gate, "VDD", output)}, "A" * p_count, p_width)
+
+
 class SRLatch(LogicStrip):
-    """Isolating inverters on OUTN and OUTP, the NOR latch and the output inverters."""
+    """Isolating inverters on OUTN and OUTP, second inverters, the output stages and the holding pair.
+
+    The left half is the mirror image of the right. The isolating inverters sit on the axis,
+    so every line that crosses it passes OUTN and OUTP alike, and each side keeps its
+    isolating inverter's output local. Only the second inverters' outputs and Q and QB
+    cross to the other half."""
 
     PORTS = ["OUTP", "OUTN", "Q", "QB", "VDD", "VSS"]
 
-    def __init__(self, kit, name, sizing, buffers_outside=False):
+    def __init__(self, kit, name, sizing):
         s = sizing
-        total = lambda device: device.width
-        set_inverter = inverter(kit, "IS", "OUTN", "SET", total(s.isolate_n), total(s.isolate_p))
-        first_nor = nor2(kit, "L1", "SET", "LQ", "LQB", total(s.nor_n), total(s.nor_p), "L1")
-        buffer_q = inverter(kit, "BQ", "LQB", "Q", total(s.buffer_n), total(s.buffer_p))
-        buffer_qb = inverter(kit, "BQB", "LQ", "QB", total(s.buffer_n), total(s.buffer_p))
-        second_nor = nor2(kit, "L2", "RESET", "LQB", "LQ", total(s.nor_n), total(s.nor_p), "L2")
-        reset_inverter = inverter(kit, "IR", "OUTP", "RESET", total(s.isolate_n), total(s.isolate_p))
-        if buffers_outside:
-            # the NOR latch in the middle, each isolating inverter beside it and the buffers at the ends
-            gates = [buffer_q, set_inverter, first_nor, second_nor, reset_inverter, buffer_qb]
-        else:
-            gates = [set_inverter, first_nor, buffer_q, buffer_qb, second_nor, reset_inverter]
+        left = [inverter(kit, "SB", "SET", "SETB", s.second_n.width, s.second_p.width),
+                output_stage(kit, "OQB", "SET", "RESETB", "QB", s.pull_down.width, s.pull_up.width),
+                inverter(kit, "HQB", "Q", "QB", s.hold_n.width, s.hold_p.width, s.hold_n.length),
+                inverter(kit, "IS", "OUTN", "SET", s.isolate_n.width, s.isolate_p.width)]
+        right = [inverter(kit, "IR", "OUTP", "RESET", s.isolate_n.width, s.isolate_p.width),
+                 inverter(kit, "HQ", "QB", "Q", s.hold_n.width, s.hold_p.width, s.hold_n.length),
+                 output_stage(kit, "OQ", "RESET", "SETB", "Q", s.pull_down.width, s.pull_up.width),
+                 inverter(kit, "RB", "RESET", "RESETB", s.second_n.width, s.second_p.width)]
         # the right half mirrors the left, so OUTN and OUTP see the same input
-        for gate in gates[3:]:
+        for gate in right:
             gate.mirror = True
-        super().__init__(kit, name, gates, self.PORTS, "SR output latch behind its isolating inverters")
+        super().__init__(kit, name, left + right, self.PORTS, "SR output latch behind its isolating inverters",
+                         dense=True)
         self.sizing = sizing
+
+    # Metal4 lines. Q and QB lie in the band between the nmos gate tracks and the pmos
+    # drain tracks, which every column of theirs reaches into, so their columns end at
+    # their row tracks wherever the lines lie and the two stay mirror images although
+    # their lines differ. SET and RESET share a line under the band, and SETB and RESETB
+    # go over the pmos gate tracks, a track clear of them so that a column from a gate
+    # track alone meets the Metal3 area rule. None leaves a track free, so no two
+    # switching nets run side by side.
+    BAND = (["QB"], None, ["Q"])
+    UNDER = (None, ["SET", "RESET"])
+    OVER = (None, ["SETB"], None, ["RESETB"])
+
+    def link_lines(self, linked, pitch, height):
+        planned = [net for group in self.BAND + self.UNDER + self.OVER if group for net in group]
+        if sorted(planned) != sorted(linked):
+            raise LayoutError(f"{self.name}: the Metal4 plan holds {sorted(planned)}, the gates link {sorted(linked)}")
+        low = max(min(stops) for net in ("Q", "QB") for _, stops in self.columns[net])
+        high = min(max(stops) for net in ("Q", "QB") for _, stops in self.columns[net])
+        over = max(stop for net in linked for _, stops in self.columns[net] for stop in stops)
+        band = (low // pitch + 1) * pitch
+        places = ([(group, band + k * pitch) for k, group in enumerate(self.BAND)]
+                  + [(group, band - (k + 1) * pitch) for k, group in enumerate(self.UNDER)]
+                  + [(group, (over // pitch + 1 + k) * pitch) for k, group in enumerate(self.OVER)])
+        links = {net: y for group, y in places for net in group or ()}
+        for net in ("Q", "QB"):
+            if not low < links[net] < high:
+                raise LayoutError(f"{self.name}: the {net} line at {links[net]} nm leaves the band from {low} to "
+                                  f"{high} nm between the rows' tracks")
+        if min(links.values()) < pitch or max(links.values()) >= height - pitch:
+            raise LayoutError(f"{self.name}: the Metal4 lines do not fit between the tap strips")
+        return links
 
     def netlist(self):
         return netlist.render_cell("srlatch.spice.j2", self.name, self.PORTS, self.sizing)

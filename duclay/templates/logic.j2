@@ -19,19 +19,18 @@
 {{ inverter("DPLPQ", "TRIMQ", "PLPQ", s.driver_n, s.driver_p) }}
 {%- endmacro -%}
 {%- macro latch(s) -%}
-* SR latch behind input inverters. The inverters give OUTP and OUTN the same load
-* whatever the latch holds; a NAND latch on OUTP and OUTN loads them by its state
-* and gave the trip point several millivolts of hysteresis.
+* SR latch. OUTN and OUTP each drive only their isolating inverter, and the two are in
+* the same state while the core evaluates, so the latch loads both outputs alike
+* whatever it holds. SET (RESET) pulls QB (Q) down directly and Q (QB) up through the
+* second inverter, and the long-gated holding pair keeps the state while CLK is low.
 {{ inverter("S", "OUTN", "SET", s.isolate_n, s.isolate_p) }}
 {{ inverter("R", "OUTP", "RESET", s.isolate_n, s.isolate_p) }}
-{{ mos("XL1a", "LQB", "SET", "VSS", "VSS", s.nor_n) }}
-{{ mos("XL1b", "LQB", "LQ", "VSS", "VSS", s.nor_n) }}
-{{ mos("XL1c", "L1", "SET", "VDD", "VDD", s.nor_p) }}
-{{ mos("XL1d", "LQB", "LQ", "L1", "VDD", s.nor_p) }}
-{{ mos("XL2a", "LQ", "RESET", "VSS", "VSS", s.nor_n) }}
-{{ mos("XL2b", "LQ", "LQB", "VSS", "VSS", s.nor_n) }}
-{{ mos("XL2c", "L2", "RESET", "VDD", "VDD", s.nor_p) }}
-{{ mos("XL2d", "LQ", "LQB", "L2", "VDD", s.nor_p) }}
-{{ inverter("BQ", "LQB", "Q", s.buffer_n, s.buffer_p) }}
-{{ inverter("BQB", "LQ", "QB", s.buffer_n, s.buffer_p) }}
+{{ inverter("SB", "SET", "SETB", s.second_n, s.second_p) }}
+{{ inverter("RB", "RESET", "RESETB", s.second_n, s.second_p) }}
+{{ mos("XOQp", "Q", "SETB", "VDD", "VDD", s.pull_up) }}
+{{ mos("XOQn", "Q", "RESET", "VSS", "VSS", s.pull_down) }}
+{{ mos("XOQBp", "QB", "RESETB", "VDD", "VDD", s.pull_up) }}
+{{ mos("XOQBn", "QB", "SET", "VSS", "VSS", s.pull_down) }}
+{{ inverter("HQ", "QB", "Q", s.hold_n, s.hold_p) }}
+{{ inverter("HQB", "Q", "QB", s.hold_n, s.hold_p) }}
 {%- endmacro -%}

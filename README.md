@@ -46,7 +46,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | `nwring` | n-well guard ring around a pmos row |
 | `xcpair_n`, `xcpair_p` | cross-coupled nmos and pmos pairs at the StrongARM's M3/M4 and M5/M6 sizes, 2 fingers of 0.75 um per device, mirrored about the cell axis, inside a substrate or n-well ring; the nmos pair's dummies sit across a diffusion break on VSS |
 | `trimarray_p`, `trimarray_q` | the trim arrays on INTP and INTQ, 0.15 um by 0.42 um nmos units folded into five rows with their gates on poly straps, every bit centred on the array in both directions, inside a substrate ring; `trimarray_p_w0p3l0p3` is the same at 0.3 um by 0.3 um units |
-| `srlatch`, `trimdrivers` | the SR output latch with its isolating and output inverters, and the plate drivers of the trim arrays, as gate strips between tap strips; fingers under 0.3 um on dogbone diffusion |
+| `srlatch`, `trimdrivers` | the SR output latch (isolating inverters, second inverters, the pull-ups and pull-downs of Q and QB, a holding pair), and the plate drivers of the trim arrays, as gate strips between tap strips; fingers under 0.3 um on dogbone diffusion |
 | `strongarm_core` | M0 to M10 of the StrongARM at the sizes of `duclay.sizing`, laid out whole from the primitives |
 | `strongarm_core_pair20` | the same core with 20 um input devices (32 fingers of 0.625 um), a 2 x 8 um tail and 3 um latch devices, so that a pair wider than the tail row is signed off too |
 | `ccpair_w0p3f8`, `ccpair_w0p995f8`, `ccpair_w2l1f8`, `ccpair_w5f16`, `taprow_n_w0p995`, `xcpair_n_w2f4`, `xcpair_p_w0p5l0p3f1` | sizes at the edges of the generators (the narrowest contacted finger, width and length off the 10 nm grid, a 1 um gate, 16 wide fingers, a single finger with a longer gate), signed off for DRC, LVS and extraction |
@@ -73,7 +73,7 @@ The mirror's ports are `IREF IOUT VSS`. The reference is diode-connected on IREF
 | TRIMQ | input | quarter-step trim bit, kept at the value the calibration finds |
 | VDD, VSS | supply | 1.2 V nominal |
 
-The outputs of the StrongARM core drive the SR latch through two inverters, so that the latch state does not load one output more than the other. `doc/trim_study.rst` gives the trim step over the corners.
+The outputs of the StrongARM core drive the SR latch through two inverters, so that the latch state does not load one output more than the other. The falling output's inverter pulls the other side's output down directly and its own side's up through a second inverter, and a weak holding pair keeps Q and QB while CLK is low. Q follows every decision of the lost-decision bench at every corner, with ideal inputs and over 1.08 to 1.32 V and -40 to 125 C. At ss_cold Q keeps its last value for inputs 2 mV or less from the trip point, and behind 5 kOhm per input for 3 mV or less, because the core's outputs are still less than about 0.35 V apart when CLK falls; with mismatch, one of 40 samples at ss_cold also keeps it at 3 mV with ideal inputs (`doc/strongarm.rst`, SR latch). `doc/trim_study.rst` gives the trim step over the corners.
 
 ## Sign-off configurations
 
