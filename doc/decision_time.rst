@@ -818,9 +818,12 @@ trim arrays, which the trim range needs, and the budget's wiring add 60 to
 fs_cold came closest, with the pmos kick, at 66 fJ more energy at ff_hot than
 the lean sizing, which the energy row cannot pay, and the skew alone gains only
 2 to 9 ps. At tt, ff_hot and ff_cold
-both baselines meet 500 ps with about 100 ps or more to spare. The condition
-that matters for function holds at every corner, since every decision at 1 mV
-is finished within 0.96 ns of the clock edge. Small inputs are the weak point. At ss_cold the baselines bring Q to
+both baselines meet 500 ps with about 100 ps or more to spare. On these
+schematics, with the budget's wiring only, the condition that matters for
+function holds at every corner, since every decision at 1 mV is finished
+within 0.96 ns of the clock edge. The extracted block fails it at ss_cold,
+where a decision 2 mV or less from the trip point does not reach Q within its
+period (StrongARM block document, section SR latch). Small inputs are the weak point. At ss_cold the baselines bring Q to
 a rail within the half period only from 0.088 mV (landed) and 0.132 mV (lean),
 against the 0.05 mV we aimed for. The pmos kick is the one change that closes
 that, to under 0.005 mV, because it keeps M3/M4 in strong inversion while the

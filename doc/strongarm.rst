@@ -362,10 +362,11 @@ block's untrimmed trip point moved 3.0 mV with the last decision (-1.11 mV
 after Q low and +1.94 mV after Q high at tt). The precharge devices no longer
 brought the wired nodes back to VDD within the low half of the clock, so each
 decision started where the last one had left off. They were made 1 um, and the
-trim bench then found no hysteresis at the corners where it gave figures. The
-chosen sizing first had 0.4 and 0.5 um precharge devices, sized for the
-budget's wiring, and the trip point moved with the last decision again on the
-extracted blocks; it has 0.6 and 0.75 um now (Devices above, Results below).
+trim bench then found no hysteresis of the core's trip point, decided by
+OUTP - OUTN, at the corners where it gave figures. The chosen sizing first had
+0.4 and 0.5 um precharge devices, sized for the budget's wiring, and the core's
+trip point moved with the last decision again on the extracted blocks; it has
+0.6 and 0.75 um now (Devices above, Results below).
 
 To see where the energy goes, the extraction of that first sizing was edited
 and the energy bench run at ff_hot with ``signoff sim`` (extractions and
@@ -387,7 +388,8 @@ u = TRIM + 16, bit i of u puts the 2^i units of INTP on and the 2^i units of
 INTQ off, or the reverse. Every code therefore has 31 binary units on, and the
 difference between the nodes is 2u - 31 units, so one TRIM step is two units.
 At TRIM = 0 INTP carries one on unit more than INTQ, which puts the untrimmed
-trip point about half a step positive (2.45 mV at tt). Each array is folded
+trip point about half a step positive (1.54 mV at tt with a 3.31 mV step,
+Results below). Each array is folded
 into five rows, each closed by a dummy unit at both ends (primitives document,
 Trim array).
 
@@ -499,7 +501,11 @@ The offset and trim benches (``benches/offset.sp``, ``benches/trim.sp``) share
 the testbench circuit in ``benches/strongarm_bench.inc`` and the search in
 ``benches/trip_search.inc``. The clock is a 400 MHz square wave with 30 ps
 edges, the inputs sit at VCM = 0.7 V, Q and QB drive 5 fF each, and the trim
-pins are static sources. A trial is two clock periods. The first period is a
+pins are static sources. Every figure of this document holds for INP and INN
+driven from ideal voltage sources at VCM. A source impedance, such as the
+5 kOhm of the kickback row, slows the decision and lowers the trim range,
+because the clock edge couples through the input pair and pulls both inputs
+down during evaluation. A trial is two clock periods. The first period is a
 conditioning decision more than 10 mV outside the search window, and the
 second is the trial input. The trial is decided by the sign of OUTP - OUTN
 1.2 ns after the second rising edge, and Q is read at the same time.

@@ -66,7 +66,7 @@ The mirror's ports are `IREF IOUT VSS`. The reference is diode-connected on IREF
 | Port | Direction | Description |
 |---|---|---|
 | CLK | input | evaluate while high, reset while low |
-| INP, INN | input | differential input, common mode 0.7 V |
+| INP, INN | input | differential input, common mode 0.7 V; the figures hold for ideal voltage sources at VCM, and a source impedance, such as the 5 kOhm of the kickback row, slows the decision and lowers the trim range |
 | Q, QB | output | decision, Q high when INP > INN after trim |
 | TRIM4 to TRIM0 | input | two's complement trim code TRIM[4:0], static during operation |
 | TRIMH | input | half-step trim bit, kept at the value the calibration finds |
