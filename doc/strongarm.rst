@@ -210,9 +210,9 @@ budget net or an unreadable capacitor line stops it with exit 2.
      - 5.25, 5.25
      -
      -
-   * - ``strongarm`` (the compact block, ``signoff run signoff/strongarm.toml``)
-     - 16.47, 16.45
-     - 13.14, 13.13
+   * - ``strongarm`` (the block, ``signoff run signoff/strongarm.toml``, 2026-12-22)
+     - 16.45, 16.43
+     - 12.79, 12.78
      - 11.30
 
 Every net is over its share. The core was rerouted for the budget in steps,
@@ -449,7 +449,8 @@ held outputs moved by at most 83 mV there, against 132 mV for 10 % of the
 supply (a deck of repeated decisions at 30, 3 and 1 mV on the extraction of the
 sign-off run of 2026-12-22, with CLK from the bench source and from the energy
 bench's driver; the deck is not committed). At the other corners they moved by
-at most 75 mV.
+at most 75 mV, at ss_cold leaving out the 1 mV decisions, which Q does not
+follow there.
 
 The latch strip is drawn dense, with every track cut back to its outermost via
 (primitives document, Gate strips). On the block's extraction SET and RESET

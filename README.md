@@ -15,9 +15,9 @@ make test
 
 `make` creates `.venv`, installs the Python packages and builds every layout, netlist, report and intent file into `build/`. `make test` runs pytest, then the own layout check on every built cell (`make check`: dummies, guard rings, the finger pattern of every pair and the twin nets, on the GDS and the intent file), then the whole sign-off on every configuration, then prints the extracted capacitance of the twin nets and of the capacitance budget's nets in the core, the trim arrays and the block against their shares (`make twin-caps`), then holds the Pelgrom estimate of the block's offset against the sign-off Monte Carlo (`make offset-check`), and prints the open items of `signoff/pending`.
 
-A whole `.ci/run` on a clean clone of commit 62235db (the compact block), held to two cores with `taskset`, took 44.2 minutes and 81.2 CPU minutes, of which the spec part of the block's sign-off took 38.1 minutes (2026-12-21). CI must end within 60 minutes on two cores.
+A whole `.ci/run` on a clean clone of commit 1217804, held to two cores with `taskset`, took 21.6 minutes and 40.2 CPU minutes, of which the spec part of the block's sign-off took 18.9 minutes (2026-12-22). The lost-decision bench takes about 3.6 CPU minutes of it over the seven corners (user time of `signoff sim signoff/strongarm.toml lost`, same day). The machines are shared, so a busy one takes longer. CI must end within 60 minutes on two cores.
 
-One clock period of the extracted compact block takes 1.61 CPU seconds at tt and 1.49 at ss_cold in ngspice on one thread (`set num_threads=1`, pinned to an idle core): the energy bench's deck on the extraction of the last sign-off run of 2026-12-21, with the 0.6/0.75 um precharge devices, run to two and to six periods, the difference in user time over four periods. ngspice otherwise takes two threads for these decks.
+One clock period of the extracted block takes 0.82 CPU seconds at tt and 0.91 at ss_cold in ngspice on one thread (`set num_threads=1`, pinned to an idle core): the energy bench's deck on the extraction of the sign-off run of 2026-12-22, run to two and to six periods, the difference in user time over four periods. ngspice otherwise takes two threads for these decks.
 
 ## Tools
 
