@@ -1,19 +1,7 @@
 * Lost-decision bench shared by benches/lost.sp and benches/study/follow.sp. The deck sets
 * step1 to step4, the amplitudes of the four groups of periods after the -30 mV
 * conditioning decision, before this.
-.param t4=0 t3=0 t2=0 t1=0 t0=0 th=0 tq=0
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vt4 trim4 0 {t4 * vdd}
-Vt3 trim3 0 {t3 * vdd}
-Vt2 trim2 0 {t2 * vdd}
-Vt1 trim1 0 {t1 * vdd}
-Vt0 trim0 0 {t0 * vdd}
-Vth trimh 0 {th * vdd}
-Vtq trimq 0 {tq * vdd}
-Xdut clk inp inn q qb trim4 trim3 trim2 trim1 trim0 trimh trimq vdd vss strongarm
-Cq q 0 5f
-Cqb qb 0 5f
+.include strongarm_dut.inc
 
 * inputs: the search's levels (vid, vcond as in benches/strongarm_bench.inc), the
 * alternating pattern times swing on top, and the source resistance
